@@ -1,0 +1,116 @@
+"""Run ngspice for the project's command benches.
+
+A command bench (signoff/crislane.toml, key `command`) is started by `signoff` with SIGNOFF_HEADER (models,
+temperature, seed and .param vdd of the corner) and SIGNOFF_NETLIST (the listed cells) in its environment. The
+helpers here write a deck that includes both, run ngspice with one thread in SIGNOFF_DIR, and read the vectors
+that the deck wrote with `wrdata`. Every failure raises: a bench never prints a figure it did not simulate.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class SimError(RuntimeError):
+    """A simulation that failed or gave no usable result."""
+
+
+def env(name, default=None):
+    v = os.environ.get(name, default)
+    if v is None:
+        raise SimError(f"{name} is not set: run this bench through 'signoff sim' or 'signoff run'")
+    return v
+
+
+def workdir():
+    d = env("SIGNOFF_DIR")
+    os.makedirs(d, exist_ok=True)
+    return d
+
+
+def vdd():
+    return float(env("SIGNOFF_VDD"))
+
+
+def corner():
+    return env("SIGNOFF_CORNER")
+
+
+def write_spiceinit(d):
+    """ngspice reads .spiceinit from the folder it starts in: one thread, the kit's compact models."""
+    osdi = os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {os.path.join(osdi, f)}" for f in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def includes(extra=()):
+    """The corner's header, the cells signoff lists, then the project's parent files (absolute paths)."""
+    inc = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")]
+    inc += [os.path.join(ROOT, p) for p in extra]
+    return "\n".join(f".include {p}" for p in inc)
+
+
+_ERR = re.compile(r"^(Error|ERROR|.*[Ff]atal|.*doAnalyses: .*|.*Timestep too small.*|.*singular matrix.*)", re.M)
+
+
+def run(deck, name, d=None, timeout_s=None):
+    """Write DECK as NAME.sp in the run folder, run ngspice in batch mode, return its log text."""
+    d = d or workdir()
+    write_spiceinit(d)
+    sp = os.path.join(d, name + ".sp")
+    log = os.path.join(d, name + ".log")
+    with open(sp, "w") as f:
+        f.write(deck)
+    with open(log, "w") as lf:
+        p = subprocess.run(["ngspice", "-b", sp], cwd=d, stdout=lf, stderr=subprocess.STDOUT,
+                           timeout=timeout_s)
+    text = open(log, errors="replace").read()
+    bad = [m.group(0) for m in _ERR.finditer(text)]
+    bad = [b for b in bad if "warning" not in b.lower()]
+    if p.returncode != 0 or bad:
+        tail = "\n".join(text.splitlines()[-25:])
+        raise SimError(f"ngspice failed on {sp} (exit {p.returncode}): {bad[:3]}\n{tail}")
+    return text
+
+
+def measures(text):
+    """name = value lines that ngspice's .meas and echo printed, as floats (failed ones are absent)."""
+    out = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        try:
+            out[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return out
+
+
+def wrdata(path, ncols):
+    """Read an ngspice wrdata file of NCOLS vectors sharing one scale: returns (t, [v1..vn])."""
+    a = np.loadtxt(path)
+    if a.ndim != 2 or a.shape[1] != 2 * ncols or a.shape[0] < 2:
+        raise SimError(f"{path}: expected {ncols} vectors, got shape {a.shape}")
+    return a[:, 0], [a[:, 2 * k + 1] for k in range(ncols)]
+
+
+def figure(name, value, fmt="{:.6g}"):
+    """Print one figure for signoff; a missing or non-finite value is a failure, never a zero."""
+    if value is None or not np.isfinite(value):
+        raise SimError(f"figure {name} could not be measured")
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def main(fn):
+    """Run a bench's main; on any failure say why on stderr and exit non-zero."""
+    try:
+        fn()
+    except (SimError, subprocess.TimeoutExpired, OSError, ValueError) as e:
+        print(f"bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
