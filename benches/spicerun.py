@@ -95,6 +95,8 @@ def measures(text):
 def wrdata(path, ncols):
     """Read an ngspice wrdata file of NCOLS vectors sharing one scale: returns (t, [v1..vn])."""
     a = np.loadtxt(path)
+    if a.ndim == 2 and a.shape[0] >= 2 and a.shape[1] == ncols + 1:      # `set wr_singlescale`
+        return a[:, 0], [a[:, k + 1] for k in range(ncols)]
     if a.ndim != 2 or a.shape[1] != 2 * ncols or a.shape[0] < 2:
         raise SimError(f"{path}: expected {ncols} vectors, got shape {a.shape}")
     return a[:, 0], [a[:, 2 * k + 1] for k in range(ncols)]
