@@ -23,7 +23,7 @@ lane-behav:
 ## The channel bench and its plot.
 channel:
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
-	cp build/signoff/crislane.sim.channel/spec/channel/tt/channel_loss.png doc/plots/channel_loss.png
+	$(PYTHON) benches/channel.py --plot doc/plots/channel_loss.png
 
 plots: lane channel
 
