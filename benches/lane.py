@@ -158,32 +158,35 @@ def analyse(t, txd, rxd, ck3, ck7, wclk, ivdd, ivdda, vs, vdd, wclk_first, words
     # far-end: window from 40 ns (past reset and pipeline start) to the end less one UI
     t_a, t_b = 40e-9, TSTOP - 2 * UI
     nb = int((t_b - t_a) / UI)
-    phases = np.arange(0, UI, 2e-12)
+    coarse = np.arange(0, UI, 2e-12)
+    csamp = np.array([np.interp(t_a + ph + UI * np.arange(nb), t, rxd) for ph in coarse])
+    # bit alignment from the phase with the largest mean |v|; then phases from 0.75 UI before to 0.75 UI after
+    # it, each phase's samples compared with the same bits (past a crossing they meet the neighbour bits and fail,
+    # which bounds the open span)
+    ph0 = coarse[int(np.argmax(np.mean(np.abs(csamp), axis=1)))]
+    phases = ph0 + np.arange(-0.75 * UI, 0.75 * UI, 2e-12)
     samp = np.array([np.interp(t_a + ph + UI * np.arange(nb), t, rxd) for ph in phases])  # [phase, bit]
-    # bit alignment from the phase with the largest mean |v|
-    best_ph = int(np.argmax(np.mean(np.abs(samp), axis=1)))
-    dec = (samp[best_ph] > 0).astype(int)
+    dec = (samp[len(phases) // 2] > 0).astype(int)
     lag, _ = align(dec, ref)
     exp = ref[(lag + np.arange(nb)) % 127]
     ones = np.where(exp[None, :] == 1, samp, np.inf).min(axis=1)
     zeros = np.where(exp[None, :] == 0, samp, -np.inf).max(axis=1)
     height = ones - zeros
     open_ph = (ones > 0) & (zeros < 0)
-    # width: longest circular run of open phases
+    # width: the longest run of open phases
     run, longest, start_best, start = 0, 0, 0, 0
-    arr = np.concatenate([open_ph, open_ph])
-    for i, o in enumerate(arr):
+    for i, o in enumerate(open_ph):
         if o:
             if run == 0:
                 start = i
             run += 1
-            if run > longest and run <= len(open_ph):
+            if run > longest:
                 longest, start_best = run, start
         else:
             run = 0
     eye_ui = longest * 2e-12 / UI
     eye_mv = float(np.max(height)) * 1e3
-    centre = (start_best + longest // 2) % len(phases) if longest else int(np.argmax(height))
+    centre = start_best + longest // 2 if longest else int(np.argmax(height))
     dec_c = (samp[centre] > 0).astype(int)
     errors = int(np.sum(dec_c != exp))
     # latency (R7): marker = a word whose bit 0 differs from the bit before (the previous word's bit 15)
@@ -269,7 +272,6 @@ def write_plot(path, t, rxd, t_a, ph, figs):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--behav", action="store_true", help="behavioural stand-ins for every leaf block")
-    ap.add_argument("--plot", help="write the far-end eye as a PNG here")
     a = ap.parse_args()
     vdd = spicerun.vdd()
     d = spicerun.workdir()
@@ -296,7 +298,8 @@ def main():
     text = deck(inc, vdd, pu, pd, words, wclk_first)
     spicerun.run(text, "lane", d)
     t, (txp, txm, rxp, rxm, ck3, ck7, wclk, ivdd, ivdda, vs) = spicerun.wrdata(os.path.join(d, "lane.dat"), 10)
-    figs = analyse(t, txp - txm, rxp - rxm, ck3, ck7, wclk, ivdd, ivdda, vs, vdd, wclk_first, words, a.plot)
+    figs = analyse(t, txp - txm, rxp - rxm, ck3, ck7, wclk, ivdd, ivdda, vs, vdd, wclk_first, words,
+                   os.path.join(d, "eye.png"))
     for k in ("errors", "bits", "eye_mv", "eye_ui", "latency_ns", "energy_pj", "power_mw", "vs_mean_mv",
               "vs_ripple_mv"):
         spicerun.figure(k, figs[k])
