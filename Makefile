@@ -7,7 +7,7 @@ CONFIG := signoff/crislane.toml
 export TMPDIR ?= /tmp
 export MPLBACKEND := Agg
 
-.PHONY: all lane lane-behav channel plots ser2to1 test test-rtl test-generated test-units signoff-run pending clean
+.PHONY: all lane lane-behav channel plots ser2to1 test test-units signoff-run pending clean
 
 all: lane
 
@@ -27,27 +27,29 @@ channel:
 
 plots: lane channel
 
-## ser2to1: RTL -> Yosys (kit cells) -> spice/ser2to1.spice (generated; see its header).
-ser2to1:
-	mkdir -p build/ser2to1
-	yosys -q -s flow/ser2to1.ys
-	$(PYTHON) flow/v2spice.py build/ser2to1/ser2to1_syn.v spice/ser2to1.spice
+## ser2to1: RTL -> Yosys (kit cells) -> spice/ser2to1.spice (generated; see its header). test-ser2to1 runs the RTL
+## and gate-level Icarus benches and checks the committed netlist against a fresh regeneration.
+SER2TO1_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SER2TO1_V2S := $(PYTHON) flow/v2spice.py build/ser2to1/ser2to1_syn.v spice/ser2to1.spice --top ser2to1 \
+  --ports "ck rstn w0..w15 b0..b7 wclk vdd vss" --source rtl/ser2to1.sv --source flow/ser2to1.ys \
+  --source '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib' --command "make ser2to1"
+.PHONY: ser2to1-syn test-ser2to1
+ser2to1: ser2to1-syn
+	$(SER2TO1_V2S)
+ser2to1-syn:
+	mkdir -p build/ser2to1 && ln -sf $(SER2TO1_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/ser2to1/
+	TMPDIR=/tmp yosys -q -l build/ser2to1/yosys.log flow/ser2to1.ys
+test-ser2to1: ser2to1-syn
+	iverilog -g2012 -Wall -o build/ser2to1/rtl.vvp rtl/ser2to1.sv tb/ser2to1_tb.sv && vvp -n build/ser2to1/rtl.vvp
+	iverilog -g2012 -o build/ser2to1/gl.vvp $(SER2TO1_KIT)/verilog/sg13g2_udp.v $(SER2TO1_KIT)/verilog/sg13g2_stdcell.v \
+	  build/ser2to1/ser2to1_syn.v tb/ser2to1_tb.sv 2> build/ser2to1/gl.log || { cat build/ser2to1/gl.log; exit 1; }
+	vvp -n build/ser2to1/gl.vvp
+	$(SER2TO1_V2S) --check
 
-## Tests: the RTL bench, the generated netlist against a fresh synthesis, unit tests of the bench arithmetic,
+## Tests: the RTL and gate-level benches of ser2to1, its generated netlist against a fresh synthesis, unit tests of the bench arithmetic,
 ## then the sign-off run (which prints its verdict) and the pending list.
 test:
 	@$(PYTHON) tests/run_tests.py
-
-test-rtl:
-	mkdir -p build/tb
-	iverilog -g2012 -o build/tb/ser2to1_tb rtl/ser2to1.sv tb/ser2to1_tb.sv
-	vvp -n build/tb/ser2to1_tb
-
-test-generated:
-	mkdir -p build/ser2to1
-	yosys -q -s flow/ser2to1.ys
-	$(PYTHON) flow/v2spice.py build/ser2to1/ser2to1_syn.v build/ser2to1/ser2to1.spice
-	diff -u spice/ser2to1.spice build/ser2to1/ser2to1.spice
 
 test-units:
 	$(PYTHON) -m pytest -q tests/unit

@@ -10,8 +10,7 @@ import sys
 import time
 
 STEPS = [
-    ("rtl", ["make", "--no-print-directory", "test-rtl"]),
-    ("generated", ["make", "--no-print-directory", "test-generated"]),
+    ("ser2to1", ["make", "--no-print-directory", "test-ser2to1"]),
     ("units", ["make", "--no-print-directory", "test-units"]),
 ]
 
