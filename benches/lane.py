@@ -111,7 +111,7 @@ def deck(includes, vdd, pu, pd, words, wclk_first):
     L.append("xch txp txm rxp rxm chan15")
     L.append("rrx rxp rxm 100")
     L.append(".save v(txp) v(txm) v(rxp) v(rxm) v(ck3) v(ck7) v(wclk) i(vvdd) i(vvdda) v(xl.vs)")
-    L.append(f".tran 2p {TSTOP:.6e} 0 5p")
+    L.append(f".tran 5p {TSTOP:.6e} 0 20p")   # the step follows the edges (LTE); 20 ps at most
     L.append(".control\nrun\nlinearize v(txp) v(txm) v(rxp) v(rxm) v(ck3) v(ck7) v(wclk) i(vvdd) i(vvdda) v(xl.vs)")
     L.append("set wr_singlescale\nwrdata lane.dat v(txp) v(txm) v(rxp) v(rxm) v(ck3) v(ck7) v(wclk) i(vvdd)"
              " i(vvdda) v(xl.vs)")
@@ -269,16 +269,36 @@ def write_plot(path, t, rxd, t_a, ph, figs):
     fig.savefig(path)
 
 
+def standins(real):
+    """benches/behav/blocks.spice without the subcircuits of the blocks in REAL."""
+    out, skip = [], False
+    for line in open(os.path.join(spicerun.ROOT, "benches", "behav", "blocks.spice")):
+        w = line.split()
+        if w and w[0].lower() == ".subckt" and w[1] in real:
+            skip = True
+        if not skip:
+            out.append(line)
+        if w and w[0].lower() == ".ends" and skip:
+            skip = False
+    return "".join(out)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--behav", action="store_true", help="behavioural stand-ins for every leaf block")
+    ap.add_argument("--real", default="", help="with --behav: these leaf blocks (comma-separated) are the real "
+                    "transistor blocks of spice/, the others stand-ins (one block swapped at a time)")
     a = ap.parse_args()
     vdd = spicerun.vdd()
     d = spicerun.workdir()
     parents = PARENTS
     if a.behav:
-        inc = "\n".join([f".include {spicerun.env('SIGNOFF_HEADER')}",
-                         f".include {os.path.join(spicerun.ROOT, 'benches/behav/blocks.spice')}"] +
+        real = [b for b in a.real.split(",") if b]
+        stand = os.path.join(d, "standins.spice")
+        with open(stand, "w") as f:
+            f.write(standins(real))
+        inc = "\n".join([f".include {spicerun.env('SIGNOFF_HEADER')}", f".include {stand}"] +
+                        [f".include {os.path.join(spicerun.ROOT, 'spice', b + '.spice')}" for b in real] +
                         [f".include {os.path.join(spicerun.ROOT, p)}" for p in parents])
         pu, pd = 13, 13
         print(f"# behavioural stand-ins; codes pu {pu} pd {pd}", file=sys.stderr)

@@ -17,11 +17,15 @@ xcb4 ck4 c4 vdd vss clkbuf
 xcb5 ck5 c5 vdd vss clkbuf
 xcb6 ck6 c6 vdd vss clkbuf
 xcb7 ck7 c7 vdd vss clkbuf
+* Two more buffers on the ck3 and ck7 pins clock the aligner and ser2to1, so that each of c0..c7 drives exactly
+* two pulse generator inputs (equal loads, skew <= 10 ps; doc/notes/clkbuf-skew.md).
+xcb3a ck3 c3a vdd vss clkbuf
+xcb7a ck7 c7a vdd vss clkbuf
 * RTL 2:1 stage (kit cells) on CLK[7]: 16-bit word in, byte out, wclk = CLK[7]/2 out (R10: raw rstn).
-xser c7 rstn w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 b0 b1 b2 b3 b4 b5 b6 b7 wclk vdd
+xser c7a rstn w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 b0 b1 b2 b3 b4 b5 b6 b7 wclk vdd
 + vss ser2to1
 * Aligner: bits captured on CLK[3], bits 4-7 re-timed on CLK[7].
-xal b0 b1 b2 b3 b4 b5 b6 b7 c3 c7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 vdd vss
+xal b0 b1 b2 b3 b4 b5 b6 b7 c3a c7a d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 vdd vss
 + aligner
 * Pulse generators: P_k = CLK[k] and not CLK[k+1], one UI from k UI.
 xpg0 c0 c1 p0 vdd vss pulsegen
