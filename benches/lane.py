@@ -7,7 +7,8 @@ stand-ins of benches/behav/blocks.spice instead (the reference the transistor bl
 
 Steps (design review R9): the driver codes are chosen first in a small deck (until the calibration loop exists: a DC
 search of the real predriver and driver at the 400 mV Vs code at this corner, benches/drvcodes.py); then one PRBS
-deck starts with Vs at its target (the operating point solves the regulator loop) and simulates 350 UI.
+deck starts with Vs at its target (the operating point solves the regulator loop) and simulates 220 UI
+(at most 350): start-up, then more than 127 bits compared and a whole PRBS7 period for the energy.
 
 Figures (name = number on stdout):
   errors       far-end bit errors against the PRBS7 stream, at the eye's centre phase
@@ -15,7 +16,7 @@ Figures (name = number on stdout):
   eye_mv       far-end eye height: greatest over phases of (least one - greatest zero), differential, mV
   eye_ui       far-end eye width: span of phases with no error at 0 V, UI
   latency_ns   CLK[3] pin edge capturing a marker byte to the pad's zero crossing that starts its bit 0 (R7)
-  energy_pj    vdd and vdda energy over two whole PRBS7 periods in steady state, per bit
+  energy_pj    vdd and vdda energy over a whole PRBS7 period (127 UI) in steady state, per bit
   cpu_s        CPU seconds of the ngspice runs
 Any simulation failure, or a figure that can't be found, exits non-zero with the reason.
 """
@@ -33,13 +34,13 @@ from spicerun import SimError  # noqa: E402
 UI = 400e-12
 T = 8 * UI                      # phase period, 3.2 ns
 T0 = 1.0e-9                     # CLK[0]'s first rising edge (50 %)
-TSTOP = 350 * UI                # R9: at most 350 UI
+TSTOP = 220 * UI                # R9: at most 350 UI; 220 UI leave 150 bits to compare after start-up
 TR = 50e-12 / 0.6               # 50 ps 20-80 % edges: an 83 ps linear ramp
 VS_CODE = 27                    # the 400 mV Vs code: 50 + 12.903 x 27 = 398.4 mV
-T_RST = T0 + 2 * T + 0.5e-9     # rstn rises here
+T_RST = T0 + 1.2e-9             # rstn rises here, 1.6 ns before the first CLK[7] edge (recovery 0.6 ns)
 WORD_DELAY = 1.0e-9             # the bench core launches a word this long after the wclk rising edge
 SYNC_EDGES = 3                  # ser2to1: wclk first rises at the 3rd CLK[7] edge after rstn (2-flop synchroniser)
-N_WORDS = 24
+N_WORDS = 16
 PARENTS = ["spice/aligner.spice", "spice/vsreg.spice", "spice/lane.spice", "benches/chan15.spice"]
 
 
@@ -90,7 +91,13 @@ def deck(includes, vdd, pu, pd, words, wclk_first):
         L.append(f"vpu{b} pu{b} 0 {vdd * v}")
     for b, v in enumerate(code_bits(pd, 5)):
         L.append(f"vpd{b} pd{b} 0 {vdd * v}")
-    for name, v in (("hs_en", vdd), ("lp_en", 0), ("lp_p", 0), ("lp_m", 0), ("reg_en", vdd), ("reg_ld", 0),
+    # the sequencer's HS-ZERO handover (R5), standing in until seq exists: the regulator starts on (reg_en) with its
+    # 200 Ohm dummy load (reg_ld) and the driver off; on the wclk edge that launches word 1, hs_en rises and reg_ld
+    # falls together, so the driver loop takes over the load the dummy held
+    th = ck7_edge(wclk_first + 2) + 150e-12
+    L.append(f"vhs_en hs_en 0 pwl(0 0 {th:.6e} 0 {th + 50e-12:.6e} {vdd})")
+    L.append(f"vreg_ld reg_ld 0 pwl(0 {vdd} {th:.6e} {vdd} {th + 50e-12:.6e} 0)")
+    for name, v in (("lp_en", 0), ("lp_p", 0), ("lp_m", 0), ("reg_en", vdd),
                     ("cal_en", 0), ("cal_sel", 0), ("cal_swap", 0), ("cal_az", 0), ("cmp_ck", 0)):
         L.append(f"v{name} {name} 0 {v}")
     for b in range(5):
@@ -107,11 +114,13 @@ def deck(includes, vdd, pu, pd, words, wclk_first):
              " ".join(f"pd{i}" for i in range(5)) + " hs_en lp_en lp_p lp_m reg_en reg_ld cal_en cal_sel cal_swap"
              " cal_az cmp_ck " + " ".join(f"cmp_trim{i}" for i in range(5)) + " cmp_q iref txp txm calp caln")
     L.append("xl " + ports + " lane")
+    # the PRBS deck starts with Vs at its target (R9): guide the operating point to the regulated state
+    L.append(f".nodeset v(xl.vs)={0.05 + 0.012903 * VS_CODE:.4f}")
     # channel (200 fF pad and ESD capacitance at each of its four ends inside chan15) and the 100 Ohm receiver
     L.append("xch txp txm rxp rxm chan15")
     L.append("rrx rxp rxm 100")
     L.append(".save v(txp) v(txm) v(rxp) v(rxm) v(ck3) v(ck7) v(wclk) i(vvdd) i(vvdda) v(xl.vs)")
-    L.append(f".tran 5p {TSTOP:.6e} 0 20p")   # the step follows the edges (LTE); 20 ps at most
+    L.append(f".tran 5p {TSTOP:.6e} 0 10p")   # the step follows the edges (LTE); 10 ps at most
     L.append(".control\nrun\nlinearize v(txp) v(txm) v(rxp) v(rxm) v(ck3) v(ck7) v(wclk) i(vvdd) i(vvdda) v(xl.vs)")
     L.append("set wr_singlescale\nwrdata lane.dat v(txp) v(txm) v(rxp) v(rxm) v(ck3) v(ck7) v(wclk) i(vvdd)"
              " i(vvdda) v(xl.vs)")
@@ -155,8 +164,8 @@ def analyse(t, txd, rxd, ck3, ck7, wclk, ivdd, ivdda, vs, vdd, wclk_first, words
     if np.any(lagw < 0) or np.any(lagw > WORD_DELAY - 0.2e-9):
         raise SimError(f"wclk rising edges {wr[:4]} are not just after the CLK[7] edges the bench assumed "
                        f"{expect[:4]}: words would not be launched on wclk")
-    # far-end: window from 40 ns (past reset and pipeline start) to the end less one UI
-    t_a, t_b = 40e-9, TSTOP - 2 * UI
+    # far-end: from 26 ns (past reset, the first word at about 19 ns and the channel) to the end less two UI
+    t_a, t_b = 26e-9, TSTOP - 2 * UI
     nb = int((t_b - t_a) / UI)
     coarse = np.arange(0, UI, 2e-12)
     csamp = np.array([np.interp(t_a + ph + UI * np.arange(nb), t, rxd) for ph in coarse])
@@ -191,8 +200,8 @@ def analyse(t, txd, rxd, ck3, ck7, wclk, ivdd, ivdda, vs, vdd, wclk_first, words
     errors = int(np.sum(dec_c != exp))
     # latency (R7): marker = a word whose bit 0 differs from the bit before (the previous word's bit 15)
     # near-end decisions give each bit's slot at the pad
-    nbp = int((t_b - 30e-9) / UI)
-    tp0 = 30e-9
+    nbp = int((t_b - 24e-9) / UI)
+    tp0 = 24e-9
     psamp = np.array([np.interp(tp0 + ph + UI * np.arange(nbp), t, txd) for ph in phases])
     pph = int(np.argmax(np.mean(np.abs(psamp), axis=1)))
     pdec = (psamp[pph] > 0).astype(int)
@@ -209,9 +218,9 @@ def analyse(t, txd, rxd, ck3, ck7, wclk, ivdd, ivdda, vs, vdd, wclk_first, words
         if words[n] & 1 == (words[n - 1] >> 15) & 1:
             continue
         launch = ck7_edge(wclk_first + 2 * n)          # CLK[7] edge of the wclk edge that launched word n
-        if launch + 2 * T + 4 * UI > tp0 + nbp * UI - 10 * UI or launch < 20e-9:
-            continue
         t_ck3_nom = launch + 2 * T + 4 * UI               # captured by ser2to1 one wclk later, then CLK[3]
+        if t_ck3_nom < tp0 or t_ck3_nom + 10 * UI > tp0 + nbp * UI:
+            continue
         k3 = np.argmin(np.abs(ck3r - t_ck3_nom))
         t_ck3 = ck3r[k3]
         if abs(t_ck3 - t_ck3_nom) > 0.2e-9:
@@ -230,14 +239,14 @@ def analyse(t, txd, rxd, ck3, ck7, wclk, ivdd, ivdda, vs, vdd, wclk_first, words
         break
     if lat is None:
         raise SimError("no marker byte found for the latency")
-    # energy: two whole PRBS7 periods (254 UI) in steady state, from 36 ns
-    e_a = 36e-9
-    e_b = e_a + 254 * UI
+    # energy: one whole PRBS7 period (127 UI) in steady state, from 30 ns
+    e_a = 30e-9
+    e_b = e_a + 127 * UI
     if e_b > t[-1]:
-        raise SimError("simulation too short for two PRBS7 periods")
+        raise SimError("simulation too short for a whole PRBS7 period")
     m = (t >= e_a) & (t <= e_b)
     p = -(ivdd[m] + ivdda[m]) * vdd
-    energy = float(np.trapezoid(p, t[m])) / 254
+    energy = float(np.trapezoid(p, t[m])) / 127
     vsm = vs[m]
     figs = dict(errors=errors, bits=nb, eye_mv=eye_mv, eye_ui=eye_ui, latency_ns=lat * 1e9,
                 energy_pj=energy * 1e12, vs_mean_mv=float(np.mean(vsm)) * 1e3,
@@ -305,10 +314,10 @@ def main():
     else:
         import drvcodes
         vs = 0.05 + 0.012903 * VS_CODE
-        c = drvcodes.find_codes(vs)
+        c = drvcodes.find_codes(vs, pd_trim_vs=0.05 + 0.012903 * 12)   # pull-down trimmed once at code 12 (R2)
         pu, pd = int(c["pu"]), int(c["pd"])
         print(f"# codes by DC search of the driver at Vs {vs:.4f} V (no calibration loop yet): pu {pu} "
-              f"({c['rpu_ohm']:.2f} Ohm) pd {pd} ({c['rpd_ohm']:.2f} Ohm)", file=sys.stderr)
+              f"({c['rpu_ohm']:.2f} Ohm) pd {pd} trimmed at code 12 ({c['rpd_ohm']:.2f} Ohm at this Vs)", file=sys.stderr)
         spicerun.figure("pu_code", pu)
         spicerun.figure("pd_code", pd)
         inc = spicerun.includes(parents)
