@@ -18,6 +18,7 @@ Figures (name = number on stdout):
   latency_ns   CLK[3] pin edge capturing a marker byte to the pad's zero crossing that starts its bit 0 (R7)
   energy_pj    vdd and vdda energy over a whole PRBS7 period (127 UI) in steady state, per bit
   cpu_s        CPU seconds of the ngspice runs
+The far-end eye is drawn to eye.png in the run folder (`make lane` copies the tt one to doc/plots/eye_tt.png).
 Any simulation failure, or a figure that can't be found, exits non-zero with the reason.
 """
 import argparse

@@ -38,7 +38,49 @@ data-path block in transistors; calibration, the logic, the model and the drawn 
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run: `signoff run signoff/crislane.toml` on 2026-12-19 (every bench at the
+corners its row names: tt = tt, 1.20 V, 25 C; ss = ss, 1.14 V, 105 C, passives wcs; ff = ff, 1.26 V, -40 C, bcs).
+Blocks are simulated from their schematics (no layout yet); the driver carries estimated wire loads. The lane's
+driver codes come from a DC search of the real driver at the 400 mV Vs code (code 27), not yet from the calibration
+loop. One bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt`.
+
+| figure (row) | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| far-end bit errors, PRBS7 at 2.5 Gb/s (prbs_errors) | 0 | 0 | 0 | 0 | lane |
+| bits compared (prbs_bits) | >= 127 | 153 | 153 | 153 | lane |
+| far-end eye height, Vs code 27 (eye_height) | >= 160 mVppd | 271.8 | 252.9 | 280.3 | lane |
+| far-end eye width (eye_width) | >= 0.65 UI | 0.935 | 0.92 | 0.94 | lane |
+| CLK[3] capture to first bit at the pad (latency) | <= 4.0 ns | 1.42 | 1.66 | 1.27 | lane |
+| energy per bit, PRBS7, regulator and clock buffers included (energy) | <= 7.5 pJ/bit | 2.30 | (2.17) | (2.43) | lane |
+| lane power, vdd + vdda | | 5.74 mW | 5.43 mW | 6.07 mW | lane |
+| driver codes from the DC search (pull-up / pull-down) | | 23 / 14 | 42 / 22 | 14 / 10 | lane |
+| Vs mean / peak-to-peak in the lane, code 27 (target 398.4 mV) | | 406 / 13 mV | 383 / 24 mV | 417 / 27 mV | lane |
+| CPU of one lane run (220 UI) | | 1583 s | 1565 s | 1569 s | lane |
+| behavioural lane errors (behav_errors) | 0 | 0 | | | lane_behav |
+| Vs DAC smallest step, 30 mismatch samples (vs_monotonic) | >= 1 mV | 11.8 .. 12.5 | 10.7 .. 11.7 | 11.8 .. 12.6 | vsdac |
+| Vs at code 0 less 50 mV, 30 samples (vs_low) | +-25 mV | -0.5 .. +6.3 | +2.9 .. +9.7 | +0.2 .. +7.5 | vsdac |
+| Vs at code 31 less 450 mV, 30 samples (vs_high) | +-25 mV | -4.6 .. +6.8 | -8.1 .. +2.5 | -2.5 .. +9.7 | vsdac |
+| HS request to Vs within 1 LSB, codes 0/27/31, from 0 V and VDD (vs_settle) | <= 200 ns | 80.2 | 109.2 | 58.7 | vsstep |
+| Vs deviation after the dummy-to-driver handover (vs_handover, project row) | <= 12.9 mV | 1.1 | **27.1** | **24.7** | vsstep |
+| channel loss at 1.25 GHz (channel_loss) | 3.8 .. 4.2 dB | 4.005 | | | channel |
+| ladder pulse against inverse FFT of S21 (channel_pulse) | <= 5 % | 0.51 | | | channel |
+| devices in one driver half (driver_devices) | <= 150 | 99 | | | drvsize |
+| ser2to1 as kit cells, byte errors (ser2to1_errors) | 0 | 0 | 0 | 0 | ser2to1 |
+| serial path bit errors (serpath_errors) | 0 | 0 | 0 | 0 | serpath |
+| clock phase skew / duty error (clk_skew, clk_duty) | <= 10 ps / 2 % | 0.67 / 0.11 | 0.54 / 0.09 | 0.54 / 0.03 | serpath |
+| pulse width error (pulse_width) | <= 15 ps | 1.17 | 2.52 | 0.69 | serpath |
+| aligner flop clock-to-output (dff_tcq) | <= 150 ps | 93.2 | 130.9 | 68.1 | serpath |
+| pull-up / pull-down code margin from the rails (pu_code_margin, pd_code_margin) | >= 4 LSB | 9 / 14 | 6 / 9 | 6 / 10 | drvtable |
+| pull-down trimmed at code 12, worst error over codes 0..31 (pd_drift) | <= 2 Ohm | 0.29 | 0.37 | 0.47 | drvtable |
+
+Energy is a typical-corner row; the ss and ff figures in brackets are printed, not judged. The drvtable figures at
+tt and ff are from `signoff sim /tmp/run_drv/dev_drv.toml drvtable` runs of the same bench (its tt run in the full
+run above timed out at the old 20-minute limit, now 60). Unmet: vs_handover at ss and ff (bold; signoff/pending,
+doc/notes/vs-handover-dummy.md). Not built yet, and so not in the table: the calibrated pull-up and pull-down
+(rows pullup, pulldown), the model (reset_ready, lp_return, model_match), the logic and its flow, the drawn driver.
+
+![far-end eye at tt](doc/plots/eye_tt.png)
+![channel loss](doc/plots/channel_loss.png)
 
 ## Commands
 
