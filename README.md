@@ -38,7 +38,8 @@ data-path block in transistors; calibration, the logic, the model and the drawn 
 
 ## Results
 
-All figures below come from one run: `signoff run signoff/crislane.toml` on 2026-12-19 (every bench at the
+All figures below come from one run: `signoff run signoff/crislane.toml` inside `.ci/run` on a clean clone,
+2026-12-19, 1541 s wall on 8 cores (the same figures came from an earlier run in the work tree; every bench at the
 corners its row names: tt = tt, 1.20 V, 25 C; ss = ss, 1.14 V, 105 C, passives wcs; ff = ff, 1.26 V, -40 C, bcs).
 Blocks are simulated from their schematics (no layout yet); the driver carries estimated wire loads. The lane's
 driver codes come from a DC search of the real driver at the 400 mV Vs code (code 27), not yet from the calibration
@@ -55,7 +56,7 @@ loop. One bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner
 | lane power, vdd + vdda | | 5.74 mW | 5.43 mW | 6.07 mW | lane |
 | driver codes from the DC search (pull-up / pull-down) | | 23 / 14 | 42 / 22 | 14 / 10 | lane |
 | Vs mean / peak-to-peak in the lane, code 27 (target 398.4 mV) | | 406 / 13 mV | 383 / 24 mV | 417 / 27 mV | lane |
-| CPU of one lane run (220 UI) | | 1583 s | 1565 s | 1569 s | lane |
+| CPU of one lane run (220 UI) | | 1502 s | 1477 s | 1467 s | lane |
 | behavioural lane errors (behav_errors) | 0 | 0 | | | lane_behav |
 | Vs DAC smallest step, 30 mismatch samples (vs_monotonic) | >= 1 mV | 11.8 .. 12.5 | 10.7 .. 11.7 | 11.8 .. 12.6 | vsdac |
 | Vs at code 0 less 50 mV, 30 samples (vs_low) | +-25 mV | -0.5 .. +6.3 | +2.9 .. +9.7 | +0.2 .. +7.5 | vsdac |
@@ -73,9 +74,7 @@ loop. One bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner
 | pull-up / pull-down code margin from the rails (pu_code_margin, pd_code_margin) | >= 4 LSB | 9 / 14 | 6 / 9 | 6 / 10 | drvtable |
 | pull-down trimmed at code 12, worst error over codes 0..31 (pd_drift) | <= 2 Ohm | 0.29 | 0.37 | 0.47 | drvtable |
 
-Energy is a typical-corner row; the ss and ff figures in brackets are printed, not judged. The drvtable figures at
-tt and ff are from `signoff sim /tmp/run_drv/dev_drv.toml drvtable` runs of the same bench (its tt run in the full
-run above timed out at the old 20-minute limit, now 60). Unmet: vs_handover at ss and ff (bold; signoff/pending,
+Energy is a typical-corner row; the ss and ff figures in brackets are printed, not judged. Unmet: vs_handover at ss and ff (bold; signoff/pending,
 doc/notes/vs-handover-dummy.md). Not built yet, and so not in the table: the calibrated pull-up and pull-down
 (rows pullup, pulldown), the model (reset_ready, lp_return, model_match), the logic and its flow, the drawn driver.
 
