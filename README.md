@@ -90,7 +90,8 @@ doc/notes/vs-handover-dummy.md). Not built yet, and so not in the table: the cal
   committed `spice/ser2to1.spice` equals a fresh synthesis, unit tests of the bench arithmetic, then
   `signoff run signoff/crislane.toml`; it prints `signoff/pending` and ends with `make-test: N passed, N failed`.
 
-Other targets: `make lane-behav` (the behavioural lane), `make channel` (channel bench and plot), `make ser2to1`
+Other targets: `make lane-behav` (the behavioural lane; `benches/lane.py --behav --real BLOCK,...` swaps named
+leaf blocks for their transistor versions, one at a time, against the stand-ins), `make channel` (channel bench and plot), `make ser2to1`
 (regenerate the cell netlist). Each bench alone: `signoff sim signoff/crislane.toml BENCH --corner tt`.
 
 ## Tools
