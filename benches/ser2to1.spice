@@ -198,5 +198,6 @@ if nqw > 0
   echo "tcq_wclk_ps = $&tqw_ps"
 end
 echo "power_uw = $&pw"
+rusage time
 .endc
 .end

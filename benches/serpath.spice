@@ -320,5 +320,6 @@ echo "p_clkbuf_mw = $&p_ck"
 echo "p_pulsegen_mw = $&p_pg"
 echo "p_aligner_mw = $&p_al"
 echo "p_mux_mw = $&p_mx"
+rusage time
 .endc
 .end

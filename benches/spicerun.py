@@ -7,6 +7,7 @@ that the deck wrote with `wrdata`. Every failure raises: a bench never prints a 
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -109,10 +110,18 @@ def figure(name, value, fmt="{:.6g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
+def cpu_seconds():
+    """User and system CPU of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 def main(fn):
-    """Run a bench's main; on any failure say why on stderr and exit non-zero."""
+    """Run a bench's main; on any failure say why on stderr and exit non-zero. The last figure is the bench's CPU."""
     try:
         fn()
     except (SimError, subprocess.TimeoutExpired, OSError, ValueError) as e:
         print(f"bench failed: {e}", file=sys.stderr)
         sys.exit(1)
+    print(f"bench_cpu_s = {cpu_seconds():.1f}", flush=True)

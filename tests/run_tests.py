@@ -5,6 +5,7 @@ sign-off step passes on SIGNOFF PASS or SIGNOFF OPEN (everything that failed sta
 SIGNOFF FAIL or ERROR. The last line is the count: 'make-test: N passed, N failed'.
 """
 import os
+import re
 import subprocess
 import sys
 import time
@@ -45,11 +46,63 @@ def signoff():
     return ok
 
 
+RUN_DIR = "build/signoff/crislane"
+CMD_CPU = re.compile(r"^bench_cpu_s = ([0-9.eE+-]+)\s*$", re.M)
+DECK_CPU = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+CPU_BUDGET_S = 10000
+
+
+def run_cpu(folder):
+    """CPU seconds of one run folder: a command bench's own figure, else the sum of its ngspice analyses."""
+    cmd = os.path.join(folder, "command.log")
+    if os.path.exists(cmd):
+        found = CMD_CPU.findall(open(cmd, errors="replace").read())
+        return float(found[-1]) if found else None
+    total, seen = 0.0, False
+    for name in sorted(os.listdir(folder)):
+        if name.endswith(".log"):
+            for v in DECK_CPU.findall(open(os.path.join(folder, name), errors="replace").read()):
+                total += float(v)
+                seen = True
+    return total if seen else None
+
+
+def cpu_table(root=RUN_DIR):
+    """CPU by bench over every run folder of the sign-off run; False when a run's CPU can't be read."""
+    if not os.path.isdir(root):
+        print(f"CPU table: {root} does not exist", flush=True)
+        return False
+    by_bench, unread = {}, []
+    for folder, dirs, files in os.walk(root):
+        if "command.log" not in files and "run.log" not in files:
+            continue
+        parts = os.path.relpath(folder, root).split(os.sep)
+        bench = parts[1] if parts[0] == "spec" and len(parts) > 1 else "/".join(parts[:2])
+        cpu = run_cpu(folder)
+        if cpu is None:
+            unread.append(os.path.relpath(folder, root))
+            continue
+        runs, total = by_bench.get(bench, (0, 0.0))
+        by_bench[bench] = (runs + 1, total + cpu)
+    print("== CPU by bench (sign-off run, every corner and sample)", flush=True)
+    print(f"{'bench':<32} {'runs':>5} {'CPU-s':>9}")
+    for bench, (runs, total) in sorted(by_bench.items(), key=lambda kv: -kv[1][1]):
+        print(f"{bench:<32} {runs:>5} {total:>9.0f}")
+    whole = sum(t for _, t in by_bench.values())
+    print(f"{'sum':<32} {'':>5} {whole:>9.0f}  (budget {CPU_BUDGET_S})", flush=True)
+    for u in unread:
+        print(f"CPU not readable: {u}", flush=True)
+    if whole > CPU_BUDGET_S:
+        print(f"CPU table: the sign-off run took {whole:.0f} CPU-s, over {CPU_BUDGET_S}", flush=True)
+    return not unread and whole <= CPU_BUDGET_S
+
+
 def main():
     os.chdir(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     t0 = time.time()
     results = [run(n, c) for n, c in STEPS]
     results.append(signoff())
+    results.append(cpu_table())
     print("== signoff/pending: every unmet figure and every part not built yet", flush=True)
     try:
         print(open("signoff/pending").read(), end="", flush=True)

@@ -1,0 +1,47 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+import run_tests  # noqa: E402
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write(text)
+
+
+def test_command_and_deck_runs_are_summed_by_bench(tmp_path, capsys):
+    root = str(tmp_path)
+    write(f"{root}/spec/lane/tt/command.log", "eye_mv = 250\nbench_cpu_s = 600.25\n")
+    write(f"{root}/spec/lane/ss/command.log", "bench_cpu_s = 20\nbench_cpu_s = 650.0\n")
+    write(f"{root}/spec/vsdac/tt/s1/run.log", "Total analysis time (seconds) = 2.5\n")
+    write(f"{root}/spec/vsdac/tt/s2/run.log", "Total analysis time (seconds) = 7.5\n"
+          "Total analysis time (seconds) = 1\n")
+    assert run_tests.cpu_table(root)
+    out = capsys.readouterr().out
+    rows = {ln.split()[0]: ln.split()[1:] for ln in out.splitlines() if ln and ln.split()[0] in ("lane", "vsdac", "sum")}
+    assert rows["lane"] == ["2", "1250"]
+    assert rows["vsdac"] == ["2", "11"]
+    assert rows["sum"][0] == "1261"
+
+
+def test_a_run_without_its_cpu_fails(tmp_path, capsys):
+    root = str(tmp_path)
+    write(f"{root}/spec/lane/tt/command.log", "eye_mv = 250\n")
+    assert not run_tests.cpu_table(root)
+    assert "CPU not readable: spec/lane/tt" in capsys.readouterr().out
+
+
+def test_garbled_figure_is_not_read(tmp_path):
+    write(f"{tmp_path}/command.log", "bench_cpu_s = fast\n")
+    assert run_tests.run_cpu(str(tmp_path)) is None
+
+
+def test_over_budget_fails(tmp_path):
+    write(f"{tmp_path}/spec/lane/tt/command.log", "bench_cpu_s = 10001\n")
+    assert not run_tests.cpu_table(str(tmp_path))
+
+
+def test_missing_folder_fails(tmp_path):
+    assert not run_tests.cpu_table(str(tmp_path / "none"))

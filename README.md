@@ -8,10 +8,9 @@ drives a ground-referenced differential pair through a segmented NMOS voltage-mo
 bits) so that their impedance can be trimmed to 50 Ohm at every Vs code. It ports the published 1.8 V, 2 Gb/s
 transmitter described in "A 2-Gb/s SLVS Transmitter for MIPI D-PHY" (title in translation) to 1.2 V.
 
-The requirements are the specification's (`../shared/specification.md`, held in the locked
-`signoff/crislane.limits.toml`). This release is the first milestone: the whole lane at the typical corner, every
-data-path block in transistors; calibration, the logic, the model and the drawn driver come next
-(`signoff/pending` lists every part not built and every figure not met).
+The requirements are held in the locked `signoff/crislane.limits.toml`; the design facts are in `doc/design.md`
+and the review findings with the runs that answer them in `doc/design_review.rst`. `signoff/pending` lists every part
+not built and every figure not met.
 
 ## Block diagram
 
