@@ -1,5 +1,5 @@
-* chan15: 15 cm of coupled 100 Ohm differential board-and-flex trace, the lane's bench channel (architecture.md,
-* block diagram: txp/txm --> chan15 --> 100R RX). A bench element: no process corner moves it.
+* chan15: 15 cm of coupled 100 Ohm differential board-and-flex trace, the lane's bench channel
+* (txp/txm to the far-end 100 Ohm receiver). A bench element: no process corner moves it.
 *
 *   chan15       inp inm outp outm   the trace with 200 fF of pad+ESD capacitance at each of its four ends
 *   chan15_trace inp inm outp outm   the trace alone (the channel bench measures its loss here)

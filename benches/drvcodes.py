@@ -1,24 +1,8 @@
-"""Driver code search by DC simulation of the real predrv + slvs_drv at the bench's corner.
-
-Pull-up: d = 1, pad forced to 3/4 Vs, R = (Vs - Vpad) / I.  Pull-down: d = 0, pad forced to 1/4 Vs, R = Vpad / I.
-I is the pad current, so R holds the transistors, the series rppd and the x-node wiring, as the lane sees them.
-Every code is swept in one ngspice run: a DC sweep of a code source whose bits drive the predriver's enable pins
-through behavioural sources of the bench, nested in a sweep of the Vs code, so the real gating sets the gates.
-The code nearest 50 Ohm is chosen, as the calibration's round-to-nearest SAR does. A sweep that does not bracket 50 Ohm (code 0 below it or the top code above it) raises SimError.
-
-Runs inside a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST with cells predrv and slvs_drv, SIGNOFF_DIR).
-
-API:  find_codes(vs_volts, pd_trim_vs=None) -> dict(pu=, pd=, rpu_ohm=, rpd_ohm=)
-      code_table() -> 32 rows, one a Vs code (pull-down trimmed once at code 12, pull-up per code)
-CLI:  python3 benches/drvcodes.py --vs 0.3984     prints pu, pd, rpu_ohm, rpd_ohm
-      python3 benches/drvcodes.py --table         prints the table as '#' lines, then pu_margin_lsb,
-                                                  pd_margin_lsb, rpu_worst_err_ohm, rpd_worst_err_ohm,
-                                                  rpu_half_lsb_ohm, rpd_half_lsb_ohm (quantisation bounds)
-A full table (3072 operating points) takes about 4 CPU-minutes a corner; find_codes about 10 s.
-"""
 import argparse
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun as sr  # noqa: E402
@@ -26,15 +10,22 @@ import spicerun as sr  # noqa: E402
 VS0 = 0.050          # Vs at code 0 (V)
 VS_LSB = 0.012903    # Vs step (V)
 VS_CODES = 32
-PD_TRIM_CODE = 12    # architecture: the pull-down is trimmed once, at Vs code 12 (205 mV, R2)
+PD_TRIM_CODE = 12    # the pull-down is trimmed once, at Vs code 12 (205 mV, design review R2)
 PU_BITS, PD_BITS = 6, 5
 PU_TOP, PD_TOP = 2 ** PU_BITS - 1, 2 ** PD_BITS - 1
 TARGET = 50.0
+PAD_SHARE = {"pu": 0.75, "pd": 0.25}   # the pad sits at 3/4 Vs (d = 1) or 1/4 Vs (d = 0) into the 100 Ohm load
 
 
 def vs_of_code(code):
     return VS0 + VS_LSB * code
 
+
+def _vsc_of(vs):
+    return (vs - VS0) / VS_LSB
+
+
+# DECK
 
 def _deck(runs):
     """A deck of DC sweeps over a code-weighted source. vcode (0..top) sets the predriver's enable pins through
@@ -60,6 +51,7 @@ def _deck(runs):
         "bpad padf 0 v = v(kpad) * v(vs)",
         "vmeas pad padf 0",
     ]
+
     # bit k of the code: floor(code / 2^k) mod 2, code an integer-valued DC sweep (0.25 guards the rounding)
     for k in range(PU_BITS):
         lines.append(f"be_pu{k} en_pu{k} 0 v = {v} * (floor(v(code) / {2 ** k} + 0.25 / {2 ** k})"
@@ -71,11 +63,12 @@ def _deck(runs):
         f"xdrv {gpu} {gpd} vs pad 0 slvs_drv",
         ".control",
     ]
+
     files = []
     for kind, tag, lo, hi in runs:
         up = kind == "pu"
         top = PU_TOP if up else PD_TOP
-        lines += [f"alter vd = {v if up else 0.0}", f"alter vkpad = {0.75 if up else 0.25}"]
+        lines += [f"alter vd = {v if up else 0.0}", f"alter vkpad = {PAD_SHARE[kind]}"]
         if lo == hi:
             lines += [f"alter vvsc = {lo:.9g}", f"dc vcode 0 {top} 1"]
         else:
@@ -85,6 +78,46 @@ def _deck(runs):
         files.append((kind, tag, lo, hi, top, f))
     lines += [".endc", ".end", ""]
     return "\n".join(lines), files
+
+
+# SWEEP RESULTS
+
+def resistance(kind, vs, vpad, ipad, where):
+    """Driver resistance from the forced pad: pull-up (Vs - Vpad) / I, pull-down Vpad / -I.
+
+    I is the pad current through vmeas (positive out of the driver), so R holds the transistors, the series rppd
+    and the x-node wiring as the lane sees them.
+    """
+    if kind == "pu":
+        if ipad <= 0:
+            raise sr.SimError(f"{where}: pull-up sources no pad current")
+        return (vs - vpad) / ipad
+    if ipad >= 0:
+        raise sr.SimError(f"{where}: pull-down sinks no pad current")
+    return vpad / -ipad
+
+
+def sweep_points(kind, lo, hi, top, columns, where):
+    """{(vs_code, code): (vs, ohms)} from one sweep's wrdata columns (code, vs, pad, pad current).
+
+    The points must come in sweep order, every code at each Vs code from lo to hi, or the file is rejected.
+    """
+    code, vs, vpad, ipad = (np.asarray(c, dtype=float) for c in columns)
+    nvs = int(round(hi - lo)) + 1
+    n = nvs * (top + 1)
+    if not (len(code) == len(vs) == len(vpad) == len(ipad) == n):
+        raise sr.SimError(f"{where} holds {len(code)} points, expected {n}")
+    if not all(np.all(np.isfinite(c)) for c in (code, vs, vpad, ipad)):
+        raise sr.SimError(f"{where} holds a value that is not finite")
+
+    out = {}
+    for j in range(n):
+        c, vsc = int(round(code[j])), lo + j // (top + 1)
+        if c != j % (top + 1) or abs(vs[j] - vs_of_code(vsc)) > 1e-6:
+            raise sr.SimError(f"{where} point {j} is code {code[j]} at Vs {vs[j]}, out of sweep order")
+        r = resistance(kind, vs[j], vpad[j], ipad[j], f"{where}: code {c} at Vs {vs[j]:.4f} V")
+        out[(vsc, c)] = (vs[j], r)
+    return out
 
 
 def _sweep(runs, name):
@@ -97,25 +130,16 @@ def _sweep(runs, name):
     sr.run(deck, name, d=d)
     res = {}
     for kind, tag, lo, hi, top, f in files:
-        _, (code, vs, vpad, ip) = sr.wrdata(os.path.join(d, f), 4)
-        nvs = int(round(hi - lo)) + 1
-        if len(code) != nvs * (top + 1):
-            raise sr.SimError(f"{name}: {f} holds {len(code)} points, expected {nvs * (top + 1)}")
-        for j in range(len(code)):
-            c, vsc = int(round(code[j])), lo + j // (top + 1)
-            if c != j % (top + 1) or abs(vs[j] - (VS0 + VS_LSB * vsc)) > 1e-6:
-                raise sr.SimError(f"{name}: {f} point {j} is code {code[j]} at Vs {vs[j]}, out of sweep order")
-            if kind == "pu":
-                if ip[j] <= 0:
-                    raise sr.SimError(f"{name}: pull-up code {c} at Vs {vs[j]:.4f} V sources no pad current")
-                r = (vs[j] - vpad[j]) / ip[j]
-            else:
-                if ip[j] >= 0:
-                    raise sr.SimError(f"{name}: pull-down code {c} at Vs {vs[j]:.4f} V sinks no pad current")
-                r = vpad[j] / (-ip[j])
-            res[(kind, tag, vsc, c)] = (vs[j], r)
+        path = os.path.join(d, f)
+        if not os.path.exists(path):
+            raise sr.SimError(f"{name}: ngspice wrote no {f}")
+        _, columns = sr.wrdata(path, 4)
+        for (vsc, c), point in sweep_points(kind, lo, hi, top, columns, f"{name}: {f}").items():
+            res[(kind, tag, vsc, c)] = point
     return res
 
+
+# CODE CHOICE
 
 def _nearest(kind, vs, rs, top):
     """Code nearest 50 Ohm from R[code] (code 0..top); 50 Ohm must lie between code 0 and the top code."""
@@ -126,17 +150,26 @@ def _nearest(kind, vs, rs, top):
     if nonmono:
         print(f"drvcodes: {kind} at Vs = {vs * 1e3:.1f} mV not monotonic at codes {nonmono[:8]}",
               file=sys.stderr)
+
+    # round to nearest, as the calibration's final half-unit decision does
     best = min(range(top + 1), key=lambda c: abs(rs[c] - TARGET))
     return best, rs[best]
 
 
-def _vsc_of(vs):
-    return (vs - VS0) / VS_LSB
+def _half_step(rs):
+    """Half the step between the two codes that bracket 50 Ohm: the most a round-to-nearest code can miss by."""
+    for c in range(len(rs) - 1):
+        if rs[c] >= TARGET >= rs[c + 1]:
+            return (rs[c] - rs[c + 1]) / 2
+    raise sr.SimError("no pair of codes brackets 50 Ohm")
 
 
 def find_codes(vs_volts, pd_trim_vs=None):
-    """Codes nearest 50 Ohm at Vs = vs_volts. The pull-down code is searched at pd_trim_vs if given (the
-    architecture trims it once at code 12), else at vs_volts; rpd_ohm is its resistance at vs_volts."""
+    """Codes nearest 50 Ohm at Vs = vs_volts, as dict(pu, pd, rpu_ohm, rpd_ohm).
+
+    The pull-down code is searched at pd_trim_vs if given (trimmed once, at Vs code 12), else at vs_volts; rpd_ohm
+    is its resistance at vs_volts.
+    """
     vs = float(vs_volts)
     if not (0.0 < vs < 1.0):
         raise sr.SimError(f"Vs = {vs} V is outside the driver's range")
@@ -146,12 +179,15 @@ def find_codes(vs_volts, pd_trim_vs=None):
     if pd_trim_vs is not None:
         runs.append(("pd", 1, a, a))
     r = _sweep(runs, f"drvcodes_{vs * 1e4:.0f}")
+
     pu, rpu = _nearest("pull-up", vs, [r[("pu", 0, a, c)][1] for c in range(PU_TOP + 1)], PU_TOP)
     pd, rpd = _nearest("pull-down", vpd, [r[("pd", 0, b, c)][1] for c in range(PD_TOP + 1)], PD_TOP)
     if pd_trim_vs is not None:
         rpd = r[("pd", 1, a, pd)][1]
     return dict(pu=pu, pd=pd, rpu_ohm=rpu, rpd_ohm=rpd)
 
+
+# CODE TABLE
 
 def code_table():
     """One ngspice run over every Vs code: the pull-up code nearest 50 Ohm per code, the pull-down code trimmed at
@@ -171,16 +207,27 @@ def code_table():
     return rows
 
 
-def _half_step(rs):
-    """Half the step between the two codes that bracket 50 Ohm: the most a round-to-nearest code can miss by."""
-    for c in range(len(rs) - 1):
-        if rs[c] >= TARGET >= rs[c + 1]:
-            return (rs[c] - rs[c + 1]) / 2
-    raise sr.SimError("no pair of codes brackets 50 Ohm")
+def table_figures(rows):
+    """Margins from the rails, worst distances from 50 Ohm and quantisation bounds over a code table."""
+    if len(rows) != VS_CODES or [w["vs_code"] for w in rows] != list(range(VS_CODES)):
+        raise sr.SimError(f"the code table must hold Vs codes 0..{VS_CODES - 1} in order")
+    if len({w["pd"] for w in rows}) != 1:
+        raise sr.SimError("the pull-down code is not held over the Vs codes")
+    pd = rows[0]["pd"]
+    return {
+        "pu_margin_lsb": min(min(w["pu"], PU_TOP - w["pu"]) for w in rows),
+        "pd_margin_lsb": min(pd, PD_TOP - pd),
+        "rpu_worst_err_ohm": max(abs(w["rpu_ohm"] - TARGET) for w in rows),
+        "rpd_worst_err_ohm": max(abs(w["rpd_ohm"] - TARGET) for w in rows),
+        "rpu_half_lsb_ohm": max(w["rpu_half_lsb_ohm"] for w in rows),
+        "rpd_half_lsb_ohm": rows[PD_TRIM_CODE]["rpd_half_lsb_ohm"],
+    }
 
+
+# COMMAND LINE
 
 def _cli():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Driver codes nearest 50 Ohm by DC search of predrv and slvs_drv")
     g = ap.add_mutually_exclusive_group(required=True)
     g.add_argument("--vs", type=float, help="Vs in volts")
     g.add_argument("--table", action="store_true", help="all 32 Vs codes")
@@ -192,7 +239,9 @@ def _cli():
         sr.figure("rpu_ohm", c["rpu_ohm"], "{:.3f}")
         sr.figure("rpd_ohm", c["rpd_ohm"], "{:.3f}")
         return
+
     rows = code_table()
+    figs = table_figures(rows)
     print(f"# drvcodes table, corner {sr.corner()}: pull-down trimmed at Vs code {PD_TRIM_CODE} "
           f"(code {rows[0]['pd']}), pull-up nearest 50 Ohm per Vs code")
     print("# half_lsb: half the step between the two codes that bracket 50 Ohm at that Vs (quantisation bound)")
@@ -201,13 +250,10 @@ def _cli():
         print(f"# {w['vs_code']:7d}  {w['vs_mv']:6.1f}  {w['pu']:4d}  {w['rpu_ohm']:7.3f}  {w['rpu_half_lsb_ohm']:8.3f}"
               f"  {w['pd']:3d}  {w['rpd_ohm']:7.3f}  {w['pd_wanted']:9d}  {w['rpd_half_lsb_ohm']:8.3f}")
     sys.stdout.flush()
-    sr.figure("pu_margin_lsb", min(min(w["pu"], PU_TOP - w["pu"]) for w in rows), "{:d}")
-    pd = rows[0]["pd"]
-    sr.figure("pd_margin_lsb", min(pd, PD_TOP - pd), "{:d}")
-    sr.figure("rpu_worst_err_ohm", max(abs(w["rpu_ohm"] - TARGET) for w in rows), "{:.3f}")
-    sr.figure("rpd_worst_err_ohm", max(abs(w["rpd_ohm"] - TARGET) for w in rows), "{:.3f}")
-    sr.figure("rpu_half_lsb_ohm", max(w["rpu_half_lsb_ohm"] for w in rows), "{:.3f}")
-    sr.figure("rpd_half_lsb_ohm", rows[PD_TRIM_CODE]["rpd_half_lsb_ohm"], "{:.3f}")
+    for k in ("pu_margin_lsb", "pd_margin_lsb"):
+        sr.figure(k, figs[k], "{:d}")
+    for k in ("rpu_worst_err_ohm", "rpd_worst_err_ohm", "rpu_half_lsb_ohm", "rpd_half_lsb_ohm"):
+        sr.figure(k, figs[k], "{:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,3 @@
-"""Device count of the segmented driver half, slvs_drv (bench drvsize; the specification's limit is 150 devices).
-
-Reads the netlist that signoff hands the bench ($SIGNOFF_NETLIST) and counts the drawn devices inside
-`.subckt slvs_drv`: kit transistors, resistors and capacitors, each multiplier copy (m) and each gate finger (ng)
-counted as one device. Ideal capacitors are estimated wire loads, which the lane conventions allow only when marked
-`* wire load estimate` beside them; signoff drops comments from the netlist, so the marks are read from the block's
-source, spice/slvs_drv.spice, and matched by element name. Wire loads are excluded from the count and printed
-separately. Anything else (an unmarked ideal element, a sub-block that is not a kit device, a parameter that is not
-a plain number, a missing subcircuit) stops the bench with an error: a count is never guessed.
-
-Prints:  devices = N    wireloads = N
-"""
 import os
 import re
 import sys
@@ -75,7 +63,7 @@ def subckt_body(lines, name):
 
 
 def marked_wire_loads(path):
-    """Names of the ideal capacitors marked '* wire load estimate' (inline, or on the comment line above)."""
+    """Names of the ideal capacitors marked 'wire load estimate' (inline, or on the comment line above)."""
     if not os.path.exists(path):
         raise sr.SimError(f"{path} is missing: the wire-load marks cannot be read")
     names, prev_comment = set(), ""
@@ -93,7 +81,7 @@ def marked_wire_loads(path):
     return names
 
 
-def params(tokens, where):
+def params(tokens):
     p = {}
     for t in tokens:
         if "=" not in t:
@@ -114,6 +102,11 @@ def count_of(p, key, where):
 
 
 def count(netlist_text, marks):
+    """Kit devices in the cell, each multiplier copy (m) and gate finger (ng) counted as one, and marked wire loads.
+
+    Ideal capacitors are allowed only as wire-load estimates and are left out of the count. Anything else that is
+    not a kit device stops the count, so a count is never guessed.
+    """
     devices, wires, kinds = 0, 0, {}
     for s, _ in subckt_body(logical_lines(netlist_text), CELL):
         if s.startswith("."):
@@ -123,7 +116,7 @@ def count(netlist_text, marks):
         if kind == "x":
             pos = [t for t in f[1:] if "=" not in t]
             model = pos[-1].lower()
-            p = params(f[1:], name)
+            p = params(f[1:])
             if model in KIT_MOS:
                 n = count_of(p, "m", name) * count_of(p, "ng", name)
             elif model in KIT_PASSIVE:
@@ -139,14 +132,20 @@ def count(netlist_text, marks):
     return devices, wires, kinds
 
 
-def main():
-    path = sr.env("SIGNOFF_NETLIST")
-    if not os.path.exists(path):
-        raise sr.SimError(f"SIGNOFF_NETLIST {path} does not exist")
-    marks = marked_wire_loads(os.path.join(sr.ROOT, "spice", f"{CELL}.spice"))
-    devices, wires, kinds = count(open(path).read(), marks)
+def measure(netlist_path, source_path):
+    if not os.path.exists(netlist_path):
+        raise sr.SimError(f"SIGNOFF_NETLIST {netlist_path} does not exist")
+    marks = marked_wire_loads(source_path)
+    devices, wires, kinds = count(open(netlist_path).read(), marks)
     if devices == 0:
         raise sr.SimError(f"{CELL} holds no kit device")
+    return devices, wires, kinds
+
+
+def main():
+    # signoff drops comments from the netlist, so the wire-load marks are read from the block's own source
+    source = os.path.join(sr.ROOT, "spice", f"{CELL}.spice")
+    devices, wires, kinds = measure(sr.env("SIGNOFF_NETLIST"), source)
     print("drvsize: " + ", ".join(f"{k} {v}" for k, v in sorted(kinds.items())), file=sys.stderr)
     sr.figure("devices", devices, "{:d}")
     sr.figure("wireloads", wires, "{:d}")

@@ -15,5 +15,5 @@ coefficient (-950 ppm/K) falls at 105 C (ss) and rises at -40 C (ff), against th
 moves about +-5 % over the corners. slvs_drv uses rppd 5.7 um x 0.5 um. The replica must keep the same length (only
 the width scales) to keep the same head share and thus the same spread.
 
-Runs: DC code tables, `signoff sim /tmp/run_drv/dev_drv.toml drvtable --corner ff` and `--corner ss`, before and
-after the change (private configuration as in drv-series-rppd.md).
+Runs: the drvtable bench at ff and ss on the schematic, before and after the change, from a scratch configuration
+that is not kept. The final block repeats with `signoff sim signoff/crislane.toml drvtable --corner ff` (and ss).

@@ -1,7 +1,8 @@
 # slvs_drv: a 40 % series rppd left no room for the pull-up's code range
 
 ## Failure
-The architecture planned a series rppd of about 40 % of the 50 Ohm (Rs about 20 Ohm) between node x and the pad.
+The driver was first sized with a series rppd of about 40 % of the 50 Ohm (Rs about 20 Ohm) between node x and
+the pad.
 With it, the 6-bit pull-up could not hold both design targets at once: needed codes at least 4 LSB from either rail
 at every corner and Vs code, and half an LSB at most 1.5 Ohm.
 
@@ -23,5 +24,6 @@ The cost is transistor width (pull-up 291 um, pull-down 88 um) and so predriver 
 A first sizing from 1 um wide test units predicted a larger span than the real 4.55 um units show (narrow-width
 effect); the final sizes come from the full-block code search, benches/drvcodes.py --table.
 
-Runs: `signoff sim /tmp/run_drv/dev_drv.toml drvtable --corner tt|ss|ff` (a private copy of signoff/crislane.toml
-with the bench `drvtable = python3 benches/drvcodes.py --table`, cells predrv and slvs_drv).
+Runs: the drvtable bench (`python3 benches/drvcodes.py --table`, cells predrv and slvs_drv) at tt, ss and ff on
+the schematic, from a scratch configuration that is not kept while the block changed. The final block repeats with
+`signoff sim signoff/crislane.toml drvtable --corner tt` (and ss, ff).
