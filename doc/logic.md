@@ -1,0 +1,213 @@
+# Lane logic
+
+The lane's logic is synthesisable SystemVerilog in rtl/, one module a file, clocked by TxWordClkHS (wclk,
+156.25 MHz, 6.4 ns). The top, lane_ctrl, faces the core with the D-PHY PPI names and faces the analog blocks with
+the lane pins. Reset is asynchronous in and synchronous out: rstn clears every flop at once, and a two-flop
+synchroniser releases them on wclk. The 2:1 stage holds wclk low while rstn is low, so nothing in the logic relies
+on a clock during reset.
+
+| module | function |
+|---|---|
+| lane_ctrl | top: reset synchroniser, code multiplexers, instances |
+| seq | mode and wake sequencer, LP line states, regulator and load enables |
+| zcal | comparator auto-zero, pull-down and pull-up SARs, the 32 x 6 pull-up table |
+| hsframe | HS-zero words, the sync word, payload, trail words |
+| prbs7 | PRBS7 generator (x^7 + x^6 + 1), 16 bits a clock, bit 0 first |
+| regs | register block |
+| prbs7_check | PRBS7 checker with a saturating error counter (receive side) |
+| bytealign | sync search at any bit offset and word re-alignment (receive side) |
+
+prbs7_check and bytealign are not part of lane_ctrl. They are the receive side of a PRBS link and are used by the
+testbench at the far end of the lane model.
+
+## Sequencer
+
+After reset the sequencer calibrates and then waits in STOP. A request from the core takes the lane through the
+D-PHY start of transmission, and the fall of TxRequestHS ends the burst with the trail. The line outputs, hs_en,
+reg_en and reg_ld are flops that change on the wclk edge where the state changes.
+
+| state | line | reg_en | reg_ld | hs_en | length | next |
+|---|---|---|---|---|---|---|
+| RESET | LP-11 | 0 | 0 | 0 | 1 wclk | CAL |
+| CAL | LP-11 | 1 | 1 | 0 | calibration | STOP |
+| STOP | LP-11 | held (below) | 0 | 0 | until a request | HS-RQST, ESC or CAL |
+| HS-RQST | LP-01 | 1 | 1 | 0 | wait - LP00 | BRIDGE |
+| BRIDGE | LP-00 | 1 | 1 | 0 | LP00 - 2 | HS-PREP |
+| HS-PREP | LP-00 | 1 | 1 | 0 | 2 wclk | HS-ZERO |
+| HS-ZERO | HS-0 | 1 | 0 | 1 | ZERO_LEN (>= 24) | HS-SYNC |
+| HS-SYNC | sync word | 1 | 0 | 1 | 1 wclk | HS-DATA or HS-TRAIL |
+| HS-DATA | payload | 1 | 0 | 1 | while TxRequestHS | HS-TRAIL |
+| HS-TRAIL | trail | 1 | 0 | 1 | TRAIL_LEN (>= 12) | STOP |
+| ESC | escape entry, ULPS command | 0 | 0 | 0 | 20 LPX | ULPS |
+| ULPS | LP-00 | 0 | 0 | 0 | while TxUlpsEsc | WAKE |
+| WAKE | LP-10 | 0 | 0 | 0 | WAKE x 64 wclk | STOP |
+
+The wait from the edge that takes the request to the edge that raises hs_en is VS_WAIT (at least 32 wclk,
+205 ns, longer than the 200 ns Vs settling limit) or, when Vs is held, LP_WAIT (16 wclk, 102 ns by default). reg_en
+and reg_ld rise at the request, so Vs settles under LP-01 and LP-00, and hs_en rises on the same edge that drops
+reg_ld. LP-01 always lasts at least LPX and LP-00 lasts LP00 (7 to 13 wclk, inside the 40 ns + 4 UI to
+85 ns + 6 UI window).
+
+The framer is told the next state, so its word register changes on the same edge as the state. A burst on the line
+is therefore ZERO_LEN zero words with hs_en high, the word 0xB800 (a last zero byte, then 0xB8 sent LSB first), the
+payload and the trail. TxReadyHS is high from the HS-SYNC edge while TxRequestHS is high, so the first payload word
+follows the sync word with no gap. The trail repeats the inverse of the last payload bit. Its floor of 12 words
+leaves at least 60 ns + 4 UI on the line after the serial path's latency of about one word.
+
+Codes change only outside HS. The applied Vs code takes the register's value only in RESET, STOP, ESC, ULPS and
+WAKE, and the pull-up code is the table entry of the applied code, so neither moves from the request to the end of
+the trail.
+
+### Vs through STOP
+
+With KEEP_VS set (the default) the regulator stays enabled in STOP once calibrated. Vs then counts as held after a
+burst has run at the present code, and the next request waits only LP_WAIT. Any code change, ULPS, a
+recalibration or a disabled regulator clears the held state, and the next request waits the full VS_WAIT. We do not
+count Vs as held after a quiet spell in STOP. With the dummy load off the pass device cannot pull Vs down to a lower
+code, so only a burst at load proves Vs. KEEP_LOAD also keeps the dummy on in STOP, which holds Vs at its HS load
+at the cost of about 2 mA.
+
+### ULPS
+
+TxUlpsEsc in STOP starts the escape entry (LP-10, LP-00, LP-01, LP-00), then the ULPS command 0x1E in spaced
+one-hot (LP-10 for a one, LP-01 for a zero, each followed by LP-00), each phase LPX long. In ULPS the line is LP-00
+and the regulator, replica and comparator are off. The table and pull-down code are held. When TxUlpsEsc falls the
+line shows Mark-1 (LP-10) for WAKE x 64 wclk (1 ms by default) before STOP.
+
+### Faults
+
+Every wait is a count, so the sequencer never waits on the analog blocks. Calibration has its own limits (below).
+With vs_timeout set the lane stays in STOP with the regulator off and refuses HS requests until a recalibration
+succeeds. With cal_err set the lane still runs HS on the codes clamped at the rail, and the status register tells
+which path and Vs code failed first.
+
+## Calibration
+
+zcal runs the Vs codes in the order 12, 0, 1, ..., 11, 13, ..., 31. The pull-down is trimmed once at code 12
+(205 mV), before any pull-up, because the pull-up's source sits at the node that the pull-down sets. At each code:
+
+- The comparator is auto-zeroed. cal_az shorts its inputs at the common mode of the comparison that follows, and a
+  7-bit trim SAR runs from 64, one comparison a bit every 2 wclk (the trim needs no replica settling). q = 1 means
+  the trim is above the offset, so the bit is cleared.
+- The trim then takes a rounding decision at T + 1/2. The trim alternates between T and T + 1 over the comparisons
+  of the count, and the sign of the count of ones against half the count decides. The comparator's own noise
+  (about one trim step) acts as the dither. Without noise the count ties and T is kept.
+- At code 12 only, a Vs-present check follows (below), then the 5-bit pull-down SAR with the pull-up at code 32.
+- The 6-bit pull-up SAR starts once VS_STEP wclk have passed since the Vs code changed. The trim SAR runs in that
+  time, because its inputs are shorted and its result barely moves with the common mode.
+- In both replica SARs q = 1 means the path's resistance is still too high, so the bit is kept. The last decision
+  is taken with cal_half high at the SAR result plus half a unit. If it is still too high the code rounds up.
+- Each replica comparison waits SETTLE wclk (2, 12.8 ns, 4.7 time constants of the 2.7 ns input settling) after a
+  code change before cmp_ck rises. q is taken one wclk later, as cmp_ck falls, and a repeat follows every 2 wclk.
+
+Decisions at codes 8 to 31 take one comparison for the upper bits and the majority of 3 for the last two bits of
+each SAR. The rounding decisions take one comparison for the pull-up and pull-down and two for the trim. At codes 0
+to 7 the last two bits and the rounding of both SARs take the sign of a count of COUNT_LOW comparisons (8 by default,
+8 to 16), because the pull-up comparison moves only about 0.17 mV per Ohm at 50 mV.
+
+cal_err comes only from explicit comparisons at the rails. A pull-up or pull-down SAR that ends at full scale
+compares again at full scale with the half unit on, and one that ends at zero compares again at zero with the half
+unit off. Each takes the majority of 3 (the count at codes 0 to 7). A result that is still too high at full scale,
+or still too low at zero, sets cal_err, and the code stays at that rail.
+
+A swapped pair checks the loop's sense after the pull-down SAR and after the pull-up SAR at Vs codes 0, 12 and 31,
+the ends and middle of the common-mode range. The sense does not move with Vs, so the other codes skip it. With
+cal_swap high, the comparator is asked at the result plus and minus SWAP_LSB (4 LSB, doubled at codes 0 to 7). It
+must answer 1 and 0. A disagreement sets the sense_err status bit and counts in ERRORS, and it never sets cal_err.
+The distance is wider than the 2 LSB of the plan because this driver's LSB is about 0.5 Ohm, so at 2 LSB the check
+is decided by noise at low Vs.
+
+The Vs-present check runs after the first auto-zero. With the pull-down at code 0, the trim is moved VS_MARGIN steps
+(2 mV) below and then above the auto-zeroed value, and the same is repeated at code 31. Vs is present when any of the
+four answers shows the input beyond the margin in its direction (majority of 3 each). A missing Vs leaves every
+comparison at the offset. A failed check waits VS_WAIT again and repeats the auto-zero, up to VS_TRIES times, then
+sets vs_timeout and ends in STOP. A watchdog of WATCHDOG x 256 wclk (105 us by default) ends a calibration that
+overruns in the same way and sets its own status bit.
+
+### Calibration time
+
+The count is fixed by the registers and does not depend on the comparator's answers, except where a rail or
+Vs-present comparison adds its own. With the default registers the testbench measures these counts from the
+release of the synchronised reset.
+
+| part | wclk | us |
+|---|---|---|
+| reset release to the first code | 2 | 0.01 |
+| code 12 (full Vs wait, Vs check, pull-down, pull-up, swap checks) | 164 | 1.05 |
+| code 0 (full Vs wait after the step down, swap check) | 162 | 1.04 |
+| codes 1 to 7, each | 122 to 124 | 0.79 |
+| codes 8 to 11 and 13 to 30, each | 56 to 58 | 0.36 |
+| code 31 (swap check) | 63 | 0.40 |
+| whole calibration | 2508 | 16.05 |
+
+With TxRequestHS held from reset, TxReadyHS rises 16.43 us after rstn (the model's wclk starts three CLK[7] edges
+after rstn, and the first burst takes the full 32-wclk wait and 24 zero words).
+
+## Registers
+
+The register bus is synchronous to wclk. A write takes effect on the edge where reg_wr is high, and reg_rdata is a
+combinational read of reg_addr. Every count is clamped at write to its floor, so a read returns the value in use.
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0x00 | CTRL | 0 recalibrate (reads 0), 1 PRBS payload, 2 KEEP_VS, 3 KEEP_LOAD, 4 swap check, 5 trim sense inverted | 0x0014 | RW |
+| 0x01 | VS_CODE | 4:0 Vs code, applied outside HS | 27 | RW |
+| 0x02 | STATUS | 0 cal_done, 1 cal_err, 2 vs_timeout, 3 sense_err, 4 trim at a rail, 5 watchdog, 6 calibrating, 7 Vs held, 11:8 state, 12 first rail error on the pull-down | - | RO |
+| 0x03 | PD_CODE | 4:0 pull-down code, 12:8 Vs code of the first rail error | 16 | RO |
+| 0x04 | ERRORS | 7:0 swap-check disagreements, 15:8 Vs time-outs (saturating) | 0 | RO |
+| 0x08 | VS_WAIT | 7:0 wclk, full Vs wait (floor 32) | 32 | RW |
+| 0x09 | LP_WAIT | 7:0 wclk, wait with Vs held (floor LPX + LP00) | 16 | RW |
+| 0x0A | VS_STEP | 7:0 wclk, Vs code step to the first pull-up comparison | 24 | RW |
+| 0x0B | SETTLE | 3:0 wclk, replica code change to cmp_ck (floor 1) | 2 | RW |
+| 0x0C | COUNT_LOW | 4:0 comparisons a decision at Vs codes 0 to 7 (8 to 16) | 8 | RW |
+| 0x0D | VS_CHECK | 5:0 margin in trim steps, 11:8 tries (1 to 14) | 0x0810 | RW |
+| 0x0E | HS_LEN | 7:0 HS-zero words (floor 24), 15:8 trail words (floor 12) | 0x0C18 | RW |
+| 0x0F | LP_LEN | 3:0 LPX (floor 8), 7:4 LP00 (7 to 13) | 0x0088 | RW |
+| 0x10 | WAKE | 15:0 ULPS exit mark in units of 64 wclk | 2442 | RW |
+| 0x11 | WATCHDOG | 7:0 calibration limit in units of 256 wclk (0 disables) | 64 | RW |
+| 0x12 | SWAP_LSB | 3:0 swap-check distance in LSB (floor 2) | 4 | RW |
+| 0x20 to 0x3F | TABLE | 5:0 pull-up code of Vs code (address - 0x20) | 32 | RO |
+
+A recalibration clears cal_done while it runs and leaves the table to be rewritten code by code.
+
+## Verification
+
+tb/lane_ctrl_reset_tb.sv holds lane_ctrl alone with random comparator answers, requests and register addresses,
+and fails on any unknown output from the reset edge on, through two resets (one in the middle of a run). The
+self-checking bench tb/lane_ctrl_tb.sv closes the loops around model/lane_model.sv, read with the parameter file
+tests/cases/logic_model_params.txt. That file was written by hand from ideal equations (35 Ohm series resistor,
+pull-up units whose overdrive falls with 3/4 Vs, 1.7 mV comparator offset, 140 uV noise) until a file from block
+simulations takes its place. benches/logic.py builds and runs both benches and prints the counts.
+
+| case | what is checked |
+|---|---|
+| main | reset to ready, table against the model's best codes (within 1 LSB, or within 2 Ohm of the best code's resistance), pull-down, recalibration, registers, six LP-HS-LP bursts at three Vs codes with their waits and held codes, core data and PRBS7 at the far end, ULPS entry sequence and exit, the sync at all 16 bit offsets through the model and directly, the model's assertions |
+| quiet | the same calibration with the comparator noise set to zero, every pull-up code within 1 LSB of the model's best |
+| rref_low | reference resistor 100 Ohm: cal_err set, calibration ends, STOP |
+| rref_high | reference resistor 10 kOhm: cal_err set, calibration ends, STOP |
+| vs_stuck | a regulator that never comes up: vs_timeout set, STOP with the regulator off, HS refused |
+
+Results of `python3 benches/logic.py` (logic model, hand-written parameter file, seed 1):
+
+| figure | value |
+|---|---|
+| failures | 0 |
+| unreachable_flagged | 1 |
+| checks (reset test) | 225 (12001) |
+| calibration | 2508 wclk, 16.05 us |
+| reset to TxReadyHS | 16.43 us |
+| request to hs_en with Vs held | 16 wclk, 109.2 ns |
+| PRBS7 bits checked at the far end | 6160, no error |
+| pull-up worst distance from 50 Ohm | 1.37 Ohm (code 0, 3 LSB from the best code) |
+| CPU | about 25 s |
+
+The noisy tolerance of 2 Ohm is about four times the spread we saw over ten comparator seeds (case quiet run with
+the noise kept, seeds 1 to 10): 0.52 Ohm rms and 1.36 Ohm worst from the best code at Vs codes 0 to 7, 0.28 Ohm rms
+and 0.93 Ohm worst at codes 8 to 31. At codes 0 to 7 the resistance sits on average 0.22 Ohm above the best
+code's. The replica leaves 0.04 mV between the inputs with cal_az on, and the auto-zero takes it for offset. With
+that residual set to zero in a copy of the parameter file the mean fell to 0.05 Ohm. The quiet case holds the
+algorithm itself to one LSB.
+
+`yosys -p "read_verilog -sv rtl/prbs7.sv rtl/hsframe.sv rtl/zcal.sv rtl/seq.sv rtl/regs.sv rtl/lane_ctrl.sv; synth
+-top lane_ctrl"` gives no warning of its own (ABC reports only that some networks are combinational). It maps to
+about 7200 generic cells, of which zcal takes 5700.
