@@ -1,0 +1,186 @@
+"""Unit tests of the replica bench's measurements (benches/calrep.py)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
+import calrep  # noqa: E402
+from spicerun import SimError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "..", "cases")
+
+
+def tables(balance, codes=64, mv_per_code=2.0):
+    """A comparison falling linearly through zero at code `balance`; the half unit adds half a code."""
+    c = np.arange(codes)
+    return (balance - c) * mv_per_code, (balance - c - 0.5) * mv_per_code
+
+
+# ---- SAR with the half decision ----
+
+def test_sar_rounds_down_below_half():
+    assert calrep.sar_code(*tables(20.3)) == 20
+
+
+def test_sar_rounds_up_above_half():
+    assert calrep.sar_code(*tables(20.7)) == 21
+
+
+def test_sar_pull_down_table():
+    assert calrep.sar_code(*tables(9.6, codes=32)) == 10
+    assert calrep.sar_code(*tables(9.4, codes=32)) == 9
+
+
+def test_sar_rails():
+    assert calrep.sar_code(*tables(-3.0)) == 0
+    assert calrep.sar_code(*tables(70.0)) == 63
+
+
+def test_sar_sign_matters():
+    h0, h1 = tables(20.3)
+    assert calrep.sar_code(-h0, -h1) != 20
+
+
+def test_sar_rejects_garbled_tables():
+    h0, h1 = tables(20.3)
+    with pytest.raises(SimError):
+        calrep.sar_code(h0[:40], h1[:40])
+    with pytest.raises(SimError):
+        calrep.sar_code(h0, h1[:32])
+    bad = h0.copy()
+    bad[7] = np.nan
+    with pytest.raises(SimError):
+        calrep.sar_code(bad, h1)
+
+
+# ---- zero crossing ----
+
+def test_crossing_interpolates():
+    h0, _ = tables(20.3)
+    assert calrep.crossing(h0) == pytest.approx(20.3, abs=1e-9)
+    assert calrep.crossing(tables(13.75, codes=32, mv_per_code=0.4)[0]) == pytest.approx(13.75, abs=1e-9)
+
+
+def test_crossing_needs_the_falling_sense():
+    h0, _ = tables(20.3)
+    with pytest.raises(SimError):
+        calrep.crossing(-h0)
+    with pytest.raises(SimError):
+        calrep.crossing(tables(80.0)[0])
+
+
+# ---- replica error ----
+
+def test_replica_error_known_answer():
+    h0, h1 = tables(20.3)
+    r = 60.0 - 0.5 * np.arange(64)                 # replica's path, driver scale: 49.85 Ohm at code 20.3
+    code, lsb, err = calrep.replica_error(h0, h1, r, drv_code=20, drv_r_ohm=50.2)
+    assert code == 20 and lsb == 0
+    assert err == pytest.approx(-0.15 + 0.2, abs=1e-9)
+    code, lsb, err = calrep.replica_error(h0, h1, r, drv_code=22, drv_r_ohm=49.2)
+    assert lsb == -2
+    assert err == pytest.approx(-0.15 + 0.2, abs=1e-9)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert calrep.worst([0.1, -0.5, 0.3]) == -0.5
+    assert calrep.worst([0.3, -0.5, 0.1]) == -0.5
+    assert calrep.worst([-0.2, 0.7]) == 0.7
+    assert calrep.worst([0.7, -0.2]) == 0.7
+    with pytest.raises(SimError):
+        calrep.worst([])
+
+
+# ---- settling time constant ----
+
+def step(tau, rising=True, t_step=5e-9, delay=0.2e-9):
+    t = np.linspace(0, 40e-9, 4001)
+    v = np.where(t < t_step + delay, 0.0, 1.0 - np.exp(-(t - t_step - delay) / tau))
+    v = 3e-3 + 12e-3 * (v if rising else -v)
+    return t, v
+
+
+def test_tau_of_an_exponential():
+    for tau in (1.5e-9, 3.2e-9):
+        for rising in (True, False):
+            t, v = step(tau, rising)
+            assert calrep.fit_tau(t, v, 5e-9) == pytest.approx(tau, rel=0.01)
+
+
+def test_tau_picks_the_tail_of_two_poles():
+    t = np.linspace(0, 40e-9, 8001)
+    x = np.clip(t - 5e-9, 0, None)
+    v = 1.0 - 0.9 * np.exp(-x / 3e-9) - 0.1 * np.exp(-x / 0.2e-9)
+    assert calrep.fit_tau(t, v, 5e-9) == pytest.approx(3e-9, rel=0.02)
+
+
+def test_tau_rejects_garbled_records():
+    t, v = step(3e-9)
+    with pytest.raises(SimError):
+        calrep.fit_tau(t, np.full_like(v, 0.01), 5e-9)     # no step
+    with pytest.raises(SimError):
+        calrep.fit_tau(t[::-1], v[::-1], 5e-9)               # time runs backwards
+    with pytest.raises(SimError):
+        calrep.fit_tau(t[:5], v[:5], 1e-10)                  # too short
+    with pytest.raises(SimError):
+        calrep.fit_tau(t, v, 50e-9)                          # step outside the record
+    bad = v.copy()
+    bad[100] = np.inf
+    with pytest.raises(SimError):
+        calrep.fit_tau(t, bad, 5e-9)
+    with pytest.raises(SimError):
+        calrep.fit_tau(t, v[:-1], 5e-9)
+
+
+# ---- sweep files ----
+
+def test_gray_index_round_trip():
+    assert [calrep.gray(calrep._index_of(c)) for c in range(64)] == list(range(64))
+    assert all(bin(calrep.gray(i) ^ calrep.gray(i + 1)).count("1") == 1 for i in range(63))
+
+
+def write_sweep(path, vs_mv, codes):
+    """A wrdata file as the DC deck writes it: Vs index inner, Gray index outer, 6 vectors (value = code)."""
+    rows = []
+    for i in range(codes):
+        c = calrep.gray(i)
+        for j, vs in enumerate(vs_mv):
+            vals = [0.1 + 1e-3 * c, 0.1, 0.3, 0.1, vs * 1e-3, -1e-4 * (j + 1)]
+            rows.append(sum(([j, x] for x in vals), []))
+    np.savetxt(path, np.array(rows))
+
+
+def test_read_dc_puts_codes_back_in_order(tmp_path):
+    p = tmp_path / "sweep.dat"
+    write_sweep(p, [50.0, 450.0], 32)
+    inp, inn, calp, caln, ivs = calrep._read_dc(str(p), [50.0, 450.0], 32)
+    assert inp.shape == (2, 32)
+    assert np.allclose(inp[1] - inn[1], 1e-3 * np.arange(32))
+    assert np.allclose(ivs[:, 0], [1e-4, 2e-4])
+
+
+def test_read_dc_rejects_garbled_files(tmp_path):
+    with pytest.raises(SimError):
+        calrep._read_dc(os.path.join(CASES, "calrep_dc_short.dat"), [50.0, 450.0], 32)
+    p = tmp_path / "sweep.dat"
+    write_sweep(p, [50.0, 450.0], 32)
+    with pytest.raises(SimError):
+        calrep._read_dc(str(p), [50.0, 400.0], 32)           # Vs does not follow the sweep
+    with pytest.raises(SimError):
+        calrep._read_dc(str(p), [50.0, 450.0], 64)
+    with pytest.raises(SimError):
+        calrep._read_dc(str(tmp_path / "missing.dat"), [50.0], 32)
+
+
+def test_checks_need_every_operating_point():
+    text = "\n".join(f"{k}_{s}_{i} = {v}" for s in (0, 1) for i in (0, 2)
+                     for k, v in (("straight", 0.02), ("swapped", -0.0199), ("az", 1e-6)))
+    out = calrep._checks(text, 3)
+    assert out["swap_mv"] == pytest.approx(0.1)
+    assert out["az_mv"] == pytest.approx(1e-3)
+    with pytest.raises(SimError):
+        calrep._checks(text.replace("az_1_2", "az_1_9"), 3)
+    with pytest.raises(SimError):
+        calrep._checks(text.replace("straight_0_0 = 0.02", "straight_0_0 = -0.02"), 3)
