@@ -68,31 +68,37 @@ def crossing(diff):
                       f"({d[0]:.4g} mV at code 0, {d[-1]:.4g} mV at the top)")
 
 
-def fit_tau(t, v, t_step, hi=0.3, lo=0.003):
-    """Time constant of the settling tail after t_step: a straight-line fit of log|v - v_end| while the
-    remainder lies between hi and lo of the step."""
+def fit_tau(t, v, t_step, hi=0.3, lo=0.01):
+    """Time constant of the settling tail after t_step: a straight-line fit of log|dv/dt| while the slope lies
+    between hi and lo of its peak. The slope of an exponential tail decays with its time constant whatever the
+    final value, so a record that ends before the inputs settle still reads the true time constant."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 10 or not np.all(np.isfinite(v)):
         raise sr.SimError("settling record is missing or garbled")
     if not (t[0] < t_step < t[-1]) or np.any(np.diff(t) <= 0):
         raise sr.SimError("settling record does not span the step in time order")
     before = v[t < t_step][-1]
-    end = v[-1]
-    step = end - before
-    if abs(step) < 1e-9:
+    if abs(v[-1] - before) < 1e-9:
         raise sr.SimError("no step in the settling record")
-    rest = np.abs((v - end) / step)
+    slope = np.abs(np.gradient(v, t))
     after = t > t_step
-    last_high = np.nonzero(after & (rest > hi))[0]
-    start = last_high[-1] + 1 if len(last_high) else np.nonzero(after)[0][0]
-    sel = np.arange(len(t)) >= start
-    sel &= rest >= lo
+    peak = slope[after].max()
+    rest = slope / peak
+    top = np.nonzero(after & (rest == 1.0))[0][0]
+    index = np.arange(len(t))
+    last_high = np.nonzero((index > top) & (rest > hi))[0]
+    start = last_high[-1] + 1 if len(last_high) else top + 1
+    sel = (index >= start) & (rest >= lo)
+    if np.count_nonzero(sel) < 5:
+        # a tail too slow to fall below hi inside the record: fit its later half
+        late = (index > top) & (t >= 0.5 * (t[top] + t[-1]))
+        sel = late & (rest >= lo)
     if np.count_nonzero(sel) < 5:
         raise sr.SimError("too few points in the settling tail to fit a time constant")
-    slope = np.polyfit(t[sel], np.log(rest[sel]), 1)[0]
-    if slope >= 0:
+    decay = np.polyfit(t[sel], np.log(rest[sel]), 1)[0]
+    if decay >= 0:
         raise sr.SimError("the settling tail does not decay")
-    return -1.0 / slope
+    return -1.0 / decay
 
 
 def _table(diff):

@@ -116,6 +116,13 @@ def test_tau_picks_the_tail_of_two_poles():
     assert calrep.fit_tau(t, v, 5e-9) == pytest.approx(3e-9, rel=0.02)
 
 
+def test_tau_of_a_record_that_ends_before_settling():
+    t = np.linspace(0, 30e-9, 6001)
+    x = np.clip(t - 5e-9, 0, None)
+    v = 0.2 * (1 - np.exp(-x / 33e-9))
+    assert calrep.fit_tau(t, v, 5e-9) == pytest.approx(33e-9, rel=0.02)
+
+
 def test_tau_rejects_garbled_records():
     t, v = step(3e-9)
     with pytest.raises(SimError):
