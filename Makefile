@@ -7,7 +7,7 @@ CONFIG := signoff/crislane.toml
 export TMPDIR ?= /tmp
 export MPLBACKEND := Agg
 
-.PHONY: all lane lane-behav channel plots ser2to1 test test-units signoff-run pending clean
+.PHONY: all lane lane-behav channel plots ser2to1 test test-units signoff-run pending clean logic logic-reset
 
 all: lane
 
@@ -45,6 +45,29 @@ test-ser2to1: ser2to1-syn
 	  build/ser2to1/ser2to1_syn.v tb/ser2to1_tb.sv 2> build/ser2to1/gl.log || { cat build/ser2to1/gl.log; exit 1; }
 	vvp -n build/ser2to1/gl.vvp
 	$(SER2TO1_V2S) --check
+
+## The logic: reset test and the self-checking bench around the lane model, as the sign-off bench runs them.
+LOGIC_RTL := rtl/prbs7.sv rtl/prbs7_check.sv rtl/bytealign.sv rtl/hsframe.sv rtl/zcal.sv rtl/seq.sv rtl/regs.sv rtl/lane_ctrl.sv
+logic:
+	$(PYTHON) benches/logic.py --dir build/logic
+
+## The reset test alone: any unknown output of lane_ctrl after reset fails it.
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -s lane_ctrl_reset_tb -o build/logic/reset.vvp $(LOGIC_RTL) tb/lane_ctrl_reset_tb.sv
+	vvp -n build/logic/reset.vvp > build/logic/reset.log
+	@grep "^reset_tb:" build/logic/reset.log && grep -q "^reset_tb: failures = 0$$" build/logic/reset.log
+
+## Crossed corners: each block's own bench at the supply, temperature and passive crossings that the locked corners
+## leave out (benches/crossed.toml). Run by hand, never by CI; the figures are kept in doc/notes/crossed-corners.md.
+CROSSED_CORNERS := ss_cold ff_hot ss_bcs ff_wcs tt_wcs tt_bcs
+CROSSED_BENCHES := ser2to1 serpath drvtable vsdac vsstep calcmp calrep
+.PHONY: crossed
+crossed:
+	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  $(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner -j 1 --samples 0 \
+	    --out build/crossed/$$bench-$$corner || { echo "crossed: $$bench failed at $$corner"; status=1; }; \
+	done; done; exit $$status
 
 ## Tests: the RTL and gate-level benches of ser2to1, its generated netlist against a fresh synthesis, unit tests of the bench arithmetic,
 ## then the sign-off run (which prints its verdict) and the pending list.

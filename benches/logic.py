@@ -153,3 +153,5 @@ if __name__ == "__main__":
     except BenchError as e:
         print(f"logic: {e}", file=sys.stderr)
         sys.exit(1)
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime:.1f}")

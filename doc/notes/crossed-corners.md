@@ -1,0 +1,125 @@
+# Crossed corners
+
+The three locked corners tie supply, temperature and passives together: ss is slow at 1.14 V and 105 C with wcs
+passives, ff is fast at 1.26 V and -40 C with bcs passives. The specification's ranges (1.2 V +-5 %, -40 to 105 C,
+passives at either corner) also allow the crossings below, which no locked corner reaches. We ran each block's own
+bench once at each of them, outside CI, from benches/crossed.toml (kind models, no rows). The figures are read
+against signoff/crislane.limits.toml and the project rows of signoff/crislane.toml.
+
+| crossing | process | vdd | temp | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | -40 C | wcs |
+| ff_hot | ff | 1.14 V | 105 C | bcs |
+| ss_bcs | ss | 1.14 V | 105 C | bcs |
+| ff_wcs | ff | 1.26 V | -40 C | wcs |
+| tt_wcs | tt | 1.20 V | 25 C | wcs |
+| tt_bcs | tt | 1.20 V | 25 C | bcs |
+
+Every run is one bench at one crossing, on the schematic with its wire-load estimates:
+
+```
+signoff sim benches/crossed.toml BENCH --corner CROSSING -j 1 --samples 0 --out build/crossed/BENCH-CROSSING
+```
+
+The benches are the project's own (ser2to1, serpath, drvtable, vsdac, vsstep, calcmp, calrep), with the decks and
+commands of signoff/crislane.toml. vsstep also takes `post = "python3 benches/vsstep.py"`, because its deck
+writes only waveforms and leaves the figures to that script. With `--samples 0` and no sampled rows, vsdac runs
+without the models' mismatch sections, so its figures are nominal while the limits are written for 30 samples.
+
+## Figures
+
+Values in bold miss their limit. A figure with no limit is printed for comparison with the locked corners.
+
+| bench | figure | limit | ss_cold | ff_hot | ss_bcs | ff_wcs | tt_wcs | tt_bcs |
+|---|---|---|---|---|---|---|---|---|
+| ser2to1 | byte_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ser2to1 | tcq_b_ps | none | 265.5 | 181.9 | 271.2 | 150.4 | 198.0 | 198.0 |
+| serpath | bit_errors (of 96) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| serpath | skew_ps | <= 10 | 0.62 | 0.49 | 0.54 | 0.54 | 0.67 | 0.67 |
+| serpath | duty_err_pct | <= 2 | 0.11 | 0.04 | 0.09 | 0.03 | 0.11 | 0.11 |
+| serpath | pulse_width_err_ps | <= 15 | 3.38 | 2.61 | 2.52 | 0.69 | 1.17 | 1.17 |
+| serpath | tcq_ps | <= 150 | 132.1 | 83.1 | 130.9 | 68.1 | 93.2 | 93.2 |
+| serpath | ck3_to_serp_ps | none | 1335 | 1164 | 1350 | 1092 | 1193 | 1193 |
+| serpath | cross_dev_mv | none | 127.0 | 176.2 | 105.2 | 112.9 | 84.5 | 84.5 |
+| drvtable | pu_margin_lsb | >= 4 | **failed** | 9 | 10 | 9 | 11 | 8 |
+| drvtable | pd_margin_lsb | >= 4 | **failed** | 14 | 15 | 14 | 14 | 12 |
+| drvtable | rpd_worst_err_ohm | <= 2 | **failed** | 0.675 | 0.429 | 0.424 | 0.217 | 0.603 |
+| vsdac | step_min_mv (nominal) | >= 1 | 12.74 | 11.66 | 12.61 | 12.90 | 12.84 | 12.82 |
+| vsdac | lo_err_mv (nominal) | -25 to 25 | 0.40 | 8.59 | 1.71 | 3.09 | 2.10 | 1.81 |
+| vsdac | hi_err_mv (nominal) | -25 to 25 | -1.13 | 0.47 | -3.96 | 5.13 | 2.28 | 1.26 |
+| vsstep | settle_ns | <= 200 | 76.0 | 62.7 | 73.5 | 90.7 | 92.4 | 60.3 |
+| vsstep | handover_mv | <= 12.9 | 11.15 | **17.94** | **18.74** | 10.36 | 9.66 | **13.12** |
+| calcmp | cmp_cm_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| calcmp | cmp_trim_step_mv | 0.094 to 0.13 | **0.0881** | **0.1660** | **0.1440** | 0.1029 | 0.1088 | 0.1245 |
+| calcmp | cmp_trim_nonmono | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| calcmp | cmp_noise_uv | <= 100 | 54.7 | 98.2 | 84.3 | 67.8 | 75.5 | 76.1 |
+| calcmp | cmp_tdec_ns | <= 2 | 1.55 | 0.83 | 1.29 | 0.74 | 1.01 | 0.93 |
+| calrep | rep_code_err_lsb | <= 1 | **failed** | 0 | 0 | 0 | 0 | 0 |
+| calrep | rep_err_ohm | <= 1.0 | **failed** | 0.064 | 0.094 | 0.050 | 0.043 | 0.078 |
+| calrep | rep_tau_ns | <= 5 | **failed** | 2.72 | 2.85 | 3.71 | 3.84 | 2.66 |
+| calrep | off_na | <= 20 | **failed** | **93.8** | 2.61 | 0.14 | 0.65 | 0.65 |
+| calrep | az_mv | <= 0.02 | **failed** | 0.0030 | 0.0035 | 0.0017 | 0.0023 | 0.0023 |
+| calrep | swap_err_mv | <= 0.02 | **failed** | 0 | 0 | 0 | 0 | 0 |
+
+ser2to1 and serpath hold no kit resistor or capacitor, so tt_wcs and tt_bcs give them the same figures.
+
+## Misses
+
+**Pull-up out of range at ss_cold.** drvtable stops with "pull-up at Vs = 424.2 mV: no code reaches 50 Ohm (code 0:
+676.09 Ohm, code 63: 50.55 Ohm)". Cold slow devices at 1.14 V leave the pull-up too little overdrive at the top
+Vs codes. We read the resistances from the sweep file that run wrote (pu0.dat, through the bench's own
+`sweep_points`):
+
+| Vs code | Vs | needed code | R at that code | R at code 63 |
+|---|---|---|---|---|
+| 27 | 398.4 mV | 54 | 49.95 Ohm | 48.34 Ohm |
+| 28 | 411.3 mV | 59 | 50.08 Ohm | 49.36 Ohm |
+| 29 | 424.2 mV | none | | 50.55 Ohm |
+| 30 | 437.1 mV | none | | 51.93 Ohm |
+| 31 | 450.0 mV | none | | 53.53 Ohm |
+
+Codes 0 to 28 are met with a margin of 4 LSB at code 28. From code 29 up the full pull-up stays within the
+45 to 55 Ohm of the calibrated row, but the code margin (pu_code_margin, at least 4 LSB) is lost. The pull-down
+holds at code 19 (12 LSB from the rail) and stays within 0.24 Ohm of 50 Ohm over the Vs codes (pd0.dat of the same
+run).
+The calrep bench stops at the same place, because its reference search of the driver raises at Vs code 31 ("code
+63: 53.53 Ohm"), so it gives no figures at ss_cold.
+
+**Vs handover with bcs passives at 1.20 V and below.** handover_mv is 17.94 mV at ff_hot, 18.74 mV at ss_bcs and
+13.12 mV at tt_bcs, against 12.9 mV. Every crossing with wcs passives meets the row (9.66 to 11.15 mV). With bcs
+passives the dummy sits below the calibrated 200 Ohm (189 Ohm at ff in doc/notes/vs-handover-dummy.md), so the load
+current falls at the handover. The locked ff corner, also bcs but at 1.26 V, met the row in that note (9.4 mV). We
+did not look further into the cause.
+
+**Comparator trim step.** cmp_trim_step_mv is 0.0881 mV at ss_cold, below the 0.094 mV that 64 steps need to cover
+6 mV of offset, and 0.1660 mV (ff_hot) and 0.1440 mV (ss_bcs), above the row's 0.13 mV maximum. The step is
+largest hot with bcs passives and smallest cold at 1.14 V with wcs passives. The trim current comes from a PMOS diode
+on an rppd from vdda, so supply, threshold and sheet all move it. cmp_noise_uv at ff_hot (98.2 uV) is within 2 %
+of its 100 uV limit.
+
+**Replica leakage at ff_hot.** off_na is 93.8 nA with en low, against 20 nA. Only leakage flows with en low, and
+the fast devices raise it: ss_bcs at the same temperature reads 2.6 nA.
+
+## Not run
+
+- channel, drvsize and lane_behav, which no corner moves.
+- lane, driver, model, modelcmp, hsentry and calloop, which are whole-lane or loop benches.
+- calcmp_mc and every 30-sample mismatch row. vsdac ran once, nominal.
+- The logic bench and flow, which have no transistor corner.
+
+## CPU
+
+Measured with `/usr/bin/time` around each `signoff sim`, user plus system, one ngspice thread, in CPU-s:
+
+| bench | ss_cold | ff_hot | ss_bcs | ff_wcs | tt_wcs | tt_bcs | total |
+|---|---|---|---|---|---|---|---|
+| ser2to1 | 116 | 72 | 69 | 76 | 78 | 81 | 492 |
+| serpath | 137 | 119 | 121 | 111 | 116 | 123 | 727 |
+| drvtable | 561 | 172 | 221 | 469 | 777 | 850 | 3049 |
+| vsdac | 14 | 9 | 10 | 9 | 11 | 15 | 68 |
+| vsstep | 21 | 16 | 16 | 18 | 19 | 20 | 110 |
+| calcmp | 99 | 91 | 96 | 79 | 88 | 77 | 529 |
+| calrep | 89 | 47 | 50 | 92 | 108 | 109 | 495 |
+
+The whole check took 5,470 CPU-s. drvtable's time depends on the crossing (172 to 850 CPU-s), and the machine was
+shared while it ran.
