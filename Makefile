@@ -69,6 +69,12 @@ crossed:
 	    --out build/crossed/$$bench-$$corner || { echo "crossed: $$bench failed at $$corner"; status=1; }; \
 	done; done; exit $$status
 
+## The calibration loop on transistors at Vs codes 0, 12, 27 and 31 at every corner, then three mismatch samples at tt.
+.PHONY: calloop-full
+calloop-full:
+	$(SIGNOFF) sim $(CONFIG) calloop_full --corner tt,ss,ff
+	$(SIGNOFF) sim $(CONFIG) calloop_full --corner tt --samples 3
+
 ## Tests: the RTL and gate-level benches of ser2to1, its generated netlist against a fresh synthesis, unit tests of the bench arithmetic,
 ## then the sign-off run (which prints its verdict) and the pending list.
 test:

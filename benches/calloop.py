@@ -1,0 +1,325 @@
+import argparse
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import calcmp  # noqa: E402
+import calrep  # noqa: E402
+import drvcodes  # noqa: E402
+import spicerun as sr  # noqa: E402
+
+ROOT = sr.ROOT
+PD_VS_CODE = 12
+CI_VS_CODES = (12, 27)              # the pull-down's code and the lane's code
+FULL_VS_CODES = (0, 12, 27, 31)
+PU_BITS, PD_BITS, TRIM_BITS = 6, 5, 7
+RREF = 400.0
+C_PAD = "200f"                      # pad and ESD on each of calp and caln
+WCLK = 6.4e-9
+EDGE = 50e-12 / 0.6                 # 50 ps 20-80 % edges as linear ramps
+T_RESET = 20e-9
+T_FIRST_EDGE = 5e-9
+VS_OHM, VS_CAP = 0.2, "50p"         # bench Vs source: 10 ns against the regulator's 59-109 ns settling
+SETTLE = 2                          # wclk, the lane's SETTLE register at reset
+MAX_STEP = "1n"
+SOURCES = ["tb/calloop_zcal.sv", "rtl/zcal.sv"]
+
+# wclk periods zcal spends at a Vs code with the lane's register defaults (doc/logic.md), with margin
+WCLK_AT = {12: 175, 0: 175}
+WCLK_LOW, WCLK_HIGH, WCLK_TOP = 135, 65, 75
+WCLK_TAIL = 12
+SETTLES_AT = {12: 30, 0: 20}        # replica comparisons that wait SETTLE, about
+SETTLES = 14
+
+TRACE = "calloop_trace.txt"
+FIELDS = ("t_ps", "vsc", "pu", "pd", "en", "sel", "swap", "az", "half", "ck", "q", "trim", "busy", "done", "err",
+          "sense_err", "vs_timeout")
+TOPS = {"vsc": 31, "pu": 63, "pd": 31, "trim": 127}
+
+# lane-side names of the wrapper's output vector, most significant bit first
+OUT_PINS = ([f"vsc{k}" for k in reversed(range(5))] + [f"pu{k}" for k in reversed(range(PU_BITS))]
+            + [f"pd{k}" for k in reversed(range(PD_BITS))]
+            + ["en", "sel", "swap", "az", "half", "cmp_ck"] + [f"trim{k}" for k in reversed(range(TRIM_BITS))])
+TO_REPLICA = [f"pu{k}" for k in range(PU_BITS)] + [f"pd{k}" for k in range(PD_BITS)] + [
+    "half", "en", "sel", "swap", "az"]
+
+
+def vs_of_code(code):
+    return drvcodes.vs_of_code(code)
+
+
+def duration(vs_codes, settle=SETTLE):
+    """Transient length for a run over these Vs codes, from zcal's own counts."""
+    n = WCLK_TAIL
+    for c in vs_codes:
+        n += WCLK_AT.get(c, WCLK_TOP if c == 31 else WCLK_LOW if c < 8 else WCLK_HIGH)
+        n += max(0, settle - SETTLE) * SETTLES_AT.get(c, SETTLES)
+    return T_RESET + T_FIRST_EDGE + n * WCLK
+
+
+# TRACE
+
+def read_trace(path):
+    """The wrapper's trace, one row a wclk edge, as {field: array}. A missing, short or garbled file fails."""
+    if not os.path.exists(path):
+        raise sr.SimError(f"{path}: the logic wrote no trace")
+    rows = []
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                if len(words) != len(FIELDS):
+                    raise ValueError
+                rows.append([int(w) for w in words])
+            except ValueError:
+                raise sr.SimError(f"{path}:{number}: garbled trace line: {line.rstrip()}") from None
+    if len(rows) < 10:
+        raise sr.SimError(f"{path}: only {len(rows)} trace lines")
+    a = np.array(rows, dtype=np.int64)
+    tr = {name: a[:, k] for k, name in enumerate(FIELDS)}
+    if np.any(np.diff(tr["t_ps"]) <= 0):
+        raise sr.SimError(f"{path}: trace times do not increase")
+    for name in FIELDS[1:]:
+        top = TOPS.get(name, 1)
+        if np.any(tr[name] < 0) or np.any(tr[name] > top):
+            raise sr.SimError(f"{path}: {name} outside 0..{top}")
+    return tr
+
+
+def found_codes(tr):
+    """Codes zcal stored, from its trace: for each Vs code in the order visited, the pull-up code held as the code
+    was left, and the pull-down code held as code 12 was left. The run must end with busy low and done high."""
+    busy = np.nonzero(tr["busy"] == 1)[0]
+    if len(busy) == 0:
+        raise sr.SimError("the calibration never started")
+    first, last = busy[0], busy[-1]
+    if last + 1 >= len(tr["busy"]) or np.any(tr["busy"][first:last + 1] == 0):
+        raise sr.SimError("the calibration did not run to its end within the trace")
+    if tr["done"][last + 1] != 1:
+        raise sr.SimError("the calibration ended without done (Vs time-out or watchdog)")
+    vsc = tr["vsc"][first:last + 1]
+    ends = list(np.nonzero(np.diff(vsc))[0]) + [len(vsc) - 1]
+    order = [int(vsc[e]) for e in ends]
+    if len(set(order)) != len(order):
+        raise sr.SimError(f"Vs codes visited out of order: {order}")
+    pu = {code: int(tr["pu"][first + e]) for code, e in zip(order, ends)}
+    if PD_VS_CODE not in order:
+        raise sr.SimError("the trace never visited Vs code 12, where the pull-down is set")
+    pd = int(tr["pd"][first + ends[order.index(PD_VS_CODE)]])
+    trim = {code: int(tr["trim"][first + e]) for code, e in zip(order, ends)}
+    return dict(order=order, pu=pu, pd=pd, trim=trim, err=int(tr["err"][last + 1]),
+                sense_err=int(tr["sense_err"][last + 1]), end_ns=tr["t_ps"][last + 1] * 1e-3,
+                decisions=int(np.sum(np.diff(tr["ck"]) == 1)))
+
+
+def distances(found, reference):
+    """Signed distance in LSB, found minus reference, for every key both hold, and the one of largest magnitude."""
+    keys = sorted(set(found) & set(reference), key=str)
+    if not keys or set(found) != set(reference):
+        raise sr.SimError(f"codes found for {sorted(found, key=str)} but reference codes for "
+                          f"{sorted(reference, key=str)}")
+    d = {k: int(found[k]) - int(reference[k]) for k in keys}
+    return d, max(d.values(), key=abs)
+
+
+# DECKS
+
+def compile_logic(d, vs_codes, settle=SETTLE):
+    visit = sum(1 << c for c in vs_codes)
+    out = os.path.join(d, "calloop.vvp")
+    cmd = ["iverilog", "-g2012", f"-Pcalloop_zcal.VISIT={visit}", f"-Pcalloop_zcal.SETTLE={settle}",
+           "-s", "calloop_zcal", "-o", out]
+    cmd += [os.path.join(ROOT, s) for s in SOURCES]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise sr.SimError(f"iverilog failed:\n{p.stderr[-2000:]}")
+    return out
+
+
+def loop_deck(v, vvp, tstop):
+    pu = " ".join(f"pu{k}" for k in range(PU_BITS))
+    pd = " ".join(f"pd{k}" for k in range(PD_BITS))
+    trim = " ".join(f"trim{k}" for k in range(TRIM_BITS))
+    period_high = WCLK / 2 - EDGE
+    L = [
+        "* calloop: zcal through d_cosim around the transistor replica and comparator",
+        sr.includes(),
+        "vvdda vdda 0 {vdd}",
+        f"vwclk wclk 0 pulse(0 {v} {T_FIRST_EDGE:.6e} {EDGE:.6e} {EDGE:.6e} {period_high:.6e} {WCLK:.6e})",
+        f"vrstn rstn 0 pwl(0 0 {T_RESET:.6e} 0 {T_RESET + EDGE:.6e} {v})",
+        "",
+        "* LOGIC",
+        "aadc [wclk rstn qload] [d_wclk d_rstn d_q] to_logic",
+        f".model to_logic adc_bridge in_low={v / 2:.4f} in_high={v / 2:.4f} rise_delay=1e-12 fall_delay=1e-12",
+        f"azcal [d_wclk d_rstn d_q] [{' '.join('d_' + p for p in OUT_PINS)}] null zcal_logic",
+        f'.model zcal_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        f"adac [{' '.join('d_' + p for p in OUT_PINS)}] [{' '.join('l_' + p for p in OUT_PINS)}] from_logic",
+        f".model from_logic dac_bridge out_low=0 out_high={v} out_undef=0 t_rise={EDGE:.6e} t_fall={EDGE:.6e}",
+        "",
+        "* PINS",
+    ]
+    # The logic drives the replica and trim pins through 50 Ohm, and cmp_ck through a logic buffer as in the lane.
+    L += [f"r{p} l_{p} {p} 50" for p in TO_REPLICA + [f"trim{k}" for k in range(TRIM_BITS)]]
+    L += ["xck ck l_cmp_ck vdda 0 sg13g2_buf_2", "xload qload q vdda 0 sg13g2_buf_1", ""]
+
+    # Vs follows the logic's code at the DAC's nominal value through 10 ns.
+    code = " + ".join(f"{2 ** k} * v(l_vsc{k})" for k in range(5))
+    L += ["* VS",
+          f"bvs vs_set 0 v = {drvcodes.VS0} + {drvcodes.VS_LSB} * ({code}) / {v}",
+          f"rvs vs_set vs {VS_OHM}", f"cvs vs 0 {VS_CAP}", ""]
+
+    L += ["* REPLICA AND COMPARATOR",
+          f"xrep vs {pu} {pd} half en sel swap az calp caln inp inn vdda 0 calrep",
+          f"rref calp caln {RREF}", f"cpadp calp 0 {C_PAD}", f"cpadn caln 0 {C_PAD}",
+          f"xd inp inn ck {trim} q vdda 0 calcmp"]
+    nodes = {"ck": 0.0, "xck.net1": 0.0, "xload.net1": 1.0, "qload": 0.0, "q": 0.0}
+    nodes.update(calcmp.INNER_NODESET)
+    L.append(".nodeset " + " ".join(f"v({n})={v * x:g}" for n, x in nodes.items()))
+    # Keep the trtol of 1 that ngspice sets for XSPICE devices. With the usual 7 the comparator's kickback came out
+    # differently enough to move the auto-zero by 16 trim steps (doc/notes/calloop-kickback.md).
+    L += [".options klu"]
+    L += [".control", f"tran {MAX_STEP} {tstop:.6e} 0 {MAX_STEP}", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def driver_deck(v, cases):
+    """predrv and slvs_drv as benches/drvcodes.py measures them (pad forced to 3/4 or 1/4 of Vs through an ammeter),
+    one operating point a case (kind, vs_code, code)."""
+    pins_pu = " ".join(f"en_pu{k}" for k in range(PU_BITS))
+    pins_pd = " ".join(f"en_pd{k}" for k in range(PD_BITS))
+    gpu = " ".join(f"gpu{k}" for k in range(PU_BITS + 1))
+    gpd = " ".join(f"gpd{k}" for k in range(PD_BITS + 1))
+    L = ["* calloop: driver resistance at the calibrated codes", sr.includes(),
+         "vsup vdd 0 {vdd}", "vhs hs 0 {vdd}", "vd d 0 {vdd}", "vvs vs 0 0.2", "vkpad kpad 0 0.75",
+         "bpad padf 0 v = v(kpad) * v(vs)", "vmeas pad padf 0"]
+    L += [f"ven_pu{k} en_pu{k} 0 0" for k in range(PU_BITS)] + [f"ven_pd{k} en_pd{k} 0 0" for k in range(PD_BITS)]
+    L += [f"xpre d {pins_pu} {pins_pd} hs {gpu} {gpd} vdd 0 predrv", f"xdrv {gpu} {gpd} vs pad 0 slvs_drv",
+          ".control"]
+    for n, (kind, vs_code, code) in enumerate(cases):
+        up = kind == "pu"
+        bits = PU_BITS if up else PD_BITS
+        L += [f"alter vd = {v if up else 0.0}", f"alter vkpad = {drvcodes.PAD_SHARE[kind]}",
+              f"alter vvs = {vs_of_code(vs_code):.9g}"]
+        L += [f"alter ven_{kind}{k} = {v * ((code >> k) & 1)}" for k in range(bits)]
+        L += ["op", f"echo drv_{n}_vs = $&v(vs)", f"echo drv_{n}_pad = $&v(pad)", f"echo drv_{n}_i = $&i(vmeas)"]
+        L += [f"alter ven_{kind}{k} = 0" for k in range(bits)]
+    L += [".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def driver_ohms(d, cases):
+    text = sr.run(driver_deck(sr.vdd(), cases), "calloop_driver", d)
+    m = sr.measures(text)
+    out = {}
+    for n, case in enumerate(cases):
+        keys = [f"drv_{n}_{k}" for k in ("vs", "pad", "i")]
+        if any(k not in m for k in keys):
+            raise sr.SimError(f"driver case {case} printed no operating point")
+        out[case] = drvcodes.resistance(case[0], *(m[k] for k in keys), f"driver case {case}")
+    return out
+
+
+# RUNS
+
+def calibrate(d, vs_codes, settle=SETTLE):
+    vvp = compile_logic(d, vs_codes, settle)
+    trace = os.path.join(d, TRACE)
+    if os.path.exists(trace):
+        os.remove(trace)
+    sr.run(loop_deck(sr.vdd(), vvp, duration(vs_codes, settle)), "calloop", d)
+    return found_codes(read_trace(trace))
+
+
+def reference_codes(d, vs_codes):
+    """The replica's own DC balance codes at the same Vs values (SAR on its half-low table, then the half
+    decision), from benches/calrep.characterise at this corner."""
+    vs_mv = [vs_of_code(c) * 1e3 for c in vs_codes]
+    tab = calrep.characterise(d, vs_mv)
+    pu = {c: calrep.sar_code(tab["pu"][i, :, 0], tab["pu"][i, :, 1]) for i, c in enumerate(vs_codes)}
+    i12 = list(vs_codes).index(PD_VS_CODE)
+    pd = calrep.sar_code(tab["pd"][i12, :, 0], tab["pd"][i12, :, 1])
+    return pu, pd, tab["tau_ns"]
+
+
+def child_cpu():
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
+def bench(vs_codes, settle):
+    d = sr.workdir()
+    if PD_VS_CODE not in vs_codes:
+        raise sr.SimError("Vs code 12 must be run: the pull-down is set there")
+    cpu = {}
+    mark = child_cpu()
+    got = calibrate(d, vs_codes, settle)
+    cpu["loop"] = child_cpu() - mark
+    if sorted(got["order"]) != sorted(vs_codes):
+        raise sr.SimError(f"the logic visited Vs codes {got['order']}, not {sorted(vs_codes)}")
+
+    mark = child_cpu()
+    ref_pu, ref_pd, tau_ns = reference_codes(d, vs_codes)
+    cpu["reference"] = child_cpu() - mark
+
+    mark = child_cpu()
+    cases = [("pu", c, got["pu"][c]) for c in vs_codes] + [("pd", c, got["pd"]) for c in vs_codes]
+    ohms = driver_ohms(d, cases)
+    cpu["driver"] = child_cpu() - mark
+
+    found = {("pu", c): got["pu"][c] for c in vs_codes} | {("pd", PD_VS_CODE): got["pd"]}
+    reference = {("pu", c): ref_pu[c] for c in vs_codes} | {("pd", PD_VS_CODE): ref_pd}
+    dist, worst = distances(found, reference)
+
+    print(f"# calloop at corner {sr.corner()}: zcal (Icarus, d_cosim) on transistor calrep and calcmp, Vs from a "
+          f"bench source at the DAC's nominal value, reference codes from the replica's DC balance "
+          f"(benches/calrep.characterise), replica input time constant {tau_ns:.2f} ns")
+    if "mismatch" in open(sr.env("SIGNOFF_HEADER")).read():
+        print("# mismatch sample: each ngspice run draws its own mismatch, so the reference codes come from another "
+              "draw of the replica than the loop's, and their distance is not a calibration error")
+    print(f"# calibration ended at {got['end_ns']:.0f} ns after {got['decisions']} comparator decisions, "
+          f"order {got['order']}")
+    print("# path       vs_code  found  reference  lsb  driver_ohm")
+    for kind, c in sorted(found, key=lambda k: (k[0] != "pd", k[1])):
+        code = found[(kind, c)]
+        print(f"# {'pull-up' if kind == 'pu' else 'pull-down':10s} {c:7d}  {code:5d}  {reference[(kind, c)]:9d}  "
+              f"{dist[(kind, c)]:3d}  {ohms[(kind, c, code)]:10.3f}")
+    for c in vs_codes:
+        if c != PD_VS_CODE:
+            print(f"# pull-down  {c:7d}  {got['pd']:5d}  (held)          {ohms[('pd', c, got['pd'])]:10.3f}")
+    print("# auto-zeroed trim at the end of each Vs code: "
+          + ", ".join(f"{c}: {got['trim'][c]}" for c in got["order"]))
+    sys.stdout.flush()
+
+    for c in vs_codes:
+        sr.figure(f"pu_code_vs{c}", got["pu"][c], "{:d}")
+    sr.figure("pd_code", got["pd"], "{:d}")
+    sr.figure("code_dist_lsb", abs(worst), "{:d}")
+    for c in vs_codes:
+        sr.figure("rpu_ohm", ohms[("pu", c, got["pu"][c])], "{:.3f}")
+    for c in vs_codes:
+        sr.figure("rpd_ohm", ohms[("pd", c, got["pd"])], "{:.3f}")
+    sr.figure("cal_err", got["err"], "{:d}")
+    sr.figure("sense_err", got["sense_err"], "{:d}")
+    for part, s in cpu.items():
+        print(f"# CPU {part}: {s:.1f} s", flush=True)
+    sr.figure("cpu_s", sum(cpu.values()), "{:.1f}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description="calibration closed on the transistor replica and comparator")
+    ap.add_argument("--full", action="store_true", help=f"Vs codes {FULL_VS_CODES} (default {CI_VS_CODES})")
+    ap.add_argument("--settle", type=int, default=SETTLE, help="SETTLE register, wclk (default: the lane's)")
+    a = ap.parse_args()
+    if not 1 <= a.settle <= 15:
+        ap.error("SETTLE takes 1 to 15")
+    sr.main(lambda: bench(FULL_VS_CODES if a.full else CI_VS_CODES, a.settle))
+
+
+if __name__ == "__main__":
+    main()

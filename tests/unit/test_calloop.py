@@ -1,0 +1,198 @@
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
+import calloop  # noqa: E402
+from spicerun import SimError  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..", "..")
+WCLK_PS = 6400
+
+
+def row(t, vsc, pu, pd, busy=1, done=0, err=0, sense=0, trim=64, ck=0):
+    return [t, vsc, pu, pd, busy, 1, 0, 0, 0, ck, 0, trim, busy, done, err, sense, 0]
+
+
+def synthetic(segments, pd_after=5, pd_code=9, idle=3, finish_done=1, tail=2):
+    """A trace as the wrapper writes it: idle rows, then for each (vsc, pu values in order) one row a wclk with the
+    pull-down moving to pd_code after pd_after rows of code 12, then two rows with busy low."""
+    rows, t = [], 35200
+    for _ in range(idle):
+        rows.append(row(t, 12, 32, 16, busy=0))
+        t += WCLK_PS
+    last_pu = 32
+    for vsc, pus in segments:
+        for k, pu in enumerate(pus):
+            pd = pd_code if vsc != 12 or k >= pd_after else 16 + k
+            rows.append(row(t, vsc, pu, pd, ck=k % 2, trim=60 + vsc % 7))
+            t += WCLK_PS
+            last_pu = pu
+    for _ in range(tail):
+        rows.append(row(t, segments[-1][0], last_pu, pd_code, busy=0, done=finish_done))
+        t += WCLK_PS
+    return rows
+
+
+def as_trace(rows):
+    a = np.array(rows, dtype=np.int64)
+    return {name: a[:, k] for k, name in enumerate(calloop.FIELDS)}
+
+
+def write(path, rows):
+    path.write_text("".join(" ".join(str(x) for x in r) + "\n" for r in rows))
+    return str(path)
+
+
+# CODE EXTRACTION
+
+def test_codes_are_taken_as_each_vs_code_is_left():
+    rows = synthetic([(12, [32, 32, 48, 40, 36, 38, 37, 37]), (27, [37, 32, 16, 24, 20, 22, 21, 22])])
+    got = calloop.found_codes(as_trace(rows))
+    assert got["order"] == [12, 27]
+    assert got["pu"] == {12: 37, 27: 22}
+    assert got["pd"] == 9
+    assert got["err"] == 0 and got["sense_err"] == 0
+
+
+def test_codes_do_not_come_from_the_first_row_of_a_code():
+    rows = synthetic([(12, [32, 50, 50, 50, 50, 50, 44]), (27, [44, 10, 10, 10, 11])])
+    got = calloop.found_codes(as_trace(rows))
+    assert got["pu"] == {12: 44, 27: 11}
+
+
+def test_pull_down_is_read_at_code_12_not_later():
+    rows = synthetic([(12, [32] * 8), (27, [40] * 6)], pd_code=9)
+    for r in rows:
+        if r[1] == 27:
+            r[3] = 3
+    rows[-1][3] = rows[-2][3] = 3
+    assert calloop.found_codes(as_trace(rows))["pd"] == 9
+
+
+def test_four_codes_in_zcal_order():
+    rows = synthetic([(12, [30] * 8), (0, [41] * 8), (27, [22] * 6), (31, [19] * 6)])
+    got = calloop.found_codes(as_trace(rows))
+    assert got["order"] == [12, 0, 27, 31]
+    assert got["pu"] == {12: 30, 0: 41, 27: 22, 31: 19}
+
+
+def test_unfinished_calibration_fails():
+    rows = synthetic([(12, [30] * 8), (27, [22] * 6)], tail=0)
+    with pytest.raises(SimError):
+        calloop.found_codes(as_trace(rows))
+
+
+def test_calibration_without_done_fails():
+    rows = synthetic([(12, [30] * 8), (27, [22] * 6)], finish_done=0)
+    with pytest.raises(SimError):
+        calloop.found_codes(as_trace(rows))
+
+
+def test_missing_code_12_fails():
+    rows = synthetic([(27, [22] * 6)])
+    with pytest.raises(SimError):
+        calloop.found_codes(as_trace(rows))
+
+
+def test_flags_are_read_after_the_end():
+    rows = synthetic([(12, [30] * 8), (27, [22] * 6)])
+    rows[-2][14] = rows[-1][14] = 1
+    rows[-2][15] = rows[-1][15] = 1
+    got = calloop.found_codes(as_trace(rows))
+    assert got["err"] == 1 and got["sense_err"] == 1
+
+
+# TRACE FILE
+
+def test_trace_file_round_trip(tmp_path):
+    rows = synthetic([(12, [30] * 8), (27, [22] * 6)])
+    tr = calloop.read_trace(write(tmp_path / "t.txt", rows))
+    assert calloop.found_codes(tr)["pu"] == {12: 30, 27: 22}
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(SimError):
+        calloop.read_trace(str(tmp_path / "none.txt"))
+
+
+@pytest.mark.parametrize("damage", ["short_line", "word", "time_back", "code_range", "bit_range", "truncated"])
+def test_garbled_trace_fails(tmp_path, damage):
+    rows = synthetic([(12, [30] * 8), (27, [22] * 6)])
+    if damage == "short_line":
+        rows[6] = rows[6][:-3]
+    elif damage == "word":
+        rows[6][2] = "x"
+    elif damage == "time_back":
+        rows[7][0] = rows[5][0]
+    elif damage == "code_range":
+        rows[7][2] = 64
+    elif damage == "bit_range":
+        rows[7][4] = 2
+    else:
+        rows = rows[:4]
+    with pytest.raises(SimError):
+        calloop.read_trace(write(tmp_path / "t.txt", rows))
+
+
+# LSB DISTANCE
+
+def test_distance_is_found_minus_reference():
+    d, worst = calloop.distances({"a": 30, "b": 40}, {"a": 31, "b": 38})
+    assert d == {"a": -1, "b": 2}
+    assert worst == 2
+
+
+def test_distance_worst_in_both_orders():
+    _, w1 = calloop.distances({"a": 30, "b": 40}, {"a": 33, "b": 38})
+    _, w2 = calloop.distances({"b": 40, "a": 30}, {"b": 38, "a": 33})
+    _, w3 = calloop.distances({"a": 33, "b": 38}, {"a": 30, "b": 40})
+    assert w1 == w2 == -3
+    assert w3 == 3
+
+
+def test_distance_keys_must_match():
+    with pytest.raises(SimError):
+        calloop.distances({"a": 1, "b": 2}, {"a": 1})
+    with pytest.raises(SimError):
+        calloop.distances({}, {})
+
+
+# DECK AND WRAPPER
+
+def test_output_vector_matches_the_wrapper():
+    text = open(os.path.join(ROOT, "tb", "calloop_zcal.sv")).read()
+    width = int(re.search(r"output logic \[(\d+):0\] pins_out", text).group(1)) + 1
+    assert width == len(calloop.OUT_PINS) <= 32
+
+
+def test_duration_covers_zcal_counts():
+    assert calloop.duration((12, 27)) > (165 + 58) * 6.4e-9
+    assert calloop.duration((0, 12, 27, 31)) > (165 + 163 + 58 + 63) * 6.4e-9
+    assert calloop.duration((0, 12, 27, 31)) < 1.3 * (165 + 163 + 58 + 63) * 6.4e-9 + 0.2e-6
+
+
+# WRAPPER AROUND THE REAL ZCAL
+
+def run_wrapper(tmp_path):
+    out = str(tmp_path / "tb.vvp")
+    cmd = ["iverilog", "-g2012", "-s", "calloop_fake_cmp_tb", "-o", out,
+           os.path.join(ROOT, "tests", "cases", "calloop_fake_cmp_tb.sv")]
+    cmd += [os.path.join(ROOT, s) for s in calloop.SOURCES]
+    subprocess.run(cmd, check=True, capture_output=True)
+    p = subprocess.run(["vvp", "-n", out], cwd=tmp_path, capture_output=True, text=True, check=True)
+    assert "calloop_fake_cmp_tb: done" in p.stdout
+    return calloop.found_codes(calloop.read_trace(str(tmp_path / calloop.TRACE)))
+
+
+def test_wrapper_finds_the_ideal_loop_codes(tmp_path):
+    got = run_wrapper(tmp_path)
+    assert got["order"] == [12, 0, 27, 31]
+    assert got["pu"] == {12: 26, 0: 20, 27: 34, 31: 36}
+    assert got["pd"] == 10
+    assert set(got["trim"].values()) == {70}
+    assert got["err"] == 0 and got["sense_err"] == 0
