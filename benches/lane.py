@@ -1,26 +1,3 @@
-"""Bench `lane`: the whole crislane lane, 2.5 Gb/s PRBS7 from the 16-bit word to the far-end receiver.
-
-Run by signoff as a command bench (every leaf block in `cell`): $SIGNOFF_HEADER holds the corner's models and
-$SIGNOFF_NETLIST the leaf cells; spice/aligner.spice, spice/vsreg.spice and spice/lane.spice (parents) and
-benches/chan15.spice (the channel) are included from the project. With --behav the leaf cells are the behavioural
-stand-ins of benches/behav/blocks.spice instead (the reference the transistor blocks were swapped against).
-
-Steps (design review R9): the driver codes are chosen first in a small deck (until the calibration loop exists: a DC
-search of the real predriver and driver at the 400 mV Vs code at this corner, benches/drvcodes.py); then one PRBS
-deck starts with Vs at its target (the operating point solves the regulator loop) and simulates 220 UI
-(at most 350): start-up, then more than 127 bits compared and a whole PRBS7 period for the energy.
-
-Figures (name = number on stdout):
-  errors       far-end bit errors against the PRBS7 stream, at the eye's centre phase
-  bits         bits compared
-  eye_mv       far-end eye height: greatest over phases of (least one - greatest zero), differential, mV
-  eye_ui       far-end eye width: span of phases with no error at 0 V, UI
-  latency_ns   CLK[3] pin edge capturing a marker byte to the pad's zero crossing that starts its bit 0 (R7)
-  energy_pj    vdd and vdda energy over a whole PRBS7 period (127 UI) in steady state, per bit
-  cpu_s        CPU seconds of the ngspice runs
-The far-end eye is drawn to eye.png in the run folder (`make lane` copies the tt one to doc/plots/eye_tt.png).
-Any simulation failure, or a figure that can't be found, exits non-zero with the reason.
-"""
 import argparse
 import os
 import resource
@@ -34,16 +11,31 @@ from spicerun import SimError  # noqa: E402
 
 UI = 400e-12
 T = 8 * UI                      # phase period, 3.2 ns
-T0 = 1.0e-9                     # CLK[0]'s first rising edge (50 %)
-TSTOP = 220 * UI                # R9: at most 350 UI; 220 UI leave 150 bits to compare after start-up
 TR = 50e-12 / 0.6               # 50 ps 20-80 % edges: an 83 ps linear ramp
-VS_CODE = 27                    # the 400 mV Vs code: 50 + 12.903 x 27 = 398.4 mV
-T_RST = T0 + 1.2e-9             # rstn rises here, 1.6 ns before the first CLK[7] edge (recovery 0.6 ns)
+VS_CODE = 27
+VS_TARGET = 0.050 + 0.012903 * VS_CODE    # 398.4 mV
+T7 = 1.0e-9                     # first CLK[7] rising edge (50 %) after rstn, E1 of ser2to1
+T_RST = 0.2e-9                  # rstn ramps 0.2-0.3 ns, 0.7 ns before E1 (the kit's recovery is at most 0.6 ns)
 WORD_DELAY = 1.0e-9             # the bench core launches a word this long after the wclk rising edge
-SYNC_EDGES = 3                  # ser2to1: wclk first rises at the 3rd CLK[7] edge after rstn (2-flop synchroniser)
-N_WORDS = 16
+SYNC_EDGES = 3                  # ser2to1: wclk first rises at the 3rd CLK[7] edge after rstn
+N_BITS = 127
+COMPARE_START = 7.2e-9          # first compared far-end bit, after wclk's first edge: 6 UI past the first PRBS bit
+PAD_START = 4.4e-9              # first near-end bit used for the latency, after wclk's first edge
+TSTOP = T7 + 2 * T + COMPARE_START + (N_BITS + 1) * UI
+PHASE_STEP = 2e-12
 PARENTS = ["spice/aligner.spice", "spice/vsreg.spice", "spice/lane.spice", "benches/chan15.spice"]
+LEAF_BLOCKS = ["clkbuf", "ser2to1", "dff", "pulsegen", "mux8", "predrv", "slvs_drv", "vsdac", "vsamp", "vspass",
+               "calcmp", "calrep"]
 
+LANE_PINS = (["vdd", "vdda", "vss"] + [f"ck{k}" for k in range(8)] + ["rstn"] + [f"w{i}" for i in range(16)] +
+             ["wclk"] + [f"vsc{i}" for i in range(5)] + [f"pu{i}" for i in range(6)] + [f"pd{i}" for i in range(5)] +
+             ["hs_en", "lp_en", "lp_p", "lp_m", "reg_en", "reg_ld", "cal_en", "cal_sel", "cal_swap", "cal_az",
+              "cal_half", "cmp_ck"] + [f"cmp_trim{i}" for i in range(7)] + ["cmp_q", "iref", "txp", "txm", "calp",
+                                                                             "caln"])
+SAVED = ["v(txp)", "v(txm)", "v(rxp)", "v(rxm)", "v(ck3)", "v(wclk)", "i(vvdd)", "i(vvdda)", "v(xl.vs)"]
+
+
+# STIMULUS
 
 def prbs7(n, state=0x7F):
     """x^7 + x^6 + 1, the stream's bit k is the generator's output at step k."""
@@ -56,78 +48,117 @@ def prbs7(n, state=0x7F):
 
 
 def ck7_edge(m):
-    """The m-th rising edge (50 %) of the CLK[7] bench phase."""
-    return T0 + 7 * UI + m * T
+    """The m-th rising edge (50 %) of the CLK[7] bench phase; m = 0 is E1."""
+    return T7 + m * T
 
 
 def first_ck7_after(t):
     return int(np.floor((t - ck7_edge(0)) / T)) + 1
 
 
-def deck(includes, vdd, pu, pd, words, wclk_first):
+def word(n):
+    """Word n of the stream, LSB first on the line: PRBS7 bits 16n .. 16n + 15 (n = -1 is the word held in reset)."""
+    ref = prbs7(127)
+    return int(sum(int(ref[(16 * n + i) % 127]) << i for i in range(16)))
+
+
+def clock_source(k):
+    """Expression of CLK[k] for a behavioural source: TR ramps rising at E1 - (7 - k) UI + m T (50 %), high for
+    half the period. It runs from t = 0, so the operating point sees exactly one pulse generator high."""
+    start = (T7 - (7 - k) * UI - TR / 2) % T
+    if start > T - TR or (start + T / 2) % T > T - TR:
+        raise SimError(f"CLK[{k}] has an edge across t = 0")
+    x = f"(time - {start:.6e} - {T:.6e} * floor((time - {start:.6e}) / {T:.6e}))"
+    return f"{{vddl}} * max(0, min(1, min({x} / {TR:.6e}, ({T / 2 + TR:.6e} - {x}) / {TR:.6e})))"
+
+
+def word_sources(vdd, wclk_first, n_words):
+    """Word n is launched WORD_DELAY after wclk rising edge n; word -1 is held from t = 0 and captured at edge 0."""
+    words = [word(n) for n in range(-1, n_words)]
+    lines = []
+    for i in range(16):
+        pts = [f"0 {vdd if (words[0] >> i) & 1 else 0.0}"]
+        for n in range(n_words):
+            before = vdd if (words[n] >> i) & 1 else 0.0
+            after = vdd if (words[n + 1] >> i) & 1 else 0.0
+            t = ck7_edge(wclk_first + 2 * n) + WORD_DELAY
+            pts.append(f"{t - 40e-12:.6e} {before} {t + 40e-12:.6e} {after}")
+        lines.append(f"vw{i} w{i} 0 pwl({' '.join(pts)})")
+    return lines
+
+
+def pin_ties(pins, vdd, pu, pd):
+    """Static levels on the lane's control pins: Vs code 27, the driver codes, HS on, LP and calibration off."""
+    high = {"reg_en", "hs_en"}
+    high |= {f"vsc{b}" for b in range(5) if (VS_CODE >> b) & 1}
+    high |= {f"pu{b}" for b in range(6) if (pu >> b) & 1}
+    high |= {f"pd{b}" for b in range(5) if (pd >> b) & 1}
+    driven = {"vdd", "vdda", "vss", "rstn", "wclk", "iref", "txp", "txm", "cmp_q", "calp", "caln"}
+    driven |= {f"ck{k}" for k in range(8)} | {f"w{i}" for i in range(16)}
+    lines = [f"v{p} {p} 0 {vdd if p in high else 0}" for p in pins if p not in driven]
+
+    if "cal_half" in pins:
+        # reference resistor of the replica, 1/4 scale of the 100 Ohm receiver: rppd 400 Ohm at typical
+        lines.append("xrref calp caln 0 rppd w=1u l=1.285u")
+        lines.append("ccmp_q cmp_q 0 5f")
+    else:
+        # no comparator or replica inside: their outputs are tied through 1 MOhm
+        lines.append("rtie_q cmp_q 0 1meg\nrtie_p calp 0 1meg\nrtie_m caln 0 1meg")
+    return lines
+
+
+def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source"):
     L = ["* crislane lane bench: PRBS7 through the 15 cm channel", includes]
     L.append(f".param vddl={vdd}")
     L.append("vvdd vdd 0 {vddl}")
     L.append("vvdda vdda 0 {vddl}")
-    # eight phases through 50 Ohm sources
+
+    # CLOCKS AND RESET
+    # The clocks run and hs_en is high from t = 0, so the operating point is the HS state that the lane holds
+    # through the sequencer's HS-zero time, and the data that follows the reset meets no handover.
+    # Behavioural sources set no breakpoints. Pulse sources would restart the step at each of the 16 clock corners
+    # a period, which cost about a seventh of the run's time points.
     for k in range(8):
-        td = T0 + k * UI - TR / 2
-        L.append(f"vck{k} cks{k} 0 pulse(0 {{vddl}} {td:.6e} {TR:.6e} {TR:.6e} {T/2 - TR:.6e} {T:.6e})")
+        L.append(f"bck{k} cks{k} 0 v = {clock_source(k)}")
         L.append(f"rck{k} cks{k} ck{k} 50")
     L.append(f"vrst rstn 0 pwl(0 0 {T_RST:.6e} 0 {T_RST + 100e-12:.6e} {{vddl}})")
-    # words: launched WORD_DELAY after each wclk rising edge (CLK[7] edges wclk_first, +2, +4 ...)
-    for i in range(16):
-        pts, prev = [], None
-        for n, w in enumerate(words):
-            v = vdd if (w >> i) & 1 else 0.0
-            t = ck7_edge(wclk_first + 2 * n) + WORD_DELAY
-            pts.append(f"0 {v}" if prev is None else f"{t - 40e-12:.6e} {prev} {t + 40e-12:.6e} {v}")
-            prev = v
-        L.append(f"vw{i} w{i} 0 pwl({' '.join(pts)})")
-    # static controls
-    code_bits = lambda c, n: [(c >> b) & 1 for b in range(n)]
-    for b, v in enumerate(code_bits(VS_CODE, 5)):
-        L.append(f"vvsc{b} vsc{b} 0 {vdd * v}")
-    for b, v in enumerate(code_bits(pu, 6)):
-        L.append(f"vpu{b} pu{b} 0 {vdd * v}")
-    for b, v in enumerate(code_bits(pd, 5)):
-        L.append(f"vpd{b} pd{b} 0 {vdd * v}")
-    # the sequencer's HS-ZERO handover (R5), standing in until seq exists: the regulator starts on (reg_en) with its
-    # 200 Ohm dummy load (reg_ld) and the driver off; on the wclk edge that launches word 1, hs_en rises and reg_ld
-    # falls together, so the driver loop takes over the load the dummy held
-    th = ck7_edge(wclk_first + 2) + 150e-12
-    L.append(f"vhs_en hs_en 0 pwl(0 0 {th:.6e} 0 {th + 50e-12:.6e} {vdd})")
-    L.append(f"vreg_ld reg_ld 0 pwl(0 {vdd} {th:.6e} {vdd} {th + 50e-12:.6e} 0)")
-    for name, v in (("lp_en", 0), ("lp_p", 0), ("lp_m", 0), ("reg_en", vdd),
-                    ("cal_en", 0), ("cal_sel", 0), ("cal_swap", 0), ("cal_az", 0), ("cmp_ck", 0)):
-        L.append(f"v{name} {name} 0 {v}")
-    for b in range(5):
-        L.append(f"vcmp_trim{b} cmp_trim{b} 0 0")
-    # comparator and replica are not built yet: their lane outputs are tied to ground through 1 MOhm (bench)
-    L.append("rtie_q cmp_q 0 1meg\nrtie_p calp 0 1meg\nrtie_m caln 0 1meg")
+
+    # WORDS
+    n_words = int(np.ceil((TSTOP - ck7_edge(wclk_first)) / (2 * T))) + 1
+    L += word_sources(vdd, wclk_first, n_words)
+
+    # CONTROLS
+    L += pin_ties(pins, vdd, pu, pd)
     # bench reference current: 0.60 V across a 60 kOhm rppd, mirrored into the iref pin by an ideal CCCS
     L.append("vref_b irefb 0 0.6\nvisense irefb irefr 0\nxrb irefr 0 0 rppd w=1u l=230u")
     L.append("firef vdda iref visense 1")
-    # wclk load: the core's clock input
-    L.append("cwclk wclk 0 20f")
-    ports = ("vdd vdda 0 " + " ".join(f"ck{k}" for k in range(8)) + " rstn " + " ".join(f"w{i}" for i in range(16)) +
-             " wclk " + " ".join(f"vsc{i}" for i in range(5)) + " " + " ".join(f"pu{i}" for i in range(6)) + " " +
-             " ".join(f"pd{i}" for i in range(5)) + " hs_en lp_en lp_p lp_m reg_en reg_ld cal_en cal_sel cal_swap"
-             " cal_az cmp_ck " + " ".join(f"cmp_trim{i}" for i in range(5)) + " cmp_q iref txp txm calp caln")
-    L.append("xl " + ports + " lane")
-    # the PRBS deck starts with Vs at its target (R9): guide the operating point to the regulated state
-    L.append(f".nodeset v(xl.vs)={0.05 + 0.012903 * VS_CODE:.4f}")
-    # channel (200 fF pad and ESD capacitance at each of its four ends inside chan15) and the 100 Ohm receiver
+    L.append("cwclk wclk 0 20f")    # the core's clock input
+
+    # LANE AND CHANNEL
+    L.append("xl " + " ".join("0" if p == "vss" else p for p in pins) + " lane")
     L.append("xch txp txm rxp rxm chan15")
     L.append("rrx rxp rxm 100")
-    L.append(".save v(txp) v(txm) v(rxp) v(rxm) v(ck3) v(ck7) v(wclk) i(vvdd) i(vvdda) v(xl.vs)")
-    L.append(f".tran 5p {TSTOP:.6e} 0 10p")   # the step follows the edges (LTE); 10 ps at most
-    L.append(".control\nrun\nlinearize v(txp) v(txm) v(rxp) v(rxm) v(ck3) v(ck7) v(wclk) i(vvdd) i(vvdda) v(xl.vs)")
-    L.append("set wr_singlescale\nwrdata lane.dat v(txp) v(txm) v(rxp) v(rxm) v(ck3) v(ck7) v(wclk) i(vvdd)"
-             " i(vvdda) v(xl.vs)")
+    # guides to the HS state
+    L.append(f".nodeset v(xl.vs)={VS_TARGET:.4f} v(txp)={VS_TARGET / 2:.4f} v(txm)={VS_TARGET / 2:.4f} "
+             f"v(rxp)={VS_TARGET / 2:.4f} v(rxm)={VS_TARGET / 2:.4f}")
+    # Hold the aligner's latches at the 0 that ser2to1 sends in reset while the operating point is solved, and let
+    # them go for the transient. The stepping that this operating point needs drops .nodeset guides, and the slave
+    # latches then solve to their metastable point (q = qb = 0.13 V), which turns both driver halves up.
+    flops = [f"xc{i}" for i in range(8)] + [f"xr{i}" for i in range(4, 8)]
+    L.append(".ic " + " ".join(f"v(xl.xal.{f}.{n})={v}" for f in flops
+                               for n, v in (("m", vdd), ("mb", 0), ("mt", vdd), ("s", 0), ("sb", vdd))))
+
+    # ANALYSIS
+    L.append(".options klu abstol=1e-10 vntol=1e-5" + (" gminsteps=0" if stepping == "source" else ""))
+    L.append(".save " + " ".join(SAVED))
+    L.append(f".tran 5p {TSTOP:.6e} 0 10p")
+    L.append(".control\nrun\nlinearize " + " ".join(SAVED))
+    L.append("set wr_singlescale\nwrdata lane.dat " + " ".join(SAVED))
     L.append("echo lane_done = 1\n.endc\n.end")
     return "\n".join(L) + "\n"
 
+
+# MEASUREMENTS
 
 def crossings(t, v, level, rising=None):
     s = v - level
@@ -142,133 +173,199 @@ def crossings(t, v, level, rising=None):
     return np.array(res)
 
 
-def align(dec, ref_period_bits):
-    """Lag of the decisions in the PRBS7 stream that gives the fewest errors: (lag, errors)."""
-    n = len(dec)
+def align(dec, ref):
+    """Lag of the decisions in the periodic reference that gives the fewest errors: (lag, errors)."""
+    dec = np.asarray(dec)
+    if len(dec) == 0 or not np.isin(dec, (0, 1)).all():
+        raise SimError("decisions to align must be a non-empty run of 0 and 1")
     best = None
-    for lag in range(127):
-        exp = ref_period_bits[(lag + np.arange(n)) % 127]
-        e = int(np.sum(exp != dec))
+    for lag in range(len(ref)):
+        e = int(np.sum(ref[(lag + np.arange(len(dec))) % len(ref)] != dec))
         if best is None or e < best[1]:
             best = (lag, e)
     return best
 
 
-def analyse(t, txd, rxd, ck3, ck7, wclk, ivdd, ivdda, vs, vdd, wclk_first, words, plot=None):
-    ref = prbs7(127)
-    # wclk must rise where the bench launches words (the RTL's reset synchroniser fixes it)
-    wr = crossings(t, wclk, vdd / 2, rising=True)
-    if len(wr) < 5:
-        raise SimError(f"wclk rose {len(wr)} times: the 2:1 stage's divider did not start")
-    expect = np.array([ck7_edge(wclk_first + 2 * n) for n in range(len(wr))])
-    lagw = wr - expect[:len(wr)]
-    if np.any(lagw < 0) or np.any(lagw > WORD_DELAY - 0.2e-9):
-        raise SimError(f"wclk rising edges {wr[:4]} are not just after the CLK[7] edges the bench assumed "
-                       f"{expect[:4]}: words would not be launched on wclk")
-    # far-end: from 26 ns (past reset, the first word at about 19 ns and the channel) to the end less two UI
-    t_a, t_b = 26e-9, TSTOP - 2 * UI
-    nb = int((t_b - t_a) / UI)
-    coarse = np.arange(0, UI, 2e-12)
-    csamp = np.array([np.interp(t_a + ph + UI * np.arange(nb), t, rxd) for ph in coarse])
-    # bit alignment from the phase with the largest mean |v|; then phases from 0.75 UI before to 0.75 UI after
-    # it, each phase's samples compared with the same bits (past a crossing they meet the neighbour bits and fail,
-    # which bounds the open span)
-    ph0 = coarse[int(np.argmax(np.mean(np.abs(csamp), axis=1)))]
-    phases = ph0 + np.arange(-0.75 * UI, 0.75 * UI, 2e-12)
-    samp = np.array([np.interp(t_a + ph + UI * np.arange(nb), t, rxd) for ph in phases])  # [phase, bit]
-    dec = (samp[len(phases) // 2] > 0).astype(int)
-    lag, _ = align(dec, ref)
-    exp = ref[(lag + np.arange(nb)) % 127]
-    ones = np.where(exp[None, :] == 1, samp, np.inf).min(axis=1)
-    zeros = np.where(exp[None, :] == 0, samp, -np.inf).max(axis=1)
+def sample(t, v, t0, phases, nbits):
+    """v at t0 + phase + k UI for every phase and bit k: array [phase, bit]. Each instant must lie inside t."""
+    phases = np.asarray(phases, dtype=float)
+    if t0 + phases.min() < t[0] or t0 + phases.max() + (nbits - 1) * UI > t[-1]:
+        raise SimError(f"samples from {t0 + phases.min():.4e} s to {t0 + phases.max() + (nbits - 1) * UI:.4e} s "
+                       f"fall outside the waveform ({t[0]:.4e} to {t[-1]:.4e} s)")
+    return np.array([np.interp(t0 + ph + UI * np.arange(nbits), t, v) for ph in phases])
+
+
+def loudest_phase(samples):
+    """Index of the phase with the largest mean |v|: the middle of the bit."""
+    return int(np.argmax(np.mean(np.abs(samples), axis=1)))
+
+
+def eye(samples, expected):
+    """Eye over sampling phases: samples [phase, bit], expected [bit] in 0/1.
+
+    Returns (height, width_phases, centre): the greatest over phases of (least one - greatest zero), the longest
+    run of phases where every bit is on its own side of 0, and the index of that run's middle phase. When no
+    phase is open, centre is the phase with the fewest wrong bits (the highest of those).
+    """
+    expected = np.asarray(expected)
+    if samples.ndim != 2 or samples.shape[1] != len(expected) or not np.isfinite(samples).all():
+        raise SimError("eye: samples must be finite, one column per expected bit")
+    if not np.isin(expected, (0, 1)).all() or expected.min() == expected.max():
+        raise SimError("eye: the expected bits must hold both 0 and 1 and nothing else")
+    ones = np.where(expected[None, :] == 1, samples, np.inf).min(axis=1)
+    zeros = np.where(expected[None, :] == 0, samples, -np.inf).max(axis=1)
     height = ones - zeros
-    open_ph = (ones > 0) & (zeros < 0)
-    # width: the longest run of open phases
-    run, longest, start_best, start = 0, 0, 0, 0
-    for i, o in enumerate(open_ph):
-        if o:
-            if run == 0:
-                start = i
-            run += 1
-            if run > longest:
-                longest, start_best = run, start
-        else:
-            run = 0
-    eye_ui = longest * 2e-12 / UI
-    eye_mv = float(np.max(height)) * 1e3
-    centre = start_best + longest // 2 if longest else int(np.argmax(height))
-    dec_c = (samp[centre] > 0).astype(int)
-    errors = int(np.sum(dec_c != exp))
-    # latency (R7): marker = a word whose bit 0 differs from the bit before (the previous word's bit 15)
-    # near-end decisions give each bit's slot at the pad
-    nbp = int((t_b - 24e-9) / UI)
-    tp0 = 24e-9
-    psamp = np.array([np.interp(tp0 + ph + UI * np.arange(nbp), t, txd) for ph in phases])
-    pph = int(np.argmax(np.mean(np.abs(psamp), axis=1)))
-    pdec = (psamp[pph] > 0).astype(int)
-    plag, perr = align(pdec, ref)
-    if perr > 0:
-        raise SimError(f"near-end pad stream has {perr} errors against PRBS7: latency marker not trusted")
-    # stream index of the bit sampled at pad slot j: (plag + j) mod 127 (PRBS7 index). Word n holds stream bits
-    # 16n..16n+15 where the bench's word 0 starts at PRBS7 index 0.
+    is_open = (ones > 0) & (zeros < 0)
+
+    run, longest, start, start_best = 0, 0, 0, 0
+    for i, o in enumerate(is_open):
+        run = run + 1 if o else 0
+        if run == 1:
+            start = i
+        if run > longest:
+            longest, start_best = run, start
+    if longest:
+        centre = start_best + longest // 2
+    else:
+        wrong = ((samples > 0).astype(int) != expected[None, :]).sum(axis=1)
+        centre = int(np.argmax(np.where(wrong == wrong.min(), height, -np.inf)))
+    return float(np.max(height)), longest, centre
+
+
+def bit_errors(samples_at_phase, expected):
+    return int(np.sum((np.asarray(samples_at_phase) > 0).astype(int) != np.asarray(expected)))
+
+
+def check_wclk(t, wclk, vdd, expected_edges):
+    """wclk must rise just after each CLK[7] edge where the bench launches words (ser2to1's synchroniser)."""
+    rises = crossings(t, wclk, vdd / 2, rising=True)
+    if len(rises) < 5:
+        raise SimError(f"wclk rose {len(rises)} times: the 2:1 stage's divider did not start")
+    n = min(len(rises), len(expected_edges))
+    lag = rises[:n] - np.asarray(expected_edges[:n])
+    if np.any(lag < 0) or np.any(lag > WORD_DELAY - 0.2e-9):
+        raise SimError(f"wclk rising edges {rises[:4]} are not just after the CLK[7] edges the bench assumed "
+                       f"{expected_edges[:4]}: words would not be launched on wclk")
+
+
+def latency(t, txd, ck3, vdd, t0, nbits, markers):
+    """CLK[3] rising edge that captures a marker to the pad's zero crossing starting the marker's bit.
+
+    Near-end decisions over nbits UI from t0 must match PRBS7 exactly; they place each stream index at the pad.
+    markers: (stream index of the marker bit, nominal time of its capturing CLK[3] edge), in launch order; the
+    first one inside the window is measured.
+    """
+    ref = prbs7(127)
+    phases = np.arange(0, UI, PHASE_STEP)
+    psamp = sample(t, txd, t0, phases, nbits)
+    best = loudest_phase(psamp)
+    phase = phases[best]
+    lag, errors = align((psamp[best] > 0).astype(int), ref)
+    if errors:
+        raise SimError(f"near-end pad stream has {errors} errors against PRBS7: latency marker not trusted")
     cross = crossings(t, txd, 0.0)
-    ck3r = crossings(t, ck3, vdd / 2, rising=True)
-    lat = None
-    for n in range(2, len(words) - 4):
-        i0 = 16 * n
-        if words[n] & 1 == (words[n - 1] >> 15) & 1:
+    ck3_rises = crossings(t, ck3, vdd / 2, rising=True)
+
+    for index, t_nominal in markers:
+        if t_nominal < t0 or t_nominal + 10 * UI > t0 + nbits * UI:
             continue
-        launch = ck7_edge(wclk_first + 2 * n)          # CLK[7] edge of the wclk edge that launched word n
-        t_ck3_nom = launch + 2 * T + 4 * UI               # captured by ser2to1 one wclk later, then CLK[3]
-        if t_ck3_nom < tp0 or t_ck3_nom + 10 * UI > tp0 + nbp * UI:
+        t_ck3 = ck3_rises[np.argmin(np.abs(ck3_rises - t_nominal))] if len(ck3_rises) else np.inf
+        if abs(t_ck3 - t_nominal) > 0.2e-9:
+            raise SimError(f"no CLK[3] pin edge near the marker's capture at {t_nominal:.4e} s")
+        slots = [t0 + phase + j * UI for j in range(nbits) if (lag + j) % 127 == index % 127]
+        after = [ts for ts in slots if ts > t_ck3]
+        if not after:
             continue
-        k3 = np.argmin(np.abs(ck3r - t_ck3_nom))
-        t_ck3 = ck3r[k3]
-        if abs(t_ck3 - t_ck3_nom) > 0.2e-9:
-            raise SimError("no CLK[3] pin edge near the marker's capture")
-        # pad slots j whose stream index is i0 mod 127: choose the one after the capture edge, nearest it
-        js = [j for j in range(nbp) if (plag + j) % 127 == i0 % 127]
-        ts_list = [tp0 + phases[pph] + j * UI for j in js]
-        cand = [ts for ts in ts_list if ts > t_ck3]
-        if not cand:
-            continue
-        ts = min(cand)
+        ts = min(after)
         c = cross[(cross > ts - UI) & (cross < ts)]
         if len(c) == 0:
-            raise SimError(f"no pad zero crossing starts marker bit 0 of word {n} (sampled at {ts:.4e} s)")
-        lat = float(c[-1] - t_ck3)
-        break
-    if lat is None:
-        raise SimError("no marker byte found for the latency")
-    # energy: one whole PRBS7 period (127 UI) in steady state, from 30 ns
-    e_a = 30e-9
-    e_b = e_a + 127 * UI
-    if e_b > t[-1]:
-        raise SimError("simulation too short for a whole PRBS7 period")
-    m = (t >= e_a) & (t <= e_b)
-    p = -(ivdd[m] + ivdda[m]) * vdd
-    energy = float(np.trapezoid(p, t[m])) / 127
-    vsm = vs[m]
-    figs = dict(errors=errors, bits=nb, eye_mv=eye_mv, eye_ui=eye_ui, latency_ns=lat * 1e9,
-                energy_pj=energy * 1e12, vs_mean_mv=float(np.mean(vsm)) * 1e3,
-                vs_ripple_mv=float(np.max(vsm) - np.min(vsm)) * 1e3,
-                power_mw=float(np.mean(p)) * 1e3)
+            raise SimError(f"no pad zero crossing starts the marker bit sampled at {ts:.4e} s")
+        return float(c[-1] - t_ck3)
+    raise SimError("no marker byte inside the near-end window for the latency")
+
+
+def markers(wclk_first, n_words):
+    """Words whose bit 0 differs from the bit before: (stream index of bit 0, nominal CLK[3] capture edge)."""
+    ref = prbs7(127)
+    out = []
+    for n in range(n_words):
+        if ref[(16 * n) % 127] != ref[(16 * n - 1) % 127]:
+            out.append((16 * n, ck7_edge(wclk_first + 2 * n) + 2 * T + 4 * UI))
+    return out
+
+
+def window(t, t_a, t_b):
+    if t_a < t[0] or t_b > t[-1] or t_b <= t_a:
+        raise SimError(f"window {t_a:.4e}..{t_b:.4e} s is not inside the simulation ({t[0]:.4e}..{t[-1]:.4e} s)")
+    return (t >= t_a) & (t <= t_b)
+
+
+def energy_per_bit(t, ivdd, ivdda, vdd, t_a, nbits):
+    """Energy drawn from vdd and vdda over nbits UI from t_a, per bit (J). Source currents are negative."""
+    m = window(t, t_a, t_a + nbits * UI)
+    return float(np.trapezoid(-(ivdd[m] + ivdda[m]) * vdd, t[m])) / nbits
+
+
+def vs_stats(t, vs, t_a, nbits):
+    """Mean and peak-to-peak of Vs over nbits UI from t_a, and |mean - target| (V)."""
+    seg = vs[window(t, t_a, t_a + nbits * UI)]
+    mean = float(np.mean(seg))
+    return dict(mean=mean, ripple=float(np.max(seg) - np.min(seg)), err=abs(mean - VS_TARGET))
+
+
+def analyse(t, txd, rxd, ck3, wclk, ivdd, ivdda, vs, vdd, wclk_first, plot=None):
+    """Figures of one PRBS run from the pad (txd) and far-end (rxd) differential voltages.
+
+    errors, bits   far-end bits wrong at the eye's centre phase, of one whole PRBS7 period compared
+    eye_mv         greatest over phases of (least one - greatest zero)
+    eye_ui         longest span of phases at which every bit is on its own side of 0 V
+    latency_ns     CLK[3] pin edge capturing a marker byte to the pad's zero crossing that starts its bit 0
+    energy_pj      vdd and vdda energy per bit over the compared bits
+    vs_*_mv        Vs over the compared bits: mean, |mean - 398.4 mV| and peak-to-peak
+    """
+    ref = prbs7(127)
+    edge0 = ck7_edge(wclk_first)
+    check_wclk(t, wclk, vdd, [ck7_edge(wclk_first + 2 * n) for n in range(int((t[-1] - edge0) / (2 * T)) + 1)])
+
+    # far-end eye
+    t_a = edge0 + COMPARE_START
+    coarse = np.arange(0, UI, PHASE_STEP)
+    ph0 = coarse[loudest_phase(sample(t, rxd, t_a, coarse, N_BITS))]
+    # Sweep from 0.75 UI before to 0.75 UI after the middle against the same bits: past either crossing the
+    # samples meet the neighbour bits and fail, which bounds the open span.
+    phases = ph0 + np.arange(-0.75 * UI, 0.75 * UI, PHASE_STEP)
+    samp = sample(t, rxd, t_a, phases, N_BITS)
+    lag, _ = align((samp[len(phases) // 2] > 0).astype(int), ref)
+    expected = ref[(lag + np.arange(N_BITS)) % 127]
+    height, width, centre = eye(samp, expected)
+
+    n_words = int((t[-1] - edge0) / (2 * T)) + 1
+    lat = latency(t, txd, ck3, vdd, edge0 + PAD_START, N_BITS, markers(wclk_first, n_words))
+    energy = energy_per_bit(t, ivdd, ivdda, vdd, t_a, N_BITS)
+    vsx = vs_stats(t, vs, t_a, N_BITS)
+    figs = dict(errors=bit_errors(samp[centre], expected), bits=N_BITS, eye_mv=height * 1e3,
+                eye_ui=width * PHASE_STEP / UI, latency_ns=lat * 1e9, energy_pj=energy * 1e12,
+                power_mw=energy / UI * 1e3, vs_mean_mv=vsx["mean"] * 1e3, vs_err_mv=vsx["err"] * 1e3,
+                vs_ripple_mv=vsx["ripple"] * 1e3)
     if plot:
-        write_plot(plot, t, rxd, t_a, phases[centre], figs)
+        write_plot(plot, t, rxd, t_a + phases[centre], figs)
     return figs
 
 
-def write_plot(path, t, rxd, t_a, ph, figs):
+# PLOT
+
+def write_plot(path, t, rxd, t_centre, figs):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(7, 4.2), dpi=100)
-    t0 = t_a + ph - UI
-    nseg = int((t[-1] - t0) / UI) - 2
-    tt = np.linspace(0, 2 * UI, 201)
-    for k in range(nseg):
-        ax.plot(tt * 1e12, np.interp(t0 + k * UI + tt, t, rxd) * 1e3, color="tab:blue", lw=0.4, alpha=0.5)
-    ax.axvline(UI * 1e12, color="k", lw=0.5, ls="--")
+    from matplotlib.collections import LineCollection
+    span = np.linspace(-UI, UI, 161)
+    traces = [np.column_stack([(span + UI) * 1e12, np.interp(t_centre + k * UI + span, t, rxd) * 1e3])
+              for k in range(N_BITS)]
+    fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=90)
+    ax.add_collection(LineCollection(traces, colors="tab:blue", linewidths=0.6, antialiaseds=False))
+    ax.autoscale()
+    ax.axvline(UI * 1e12, color="k", lw=0.6, ls="--")
     ax.set_xlabel("time (ps), sampling phase at 400 ps")
     ax.set_ylabel("far-end differential (mV)")
     c = spicerun.env("SIGNOFF_CORNER", "?")
@@ -277,20 +374,55 @@ def write_plot(path, t, rxd, t_a, ph, figs):
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)
+    plt.close(fig)
+
+
+# DRIVER CODES
+
+def choose_codes(behav):
+    """Driver codes for the PRBS deck: a DC search of the real predriver and driver at the code-27 Vs, the
+    pull-down trimmed once at code 12. The behavioural blocks take mid-range codes."""
+    if behav:
+        print("# behavioural stand-ins; codes pu 13 pd 13", file=sys.stderr)
+        return 13, 13
+    import drvcodes
+    c = drvcodes.find_codes(VS_TARGET, pd_trim_vs=drvcodes.vs_of_code(drvcodes.PD_TRIM_CODE))
+    pu, pd = int(c["pu"]), int(c["pd"])
+    print(f"# codes by DC search at Vs {VS_TARGET:.4f} V: pu {pu} ({c['rpu_ohm']:.2f} Ohm), pd {pd} trimmed at "
+          f"code 12 ({c['rpd_ohm']:.2f} Ohm at this Vs)", file=sys.stderr)
+    spicerun.figure("pu_code", pu)
+    spicerun.figure("pd_code", pd)
+    return pu, pd
+
+
+def simulate(make_deck, d):
+    """Source stepping finds the operating point in about 400 iterations where gmin stepping takes about 1,900.
+    It has failed on nodes that float at -40 C with calibration off, so a failed operating point is solved again
+    by gmin stepping."""
+    try:
+        spicerun.run(make_deck("source"), "lane", d)
+    except SimError:
+        log = open(os.path.join(d, "lane.log"), errors="replace").read()
+        if "source stepping failed" not in log:
+            raise
+        print("# source stepping failed: operating point by gmin stepping", file=sys.stderr)
+        spicerun.run(make_deck("gmin"), "lane", d)
 
 
 def standins(real):
-    """benches/behav/blocks.spice without the subcircuits of the blocks in REAL."""
-    out, skip = [], False
+    """benches/behav/blocks.spice without the subcircuits of the blocks in REAL, and the list of leaf blocks that
+    have no stand-in there (the bench takes their transistor netlists)."""
+    out, skip, have = [], False, set()
     for line in open(os.path.join(spicerun.ROOT, "benches", "behav", "blocks.spice")):
         w = line.split()
-        if w and w[0].lower() == ".subckt" and w[1] in real:
-            skip = True
+        if w and w[0].lower() == ".subckt":
+            have.add(w[1])
+            skip = w[1] in real
         if not skip:
             out.append(line)
         if w and w[0].lower() == ".ends" and skip:
             skip = False
-    return "".join(out)
+    return "".join(out), [b for b in LEAF_BLOCKS if b not in have]
 
 
 def main():
@@ -301,37 +433,27 @@ def main():
     a = ap.parse_args()
     vdd = spicerun.vdd()
     d = spicerun.workdir()
-    parents = PARENTS
     if a.behav:
         real = [b for b in a.real.split(",") if b]
+        text, missing = standins(real)
+        real += missing
         stand = os.path.join(d, "standins.spice")
         with open(stand, "w") as f:
-            f.write(standins(real))
+            f.write(text)
         inc = "\n".join([f".include {spicerun.env('SIGNOFF_HEADER')}", f".include {stand}"] +
                         [f".include {os.path.join(spicerun.ROOT, 'spice', b + '.spice')}" for b in real] +
-                        [f".include {os.path.join(spicerun.ROOT, p)}" for p in parents])
-        pu, pd = 13, 13
-        print(f"# behavioural stand-ins; codes pu {pu} pd {pd}", file=sys.stderr)
+                        [f".include {os.path.join(spicerun.ROOT, p)}" for p in PARENTS])
     else:
-        import drvcodes
-        vs = 0.05 + 0.012903 * VS_CODE
-        c = drvcodes.find_codes(vs, pd_trim_vs=0.05 + 0.012903 * 12)   # pull-down trimmed once at code 12 (R2)
-        pu, pd = int(c["pu"]), int(c["pd"])
-        print(f"# codes by DC search of the driver at Vs {vs:.4f} V (no calibration loop yet): pu {pu} "
-              f"({c['rpu_ohm']:.2f} Ohm) pd {pd} trimmed at code 12 ({c['rpd_ohm']:.2f} Ohm at this Vs)", file=sys.stderr)
-        spicerun.figure("pu_code", pu)
-        spicerun.figure("pd_code", pd)
-        inc = spicerun.includes(parents)
-    words_bits = prbs7(16 * N_WORDS)
-    words = [int(sum(int(b) << i for i, b in enumerate(words_bits[16 * n:16 * n + 16]))) for n in range(N_WORDS)]
-    wclk_first = first_ck7_after(T_RST) + SYNC_EDGES - 1
-    text = deck(inc, vdd, pu, pd, words, wclk_first)
-    spicerun.run(text, "lane", d)
-    t, (txp, txm, rxp, rxm, ck3, ck7, wclk, ivdd, ivdda, vs) = spicerun.wrdata(os.path.join(d, "lane.dat"), 10)
-    figs = analyse(t, txp - txm, rxp - rxm, ck3, ck7, wclk, ivdd, ivdda, vs, vdd, wclk_first, words,
+        inc = spicerun.includes(PARENTS)
+    pu, pd = choose_codes(a.behav)
+
+    wclk_first = first_ck7_after(T_RST + 100e-12) + SYNC_EDGES - 1
+    simulate(lambda stepping: deck(inc, vdd, pu, pd, wclk_first, stepping=stepping), d)
+    t, (txp, txm, rxp, rxm, ck3, wclk, ivdd, ivdda, vs) = spicerun.wrdata(os.path.join(d, "lane.dat"), len(SAVED))
+    figs = analyse(t, txp - txm, rxp - rxm, ck3, wclk, ivdd, ivdda, vs, vdd, wclk_first,
                    os.path.join(d, "eye.png"))
     for k in ("errors", "bits", "eye_mv", "eye_ui", "latency_ns", "energy_pj", "power_mw", "vs_mean_mv",
-              "vs_ripple_mv"):
+              "vs_err_mv", "vs_ripple_mv"):
         spicerun.figure(k, figs[k])
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     spicerun.figure("cpu_s", ru.ru_utime + ru.ru_stime)

@@ -1,13 +1,7 @@
-* vsdac: 5-bit current DAC of the Vs regulator (crislane).
-* iref    reference current, flowing into the pin (the bench's 0.60 V over a 60 kOhm rppd, 10 uA at typical)
-* code0..code4  the Vs code, code0 the LSB
-* en      regulator enable: not used inside. The DAC runs whenever vdda is up, because vsamp presets its
-*         integrating node from vref while en is low (doc/notes/vs-regulator.md).
-* vref    (31/8 + code) units of iref/16 into R0 = 20.645 kOhm rppd: 50 + 12.903 x code mV; R0 is 0.34408 of the
-*         bench's 60 kOhm rppd, of the same 2 um width, so the sheet resistance cancels at every corner.
-* The mirrors stay biased while en is low: a gated mirror bus of this size takes longer than 100 ns to recharge,
-* more than the settling budget allows. Steering keeps every unit in saturation when a code changes.
 .subckt vsdac iref code0 code1 code2 code3 code4 en vref vdda vss
+* vref = (31/8 + code) units of iref/16 into R0: 50 + 12.903 x code mV.
+* en is not used: the DAC runs whenever vdda is up, because vsamp presets its integrating node from vref while en
+* is low, and a gated mirror bus of this size takes longer than 100 ns to recharge from iref.
 * --- NMOS input mirror, 10 uA in, 5 uA out, self-cascoded: the kit's NMOS draws 5-20 %/V more current with drain
 * voltage even at 16 um; a wide 1 um device on top of each 4/16 unit, gates tied, holds the two units' drains equal
 * (0.23-0.36 V) so the ratio stays within 0.3 % from ss to ff with no cascode bias. ---

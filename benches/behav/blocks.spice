@@ -110,12 +110,26 @@ rinn inn vss 1g
 .ends vsamp
 
 * vspass: Vs follows g through 0.2 Ohm, with the 50 pF decap; dummy 200 Ohm while ld is high
-.subckt vspass g vs ld en vdda vss
+.subckt vspass g vs ld cal en vdda vss
 eo vs0 vss g vss 1
 ro vs0 vs 0.2
 cvs vs vss 50p
-bld vs vss i = v(vs) / 200 * (v(ld) > {vdd/2})
+bld vs vss i = v(vs) / 200 * (v(ld) > {vdd/2}) * (v(cal) < {vdd/2}) + v(vs) / 266 * (v(ld) > {vdd/2}) * (v(cal) > {vdd/2})
 .ends vspass
+
+* calcmp: an unlatched comparison, enough while calibration is off.
+.subckt calcmp inp inn ck trim0 trim1 trim2 trim3 trim4 trim5 trim6 q vdda vss
+bq qi vss v = v(vdda) * (v(inp) > v(inn))
+rq qi q 1k
+.ends calcmp
+
+* calrep: off, as in HS.
+.subckt calrep vs pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 half en sel swap az calp caln inp inn vdda vss
+rp calp vss 1meg
+rn caln vss 1meg
+ri inp vss 1meg
+rj inn vss 1meg
+.ends calrep
 
 * ser2to1: the RTL 2:1 stage's behaviour. rstn synchronised by two flops on ck (asynchronous assert);
 * wclk = ck/2 (toggle flop, held low in reset); at the ck edge where wclk rises the word w is captured

@@ -9,5 +9,6 @@ against 0.49-0.50 mA for 10, 5, 2 and 1 um fingers (dc sweep at Vsd = 0.8 V, tt)
 gently with finger count (1.69 mA at one 20 um finger against 1.03 mA at twenty 1 um fingers, Vgs 0.7 V).
 
 Fix: every wide device in the regulator is split into fingers of 5 um or less (`ng`): the pass 60 um in 12
-fingers, the dummy switch 80 um in 16, the amplifier's sinks, cascodes, tail and pair in 4-5 um fingers. Matched
-pairs use the same finger width on both sides; the DAC's 7/8 unit keeps the unit's width and stretches its length.
+fingers, the dummy switches 160 um in 32 and 48 um in 12, the amplifier's sinks, cascodes, tail and pair in
+4-5 um fingers. Matched pairs use the same finger width on both sides; the DAC's 7/8 unit keeps the unit's
+width and stretches its length.

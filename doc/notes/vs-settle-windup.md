@@ -19,8 +19,10 @@ Fixes kept:
 - A 0.15 pF capacitor from inn (vs) into the stage-1 mirror's diode node: a current C dvs/dt mirrored into X
   that opposes fast moves of vs, so X stays near its preset while the dummy discharges Vs, and it adds about
   10 degrees of light-load phase margin. Worst settle at ss: 145 ns without it, 114 ns with it (vsstep, six
-  cases); 109 ns in the final design (dummy recentred to 200 Ohm, clamp removed).
-- The output stage is degenerated (6 kOhm) so the loop gain moves about 2:1 over the codes instead of 9:1.
+  cases); 109 ns with the first amplifier (dummy recentred to 200 Ohm, clamp removed).
+- The output stage was degenerated (6 kOhm) so the loop gain moved about 2:1 over the codes instead of 9:1. It is
+  1 kOhm now, with a fixed 5 uA beside the output diode, for a DC loop gain above 30 dB (vs-loop-gain.md). The
+  gain then moves by less than 4 dB over the codes at a corner, and the worst settle at ss is 77.6 ns.
 
 Tried and dropped:
 - A minimum-current clamp (a copy of the output diode current against 0.3 uA, lifting X below it): it never
@@ -28,6 +30,8 @@ Tried and dropped:
 - Muting stage 1 while vs > vref + 40 mV: the loop could then never lower the pass current once it was too high,
   and the operating point locked at Vs = 0.33 V for code 0. Muting one sign of error is a deadlock.
 - A 5 uA offset current into the output diode (to raise the output stage's transconductance at code 0): faster
-  at code 0, but with the 800 Ohm calibration replica alone the phase margin fell to -2 degrees at ff.
+  at code 0, but with the 800 Ohm calibration replica alone the phase margin fell to -2 degrees at ff. It came
+  back later as a current beside the diode, once the sectioned dummy kept the load at 200 Ohm in CAL as well,
+  so that the replica never loads the regulator alone.
 - A larger feedback capacitor (0.5-1 pF): the light-load margin rises to 46-64 degrees but the big steps slow
   past 200 ns; the settle is flat between 0.15 and 0.2 pF.

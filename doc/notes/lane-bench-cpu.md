@@ -1,0 +1,35 @@
+# Lane bench: twice its CPU budget
+
+Seen: the lane bench as released took 1,445 CPU-s at tt (`signoff sim` of bench lane, tt, schematic, on this
+machine under load), against 700 CPU-s a corner. It simulated 220 UI from a low-power start with the handover to
+HS at word 1, and compared 153 bits.
+
+Cause: about a quarter of the run came before the first compared bit (reset, the word held in reset sent twice,
+the handover). The rest is a time point every 10 ps at most and about 3.4 Newton iterations a point, of which 90 %
+is the evaluation of about 1,950 PSP devices. The 10 ps limit stays, because the channel's 10 ps sections need it.
+
+Fix: the deck now starts in HS with its operating point solved and stops one PRBS7 period after the first
+compared bit (164.5 UI). We measured each further step on one frozen copy of the cells at tt (schematic), running
+the deck that benches/lane.py writes in ngspice with its own statistics.
+
+| deck | CPU-s | iterations (operating point) | time points | eye |
+|---|---|---|---|---|
+| HS start, 164.5 UI, KLU, calcmp and calrep not yet in the lane | 698 | | | 270.7 mV, 0.94 UI |
+| with calcmp and calrep | 836 | | | 270.7 mV, 0.94 UI |
+| abstol 1e-10, vntol 1e-5 | 751 | 28,073 (1,879) | 7,688 | unchanged |
+| source stepping | 669 | 26,550 (356) | 7,688 | unchanged |
+| clocks from behavioural sources | 591 | 23,954 (356) | 6,695 | -0.2 mV, latency +0.6 ps |
+
+The pulse sources of the eight clocks set 16 breakpoints a period, and ngspice restarts its step at each one. The
+behavioural sources give the same 83 ps ramps without breakpoints. The other options we tried moved the figures:
+
+- a 20 ps step limit took 577 CPU-s, but the eye lost 7.8 mV,
+- gear integration took 797 CPU-s, and the eye lost 5.4 mV,
+- reltol 2e-3 saved 1 % of the iterations.
+
+Source stepping failed at ff with an earlier calrep netlist, whose nodes float at -40 C while calibration is off.
+The bench then solves the operating point again by gmin stepping, which costs about 100 CPU-s more.
+
+With the cells of the final runs the bench took 567 CPU-s at tt, 604 at ss and 554 at ff (`signoff sim` of bench
+lane at each corner, schematic, source stepping at all three). On this shared machine the same deck read 618 CPU-s at tt in an
+earlier run, so we count on about 10 % of spread.
