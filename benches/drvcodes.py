@@ -72,7 +72,8 @@ def _deck(runs):
         if lo == hi:
             lines += [f"alter vvsc = {lo:.9g}", f"dc vcode 0 {top} 1"]
         else:
-            lines.append(f"dc vcode 0 {top} 1 vvsc {lo:.9g} {hi:.9g} 1")
+            # Vs inner: a code step flips several gates at once and converges slowly, a Vs step is small
+            lines.append(f"dc vvsc {lo:.9g} {hi:.9g} 1 vcode 0 {top} 1")
         f = f"{kind}{tag}.dat"
         lines.append(f"wrdata {f} v(code) v(vs) v(pad) i(vmeas)")
         files.append((kind, tag, lo, hi, top, f))
@@ -120,6 +121,17 @@ def sweep_points(kind, lo, hi, top, columns, where):
     return out
 
 
+def code_major_to_vs_major(columns, ncodes, nvs, where):
+    """Reorder a sweep written code by code (Vs inner) into Vs code by Vs code (code inner)."""
+    out = []
+    for c in columns:
+        c = np.asarray(c, dtype=float)
+        if len(c) != ncodes * nvs:
+            raise sr.SimError(f"{where} holds {len(c)} points, expected {ncodes * nvs}")
+        out.append(c.reshape(ncodes, nvs).T.reshape(-1))
+    return out
+
+
 def _sweep(runs, name):
     """Run the sweeps in one ngspice run; return {(kind, tag, vs_code, code): (vs, ohms)}."""
     deck, files = _deck(runs)
@@ -134,6 +146,8 @@ def _sweep(runs, name):
         if not os.path.exists(path):
             raise sr.SimError(f"{name}: ngspice wrote no {f}")
         _, columns = sr.wrdata(path, 4)
+        if lo != hi:
+            columns = code_major_to_vs_major(columns, top + 1, int(round(hi - lo)) + 1, f"{name}: {f}")
         for (vsc, c), point in sweep_points(kind, lo, hi, top, columns, f"{name}: {f}").items():
             res[(kind, tag, vsc, c)] = point
     return res

@@ -25,18 +25,20 @@ def r_pd(vsc, code):
     return 20 + 30 * (8.6 + 0.1 * vsc) / (code + 1)
 
 
-def columns(kind, lo, hi, model=None):
-    """wrdata columns (code, vs, pad, pad current) of one sweep, in ngspice's order: codes inside, Vs outside."""
+def columns(kind, lo, hi, model=None, vs_inner=False):
+    """wrdata columns (code, vs, pad, pad current) of one sweep: codes inside and Vs outside, or the other way
+    round as the deck's nested sweep writes them (vs_inner)."""
     top = drvcodes.PU_TOP if kind == "pu" else drvcodes.PD_TOP
     model = model or (r_pu if kind == "pu" else r_pd)
     rows = []
-    for n in range(int(round(hi - lo)) + 1):
-        vsc = lo + n
+    pairs = [(lo + n, c) for n in range(int(round(hi - lo)) + 1) for c in range(top + 1)]
+    if vs_inner:
+        pairs = sorted(pairs, key=lambda p: (p[1], p[0]))
+    for vsc, c in pairs:
         vs = drvcodes.vs_of_code(vsc)
-        for c in range(top + 1):
-            pad = drvcodes.PAD_SHARE[kind] * vs
-            ipad = (vs - pad) / model(vsc, c) if kind == "pu" else -pad / model(vsc, c)
-            rows.append((c, vs, pad, ipad))
+        pad = drvcodes.PAD_SHARE[kind] * vs
+        ipad = (vs - pad) / model(vsc, c) if kind == "pu" else -pad / model(vsc, c)
+        rows.append((c, vs, pad, ipad))
     return [np.array(x) for x in zip(*rows)]
 
 
@@ -53,6 +55,7 @@ def fake_ngspice(write=True):
     """Stands in for sr.run: writes each wrdata file of the deck from the synthetic driver."""
     def run(deck, name, d=None):
         kind = lo = hi = None
+        vs_inner = False
         for line in deck.splitlines():
             m = re.match(r"alter vd = (\S+)", line)
             if m:
@@ -60,12 +63,14 @@ def fake_ngspice(write=True):
             m = re.match(r"alter vvsc = (\S+)", line)
             if m:
                 lo = hi = float(m.group(1))
-            m = re.match(r"dc vcode 0 \d+ 1 vvsc (\S+) (\S+) 1", line)
+                vs_inner = False
+            m = re.match(r"dc vvsc (\S+) (\S+) 1 vcode 0 \d+ 1", line)
             if m:
                 lo, hi = float(m.group(1)), float(m.group(2))
+                vs_inner = True
             m = re.match(r"wrdata (\S+)", line)
             if m and write:
-                cols = columns(kind, lo, hi)
+                cols = columns(kind, lo, hi, vs_inner=vs_inner)
                 data = np.column_stack([x for c in cols for x in (cols[0], c)])
                 np.savetxt(os.path.join(d, m.group(1)), data)
         return ""
@@ -171,7 +176,7 @@ def test_deck_sets_data_and_pad_for_each_side(bench_env):
     pu = lines.index("alter vvsc = 2")
     assert lines[pu - 2:pu] == [f"alter vd = {VDD}", "alter vkpad = 0.75"]
     assert lines[pu + 1] == "dc vcode 0 63 1"
-    pd = lines.index("dc vcode 0 31 1 vvsc 0 31 1")
+    pd = lines.index("dc vvsc 0 31 1 vcode 0 31 1")
     assert lines[pd - 2:pd] == ["alter vd = 0.0", "alter vkpad = 0.25"]
     assert [f for *_, f in files] == ["pu0.dat", "pd1.dat"]
 
@@ -284,3 +289,16 @@ def test_incomplete_or_inconsistent_table_fails():
     rows[3], rows[4] = rows[4], rows[3]
     with pytest.raises(sr.SimError):
         drvcodes.table_figures(rows)
+
+
+def test_vs_inner_sweep_is_reordered_code_inner():
+    cols = columns("pu", 3, 5, vs_inner=True)
+    back = drvcodes.code_major_to_vs_major(cols, drvcodes.PU_TOP + 1, 3, "pu0.dat")
+    for a, b in zip(back, columns("pu", 3, 5)):
+        assert np.array_equal(a, b)
+    points = drvcodes.sweep_points("pu", 3, 5, drvcodes.PU_TOP, back, "pu0.dat")
+    assert points[(4, 10)][1] == pytest.approx(r_pu(4, 10))
+    with pytest.raises(sr.SimError):
+        drvcodes.sweep_points("pu", 3, 5, drvcodes.PU_TOP, cols, "pu0.dat")   # not reordered: out of order
+    with pytest.raises(sr.SimError):
+        drvcodes.code_major_to_vs_major([c[:-1] for c in cols], drvcodes.PU_TOP + 1, 3, "pu0.dat")
