@@ -1,0 +1,136 @@
+import glob
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import spicerun as sr  # noqa: E402
+
+UI_PS = 400.0
+WCLK_PS = 16 * UI_PS
+VS_CODE_REGISTER = 0x01      # regs.sv, A_VS_CODE
+
+
+def sources():
+    model = sorted(glob.glob(os.path.join(ROOT, "model", "*.sv")))
+    rtl = [f for f in sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) if not f.endswith("ser2to1.sv")]
+    if not any(f.endswith("lane_ctrl.sv") for f in rtl):
+        raise sr.SimError("rtl/lane_ctrl.sv is missing: the model has no logic to run")
+    return model + rtl
+
+
+def compile_model(d):
+    out = os.path.join(d, "lane_model.vvp")
+    cmd = ["iverilog", "-g2012", "-s", "model_bench", "-I", os.path.join(ROOT, "model"), "-o", out] + sources()
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise sr.SimError(f"iverilog failed:\n{p.stderr[-3000:]}")
+    return out
+
+
+FIGURE = re.compile(r"^model: (\w+) = ([-+0-9.eE]+)\s*$", re.M)
+TABLE = re.compile(r"^model: table (\d+) (\d+)\s*$", re.M)
+FAILURES = re.compile(r"^lane_model: (\d+) check failures\s*$", re.M)
+
+
+def parse(text):
+    """Figures, the pull-up table and the check count that the model bench printed."""
+    figs = {m.group(1): float(m.group(2)) for m in FIGURE.finditer(text)}
+    table = {int(m.group(1)): int(m.group(2)) for m in TABLE.finditer(text)}
+    m = FAILURES.search(text)
+    if not m:
+        raise sr.SimError("the model run ended without its check count")
+    figs["check_failures"] = int(m.group(1))
+    if table and sorted(table) != list(range(32)):
+        raise sr.SimError(f"the model printed pull-up codes for Vs codes {sorted(table)}, not 0..31")
+    return figs, [table[c] for c in sorted(table)]
+
+
+def run(vvp, d, params, name, **plusargs):
+    """Run the model bench once; returns (figures, pull-up table, log text)."""
+    args = ["vvp", "-n", vvp, f"+params={os.path.abspath(params)}", f"+vs_reg_addr={VS_CODE_REGISTER}"]
+    args += [f"+{k}={v}" for k, v in plusargs.items()]
+    log = os.path.join(d, name + ".log")
+    with open(log, "w") as f:
+        p = subprocess.run(args, cwd=d, stdout=f, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if p.returncode != 0 or "FATAL:" in text:
+        raise sr.SimError(f"model run {name} failed (exit {p.returncode}):\n{text[-2000:]}")
+    if "no TxReadyHS after reset" in text:
+        raise sr.SimError(f"model run {name}: the lane never became ready\n{text[-2000:]}")
+    figs, table = parse(text)
+    return figs, table, text
+
+
+# EYE
+
+def prbs7(n, state=0x7F):
+    out = []
+    for _ in range(n):
+        out.append((state >> 6) & 1)
+        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
+    return np.array(out, dtype=int)
+
+
+def eye(t_ps, v_mv, t_start_ps, t_stop_ps, ui_ps=UI_PS, step_ps=2.0):
+    """Far-end eye of a PRBS7 stream: height, width, errors at its centre and bits compared.
+
+    Decisions at the phase of largest mean |v| are aligned with PRBS7; then every phase from 0.75 UI before to
+    0.75 UI after it is judged against the same bits. Height is the best phase's least one minus greatest zero;
+    width is the longest run of phases that separate every one from every zero at 0 V. Errors are counted at the
+    middle of that run, and phase_ps gives it from the phase of largest mean |v|.
+    """
+    t_ps, v_mv = np.asarray(t_ps, dtype=float), np.asarray(v_mv, dtype=float)
+    if t_ps.ndim != 1 or t_ps.shape != v_mv.shape or len(t_ps) < 10 or np.any(np.diff(t_ps) <= 0):
+        raise sr.SimError("eye: the wave is missing, garbled or not in time order")
+    nb = int((t_stop_ps - t_start_ps - 1.5 * ui_ps) / ui_ps)
+    if t_start_ps < t_ps[0] or t_stop_ps > t_ps[-1] or nb < 127:
+        raise sr.SimError("eye: the window is outside the wave or holds less than a PRBS7 period")
+    k = np.arange(nb) * ui_ps
+    coarse = np.arange(0.0, ui_ps, step_ps)
+    strength = [np.mean(np.abs(np.interp(t_start_ps + 0.75 * ui_ps + ph + k, t_ps, v_mv))) for ph in coarse]
+    ph0 = 0.75 * ui_ps + coarse[int(np.argmax(strength))]
+    phases = ph0 + np.arange(-0.75 * ui_ps, 0.75 * ui_ps + step_ps / 2, step_ps)
+    samp = np.array([np.interp(t_start_ps + ph + k, t_ps, v_mv) for ph in phases])
+    centre = len(phases) // 2
+    ref = prbs7(127)
+    dec = (samp[centre] > 0).astype(int)
+    lag = min(range(127), key=lambda s: int(np.sum(ref[(s + np.arange(nb)) % 127] != dec)))
+    expect = ref[(lag + np.arange(nb)) % 127]
+    ones = np.where(expect == 1, samp, np.inf).min(axis=1)
+    zeros = np.where(expect == 0, samp, -np.inf).max(axis=1)
+    height = ones - zeros
+    best = int(np.argmax(height))
+    open_phase = (ones > 0) & (zeros < 0)
+    longest = run = start = 0
+    for i, o in enumerate(open_phase):
+        run = run + 1 if o else 0
+        if run > longest:
+            longest, start = run, i - run + 1
+    centre = start + longest // 2 if longest else best
+    return dict(eye_mv=float(height[best]), eye_ui=longest * step_ps / ui_ps,
+                errors=int(np.sum((samp[centre] > 0).astype(int) != expect)), bits=nb,
+                phase_ps=float(phases[centre] - ph0))
+
+
+def read_wave(path):
+    try:
+        a = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise sr.SimError(f"cannot read the model's far-end wave {path}: {e}") from None
+    if a.shape[0] < 10 or a.shape[1] != 2:
+        raise sr.SimError(f"{path}: expected two columns of time and far-end voltage, got {a.shape}")
+    t, v = a[:, 0], a[:, 1]
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    return t[keep], v[keep]
+
+
+def model_eye(d, figs, wave):
+    """The model's far-end eye over its PRBS7 burst, skipping the words in flight when TxReadyHS rose."""
+    t, v = read_wave(wave)
+    start = figs["eye_start_ps"] + 4 * WCLK_PS
+    return eye(t, v, start, min(figs["eye_stop_ps"], t[-1]))

@@ -1,0 +1,297 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..", "..")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+
+RREF = 400.0
+RS = 35.0
+
+
+def vs_code_mv(c):
+    return 50.0 + 12.903 * c
+
+
+def replica_mv(vs, r_sel, rref=RREF, r_other=RREF / 2):
+    return vs * (2 * r_sel - rref) / (3 * (r_sel + rref + r_other))
+
+
+def pu_ohm(code, half, vs):
+    return 4 * (RS + 1 / ((code + 1 + 0.5 * half) * (0.75 - 0.75 * vs / 1000) / 0.75 / 615))
+
+
+def pd_ohm(code, half):
+    return 4 * (RS + 285 / (code + 3 + 0.5 * half))
+
+
+def ideal_params():
+    """Parameters of ideal blocks whose answers are known in closed form."""
+    p = {"vs_settle_ns": 100.0, "rep_tau_ns": 2.0, "rep_az_mv": 0.05, "rep_rref_ohm": RREF,
+         "cmp_offset_mv": 0.3, "cmp_trim_step_mv": 0.125, "cmp_noise_uv": 0.0, "cmp_tdec_ns": 1.5,
+         "ser_delay_ps": 650.0, "vdd_v": 1.2, "chan_dt_ps": 10.0}
+    p["vs_hs_mv"] = np.array([vs_code_mv(c) for c in range(32)])
+    p["vs_cal_mv"] = p["vs_hs_mv"] - 2.0
+    vs = np.array([vs_code_mv(c) for c in measure.TABLE_VS_CODES])
+    p["rep_vs_mv"] = vs
+    p["rep_pu_mv"] = np.array([[[replica_mv(v, pu_ohm(c, h, v)) for h in (0, 1)] for c in range(64)] for v in vs])
+    p["rep_pd_mv"] = np.array([[[replica_mv(v, pd_ohm(c, h)) for h in (0, 1)] for c in range(32)] for v in vs])
+    dvs = np.array([vs_code_mv(c) for c in measure.DRIVER_VS_CODES])
+    p["drv_vs_mv"] = dvs
+    p["drv_rpu_ohm"] = np.array([[pu_ohm(c, 0, v) / 4 for c in range(64)] for v in dvs])
+    p["drv_rpd_ohm"] = np.array([[pd_ohm(c, 0) / 4 for c in range(32)] for v in dvs])
+    k = np.arange(400) * 10.0
+    p["chan_step"] = np.where(k >= 1000, 0.45 * (1 - np.exp(-(k - 1000) / 150.0)), 0.0)
+    p["chan_n"] = 400
+    return p
+
+
+def simulate(tmp_path, top, files, params=None, plusargs=()):
+    path = tmp_path / "p.txt"
+    measure.write_params(path, params or ideal_params(), "test")
+    (tmp_path / "top.sv").write_text(top)
+    vvp = tmp_path / "m.vvp"
+    src = [os.path.join(ROOT, "model", f) for f in files]
+    subprocess.run(["iverilog", "-g2012", "-s", "top", "-I", os.path.join(ROOT, "model"), "-o", str(vvp),
+                    str(tmp_path / "top.sv")] + src, check=True)
+    r = subprocess.run(["vvp", "-n", str(vvp), f"+params={path}"] + list(plusargs), capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", r.stdout, re.M)}
+
+
+# REPLICA
+
+REPLICA_TOP = """`timescale 1ps/1fs
+module top;
+  real vs, vin;
+  logic [5:0] pu = 20;
+  logic [4:0] pd = 9;
+  logic half = 0, en = 1, sel = 1, swap = 0, az = 0;
+  calrep_model u (.vs_mv(vs), .pu, .pd, .half, .en, .sel, .swap, .az, .vin_mv(vin));
+  initial begin
+    vs = 260.0;
+    #200000 $display("pu20 = %0.6f", vin);
+    half = 1;
+    #200000 $display("pu20h = %0.6f", vin);
+    half = 0; sel = 0;
+    #200000 $display("pd9 = %0.6f", vin);
+    swap = 1;
+    #200000 $display("pd9s = %0.6f", vin);
+    swap = 0; az = 1;
+    #200000 $display("az = %0.6f", vin);
+    az = 0; sel = 1; pu = 40;
+    #2000 $display("step = %0.6f", vin);
+    #200000 $display("pu40 = %0.6f", vin);
+    en = 0;
+    #200000 $display("off = %0.6f", vin);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_replica_follows_its_tables_between_vs_points(tmp_path):
+    got = simulate(tmp_path, REPLICA_TOP, ["calrep_model.sv"])
+    vs = 260.0
+    # d / Vs is interpolated linearly in Vs; the ideal tables make that nearly exact
+    assert got["pu20"] == pytest.approx(replica_mv(vs, pu_ohm(20, 0, vs)), abs=0.05)
+    assert got["pu20h"] == pytest.approx(replica_mv(vs, pu_ohm(20, 1, vs)), abs=0.05)
+    assert got["pd9"] == pytest.approx(replica_mv(vs, pd_ohm(9, 0)), abs=0.05)
+    assert got["pd9s"] == pytest.approx(-got["pd9"], abs=1e-6)
+    assert got["az"] == pytest.approx(0.05, abs=1e-6)
+    assert got["off"] == pytest.approx(0.0, abs=1e-6)
+    # 2 ns after leaving auto-zero for pull-up code 40, one tau: 63 % of the way
+    frac = (got["step"] - got["az"]) / (got["pu40"] - got["az"])
+    assert frac == pytest.approx(1 - math.exp(-1.0), abs=0.03)
+
+
+@pytest.mark.parametrize("rref", [330.0, 520.0])
+def test_replica_moves_with_the_reference_resistor(tmp_path, rref):
+    got = simulate(tmp_path, REPLICA_TOP, ["calrep_model.sv"], plusargs=[f"+rref_ohm={rref}"])
+    vs = 260.0
+    assert got["pu20"] == pytest.approx(replica_mv(vs, pu_ohm(20, 0, vs), rref), abs=0.05)
+    assert got["pd9"] == pytest.approx(replica_mv(vs, pd_ohm(9, 0), rref), abs=0.05)
+
+
+# COMPARATOR
+
+COMPARATOR_TOP = """`timescale 1ps/1fs
+module top;
+  real vin = 0.0;
+  logic ck = 0;
+  logic [6:0] trim = 64;
+  logic q;
+  integer ones;
+  calcmp_model u (.ck, .vin_mv(vin), .trim, .q);
+  task automatic decide(input real v, input integer t);
+    vin = v; trim = t;
+    #1000 ck = 1; #1400 ck = 0;
+  endtask
+  initial begin
+    #10;
+    decide(-0.29, 64); $display("below = %0d", q);
+    #200 $display("late = %0d", q);
+    decide(-0.31, 64); #200 $display("above = %0d", q);
+    decide(-0.29, 63); #200 $display("trim_down = %0d", q);
+    decide(-0.31, 65); #200 $display("trim_up = %0d", q);
+    ones = 0;
+    for (int i = 0; i < 2000; i++) begin decide(-0.3 + 0.1, 64); #200 ones += q; end
+    $display("ones = %0d", ones);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_comparator_offset_trim_and_decision_time(tmp_path):
+    got = simulate(tmp_path, COMPARATOR_TOP, ["calcmp_model.sv"])
+    # q = 1 when vin + 0.3 + (trim - 64) x 0.125 > 0, 1.5 ns after the edge
+    assert got["below"] == 0 and got["late"] == 1
+    assert got["above"] == 0
+    assert got["trim_down"] == 0
+    assert got["trim_up"] == 1
+
+
+def test_comparator_noise_is_seeded_and_sized(tmp_path):
+    p = ideal_params()
+    p["cmp_noise_uv"] = 100.0
+    a = simulate(tmp_path, COMPARATOR_TOP, ["calcmp_model.sv"], p, ["+seed=5"])
+    b = simulate(tmp_path, COMPARATOR_TOP, ["calcmp_model.sv"], p, ["+seed=5"])
+    c = simulate(tmp_path, COMPARATOR_TOP, ["calcmp_model.sv"], p, ["+seed=6"])
+    assert a["ones"] == b["ones"] and a["ones"] != c["ones"]
+    # 0.1 mV above the threshold with 0.1 mV rms: P(q = 1) = 84 %
+    assert 0.80 < a["ones"] / 2000 < 0.88
+
+
+def test_comparator_extra_offset(tmp_path):
+    got = simulate(tmp_path, COMPARATOR_TOP, ["calcmp_model.sv"], plusargs=["+cmp_extra_mv=5"])
+    assert got["above"] == 1
+
+
+# REGULATOR
+
+REGULATOR_TOP = """`timescale 1ps/1fs
+module top;
+  logic [4:0] code = 31;
+  logic en = 0, cal = 0, ld = 1;
+  real vs, target, hs_target, t0;
+  vsreg_model u (.code, .en, .ld, .cal, .hs(1'b0), .vs_mv(vs), .target_mv(target), .hs_target_mv(hs_target));
+  initial begin
+    #100000 en = 1; t0 = $realtime;
+    wait (vs > hs_target - 12.903);
+    $display("settle_ns = %0.1f", ($realtime - t0) / 1000.0);
+    #2000000 $display("hs = %0.3f", vs);
+    cal = 1;
+    #2000000 $display("cal = %0.3f", vs);
+    cal = 0; ld = 0; code = 20;
+    #2000000 $display("unloaded = %0.3f", vs);
+    ld = 1;
+    #2000000 $display("loaded = %0.3f", vs);
+    ld = 0; en = 0;
+    #2000000 $display("off = %0.3f", vs);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_regulator_settles_in_the_measured_time(tmp_path):
+    got = simulate(tmp_path, REGULATOR_TOP, ["vsreg_model.sv"])
+    assert got["settle_ns"] == pytest.approx(100.0, abs=2.0)
+    assert got["hs"] == pytest.approx(vs_code_mv(31), abs=0.01)
+    assert got["cal"] == pytest.approx(vs_code_mv(31) - 2.0, abs=0.01)
+    # the pass device cannot sink: with no load Vs holds above a lower code, and the dummy brings it down
+    assert got["unloaded"] == pytest.approx(vs_code_mv(31) - 2.0, abs=0.01)
+    assert got["loaded"] == pytest.approx(vs_code_mv(20), abs=0.01)
+    assert got["off"] == pytest.approx(vs_code_mv(20), abs=0.01)
+
+
+def test_regulator_stuck_never_settles(tmp_path):
+    top = REGULATOR_TOP.replace("wait (vs > hs_target - 12.903);", "#1000000;")
+    got = simulate(tmp_path, top, ["vsreg_model.sv"], plusargs=["+vs_stuck=1"])
+    assert got["hs"] < 1.0
+
+
+# CHANNEL AND DRIVER
+
+CHANNEL_TOP = """`timescale 1ps/1fs
+module top;
+  logic d = 0, hs = 0;
+  real vs = 400.0, far, peak, rpu, rpd;
+  logic [5:0] pu = 10;
+  logic [4:0] pd = 16;
+  slvs_drv_model drv (.vs_mv(vs), .pu, .pd, .rpu_ohm(rpu), .rpd_ohm(rpd));
+  chan_model u (.d, .hs, .lp_en(1'b0), .lp_p(1'b0), .lp_m(1'b0), .vs_mv(vs), .rpu_ohm(rpu), .rpd_ohm(rpd),
+                .far_mv(far), .peak_ps(peak));
+  initial begin
+    #10005 hs = 1;
+    #20000 $display("low = %0.4f", far);
+    d = 1;
+    #1150 $display("edge = %0.4f", far);
+    #20000 $display("high = %0.4f", far);
+    $display("peak_ps = %0.1f", peak);
+    $display("rpu = %0.4f", rpu);
+    $display("rpd = %0.4f", rpd);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_channel_and_driver_levels(tmp_path):
+    got = simulate(tmp_path, CHANNEL_TOP, ["chan_model.sv", "slvs_drv_model.sv"])
+    # a 400 mV EMF behind Rpu + Rpd into the 100 Ohm line: the step's 0.45 times 200 / (Rpu + Rpd + 100)
+    rpu, rpd = pu_ohm(10, 0, 400.0) / 4, pd_ohm(16, 0) / 4
+    level = 400.0 * 0.45 * 200 / (rpu + rpd + 100)
+    assert got["rpu"] == pytest.approx(rpu, rel=2e-3)
+    assert got["rpd"] == pytest.approx(rpd, rel=1e-6)
+    assert got["high"] == pytest.approx(level, rel=1e-3)
+    assert got["low"] == pytest.approx(-level, rel=1e-3)
+    # 1150 ps after the edge the step (1000 ps of delay, then 150 ps tau) has gone 1 - 1/e of the way
+    assert (got["edge"] + level) / (2 * level) == pytest.approx(1 - math.exp(-1.0), abs=0.05)
+    # the ramp's one-UI pulse peaks at the UI's end: 1000 + 400 ps
+    assert got["peak_ps"] == pytest.approx(1400.0, abs=10.0)
+
+
+# CHECKS OF THE LANE MODEL
+
+CHECK_TOP = """`timescale 1ps/1fs
+module top;
+  logic rstn, TxWordClkHS, TxReadyHS, Stopstate, cal_done, cal_err, vs_timeout, rx_bit, rx_clk;
+  logic TxRequestHS = 0;
+  logic [15:0] reg_rdata;
+  real vs_mv, far_mv;
+  lane_model dut (.rstn, .TxWordClkHS, .TxDataHS(16'h0000), .TxRequestHS, .TxReadyHS, .Stopstate,
+                  .TxUlpsEsc(1'b0), .reg_wr(1'b0), .reg_addr(6'd0), .reg_wdata(16'd0), .reg_rdata,
+                  .cal_done, .cal_err, .vs_timeout, .rx_bit, .rx_clk, .vs_mv, .far_mv);
+  initial begin
+    rstn = 0;
+    #20000 rstn = 1;
+    #500000 TxRequestHS = 1;
+    #1200000 TxRequestHS = 0;
+    #1000000 $display("failures = %0d", dut.assertion_failures);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("fault,fails", [("none", False), ("early", True), ("codes", True), ("unknown", True),
+                                         ("hang", True), ("deaf", True), ("stuck", True)])
+def test_lane_model_checks_fire(tmp_path, fault, fails):
+    files = [f for f in sorted(os.listdir(os.path.join(ROOT, "model"))) if f.endswith(".sv") and f != "model_bench.sv"]
+    files.append(os.path.join(ROOT, "tests", "cases", "model_faulty_ctrl.sv"))
+    p = ideal_params()
+    p["chan_n"], p["chan_step"] = 40, p["chan_step"][:40]
+    got = simulate(tmp_path, CHECK_TOP, files, p, [f"+fault={fault}", "+cal_wait_us=0.3", "+request_wait_ns=500"])
+    assert (got["failures"] > 0) == fails
