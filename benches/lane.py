@@ -379,17 +379,26 @@ def write_plot(path, t, rxd, t_centre, figs):
 
 # DRIVER CODES
 
-def choose_codes(behav):
-    """Driver codes for the PRBS deck: a DC search of the real predriver and driver at the code-27 Vs, the
-    pull-down trimmed once at code 12. The behavioural blocks take mid-range codes."""
+def choose_codes(behav, d=None):
+    """Driver codes for the PRBS deck: the real zcal calibrates on the model of this corner, whose replica,
+    comparator and regulator figures are measured here first; the deck takes its pull-up code at Vs code 27 and
+    its pull-down code (trimmed once, at Vs code 12). The behavioural blocks take mid-range codes."""
     if behav:
         print("# behavioural stand-ins; codes pu 13 pd 13", file=sys.stderr)
         return 13, 13
-    import drvcodes
-    c = drvcodes.find_codes(VS_TARGET, pd_trim_vs=drvcodes.vs_of_code(drvcodes.PD_TRIM_CODE))
-    pu, pd = int(c["pu"]), int(c["pd"])
-    print(f"# codes by DC search at Vs {VS_TARGET:.4f} V: pu {pu} ({c['rpu_ohm']:.2f} Ohm), pd {pd} trimmed at "
-          f"code 12 ({c['rpd_ohm']:.2f} Ohm at this Vs)", file=sys.stderr)
+    sys.path.insert(0, os.path.join(spicerun.ROOT, "model"))
+    import driver
+    import measure
+    import run
+    d = d or spicerun.workdir()
+    params, _ = measure.characterise(d, far_end=False)
+    path = os.path.join(d, "model_params.txt")
+    measure.write_params(path, params, f"python3 benches/lane.py (bench lane, corner {spicerun.corner()})",
+                         far_end=False)
+    table, pd = driver.calibrate(run.compile_model(d), d, path, "lane_cal")
+    pu = int(table[VS_CODE])
+    print(f"# codes from the real zcal on the model of this corner: pu {pu} at Vs code {VS_CODE}, pd {pd} "
+          f"trimmed at code 12", file=sys.stderr)
     spicerun.figure("pu_code", pu)
     spicerun.figure("pd_code", pd)
     return pu, pd
