@@ -7,7 +7,7 @@ CONFIG := signoff/crislane.toml
 export TMPDIR ?= /tmp
 export MPLBACKEND := Agg
 
-.PHONY: all lane lane-behav channel plots ser2to1 test test-units signoff-run pending clean logic logic-reset
+.PHONY: all lane lane-behav channel model plots ser2to1 test test-units signoff-run pending clean logic logic-reset
 
 all: lane
 
@@ -25,7 +25,13 @@ channel:
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) benches/channel.py --plot doc/plots/channel_loss.png
 
-plots: lane channel
+## The model at the typical corner (block measurements, reset to HS ready, the model's eye), with the training trace
+## and bathtub plots.
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	cp build/signoff/crislane.sim.model/spec/model/tt/training_tt.png build/signoff/crislane.sim.model/spec/model/tt/bathtub_tt.png doc/plots/
+
+plots: lane channel model
 
 ## ser2to1: RTL -> Yosys (kit cells) -> spice/ser2to1.spice (generated; see its header). test-ser2to1 runs the RTL
 ## and gate-level Icarus benches and checks the committed netlist against a fresh regeneration.

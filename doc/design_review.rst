@@ -5,8 +5,13 @@ Every failing case found by the design reviews is kept in the table below with i
 reason for none, and the test or run that covers it. The R rows come from the review of the design before any
 circuit existed, cases 1-4 and the D rows from the reviews of the calibration, sequencer, model and CPU plans, and
 the L rows from the review of the first lane's netlists, benches and waveforms. A row is updated when its fix or
-its test changes. A row whose test is not built yet names its key in signoff/pending. Figures are from the last
-release's sign-off run at tt, ss and ff unless a row says otherwise.
+its test changes. A row whose test is not built yet, or whose figure is not met, names its key in signoff/pending.
+
+Unless a row says otherwise, a figure comes from a `signoff sim` run of the bench the row names
+(`signoff sim signoff/crislane.toml BENCH --corner C`) on the schematic with estimated wire loads, and three
+figures are given at tt, ss and ff in that order. The note a row names records the run. "Release" marks a figure of
+the last release's sign-off run, whose lane deck ran 220 UI from LP with driver codes from a DC search. "Model"
+marks a figure of the real-number model around the real logic, fed by block measurements made at the corner.
 
 Severity is high where a specification row or the lane itself would fail, medium where a figure or a measurement
 would be wrong or unchecked, and low for a form fault or a goal that no row holds.
@@ -25,15 +30,17 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
        monotonic codes.
      - high
      - predrv drives the bases (gpu6, gpd5) with the data and hs.
-     - Bench lane, 0 errors in 153 bits at every corner. Bench drvtable reports any code whose resistance rises.
+     - Bench lane, rows prbs_errors and prbs_bits (127 bits compared, with the codes the logic finds on the model).
+       Release, 0 errors in 153 bits at every corner. Bench drvtable reports any code whose resistance rises.
    * - R2
      - A pull-down trimmed once at the 400 mV code reads 41-45 Ohm at the 50 mV code, because its Vds falls from
        100 to 12.5 mV in triode. Trimmed at mid code it still spans about 46-57 Ohm.
      - high
      - Trim once at Vs code 12 (205 mV) and linearise with a series rppd of about 35 Ohm at each pad, the
        replica scaled alike.
-     - Bench drvtable, row pd_drift (0.29, 0.37, 0.47 Ohm at tt, ss, ff). The calibrated rows wait for the driver
-       bench (pending crislane:spec:pullup, crislane:spec:pulldown).
+     - Bench drvtable, row pd_drift (release, 0.29, 0.37, 0.47 Ohm). Bench driver, rows pullup and pulldown, with
+       the logic's codes from the model of the corner on the transistor predrivers and driver at every Vs code. The
+       pull-down read 49.7-50.1 Ohm at tt (doc/notes/fault-replica-settling.md).
    * - R3
      - Swap-and-average does not cancel the comparator offset at low Vs, a saturated run falsely sets cal_err,
        and the error budget summed past 5 Ohm.
@@ -41,14 +48,16 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - Comparator offset trim auto-zeroed at every Vs code, SAR rounding to nearest, majority of three on the
        last two bits, swap kept only as a check, cal_err from explicit comparisons at the code rails. Budget
        1.5 + 0.5 + 0.75 + 1 + 0.25 Ohm.
-     - Driver bench with a planted comparator offset of +-5 mV, logic bench with cal_err only out of reach. Not
-       built (pending crislane:spec:pullup, crislane:spec:pulldown, crislane:spec:logic_failures).
+     - Bench driver, rows pullup_offset and pulldown_offset, calibrated with +5 mV and with -5 mV in series with
+       the comparator input, every Vs code. Bench logic, row logic_cal_flagged, cal_err set only with the
+       reference resistor out of reach (cases rref_low and rref_high, doc/logic.md).
    * - R4
      - The pull-up comparison sits at 3/4 Vs, 338 mV at code 31 (356 mV with DAC error), at the ceiling of
        about 340 mV of a PMOS-input comparator at ss.
      - high
      - calcmp's input common mode reaches 0 to 0.42 V at ss.
-     - Comparator characterisation at 0.01, 0.36 and 0.42 V common mode at ss. Not built (pending calcmp).
+     - Bench calcmp, row cmp_cm_errors, no wrong decision at +-1 mV at 0.01, 0.36 and 0.42 V common mode at any
+       corner (doc/notes/calcmp-design.md).
    * - R5
      - The pass PMOS cannot sink, so from VDD no fixed load pulse suits every code. HS start steps 2 mA onto an
        unloaded loop, in CAL only the replica loads Vs, and a one-stage amplifier cannot reach the pass gate's
@@ -56,41 +65,46 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - high
      - A dummy load equal to the driver loop, raised with reg_en at the HS request, kept through CAL and dropped
        on the wclk edge that raises hs_en. Two-stage vsamp, 50 pF on Vs.
-     - Bench vsstep, row vs_settle (80.2, 109.2, 58.7 ns). Row vs_handover is met at tt (1.1 mV) and unmet at ss
-       and ff (27.1, 24.7 mV), pending crislane:spec:vs_handover.
+     - Bench vsstep, rows vs_settle (75.6, 90.2, 58.6 ns) and vs_handover (4.0, 9.6, 9.4 mV), met at the third
+       attempt (doc/notes/vs-handover-dummy.md). Bench model, row model_checks, fails if hs_en rises with Vs more
+       than 1 LSB from its HS target (model). With bcs passives at 1.20 V and below the handover reads 13.1-18.7 mV
+       (pending crossed_vs_handover).
    * - R6
      - The replica's dividers load each other's comparison (600 Ohm over the divider, 10 % at 6 kOhm).
      - medium
      - The unselected divider is switched out by cal_sel, and each comparison is arranged so that the selected
        divider's own load does not enter it.
-     - Driver bench, rows pullup and pulldown. Not built (pending calrep, crislane:spec:pullup,
-       crislane:spec:pulldown).
+     - Bench calrep, rows rep_error (0.06, 0.10, 0.06 Ohm, doc/notes/calrep-narrow-units.md), rep_az and
+       rep_swap. Bench driver, rows pullup and pulldown.
    * - R7
      - The latency measurement can find no edge when bit 0 equals the bit before (the sync byte), or take the
        wrong CLK[3] edge, 3.2 ns off.
      - medium
      - A marker byte whose bit 0 differs from the bit before, launched on a known wclk edge, with the capturing
        CLK[3] edge counted from that launch. No edge found fails the run.
-     - Bench lane, row latency (1.42, 1.66, 1.27 ns).
+     - Bench lane, row latency (release, 1.42, 1.66, 1.27 ns). The HS-start deck gave 1.43 ns at tt (bench
+       modelcmp, doc/notes/model-serial-delay.md).
    * - R8
      - The LP-to-HS return enabled the regulator only in HS-PREP, after LP-01 and LP-00, about 270 ns.
      - medium
      - reg_en and reg_ld rise at the HS request (LP-01), so Vs settles under LP-01 and LP-00.
-     - Bench vsstep (settling from the request). The model's lp_return figure is not built (pending
-       crislane:spec:reset_ready).
+     - seq as built (doc/logic.md). Bench model, row lp_return, 108.8 ns with Vs held (model, stretch row, met),
+       and row model_checks.
    * - R9
      - Calibrating and settling Vs inside the lane deck costs about 2,100 UI (35 CPU-minutes a corner), over
        120 minutes on 2 cores with the model comparison and the driver SAR.
      - high
-     - The lane bench picks its codes in a small deck, starts the PRBS deck with Vs at its target and simulates
-       at most 350 UI. Every bench states its minutes.
-     - Bench lane, 220 UI in 1467-1502 CPU-s a corner. CI prints the CPU of every bench and the sum.
+     - The lane bench takes its codes from the logic calibrating on the model of its corner, starts the PRBS
+       deck in HS with its operating point solved and stops one PRBS7 period after the first compared bit
+       (164.5 UI). Every bench states its minutes.
+     - Bench lane, the deck took 567, 604 and 554 CPU-s (doc/notes/lane-bench-cpu.md). tests/run_tests.py prints
+       the CPU of every bench and the sum after the sign-off run.
    * - R10
      - ser2to1's wclk divider never starts if its reset is the logic's reset synchronised to wclk.
      - high
      - ser2to1 takes the raw rstn and synchronises it to CLK[7] itself.
-     - tb/ser2to1_tb.sv (RTL and gate level), bench ser2to1 (0 byte errors at every corner), start-up of bench
-       lane.
+     - tb/ser2to1_tb.sv (RTL and gate level), bench ser2to1 (release, 0 byte errors at every corner). The lane
+       deck releases rstn, so every lane run starts the divider.
    * - R11
      - The far-end 100 Ohm loads the LP states (LP-01 reads 0.41 and 0.79 V).
      - medium
@@ -102,14 +116,16 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - high
      - A 7-bit trim (about 0.125 mV steps) and an auto-zero SAR ending in a rounding decision, so the residual
        offset is at most half a step (under 0.5 Ohm at the 50 mV code).
-     - Comparator characterisation (trim step) and the driver bench with mismatch. Not built (pending calcmp,
-       crislane:spec:pullup).
+     - Bench calcmp, rows cmp_trim_step (0.1158, 0.1247, 0.1165 mV) and cmp_trim_nonmono (0). Bench calcmp_mc,
+       row cmp_offset, -2.05 to +2.48 mV over 30 samples at tt against +-7.4 mV of trim. Bench driver, rows
+       pullup and pullup_offset. Three crossed corners leave 0.094-0.13 mV (pending crossed_cmp_trim_step).
    * - case 2
      - Comparing the replica at whole codes only brackets 50 Ohm, so a SAR without a half unit ends up to one LSB
        (about 3 Ohm) off, never nearest.
      - high
      - A half-unit device on each replica path, switched by cal_half for the final decision at code + 1/2.
-     - Driver bench. Not built (pending calrep, crislane:spec:pullup, crislane:spec:pulldown).
+     - Bench calrep, row rep_code, the driver's own code in all five cases at every corner
+       (doc/notes/calrep-narrow-units.md). Bench driver, rows pullup and pulldown.
    * - case 3
      - A 120 kOhm divider tapped at one third with 50 fF at the comparator gives about 0.32 mV rms of kT/C noise
        at 105 C, about 1.9 Ohm rms at the 50 mV code, which a transient does not show. Unequal source
@@ -118,16 +134,18 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - Dividers of a few kOhm with low-resistance switches, about 1 pF on each comparator input and equal source
        resistance from both. The calibration bench adds divider and comparator noise as a seeded random voltage
        sized from a .noise run.
-     - Replica characterisation and the driver bench with seeded noise. Not built (pending calrep,
-       crislane:spec:pullup).
+     - Bench calcmp, row cmp_noise (76.0, 84.5, 69.0 uV, and 118.3, 132.6, 105.8 uV with the kT/C of both 1 pF
+       inputs, doc/notes/calcmp-noise.md). Bench calrep, row rep_settle. Bench driver, rows pullup_noise and
+       pulldown_noise. On transistors the kick residue still moves the codes (D3).
    * - case 4
      - No pin reports that Vs has settled and no wait count was set, so a sequencer built to 100 ns would raise
        hs_en and drop the dummy while Vs still settles, and no row would see it.
      - high
      - seq waits at least 32 wclk periods (205 ns) from the request to the edge that raises hs_en. The model
        asserts that hs_en never rises before the settling time measured at the corner.
-     - Bench vsstep hands over 200 ns after the request (rows vs_settle, vs_handover). The sequencer and the
-       assertion are not built (pending crislane:spec:logic_failures, crislane:spec:reset_ready).
+     - VS_WAIT has a register floor of 32 wclk (doc/logic.md). Bench model, rows model_checks (model) and
+       reset_ready, 16.4 us (model). Bench vsstep hands over 200 ns after the request (rows vs_settle,
+       vs_handover).
    * - D1
      - In CAL the 800 Ohm replica sits on the 200 Ohm dummy, a load 25 % heavier than HS (37 % at ff), so the
        pull-up is trimmed at a Vs about 36 mV lower than it runs at (code 31, ss), about 1 Ohm high, a term no
@@ -135,37 +153,50 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - medium
      - The dummy in sections, with the 800 Ohm section off while cal_en is high. Loop DC gain at least 30 dB at
        every corner. Calibration characterised with Vs from vsreg under the CAL load.
-     - Bench vsstep. Driver bench and calloop with Vs from vsreg not built (pending calloop,
-       crislane:spec:pullup, crislane:spec:pulldown).
+     - Bench vsgain, row vsreg_gain_db (48.6, 38.9, 51.8 dB, doc/notes/vs-loop-gain.md). Bench vsstep, row
+       vs_handover (4.0, 9.6, 9.4 mV). Vs under the CAL load lies within 0.005, 0.11 and 0.04 mV of Vs under the
+       HS load (benches/vsreg_char.py, doc/notes/vs-regulator.md), and bench driver calibrates on it. calloop
+       still takes Vs from a bench source (pending calloop_model_compare).
    * - D2
      - At code 0 the pull-up comparison moves 0.167 mV per Ohm. Comparator noise of 0.1 mV plus the kT/C of two
        1 pF inputs is 0.14 mV rms, 0.84 Ohm a decision, so the error sums past 5 Ohm at codes 0-3.
      - high
      - At Vs codes 0-7 the last trim bits, the last SAR bits and the rounding bit take the sign of a count of 8 to
        16 decisions. kT/C is part of calcmp's noise budget, and reset to ready is recounted with every decision.
-     - Driver bench with at least 10 noise seeds at Vs codes 0-3, model row reset_ready. Not built (pending
-       crislane:spec:pullup, crislane:spec:reset_ready).
+     - Bench driver, rows pullup_noise and pulldown_noise, 10 noise seeds at Vs codes 0-3 (model calibration,
+       transistor driver). Bench model, row reset_ready, 16.4 us with the counted decisions (model).
    * - D3
      - The loop may never close on transistors. The replica's 2.7 ns input settling against one-wclk SAR steps
        (9 % left, about 2 LSB at code 31), kickback, the sense of q changing with sel and swap, and
        replica-to-driver mismatch are invisible to a model built from static tables.
      - high
-     - Bench calloop runs the transistor calrep and calcmp with the real zcal at Vs codes 0, 12, 27 and 31 at
-       every corner, plus 3 mismatch seeds at tt. The SAR step time is set from the measured settling.
-     - calloop, codes within 1 LSB of the model's and calibrated R within 45-55 Ohm. Not built (pending calloop).
+     - Bench calloop runs the real zcal through d_cosim on the transistor calrep and calcmp at Vs codes 12 and
+       27 at every corner, and make calloop-full adds codes 0 and 31 and 3 mismatch samples at tt. Each SAR
+       step waits SETTLE (2 wclk, 12.8 ns).
+     - Bench calloop, row calloop_code unmet (2, 3, 3 LSB against 1 LSB), from the comparator's kickback, attempt 1
+       of 3 (doc/notes/calloop-kickback.md, pending crislane:spec:calloop_code). Rows calloop_rpu (50.4-51.3,
+       50.5-51.0, 46.2-49.7 Ohm) and calloop_rpd (48.3-48.4, 52.0-52.2, 51.0-51.2 Ohm) met. At Vs code 0
+       make calloop-full gives a pull-up of 42.8-44.7 Ohm (pending calloop_low_vs). The codes are compared with
+       the replica's DC codes, not the model's (pending calloop_model_compare, calrep_mismatch).
    * - D4
      - Two transistor lane decks a corner at 1,500 CPU-s take 9,000 of the 10,000 CPU-s budget before the other
        benches and the fault reruns.
      - high
-     - Lane deck under 700 CPU-s a corner, the model comparison on a shorter deck, faults aimed at short
-       benches. Sharing results between benches was refused, because benches share no results in this sign-off.
-     - CI's CPU table, sum at most 10,000 CPU-s. Model comparison not built (pending crislane:spec:model_match).
+     - Lane deck under 700 CPU-s a corner, drvtable stepping Vs inside each code, faults aimed at short benches.
+       Sharing results between benches was refused, because benches share no results in this sign-off. Bench
+       modelcmp runs the corner's lane deck with the logic's codes.
+     - The lane deck took 554-604 CPU-s a corner (doc/notes/lane-bench-cpu.md), drvtable 40 CPU-s instead of
+       about 500. tests/run_tests.py prints a CPU table by bench with the sum against 10,000 CPU-s and fails
+       above it.
    * - D5
      - The swap check at the rounding point is decided by noise, so straight and swapped decisions disagree at a
        quarter to a third of codes on a working loop.
      - low
-     - The swapped pair is taken at the result +-2 LSB and reported as status only, never as cal_err.
-     - Logic bench. Not built (pending crislane:spec:logic_failures).
+     - The swapped pair is taken at the result +-4 LSB (SWAP_LSB, doubled at Vs codes 0-7) at Vs codes 0, 12
+       and 31, and reported as status only (sense_err), never as cal_err.
+     - Bench logic, row logic_failures, with the check on (logic model, doc/notes/logic-swap-check-noise.md). On
+       transistors the pull-up's swapped pair disagreed at tt and ss (bench calloop,
+       doc/notes/calloop-results.md).
    * - L1
      - At the handover Vs drops 30-40 mV at every corner while the driver charges the channel's common mode from
        0 V. It recovers in 15 ns at tt and 70 ns at ss, and at ff overshoots to 430 mV, still 10 mV high 70 ns
@@ -174,15 +205,17 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - The lane bench sends data after the HS-zero time, starting in HS with its operating point solved. Bench
        hsentry holds Vs within 1 LSB before the first sync bit with the channel charged from LP-00.
        vs_handover keeps its limit.
-     - hsentry not built (pending hsentry). vs_handover pending at ss and ff (crislane:spec:vs_handover).
+     - Bench lane, row lane_vs_err. Bench hsentry, row hsentry_vs_err (0.007, 0.052, 0.0002 mV at the first sync
+       bit, after a dip of 50.0-56.9 mV that recovers to 1 LSB in 11-24 ns, doc/notes/vs-regulator.md).
+       vs_handover is met (R5).
    * - L2
      - The measurement code (eye, latency, energy, channel, settling, code search) had no known-answer tests.
      - medium
      - Short known-answer tests for every measurement script, with unequal values in both orders wherever a
        worst is picked and a missing or garbled input that must fail.
-     - make test-units. Channel loss and pulse, the driver code search and the device count are covered by
-       tests/unit/test_channel.py, test_drvcodes.py and test_drvsize.py, the lane bench's analysis by
-       test_lane_analysis.py.
+     - make test-units runs the pytest files in tests/unit, one or more for every measurement (channel, code
+       search, device count, lane analysis, vsstep, vsgain, vsreg_char, hsentry, calcmp, calrep, calloop,
+       driver, logic, the model's blocks, measurement, parameters, budget and plots, the CPU table).
    * - L3
      - Project files named documents outside the project, work items and scratch folders.
      - medium
@@ -196,8 +229,11 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
    * - L5
      - Only one of the four faults was listed as pending.
      - medium
-     - Every unbuilt fault has its own pending row.
-     - Not built (pending fault_circuit_model, fault_circuit, fault_logic, fault_layout).
+     - Every fault is a [[fault]] of signoff/crislane.toml or has its own pending row.
+     - fault_logic (zcal's check at code 0 with its sense reversed, caught by logic_cal_flagged), fault_circuit
+       (calcmp's trim weights, caught by cmp_trim_nonmono) and fault_circuit_model (a quarter of calrep's pull-up
+       Rs' bypassed, caught by pullup through the model). fault_layout is pending, and no planted slip moves
+       reset_ready or model_match yet (pending fault_model_row).
    * - L6
      - The lane deck takes 1,220-1,500 CPU-s a corner (7 CPU-s a bit) and the whole run about 7,000 CPU-s.
      - high
@@ -207,5 +243,5 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - Pad edges are 25-45 ps (20-80 %) and the common mode spikes 33-48 mV peak to peak at each transition, far
        faster than 2.5 Gb/s needs, at a cost of about 2.5 mW of the 5.7 mW lane in the predrivers.
      - low
-     - None for now, because no row fails (2.30 of 7.5 pJ/bit). Kept for the energy work.
+     - None for now, because no row fails (release, 2.30 of 7.5 pJ/bit). Kept for the energy work.
      - Bench lane, row energy.

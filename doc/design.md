@@ -24,12 +24,13 @@ cells, and the lane simulates it as those cells.
 | mux8 | spice/mux8.spice | pulse-AND 8:1 mux, ratioed NMOS nodes restored to full swing |
 | predrv | spice/predrv.spice | per-segment gating of the driver, bases switched with the data |
 | slvs_drv | spice/slvs_drv.spice | one half of the segmented driver with its series rppd |
-| vsdac, vsamp, vspass, vsreg | spice/vs*.spice | Vs regulator: current DAC, two-stage amplifier, pass PMOS with dummy load |
-| calrep | spice/calrep.spice | 1/4-scale replica of the driver loop with the comparison dividers |
-| calcmp | spice/calcmp.spice | StrongARM calibration comparator with a 7-bit offset trim |
+| vsdac, vsamp, vspass, vsreg | spice/vs*.spice | Vs regulator: current DAC, two-stage amplifier, pass PMOS with a dummy load in two sections |
+| calrep | spice/calrep.spice | 1/4-scale replica of the driver loop with half units and the comparison dividers |
+| calcmp | spice/calcmp.spice | PMOS integrating pair into a StrongARM latch, 7-bit current trim, SR latch |
 | lpdrv | not built | full-swing LP driver on each pad, high-Z when off |
 | lane | spice/lane.spice | the IP's top, every block above |
-| lane_ctrl | rtl/lane_ctrl.sv and its modules | sequencer (seq), calibration (zcal), PRBS7, framing, byte alignment, registers |
+| lane_ctrl | rtl/lane_ctrl.sv and its modules | sequencer (seq), calibration (zcal), PRBS7, framing, registers (doc/logic.md) |
+| lane_model | model/*.sv | real-number model of every analog block around the real lane_ctrl |
 
 The bench channel chan15 (benches/chan15.spice) is 15 cm of coupled 100 Ohm trace as an RLGC ladder with skin and
 dielectric loss, 4.0 dB at 1.25 GHz, with 200 fF at each of its four ends. The far-end bench receiver is 100 Ohm
@@ -82,13 +83,17 @@ Vs and a low pad at 1/4 Vs, and the loop draws Vs/200 (0.25 mA at code 0, 2.25 m
 
 - Vs = 50 + 12.903 x code mV. The 400 mV code is 27 (398.4 mV).
 - The pull-up has 63 binary units of 4.55 um and a one-unit base, the pull-down 31 units of 2.6 um and a three-unit
-  base. A series rppd of about 35 Ohm (0.5 um long) sits between the switches and the pad. The drawn half holds 99
+  base. A series rppd of about 35 Ohm (0.5 um long) sits between the switches and the pad. One half holds 99
   devices.
 - The pull-up's overdrive is VDD - 3/4 Vs - VTH, so its resistance rises with Vs and it is retrimmed at every code.
   The pull-down sees the full VDD at a Vds of tens of mV, so it is trimmed once.
 - vsreg is vsdac, vsamp and vspass. Its dummy load equals the 200 Ohm driver loop and is the only sink, because the
   pass PMOS cannot sink. The dummy is two sections (266.7 and 800 Ohm). The 800 Ohm section is off while cal_en is
-  high, because the replica takes its place, so Vs carries the same load in calibration as in HS.
+  high, because the replica takes its place, so Vs carries the same load in calibration as in HS. Both sections
+  are chains of rppd at the kit's least length, which keep the dummy within +-5 % of 200 Ohm over the corners
+  (doc/notes/vs-handover-dummy.md).
+- vsamp's output stage carries a fixed 5 uA beside its output diode, which keeps the loop gain above 30 dB at
+  code 0 (doc/notes/vs-loop-gain.md).
 - Vs is decoupled by 50 pF of cap_cmim.
 
 ## Calibration
@@ -98,9 +103,10 @@ trimmed at each of the 32 Vs codes into a 32 x 6 table. Codes change only outsid
 pull-down code are held through LP and ULPS, so a return to HS waits only for Vs.
 
 The replica calrep is the driver loop at 1/4 scale: Vs, Rpu', Rs', calp, the 400 Ohm reference, caln, Rs', Rpd' and
-ground. Each replica unit is four of the driver's units in series, and Rs' is four of the driver's rppd in series,
-so the replica tracks the driver's width effects and corner spread. At balance calp sits at 3/4 Vs and caln at
-1/4 Vs, as the pads do.
+ground. Each replica unit is four of the driver's units in series, the half unit eight, and Rs' is four of the
+driver's rppd in series. A stack of four matches a quarter of a unit at every bias and corner, where a unit drawn at
+a quarter width read 10-20 % too resistive (doc/notes/calrep-narrow-units.md). At balance calp sits at 3/4 Vs and
+caln at 1/4 Vs, as the pads do.
 
 | comparison | cal_sel | inp | inn | balanced when |
 |---|---|---|---|---|
@@ -109,30 +115,39 @@ so the replica tracks the driver's width effects and corner spread. At balance c
 
 With cal_swap low, v(inp) - v(inn) > 0 means the selected path's resistance is too high, so the SAR keeps the bit
 under trial. cal_swap exchanges the comparator inputs. The unselected divider is switched out, and both comparator
-inputs see the same source resistance with about 1 pF each, so they settle and take kickback alike.
+inputs see the same source resistance with about 1 pF each.
 
-The comparator calcmp is a StrongARM with PMOS inputs and an SR latch. It decides on the rising edge of cmp_ck and
-holds q between decisions. q is 1 when v(inp) - v(inn) + offset + (trim - 64) x trim step > 0, with trim the
-unsigned 7-bit code. The trim covers about +-8 mV in steps of about 0.125 mV. The input common mode reaches 0 to
-0.42 V at ss, above the pull-up's 3/4 Vs at code 31. The input noise must stay at most 0.1 mV rms before the kT/C of
-the 1 pF inputs is added, and a decision at 10 uV must take under 2 ns.
+The comparator calcmp is a PMOS input pair that integrates its difference current onto two 0.34 pF nodes while
+cmp_ck is high, an NMOS StrongARM latch that fires when those nodes reach about 0.5 V, and an SR latch that holds q
+until the next rising edge. The latch fires while the pair is still saturated, so the trim currents keep their
+weight (doc/notes/calcmp-late-decision.md). The trim is a 7-bit current DAC that steers binary-weighted currents
+into either node, and q is 1 when v(inp) - v(inn) + offset + (trim - 64) x step > 0, with trim the unsigned code.
+A 5 % copy of the tail current stays on while cmp_ck is low, which keeps the common-mode kick at the clock edge
+small. calcmp has no enable pin and draws 121 uA with its clock stopped. Its sizes and figures are in
+doc/notes/calcmp-design.md.
 
-At each Vs code zcal does the following:
+zcal runs the Vs codes in the order 12, 0, 1, ..., 11, 13, ..., 31, so the pull-down is trimmed before any pull-up
+comparison depends on it. At each code:
 
-1. It waits for Vs, then auto-zeroes the comparator. cal_az shorts the inputs at the comparison's common mode and a
-   7-bit trim SAR ends in a rounding decision, so the residual offset is at most half a trim step.
-2. It runs the SAR, each step after the replica inputs have settled (their time constant is measured on the
-   transistor replica at each corner).
-3. It takes the final decision with cal_half high. The half-unit device puts the comparison at code + 1/2, so the
-   stored code is the one nearest 200 Ohm in the replica and 50 Ohm in the driver.
-4. The last two bits take the majority of three decisions. At Vs codes 0-7, where the pull-up comparison moves only
-   about 0.17 mV per Ohm, the last trim bits, the last SAR bits and the rounding bit take the sign of a count of 8 to
-   16 decisions instead.
-5. A swapped pair of decisions at the result +-2 LSB checks the loop's sense. It is reported as status only, because
-   near the rounding point noise decides it.
+1. The comparator is auto-zeroed. cal_az shorts its inputs at the common mode of the comparison that follows, a
+   7-bit trim SAR runs from 64 with one comparison every 2 wclk, and a rounding decision at T + 1/2 takes the sign
+   of a count in which the trim alternates between T and T + 1.
+2. At code 12 only, a Vs-present check follows, then the pull-down SAR with the pull-up at code 32.
+3. The pull-up SAR starts VS_STEP (24 wclk) after the Vs code changed. Each replica comparison waits SETTLE
+   (2 wclk, 12.8 ns) after a code change before cmp_ck rises.
+4. The final decision of each SAR is taken with cal_half high, at the result plus half a unit, so the stored code
+   is the one nearest 200 Ohm in the replica and 50 Ohm in the driver.
+5. At codes 8-31 the last two bits of each SAR take the majority of three decisions. At codes 0-7, where the
+   pull-up comparison moves only about 0.17 mV per Ohm, the last two bits and the rounding decisions take the sign
+   of a count of COUNT_LOW comparisons (8 by default, 8 to 16).
+6. At Vs codes 0, 12 and 31 a swapped pair checks the loop's sense after each SAR, at the result plus and minus
+   SWAP_LSB (4 LSB, doubled at codes 0-7). A disagreement sets sense_err and never cal_err, because near the
+   rounding point noise can decide it (doc/notes/logic-swap-check-noise.md).
 
 cal_err is set from explicit comparisons at the code rails (a target outside the range), never from a bit that did
-not flip. Every wait has a time-out, so a reference resistor out of reach ends flagged, never hung.
+not flip. A missing Vs ends in vs_timeout, and a watchdog ends a calibration that overruns, so a reference resistor
+out of reach ends flagged, never hung. With the default registers the whole calibration takes 2508 wclk
+(16.05 us). The registers, counts and status bits are given in doc/logic.md.
 
 A calibrated resistance must lie within 45 to 55 Ohm. Its error terms are budgeted as follows, 4.0 Ohm in all:
 
@@ -147,32 +162,38 @@ A calibrated resistance must lie within 45 to 55 Ohm. Its error terms are budget
 The pull-down, trimmed only at code 12, may drift by at most 2 Ohm from 50 Ohm over the other Vs codes, and every
 needed code must stay at least 4 LSB from either rail.
 
-In sign-off the calibration runs on the model. The real zcal finds the codes around the replica and comparator
-models of the corner, with Vs taken from the regulator under the CAL load. The driver bench then puts those codes on
-the transistor predriver and driver and measures both resistances at every Vs code. The calloop bench closes the
-loop on the transistor replica and comparator with the real zcal at Vs codes 0, 12, 27 and 31 at every corner,
-and its codes must lie within 1 LSB of the model's.
+In sign-off the calibration runs on the model. Bench driver measures the blocks at the corner, lets the real zcal
+calibrate on the model with the regulator under the CAL load and seeded comparator noise, and puts the codes it
+found on the transistor predrivers and driver halves in the loop through 100 Ohm at all 32 Vs codes. It repeats the
+calibration with +5 mV and -5 mV in series with the comparator input, and with 10 noise seeds at Vs codes 0-3. The
+lane bench takes its codes in the same way. Bench calloop closes the loop on transistors, with the real zcal
+through ngspice's d_cosim around the transistor calrep and calcmp at Vs codes 12 and 27, and compares the codes
+with the replica's own DC balance. make calloop-full adds Vs codes 0 and 31 and three mismatch samples at tt. On
+transistors the comparator's kickback leaves a residue on the 1 pF inputs that differs between the auto-zero and
+the replica comparisons, and the codes miss the balance by up to 3 LSB (doc/notes/calloop-kickback.md).
 
 ## Sequencer and HS entry
 
 seq walks RESET, CAL, STOP (LP-11), HS-RQST (LP-01), BRIDGE (LP-00), HS-PREP, HS-ZERO, HS-SYNC, HS-DATA, HS-TRAIL
-and back to STOP. ULPS is entered from STOP by an escape sequence and left by a wake-up back to STOP. Every wait
-has a time-out that ends in a flagged STOP.
+and back to STOP. ULPS is entered from STOP by an escape sequence and left through a Mark-1 wake-up back to STOP.
+Every wait is a count of wclk, so the sequencer never waits on an analog block.
 
-- reg_en and reg_ld rise at the HS request (LP-01), so Vs settles under LP-01 and LP-00. reg_ld stays on through CAL
-  as the replica's companion load.
+- reg_en and reg_ld rise at the HS request (LP-01), so Vs settles under LP-01 and LP-00. reg_ld is also high
+  through CAL, where dummy section A and the replica load Vs together.
 - hs_en rises and reg_ld falls on the same wclk edge at the start of HS-ZERO.
-- From the request to that edge the sequencer waits at least 32 wclk periods (205 ns), longer than the 200 ns Vs
-  settling limit, because no pin reports that Vs has settled.
-- HS-ZERO lasts at least 24 wclk periods (154 ns), so Vs recovers from the channel's common-mode charge before the
-  sync byte (0xB8, LSB first).
-- The regulator is switched off in STOP unless Vs is held there for a fast return.
+- From the request to that edge the sequencer waits VS_WAIT (32 wclk, 205 ns, the register's floor), longer than
+  the 200 ns Vs settling limit, because no pin reports that Vs has settled.
+- With KEEP_VS set (the default) the regulator stays on in STOP after calibration. Vs counts as held once a burst
+  has run at the present code, and the next request then waits only LP_WAIT (16 wclk, 102 ns). A code change,
+  ULPS, a recalibration or a disabled regulator clears the held state, because with the dummy off the pass device
+  cannot pull Vs down to a lower code (doc/notes/logic-vs-held.md).
+- HS-ZERO lasts at least 24 wclk (154 ns), so Vs recovers from the channel's common-mode charge before the sync
+  byte (0xB8, LSB first). HS-TRAIL lasts at least 12 wclk.
 
-With the full wait, a return from LP costs at least 205 ns even with the codes held. The stretch figure of 150 ns
-needs either Vs held near its target through STOP or an early end of the wait on a Vs-ready comparison. The model
-asserts that hs_en never rises before Vs has settled in either case.
+At the handover the driver charges the channel's common mode from 0 V. Bench hsentry shows Vs dipping by about
+50-57 mV and recovering within one LSB long before the first sync bit.
 
-## Logic and model ports
+## Logic ports
 
 lane_ctrl is clocked by TxWordClkHS (wclk). Its core-facing ports take the D-PHY PPI names, so a CSI-2 or DSI
 controller can drive it.
@@ -195,19 +216,59 @@ controller can drive it.
 | cmp_q | 1 | in | comparator decision |
 | cal_done, cal_err, vs_timeout | 1 each | out | calibration status |
 
-The model top lane_model wraps the real lane_ctrl with a real-number model of each analog block and the
-assertions. It generates TxWordClkHS itself and has the same core-facing, register and status ports as lane_ctrl,
-plus rx_bit and rx_clk (the model receiver's decision, one per UI) and the reals vs_mv and far_mv (Vs and the
-far-end differential voltage). Its parameters come from block simulations made in the same bench run at the same
-corner and are read from a plain text file, one `NAME INDEX VALUE` a line. A missing name stops the run.
+
+## Model
+
+The model top lane_model (model/lane_model.sv) wraps the real lane_ctrl with a real-number model of each analog
+block, one block a file, and the checks below. It generates TxWordClkHS itself and has the same core-facing,
+register and status ports as lane_ctrl, plus rx_bit and rx_clk (the model receiver's decision, one per UI) and the
+reals vs_mv and far_mv (Vs and the far-end differential voltage).
+
+| file | block |
+|---|---|
+| wclk_model.sv | ser2to1's wclk divider |
+| vsreg_model.sv | vsreg, Vs under the HS or CAL load with one time constant |
+| calrep_model.sv | calrep, v(inp) - v(inn) from the DC tables with first-order settling |
+| calcmp_model.sv | calcmp, offset, trim step, noise and decision time |
+| slvs_drv_model.sv | predrv and slvs_drv, both resistances at the codes and Vs |
+| serpath_model.sv | the serial path from the captured word to the pads |
+| chan_model.sv | the channel as a sum of step responses, one per driver transition |
+| rx_model.sv | the far-end receiver, one decision a UI |
+
+model/measure.py measures every parameter on the transistor blocks in the same bench run and at the same corner,
+with the block benches' own methods, and writes a plain text file, one `NAME INDEX VALUE` a line. A missing name or
+index stops the model at time 0. The names, the equations and what is not modelled are given in
+doc/notes/model-parameters.md.
 
 | plusarg | meaning |
 |---|---|
 | +params=FILE | the parameter file |
 | +rref_ohm=R | reference resistor, 400 by default |
-| +vs_stuck=1 | a regulator that never settles |
+| +vs_stuck=1 | a regulator that never drives Vs |
 | +cmp_extra_mv=X | an offset in series with the comparator input |
 | +seed=N | comparator and divider noise |
+| +cal_wait_us=T, +request_wait_ns=T | limits of the wait checks (40 us, 2000 ns) |
+
+The checks count as failures when hs_en rises with Vs more than one LSB from its HS target, when vsc, pu or pd
+move while hs_en is high, when a lane_ctrl output is X or Z while rstn is high, and when a calibration, a request
+or the return to STOP does not end within its wait limit.
+
+The block figures the model takes at the locked corners are these (schematic, block benches at each corner):
+
+| parameter | tt | ss | ff | run |
+|---|---|---|---|---|
+| vs_settle_ns, worst of codes 0, 27, 31 from 0 V | 75.6 | 89.7 | 58.6 | benches/vsreg_char.py (doc/notes/vs-regulator.md) |
+| vs_hs_mv at code 27 | 400.46 | 397.29 | 402.81 | the same |
+| worst vs_hs_mv - vs_cal_mv over the codes | 0.005 | 0.11 | 0.04 | the same |
+| cmp_offset_mv, no mismatch | 0.057 | 0.061 | 0.057 | bench calcmp |
+| cmp_trim_step_mv | 0.1158 | 0.1247 | 0.1165 | bench calcmp |
+| cmp_noise_uv, with the kT/C of both 1 pF inputs | 118.3 | 132.6 | 105.8 | bench calcmp |
+| cmp_tdec_ns | 0.97 | 1.37 | 0.68 | bench calcmp |
+| rep_tau_ns | 3.17 | 3.71 | | bench calrep (doc/notes/fault-replica-settling.md) |
+| ser_delay_ps, CLK[5] pin to the pads | 619 | | | bench modelcmp (doc/notes/model-serial-delay.md) |
+
+Empty cells were not recorded in the notes. The SAR waits SETTLE whatever rep_tau_ns is, so a slow replica changes
+the codes the model finds but not its reset-to-ready time (doc/notes/fault-replica-settling.md).
 
 ## Block ports
 
@@ -218,50 +279,90 @@ Supplies are last.
 | calcmp | inp inn ck trim0..trim6 q vdda vss |
 | calrep | vs pu0..pu5 pd0..pd4 half en sel swap az calp caln inp inn vdda vss |
 | vsreg | iref code0..code4 en ld cal vs vdda vss |
+| vsdac | iref code0..code4 en vref vdda vss |
+| vsamp | inp inn out en vdda vss |
+| vspass | g vs ld cal en vdda vss |
 | predrv | d en_pu0..en_pu5 en_pd0..en_pd4 hs gpu0..gpu6 gpd0..gpd5 vdd vss |
 | slvs_drv | gpu0..gpu6 gpd0..gpd5 vs pad vss |
 
 On calrep, en low turns the replica and dividers off, so it draws nothing from Vs, and half high adds the half-unit
-device to both paths. On vsreg, cal is the lane pin cal_en.
+device to both paths. On vsreg and vspass, cal is the lane pin cal_en and turns dummy section B off while ld is
+high. vsdac's en is unused, because the DAC must supply vref for vsamp's preset while the regulator is off.
 
 ## Verification cost
 
 The whole sign-off run must stay under 10,000 CPU-seconds over every bench and corner, so that CI finishes within
-120 minutes on a 2-core machine. Each bench states its `minutes`, CI prints the CPU of every bench, and faults aim
-at short benches because a fault reruns its row at every corner. The transistor lane deck is the largest item. It
-took 1,467 to 1,502 CPU-s a corner for 220 UI in the last release and is to come under 700 CPU-s, because the model
-comparison runs a transistor lane deck of its own. drvtable took 891 CPU-s at tt on a shared machine
-(`signoff sim signoff/crislane.toml drvtable --corner tt`), the channel bench 18 CPU-s and drvsize under a second.
+120 minutes on a 2-core machine. Each bench states its `minutes`, and faults aim at short benches because a fault
+reruns its row at every corner. After the sign-off run tests/run_tests.py prints a CPU table by bench (runs and
+CPU-s over every corner and sample) with the sum, and fails when the sum is over 10,000 CPU-s or a run's CPU
+cannot be read.
+
+The largest items are the two transistor lane decks a corner. The lane bench also measures the blocks and
+calibrates on the model before its deck, and bench modelcmp runs the same deck with the logic's codes.
+
+| bench | CPU-s | run |
+|---|---|---|
+| lane, deck alone | 567, 604, 554 | doc/notes/lane-bench-cpu.md |
+| drvtable | about 40 at tt, against about 500 before Vs was stepped inside each code | `signoff sim`, tt |
+| calloop | 291, 284, 297 | doc/notes/calloop-results.md |
+| calloop_full (make calloop-full, not in CI) | 485-520 a run | doc/notes/calloop-results.md |
+| hsentry | 130, 108, 112 | doc/notes/vs-regulator.md |
+| calcmp | 99, 98, 92 | doc/notes/calcmp-design.md |
+| calcmp_mc | about 6 a sample, 30 samples at tt | signoff/crislane.toml |
+| vsstep | 15-19 a corner | doc/notes/vs-regulator.md |
+| logic | about 25, once | doc/logic.md |
+
+Figures at tt, ss and ff unless marked, on a shared machine, where the same deck has read about 10 % apart.
 
 ## Budgets
 
-Figures of the last release, all from the schematic with estimated wire loads, at tt, ss and ff. The driver codes
-came from a DC search of the real driver at code 27, not from the calibration loop.
+Every figure is from the schematic with estimated wire loads. A bench name in the last column means a `signoff sim`
+run of that bench at the corner, as recorded in the note the row names. "Release" marks the last release's sign-off
+run, whose lane deck ran 220 UI from LP with driver codes from a DC search at code 27. "Model" marks the
+real-number model around the real logic.
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| far-end bit errors, PRBS7 at 2.5 Gb/s (153 bits) | 0 | 0 | 0 | 0 |
-| far-end eye height at code 27 | >= 160 mVppd | 271.8 | 252.9 | 280.3 |
-| far-end eye width | >= 0.65 UI | 0.935 | 0.92 | 0.94 |
-| CLK[3] capture to first bit at the pad | <= 4.0 ns | 1.42 | 1.66 | 1.27 |
-| energy per bit, regulator and clock buffers included | <= 7.5 pJ/bit | 2.30 | | |
-| lane power, vdd and vdda | | 5.74 mW | 5.43 mW | 6.07 mW |
-| Vs mean and peak-to-peak in the lane, code 27 | | 406 / 13 mV | 383 / 24 mV | 417 / 27 mV |
-| Vs DAC smallest step, 30 mismatch samples | >= 1 mV | 11.8 to 12.5 | 10.7 to 11.7 | 11.8 to 12.6 |
-| Vs at code 0 less 50 mV, 30 samples | +-25 mV | -0.5 to +6.3 | +2.9 to +9.7 | +0.2 to +7.5 |
-| Vs at code 31 less 450 mV, 30 samples | +-25 mV | -4.6 to +6.8 | -8.1 to +2.5 | -2.5 to +9.7 |
-| HS request to Vs within 1 LSB | <= 200 ns | 80.2 | 109.2 | 58.7 |
-| Vs deviation after the handover to the driver load | <= 12.9 mV | 1.1 | 27.1 (unmet) | 24.7 (unmet) |
-| clock phase skew and duty error | <= 10 ps, 2 % | 0.67, 0.11 | 0.54, 0.09 | 0.54, 0.03 |
-| pulse width error | <= 15 ps | 1.17 | 2.52 | 0.69 |
-| aligner flop clock-to-output | <= 150 ps | 93.2 | 130.9 | 68.1 |
-| pull-up and pull-down code margin from the rails | >= 4 LSB | 9, 14 | 6, 9 | 6, 10 |
-| pull-down trimmed at code 12, worst error over codes 0..31 | <= 2 Ohm | 0.29 | 0.37 | 0.47 |
-| devices in one driver half | <= 150 | 99 | | |
-| channel loss at 1.25 GHz | 3.8 to 4.2 dB | 4.005 | | |
-| ladder pulse against the inverse FFT of S21 | <= 5 % | 0.51 | | |
-| CPU of one lane run (220 UI) | | 1502 s | 1477 s | 1467 s |
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| far-end bit errors, PRBS7 at 2.5 Gb/s | 0 | 0 | 0 | 0 | lane, release (153 bits) |
+| far-end eye height at code 27 | >= 160 mVppd | 271.8 | 252.9 | 280.3 | lane, release |
+| far-end eye width | >= 0.65 UI | 0.935 | 0.92 | 0.94 | lane, release |
+| far-end eye height and width, HS-start deck | >= 160 mVppd, >= 0.65 UI | 270.7, 0.94 | | | lane deck in ngspice (doc/notes/lane-bench-cpu.md) |
+| CLK[3] capture to first bit at the pad | <= 4.0 ns | 1.42 | 1.66 | 1.27 | lane, release |
+| the same, HS-start deck | <= 4.0 ns | 1.43 | | | modelcmp (doc/notes/model-serial-delay.md) |
+| energy per bit, regulator and clock buffers included | <= 7.5 pJ/bit | 2.30 | | | lane, release |
+| lane power, vdd and vdda | | 5.74 mW | 5.43 mW | 6.07 mW | lane, release |
+| Vs DAC smallest step, 30 mismatch samples | >= 1 mV | 11.84 to 12.79 | 11.81 to 12.68 | 11.82 to 12.85 | vsdac (doc/notes/vs-regulator.md) |
+| Vs at code 0 less 50 mV, 30 samples | +-25 mV | -2.18 to +4.20 | -2.06 to +4.10 | -1.61 to +5.14 | vsdac |
+| Vs at code 31 less 450 mV, 30 samples | +-25 mV | -3.53 to +7.63 | -6.56 to +3.91 | -1.59 to +10.47 | vsdac |
+| HS request to Vs within 1 LSB | <= 200 ns | 75.6 | 90.2 | 58.6 | vsstep (doc/notes/vs-regulator.md) |
+| Vs deviation after the handover to the driver load | <= 12.9 mV | 4.0 | 9.6 | 9.4 | vsstep (doc/notes/vs-handover-dummy.md) |
+| regulator DC loop gain, worst of nine cases | >= 30 dB | 48.6 | 38.9 | 51.8 | vsgain (doc/notes/vs-loop-gain.md) |
+| regulator phase margin, worst of nine cases | | 73 deg | 82 deg | 56 deg | vsgain |
+| Vs from the first sync bit on, against its settled value | <= 12.9 mV | 0.007 | 0.052 | 0.0002 | hsentry (doc/notes/vs-regulator.md) |
+| clock phase skew and duty error | <= 10 ps, 2 % | 0.67, 0.11 | 0.54, 0.09 | 0.54, 0.03 | serpath, release |
+| pulse width error | <= 15 ps | 1.17 | 2.52 | 0.69 | serpath, release |
+| aligner flop clock-to-output | <= 150 ps | 93.2 | 130.9 | 68.1 | serpath, release |
+| pull-up and pull-down code margin from the rails | >= 4 LSB | 9, 14 | 6, 9 | 6, 10 | drvtable, release |
+| pull-down trimmed at code 12, worst error over codes 0..31 | <= 2 Ohm | 0.29 | 0.37 | 0.47 | drvtable, release |
+| devices in one driver half | <= 150 | 99 | | | drvsize, release |
+| comparator decisions wrong at +-1 mV, 0.01, 0.36, 0.42 V | 0 | 0 | 0 | 0 | calcmp (doc/notes/calcmp-design.md) |
+| comparator trim step | 0.094 to 0.13 mV | 0.1158 | 0.1247 | 0.1165 | calcmp |
+| comparator trim steps that do not lower the threshold | 0 | 0 | 0 | 0 | calcmp |
+| comparator input noise, without the replica's kT/C | <= 100 uV | 76.0 | 84.5 | 69.0 | calcmp (doc/notes/calcmp-noise.md) |
+| comparator decision time at 10 uV | <= 2 ns | 0.97 | 1.37 | 0.68 | calcmp |
+| comparator offset at code 64, 30 samples | +-6 mV | -2.05 to +2.48 | | | calcmp_mc (doc/notes/calcmp-offset-length.md) |
+| replica code against the driver's nearest code | <= 1 LSB | 0 | 0 | 0 | calrep (doc/notes/calrep-narrow-units.md) |
+| driver's distance from 50 Ohm at the replica's balance | <= 1.0 Ohm | 0.06 | 0.10 | 0.06 | calrep |
+| calloop codes against the replica's DC balance | <= 1 LSB | 2 (unmet) | 3 (unmet) | 3 (unmet) | calloop (doc/notes/calloop-results.md) |
+| driver pull-up at calloop's codes, Vs codes 12 and 27 | 45 to 55 Ohm | 50.4 to 51.3 | 50.5 to 51.0 | 46.2 to 49.7 | calloop |
+| driver pull-down at calloop's code, Vs codes 12 and 27 | 45 to 55 Ohm | 48.3 to 48.4 | 52.0 to 52.2 | 51.0 to 51.2 | calloop |
+| reset to HS ready | <= 20 us | 16.4 | | | model |
+| LP-to-HS return with Vs held (stretch) | <= 150 ns | 108.8 | | | model |
+| channel loss at 1.25 GHz | 3.8 to 4.2 dB | 4.005 | | | channel, release |
+| ladder pulse against the inverse FFT of S21 | <= 5 % | 0.51 | | | channel, release |
 
-The calibrated pull-up and pull-down (45 to 55 Ohm at every Vs code and corner), reset to HS ready (at most 20 us,
-estimated at about 17 us from 32 codes of about 380 ns each plus the counted decisions at codes 0-7) and the model's
-agreement with the transistors were not built in that release. signoff/pending lists them.
+Both model figures are counts of wclk set by the registers (doc/logic.md), which the corner's block figures do not
+move. The driver bench's six rows (pullup, pulldown and their offset and noise cases), lane_vs_err, model_checks and
+model_match are judged in the sign-off run and are not repeated here. The crossed supply, temperature and passive
+corners outside the locked three are in doc/notes/crossed-corners.md, and their four misses stand in signoff/pending
+with the other open items.
