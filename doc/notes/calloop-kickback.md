@@ -37,3 +37,68 @@ kickback or its residue is reduced. This needs a change in calcmp, calrep or zca
 - zcal: give the auto-zero comparisons the same SETTLE wait and cadence as the replica comparisons, so that both
   see the same residue and the trim cancels it.
 - calrep: more input capacitance, at the cost of a longer SETTLE.
+
+## Second attempt: end the integration at the decision
+
+We changed calcmp so that ckb also rises as soon as the latch has decided (ckb = NAND(ck2, open), with
+open = NOR(xb, yb)). The tail is then switched off and a and b are reset for the rest of the clock's high phase,
+so a, b and t no longer climb to vdda after each decision. The change was reverted, because the codes did not
+improve. All figures are schematic.
+
+The residue that the first attempt blamed went away. In a scratch deck of calrep and calcmp at tt (Vs code 12,
+sel low, 400 Ohm reference, ck at the loop's cadence), inp - inn just before each clock edge was:
+
+| case | before | after |
+|---|---|---|
+| az on, one decision every 2 wclk, pull-down code 16 | +0.93 mV | +0.07 mV |
+| az off, one decision every 3 wclk, pull-down code 14 (DC value -0.11 mV) | -0.47 mV | -0.14 mV |
+| common mode at each edge, az on (steady 51.7 mV) | 17.3 mV | 49.3 mV |
+
+The calcmp bench met every row with the change (`signoff sim signoff/crislane.toml calcmp --corner X` on the changed netlist):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cmp_cm_errors | 0 | 0 | 0 |
+| cmp_trim_step_mv | 0.1152 | 0.1238 | 0.1165 |
+| cmp_trim_nonmono | 0 | 0 | 0 |
+| cmp_noise_uv | 77.9 | 86.9 | 70.5 |
+| cmp_tdec_ns | 0.98 | 1.40 | 0.70 |
+
+The loop did not get better (`signoff sim signoff/crislane.toml calloop --corner X` on the changed netlists, found minus the replica's DC code):
+
+| corner | pull-down 12 | pull-up 12 | pull-up 27 | auto-zeroed trim at 12 / 27 | sense_err |
+|---|---|---|---|---|---|
+| tt | +2 | +2 | -1 | 76 / 64 | 0 |
+| ss | +4 | +2 | 0 | 74 / 64 | 1 |
+| ff | +2 | +1 | 0 | 77 / 64 | 0 |
+
+### Cause
+
+The kick that matters arrives during the integration window, not after the decision. At the pull-down
+comparison's 51 mV common mode, t steps from 0.38 V to about 0.8 V as the tail turns on and a and b rise towards
+the latch threshold, and the inputs' common mode rises by about 160 mV before the latch decides. With az on, inn
+has no source of its own. It is fed from inp through the 300 Ohm az switch, and inp carries the whole
+discharge current into the 2.67 kOhm source, so inp - inn reaches -1.7 to -5 mV inside the window. With az off
+each input has its own 2.67 kOhm path, and the difference stays within +0.1 to +0.9 mV. The auto-zero takes the
+window's difference for offset. A trim bisection in the scratch deck (az on, 2 wclk cadence) flips between
+trim 74 and 75, about -1.3 mV, which is the trim the loop stored at Vs code 12 at every corner. Before the change
+the +0.93 mV residue cancelled part of this, so removing the residue alone moved the pull-down further at ss.
+
+### Fix
+
+Both inputs must see the same source while az is high. In a scratch copy of calrep with two extra switches
+that connect inn to inp's own source node while az is high (src_caln with sel low, tap_pu with sel high), the
+same bisection flipped between 62 and 63, within one step of the comparator's nominal offset, and the loop
+gave:
+
+| corner | pull-down 12 | pull-up 12 | pull-up 27 | auto-zeroed trim at 12 / 27 | sense_err |
+|---|---|---|---|---|---|
+| tt | +2 (48.3 Ohm) | 0 (50.0 Ohm) | -1 (50.4 Ohm) | 62 / 62 | 0 |
+| ss | +1 (49.6 Ohm) | -1 (50.5 Ohm) | 0 (50.0 Ohm) | 62 / 62 | 0 |
+| ff | 0 (49.7 Ohm) | 0 (50.4 Ohm) | -1 (50.8 Ohm) | 62 / 61 | 0 |
+
+The pull-down's +2 at tt is replica settling, not kick. With SETTLE 3 (`benches/calloop.py --settle 3`) the
+same pair of changes gave pull-down 14 against 14 at tt (0, +0, -1 LSB in all) and +1, -1, -1 LSB at ss. The
+ff run with SETTLE 3 stopped at 582 ns with a time step too small, during the pull-down SAR, which is not
+understood yet. SETTLE 3 would add about 470 wclk (3 us) to the calibration, from counts, not from the logic
+bench.
