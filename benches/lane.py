@@ -107,7 +107,7 @@ def pin_ties(pins, vdd, pu, pd):
     return lines
 
 
-def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source"):
+def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source", tstop=TSTOP):
     L = ["* crislane lane bench: PRBS7 through the 15 cm channel", includes]
     L.append(f".param vddl={vdd}")
     L.append("vvdd vdd 0 {vddl}")
@@ -124,7 +124,7 @@ def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source"):
     L.append(f"vrst rstn 0 pwl(0 0 {T_RST:.6e} 0 {T_RST + 100e-12:.6e} {{vddl}})")
 
     # WORDS
-    n_words = int(np.ceil((TSTOP - ck7_edge(wclk_first)) / (2 * T))) + 1
+    n_words = int(np.ceil((tstop - ck7_edge(wclk_first)) / (2 * T))) + 1
     L += word_sources(vdd, wclk_first, n_words)
 
     # CONTROLS
@@ -151,7 +151,7 @@ def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source"):
     # ANALYSIS
     L.append(".options klu abstol=1e-10 vntol=1e-5" + (" gminsteps=0" if stepping == "source" else ""))
     L.append(".save " + " ".join(SAVED))
-    L.append(f".tran 5p {TSTOP:.6e} 0 10p")
+    L.append(f".tran 5p {tstop:.6e} 0 10p")
     L.append(".control\nrun\nlinearize " + " ".join(SAVED))
     L.append("set wr_singlescale\nwrdata lane.dat " + " ".join(SAVED))
     L.append("echo lane_done = 1\n.endc\n.end")

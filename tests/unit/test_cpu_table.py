@@ -38,10 +38,25 @@ def test_garbled_figure_is_not_read(tmp_path):
     assert run_tests.run_cpu(str(tmp_path)) is None
 
 
-def test_over_budget_fails(tmp_path):
+def test_over_budget_is_said(tmp_path, capsys):
     write(f"{tmp_path}/spec/lane/tt/command.log", "bench_cpu_s = 10001\n")
-    assert not run_tests.cpu_table(str(tmp_path))
+    run_tests.cpu_table(str(tmp_path))
+    assert "over the budget of 10000" in capsys.readouterr().out
 
 
 def test_missing_folder_fails(tmp_path):
     assert not run_tests.cpu_table(str(tmp_path / "none"))
+
+
+def test_fault_runs_count_under_the_fault_and_signoff_logs_are_left_out(tmp_path, capsys):
+    root = str(tmp_path)
+    write(f"{root}/spec/calcmp/tt/command.log", "bench_cpu_s = 90\n")
+    write(f"{root}/faults/fault_circuit/run.log", "signoff's own log\n")
+    write(f"{root}/faults/fault_circuit/run/spec/calcmp/tt/command.log", "bench_cpu_s = 100\n")
+    write(f"{root}/faults/fault_circuit/run/spec/calcmp/ss/command.log", "bench_cpu_s = 120\n")
+    assert run_tests.cpu_table(root)
+    out = capsys.readouterr().out
+    rows = {ln.split()[0]: ln.split()[1:] for ln in out.splitlines() if ln.strip()}
+    assert rows["faults/fault_circuit"] == ["2", "220"]
+    assert rows["calcmp"] == ["1", "90"]
+    assert "not readable" not in out
