@@ -29,29 +29,26 @@ def model_run(d, params):
     return figs, table
 
 
-COMPARE_BITS = 48   # the comparison deck costs about half the lane bench's
-
-
 def transistor_eye(d, pu, pd):
-    """The corner's transistor lane deck with the logic's codes, cut to COMPARE_BITS compared bits, and its
-    far-end eye over those bits by the model's own measure."""
+    """The corner's transistor lane deck with the logic's codes: the far-end eye over its compared PRBS7 period by
+    the model's own measure, and the lane bench's own figures for the budget."""
     import numpy as np
     import lane
     vdd = sr.vdd()
     wclk_first = lane.first_ck7_after(lane.T_RST + 100e-12) + lane.SYNC_EDGES - 1
-    tstop = lane.T7 + 2 * lane.T + lane.COMPARE_START + (COMPARE_BITS + 1) * lane.UI
-    sr.run(lane.deck(sr.includes(lane.PARENTS), vdd, pu, pd, wclk_first, tstop=tstop), "lane", d)
+    sr.run(lane.deck(sr.includes(lane.PARENTS), vdd, pu, pd, wclk_first), "lane", d)
     t, cols = sr.wrdata(os.path.join(d, "lane.dat"), len(lane.SAVED))
     w = dict(zip(lane.SAVED, cols))
     rxd = w["v(rxp)"] - w["v(rxm)"]
+    figs = lane.analyse(t, w["v(txp)"] - w["v(txm)"], rxd, w["v(ck3)"], w["v(wclk)"], w["i(vvdd)"],
+                        w["i(vvdda)"], w["v(xl.vs)"], vdd, wclk_first)
+    figs["lane_eye_mv"] = figs["eye_mv"]
     t_ps = t * 1e12
     keep = np.concatenate([[True], np.diff(t_ps) > 0])
     # The eye measure samples its first bit 0.75 UI into its window, so the window opens that much before the
-    # lane bench's first compared bit.
+    # lane bench's first compared bit and both judge the same PRBS7 period.
     t_a = (lane.ck7_edge(wclk_first) + lane.COMPARE_START) * 1e12 - 0.75 * run.UI_PS
-    figs = run.eye(t_ps[keep], 1e3 * rxd[keep], t_a, min(t_a + (COMPARE_BITS + 1.6) * run.UI_PS, t_ps[-1]))
-    if figs["bits"] < COMPARE_BITS - 1:
-        raise sr.SimError(f"the comparison deck gave {figs['bits']} bits, not {COMPARE_BITS}")
+    figs.update(run.eye(t_ps[keep], 1e3 * rxd[keep], t_a, min(t_a + (lane.N_BITS + 1.6) * run.UI_PS, t_ps[-1])))
     return figs
 
 
@@ -106,6 +103,7 @@ def main():
         tr = transistor_eye(d, int(figs["pu"]), int(figs["pd"]))
         cpu["lane"] = measure.cpu_s() - mark
         sr.figure("transistor_eye_mv", tr["eye_mv"], "{:.2f}")
+        sr.figure("transistor_lane_eye_mv", tr["lane_eye_mv"], "{:.2f}")
         sr.figure("transistor_errors", tr["errors"], "{:d}")
         sr.figure("transistor_bits", tr["bits"], "{:d}")
         sr.figure("eye_err_pct", 100 * abs(figs["eye_mv"] - tr["eye_mv"]) / tr["eye_mv"], "{:.2f}")
