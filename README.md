@@ -8,6 +8,12 @@ drives a ground-referenced differential pair through a segmented NMOS voltage-mo
 bits) so that their impedance can be trimmed to 50 Ohm at every Vs code. It ports the published 1.8 V, 2 Gb/s
 transmitter described in "A 2-Gb/s SLVS Transmitter for MIPI D-PHY" (title in translation) to 1.2 V.
 
+The lane calibrates itself. A StrongARM comparator on a quarter-scale replica of the driver loop, against a bench
+reference resistor, drives a successive-approximation calibration in the SystemVerilog logic, which trims the
+pull-down once and keeps a pull-up code for each of the 32 Vs codes. The logic also holds the D-PHY mode sequencer,
+the registers, a PRBS7 generator and the HS framing. A real-number model of every analog block wraps the real logic,
+and the benches fill it at each corner from transistor simulations of the blocks.
+
 The requirements are held in the locked `signoff/crislane.limits.toml`; the design facts are in `doc/design.md`
 and the review findings with the runs that answer them in `doc/design_review.rst`. `signoff/pending` lists every part
 not built and every figure not met.
@@ -17,9 +23,10 @@ not built and every figure not met.
 ```
  w[15:0] --> ser2to1 (RTL, kit cells) --b[7:0]--> aligner --d,db[7:0]--> mux8 --serp/serm--> predrv x2 --> slvs_drv x2 --> txp/txm --> chan15 --> 100R RX
  @wclk       on CLK[7], wclk = CLK[7]/2          CLK[3]/CLK[7]            pulse-AND  ^ P0..P7    ^ codes        ^ Vs
- ck[7:0] --> clkbuf x8 --> pulsegen x8 (P_k = CLK[k] & !CLK[k+1]) ------------------+             |              |
- iref -----> vsdac --> vsamp --> vspass (pass PMOS, 200 Ohm load-enable dummy, 50 pF cmim) = vsreg --------------+
- not built yet: calrep (replica) <--> calcmp (StrongARM) <--> zcal (logic); lpdrv x2 on txp/txm
+ ck[7:0] --> clkbuf x10 --> pulsegen x8 (P_k = CLK[k] & !CLK[k+1]) -----------------+             |              |
+ iref -----> vsdac --> vsamp --> vspass (pass PMOS, sectioned dummy, 50 pF cmim) = vsreg -------------------------+
+ vs --> calrep (1/4 replica, Rref 400 Ohm outside) --inp/inn--> calcmp (StrongARM) --cmp_q--> lane_ctrl (RTL: seq, zcal, regs, prbs7, hsframe)
+ not built yet: lpdrv x2 on txp/txm
 ```
 
 | block | file | what it is |
@@ -31,67 +38,99 @@ not built and every figure not met.
 | mux8 | spice/mux8.spice | pulse-AND 8:1 mux, ratioed NMOS stacks, restored to full swing |
 | predrv | spice/predrv.spice | per-segment CMOS gating of the driver, bases switched with the data |
 | slvs_drv | spice/slvs_drv.spice | one half of the segmented NMOS voltage-mode driver with its series rppd |
-| vsdac, vsamp, vspass, vsreg | spice/vs*.spice | Vs regulator: current DAC into rppd, two-stage amplifier, PMOS pass device, load-enable dummy |
+| vsdac, vsamp, vspass, vsreg | spice/vs*.spice | Vs regulator: current DAC into rppd, two-stage amplifier, PMOS pass device, dummy load in two sections so that calibration and HS load Vs alike |
+| calrep | spice/calrep.spice | quarter-scale replica of the driver loop with half units and matched dividers |
+| calcmp | spice/calcmp.spice | calibration comparator: PMOS integrating pair into a StrongARM latch, 7-bit current trim, SR latch |
 | lane | spice/lane.spice | the IP's top: every block above |
+| lane_ctrl | rtl/*.sv | sequencer, SAR calibration with a 32 x 6 pull-up table, registers, PRBS7, framing (doc/logic.md) |
+| lane_model | model/*.sv | real-number model of every analog block around the real lane_ctrl, fed by block measurements made at the corner |
 | chan15 | benches/chan15.spice | bench channel: 15 cm coupled 100 Ohm RLGC ladder, 4 dB at 1.25 GHz, 200 fF at each end |
 
 ## Results
 
-All figures below come from one run: `signoff run signoff/crislane.toml` inside `.ci/run` on a clean clone,
-2026-12-19, 1541 s wall on 8 cores (the same figures came from an earlier run in the work tree; every bench at the
-corners its row names: tt = tt, 1.20 V, 25 C; ss = ss, 1.14 V, 105 C, passives wcs; ff = ff, 1.26 V, -40 C, bcs).
-Blocks are simulated from their schematics (no layout yet); the driver carries estimated wire loads. The lane's
-driver codes come from a DC search of the real driver at the 400 mV Vs code (code 27), not yet from the calibration
-loop. One bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt`.
+Every figure below comes from one run: `signoff run signoff/crislane.toml` inside `.ci/run` on a clean clone,
+2026-12-20, WALL s wall on 8 cores, SUM CPU-s over all benches and faults. Each bench runs at the corners its row
+names (tt = tt, 1.20 V, 25 C; ss = ss, 1.14 V, 105 C, passives wcs; ff = ff, 1.26 V, -40 C, bcs). "Schematic" figures
+come from transistor simulations of the blocks' schematics with estimated wire loads (no layout yet); "model" figures
+from the real-number model around the real logic, whose block parameters the same bench measured at that corner.
+The lane and driver benches take their codes from the real logic calibrating on the model of their corner.
+One bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt`.
 
-| figure (row) | limit | tt | ss | ff | bench |
+| row (figure) | limit | tt | ss | ff | bench, kind |
 |---|---|---|---|---|---|
-| far-end bit errors, PRBS7 at 2.5 Gb/s (prbs_errors) | 0 | 0 | 0 | 0 | lane |
-| bits compared (prbs_bits) | >= 127 | 153 | 153 | 153 | lane |
-| far-end eye height, Vs code 27 (eye_height) | >= 160 mVppd | 271.8 | 252.9 | 280.3 | lane |
-| far-end eye width (eye_width) | >= 0.65 UI | 0.935 | 0.92 | 0.94 | lane |
-| CLK[3] capture to first bit at the pad (latency) | <= 4.0 ns | 1.42 | 1.66 | 1.27 | lane |
-| energy per bit, PRBS7, regulator and clock buffers included (energy) | <= 7.5 pJ/bit | 2.30 | (2.17) | (2.43) | lane |
-| lane power, vdd + vdda | | 5.74 mW | 5.43 mW | 6.07 mW | lane |
-| driver codes from the DC search (pull-up / pull-down) | | 23 / 14 | 42 / 22 | 14 / 10 | lane |
-| Vs mean / peak-to-peak in the lane, code 27 (target 398.4 mV) | | 406 / 13 mV | 383 / 24 mV | 417 / 27 mV | lane |
-| CPU of one lane run (220 UI) | | 1502 s | 1477 s | 1467 s | lane |
-| behavioural lane errors (behav_errors) | 0 | 0 | | | lane_behav |
-| Vs DAC smallest step, 30 mismatch samples (vs_monotonic) | >= 1 mV | 11.8 .. 12.5 | 10.7 .. 11.7 | 11.8 .. 12.6 | vsdac |
-| Vs at code 0 less 50 mV, 30 samples (vs_low) | +-25 mV | -0.5 .. +6.3 | +2.9 .. +9.7 | +0.2 .. +7.5 | vsdac |
-| Vs at code 31 less 450 mV, 30 samples (vs_high) | +-25 mV | -4.6 .. +6.8 | -8.1 .. +2.5 | -2.5 .. +9.7 | vsdac |
-| HS request to Vs within 1 LSB, codes 0/27/31, from 0 V and VDD (vs_settle) | <= 200 ns | 80.2 | 109.2 | 58.7 | vsstep |
-| Vs deviation after the dummy-to-driver handover (vs_handover, project row) | <= 12.9 mV | 1.1 | **27.1** | **24.7** | vsstep |
+| far-end bit errors, PRBS7 at 2.5 Gb/s (prbs_errors, prbs_typical) | 0 | 0 | 0 | 0 | lane, schematic |
+| bits compared (prbs_bits) | >= 127 | 127 | 127 | 127 | lane, schematic |
+| far-end eye height, Vs code 27 (eye_height) | >= 160 mVppd | 270.5 | 266.0 | 276.2 | lane, schematic |
+| far-end eye width (eye_width) | >= 0.65 UI | 0.94 | 0.925 | 0.945 | lane, schematic |
+| CLK[3] capture to first bit at the pad (latency) | <= 4.0 ns | 1.425 | 1.664 | 1.267 | lane, schematic |
+| energy per bit, PRBS7, regulator and clock buffers included (energy) | <= 7.5 pJ/bit | 2.334 | | | lane, schematic |
+| mean Vs less its 398.4 mV target over the compared bits (lane_vs_err, project) | <= 12.9 mV | 3.49 | 0.00 | 6.80 | lane, schematic |
+| pull-up after calibration, 32 Vs codes (pullup) | 45 .. 55 Ohm | 49.33 .. 50.68 | 49.47 .. 50.70 | 48.99 .. 50.95 | driver, model codes on schematic driver |
+| pull-down after calibration, 32 Vs codes (pulldown) | 45 .. 55 Ohm | 50.63 .. 51.06 | 50.01 .. 50.37 | 49.53 .. 49.90 | driver, same |
+| pull-up / pull-down with +-5 mV in series with the comparator (pullup_offset, pulldown_offset, project) | 45 .. 55 Ohm | 49.33 .. 51.41 / 49.71 .. 50.09 | 49.39 .. 50.88 / 50.01 .. 50.37 | 48.75 .. 51.22 / 49.53 .. 49.90 | driver, same |
+| pull-up / pull-down at Vs codes 0-3, 10 noise seeds (pullup_noise, pulldown_noise, project) | 45 .. 55 Ohm | 48.97 .. 51.40 / 49.71 .. 49.74 | 49.10 .. 50.88 / 49.50 .. 50.04 | 48.75 .. 51.81 / 49.53 .. 49.56 | driver, same |
+| reset to HS ready, calibration included (reset_ready) | <= 20 us | 16.44 | 16.44 | 16.42 | model |
+| LP to HS return with stored codes (lp_return, stretch) | <= 150 ns | 108.8 | 108.8 | 108.8 | model |
+| model against transistors on eye height (model_match) | <= 20 % | 0.67 | 0.53 | 1.57 | modelcmp, model and schematic |
+| failed checks of the model around the logic (model_checks, project) | 0 | 0 | 0 | 0 | model |
+| failed checks of the logic bench (logic_failures) | 0 | 0 | | | logic, RTL on the model |
+| out-of-reach reference ends flagged (logic_cal_flagged) | 1 | 1 | | | logic, RTL on the model |
+| Vs DAC smallest step, 30 mismatch samples (vs_monotonic) | >= 1 mV | 11.84 .. 12.79 | 11.81 .. 12.68 | 11.82 .. 12.85 | vsdac, schematic |
+| Vs at code 0 less 50 mV, 30 samples (vs_low) | +-25 mV | -2.2 .. +4.2 | -2.1 .. +4.1 | -1.6 .. +5.1 | vsdac, schematic |
+| Vs at code 31 less 450 mV, 30 samples (vs_high) | +-25 mV | -3.5 .. +7.6 | -6.6 .. +3.9 | -1.6 .. +10.5 | vsdac, schematic |
+| HS request to Vs within 1 LSB (vs_settle) | <= 200 ns | 75.6 | 90.2 | 58.6 | vsstep, schematic |
+| Vs after the dummy-to-driver handover (vs_handover, project) | <= 12.9 mV | 4.0 | 9.6 | 9.4 | vsstep, schematic |
+| regulator DC loop gain (vsreg_gain_db, project) | >= 30 dB | 48.6 | 38.9 | 51.8 | vsgain, schematic |
+| Vs from the first sync bit on, channel from LP-00 (hsentry_vs_err, project) | <= 12.9 mV | 0.01 | 0.05 | 0.00 | hsentry, schematic |
+| comparator: wrong decisions at 0.01/0.36/0.42 V common mode (cmp_cm_errors, project) | 0 | 0 | 0 | 0 | calcmp, schematic |
+| comparator trim step / non-monotonic steps (cmp_trim_step, cmp_trim_nonmono, project) | 0.094 .. 0.13 mV / 0 | 0.116 / 0 | 0.125 / 0 | 0.117 / 0 | calcmp, schematic |
+| comparator noise / decision time at 10 uV (cmp_noise, cmp_tdec, project) | <= 100 uV / <= 2 ns | 76 / 0.97 | 84 / 1.37 | 69 / 0.68 | calcmp, schematic |
+| comparator offset, 30 mismatch samples (cmp_offset, project) | +-6 mV | -2.05 .. +2.48 | | | calcmp_mc, schematic |
+| replica code against the driver's / its error (rep_code, rep_error, project) | <= 1 LSB / <= 1 Ohm | 0 / 0.06 | 0 / 0.10 | 0 / 0.06 | calrep, schematic |
+| replica input time constant (rep_settle, project) | <= 5 ns | 3.23 | 4.06 | 2.54 | calrep, schematic |
+| calibration on transistors through d_cosim, codes against the replica's DC balance (calloop_code, project) | <= 1 LSB | **2** | **3** | **3** | calloop, schematic |
+| driver at calloop's codes (calloop_rpu, calloop_rpd, project) | 45 .. 55 Ohm | 50.42 .. 51.27 / 48.27 .. 48.43 | 50.52 .. 50.96 / 51.97 .. 52.20 | 46.19 .. 49.70 / 51.03 .. 51.24 | calloop, schematic |
 | channel loss at 1.25 GHz (channel_loss) | 3.8 .. 4.2 dB | 4.005 | | | channel |
 | ladder pulse against inverse FFT of S21 (channel_pulse) | <= 5 % | 0.51 | | | channel |
-| devices in one driver half (driver_devices) | <= 150 | 99 | | | drvsize |
-| ser2to1 as kit cells, byte errors (ser2to1_errors) | 0 | 0 | 0 | 0 | ser2to1 |
-| serial path bit errors (serpath_errors) | 0 | 0 | 0 | 0 | serpath |
-| clock phase skew / duty error (clk_skew, clk_duty) | <= 10 ps / 2 % | 0.67 / 0.11 | 0.54 / 0.09 | 0.54 / 0.03 | serpath |
-| pulse width error (pulse_width) | <= 15 ps | 1.17 | 2.52 | 0.69 | serpath |
-| aligner flop clock-to-output (dff_tcq) | <= 150 ps | 93.2 | 130.9 | 68.1 | serpath |
-| pull-up / pull-down code margin from the rails (pu_code_margin, pd_code_margin) | >= 4 LSB | 9 / 14 | 6 / 9 | 6 / 10 | drvtable |
-| pull-down trimmed at code 12, worst error over codes 0..31 (pd_drift) | <= 2 Ohm | 0.29 | 0.37 | 0.47 | drvtable |
+| devices in one driver half (driver_devices) | <= 150 | 99 | | | drvsize, schematic netlist |
+| ser2to1 as kit cells, byte errors (ser2to1_errors, project) | 0 | 0 | 0 | 0 | ser2to1, schematic |
+| serial path bit errors of 96 (serpath_errors, project) | 0 | 0 | 0 | 0 | serpath, schematic |
+| clock skew / duty error (clk_skew, clk_duty, project) | <= 10 ps / 2 % | 0.67 / 0.11 | 0.54 / 0.09 | 0.54 / 0.03 | serpath, schematic |
+| pulse width error / aligner tcq (pulse_width, dff_tcq, project) | <= 15 ps / 150 ps | 1.17 / 93.2 | 2.52 / 130.9 | 0.69 / 68.1 | serpath, schematic |
+| code margins from the rails (pu_code_margin, pd_code_margin, project) | >= 4 LSB | 9 / 14 | 6 / 9 | 6 / 10 | drvtable, schematic |
+| pull-down drift over Vs codes, DC search (pd_drift, project) | <= 2 Ohm | 0.29 | 0.37 | 0.47 | drvtable, schematic |
 
-Energy is a typical-corner row; the ss and ff figures in brackets are printed, not judged. Unmet: vs_handover at ss and ff (bold; signoff/pending,
-doc/notes/vs-handover-dummy.md). Not built yet, and so not in the table: the calibrated pull-up and pull-down
-(rows pullup, pulldown), the model (reset_ready, lp_return, model_match), the logic and its flow, the drawn driver.
+Energy is a typical-corner row. The one unmet row, calloop_code (bold), stands in `signoff/pending` with its two
+recorded attempts (doc/notes/calloop-kickback.md). The eye rows run on the driver's schematic; the drawn and
+extracted driver, the low-power driver and mode changes, and the logic's OpenROAD flow are not built yet, and
+`signoff/pending` lists them with the misses that `make crossed` found outside the locked corners.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 ![channel loss](doc/plots/channel_loss.png)
+![calibration trace at tt](doc/plots/training_tt.png)
+![bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
+
+The bathtub is a model estimate from the model's far-end waveform at tt, assuming 2 mV rms noise and 3 ps rms
+jitter; the transistor runs compare 127 bits and prove no error rate.
 
 ## Commands
 
-- `make lane`: the main job. Runs the lane bench at the typical corner through `signoff sim` (the driver codes
-  by a DC search of the real driver at the 400 mV Vs code, then 350 UI of 2.5 Gb/s PRBS7 from the word to the
-  far-end receiver), prints its figures and writes `doc/plots/eye_tt.png`.
+- `make lane`: the main job. Runs the lane bench at the typical corner through `signoff sim`: the replica,
+  comparator and regulator are measured at the corner, the real logic calibrates on the model built from them, and
+  the transistor lane, started in HS with its operating point solved, carries 2.5 Gb/s PRBS7 from the word to the
+  far-end receiver with the logic's codes (127 bits compared). It prints its figures and writes `doc/plots/eye_tt.png`.
 - `make test`: the tests, the same as `.ci/run`: the ser2to1 RTL and gate-level benches, the check that the
-  committed `spice/ser2to1.spice` equals a fresh synthesis, unit tests of the bench arithmetic, then
-  `signoff run signoff/crislane.toml`; it prints `signoff/pending` and ends with `make-test: N passed, N failed`.
+  committed `spice/ser2to1.spice` equals a fresh synthesis, the unit tests of every measurement, then
+  `signoff run signoff/crislane.toml`; it prints the CPU of each bench and their sum, then `signoff/pending`, and
+  ends with `make-test: N passed, N failed`.
 
-Other targets: `make lane-behav` (the behavioural lane; `benches/lane.py --behav --real BLOCK,...` swaps named
-leaf blocks for their transistor versions, one at a time, against the stand-ins), `make channel` (channel bench and plot), `make ser2to1`
-(regenerate the cell netlist). Each bench alone: `signoff sim signoff/crislane.toml BENCH --corner tt`.
+Other targets: `make model` (the model at typical, with the training trace and bathtub plots), `make logic` (the
+logic's reset test and its bench around the model), `make lane-behav` (the behavioural lane; `benches/lane.py
+--behav --real BLOCK,...` swaps named leaf blocks for their transistor versions against the stand-ins), `make
+channel` (channel bench and plot), `make ser2to1` (regenerate the cell netlist), and two longer sweeps that CI does
+not run: `make crossed` (each block's bench at six crossed corners, results in doc/notes/crossed-corners.md) and
+`make calloop-full` (the calibration loop on transistors at four Vs codes and three mismatch samples, results in
+doc/notes/calloop-results.md). Each bench alone: `signoff sim signoff/crislane.toml BENCH --corner tt`.
 
 ## Tools
 
