@@ -34,7 +34,8 @@ BENCH_PU_CODES = (0, 12, 27, 31)
 C_PAD = "200f"               # pad and ESD on each of calp and caln
 TAU_STEP = {"pu": (16, 48), "pd": (8, 24)}   # one MSB toggle each
 T_STEP = 5e-9
-T_STOP = 30e-9
+T_STOP = 305e-9              # a tail of up to about 55 ns reaches 1 % inside the record
+T_MAX_STEP = 500e-12
 EDGE = 50e-12 / 0.6          # 50 ps 20-80 % edges
 
 
@@ -68,34 +69,39 @@ def crossing(diff):
                       f"({d[0]:.4g} mV at code 0, {d[-1]:.4g} mV at the top)")
 
 
-def fit_tau(t, v, t_step, hi=0.3, lo=0.01):
-    """Time constant of the settling tail after t_step: a straight-line fit of log|dv/dt| while the slope lies
-    between hi and lo of its peak. The slope of an exponential tail decays with its time constant whatever the
-    final value, so a record that ends before the inputs settle still reads the true time constant."""
+def fit_tau(t, v, t_step, v_final, hi=0.3, lo=0.01):
+    """Time constant of the settling tail after t_step: a straight-line fit of log|v - v_final| while it lies
+    between hi and lo of the step. v_final is the new code's DC point, not the record's end, so a tail that has not
+    settled cannot be normalised to itself. The record must reach lo and stay there over its last tenth."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 10 or not np.all(np.isfinite(v)):
         raise sr.SimError("settling record is missing or garbled")
     if not (t[0] < t_step < t[-1]) or np.any(np.diff(t) <= 0):
         raise sr.SimError("settling record does not span the step in time order")
-    before = v[t < t_step][-1]
-    if abs(v[-1] - before) < 1e-9:
+    if not np.isfinite(v_final):
+        raise sr.SimError("no final value for the settling record")
+    size = v[t < t_step][-1] - v_final
+    if abs(size) < 1e-9:
         raise sr.SimError("no step in the settling record")
-    slope = np.abs(np.gradient(v, t))
+    left = (v - v_final) / size
     after = t > t_step
-    peak = slope[after].max()
-    rest = slope / peak
-    top = np.nonzero(after & (rest == 1.0))[0][0]
     index = np.arange(len(t))
-    last_high = np.nonzero((index > top) & (rest > hi))[0]
-    start = last_high[-1] + 1 if len(last_high) else top + 1
-    sel = (index >= start) & (rest >= lo)
-    if np.count_nonzero(sel) < 5:
-        # a tail too slow to fall below hi inside the record: fit its later half
-        late = (index > top) & (t >= 0.5 * (t[top] + t[-1]))
-        sel = late & (rest >= lo)
-    if np.count_nonzero(sel) < 5:
-        raise sr.SimError("too few points in the settling tail to fit a time constant")
-    decay = np.polyfit(t[sel], np.log(rest[sel]), 1)[0]
+
+    outside = np.nonzero(after & (np.abs(left) > lo))[0]
+    end = outside[-1] if len(outside) else np.nonzero(after)[0][0]
+    if t[-1] - t[end] < 0.1 * (t[-1] - t_step):
+        raise sr.SimError(f"the settling tail is still {abs(left[-1]) * 100:.1f} % of the step from its DC value "
+                          f"{(t[-1] - t_step) * 1e9:.1f} ns after the step: the record is too short for it")
+
+    # Ringing across the final value ends the fit window, which must still span a factor of 5.
+    high = np.nonzero(after & (np.abs(left) > hi))[0]
+    start = high[-1] + 1 if len(high) else np.nonzero(after)[0][0]
+    crossed = np.nonzero((index >= start) & (left <= 0))[0]
+    stop = min(end, crossed[0] - 1) if len(crossed) else end
+    sel = (index >= start) & (index <= stop) & (left >= lo)
+    if np.count_nonzero(sel) < 5 or left[sel].max() / left[sel].min() < 5:
+        raise sr.SimError("too little of the settling tail between its bounds to fit a time constant")
+    decay = np.polyfit(t[sel], np.log(left[sel]), 1)[0]
     if decay >= 0:
         raise sr.SimError("the settling tail does not decay")
     return -1.0 / decay
@@ -189,7 +195,8 @@ def _dc_deck(vs_list, pd_for_pu, kinds=("pd", "pu"), checks=True):
 
 def _tran_deck(vs_pu, vs_pd, pd_for_pu):
     """The current from vs with en low at vs_pu, then code steps through 50 Ohm bench sources with 50 ps edges:
-    the pull-up's MSB at vs_pu (sel high), then the pull-down's MSB at vs_pd (sel low)."""
+    the pull-up's MSB at vs_pu (sel high), then the pull-down's MSB at vs_pd (sel low), each after an operating
+    point at its new code for the final value."""
     v = sr.vdd()
     lines = ["* calrep: code step settling"] + _bench_top(v) + ["vvs vs 0 0.2"]
     pins = [f"pu{k}" for k in range(PU_BITS)] + [f"pd{k}" for k in range(PD_BITS)]
@@ -205,14 +212,19 @@ def _tran_deck(vs_pu, vs_pd, pd_for_pu):
         held = pd_for_pu if kind == "pu" else PU_DURING_PD
         lines.append(f"alter vsel = {v if kind == 'pu' else 0.0}")
         lines.append(f"alter vvs = {vs * 1e-3:.9g}")
+        levels = []
         for p in pins:
             k = int(p[2:])
             if p.startswith(kind):
-                a, b = v * ((c0 >> k) & 1), v * ((c1 >> k) & 1)
+                levels.append((p, v * ((c0 >> k) & 1), v * ((c1 >> k) & 1)))
             else:
-                a = b = v * ((held >> k) & 1)
+                levels.append((p, v * ((held >> k) & 1), v * ((held >> k) & 1)))
+        for p, _, b in levels:
+            lines.append(f"alter @v{p}s[pwl] = [ 0 {b} 1 {b} ]")
+        lines += ["op", f"let final_{kind} = v(inp) - v(inn)", f"print final_{kind}"]
+        for p, a, b in levels:
             lines.append(f"alter @v{p}s[pwl] = [ 0 {a} {T_STEP:.6e} {a} {T_STEP + EDGE:.6e} {b} 1 {b} ]")
-        lines.append(f"tran 10p {T_STOP:.4g} 0 50p")
+        lines.append(f"tran 10p {T_STOP:.4g} 0 {T_MAX_STEP:.4g}")
         f = f"step_{kind}.dat"
         lines.append(f"wrdata {f} v(inp) v(inn)")
         files.append((kind, f))
@@ -326,11 +338,13 @@ def settling(d, vs_pu_mv, vs_pd_mv, pd_for_pu):
         if os.path.exists(os.path.join(d, f)):
             os.remove(os.path.join(d, f))
     text = sr.run(deck, "calrep_step", d=d)
+    m = sr.measures(text)
     taus = {}
     for kind, f in files:
+        if f"final_{kind}" not in m:
+            raise sr.SimError(f"the {kind} step's final operating point is missing from the log")
         t, (inp, inn) = sr.wrdata(os.path.join(d, f), 2)
-        taus[kind] = fit_tau(t, inp - inn, T_STEP + EDGE) * 1e9
-    m = sr.measures(text)
+        taus[kind] = fit_tau(t, inp - inn, T_STEP + EDGE, m[f"final_{kind}"]) * 1e9
     if "off_0" not in m or "off_1" not in m:
         raise sr.SimError("the en-low operating points are missing from the log")
     return taus, worst([m["off_0"] * 1e9, m["off_1"] * 1e9])

@@ -21,7 +21,8 @@ module calrep_model (
   real rep_pd[NVS * 64];
   real tau_ns, az_mv, rref_table, rother;
   real rref;
-  real target_mv;
+  real target_mv;            // settled inp - inn
+  real lsb_mv;
   bit  loaded;
   bit  seen_vs[NVS], seen_pu[NVS * 128], seen_pd[NVS * 64];
   bit  seen_tau, seen_az, seen_rref;
@@ -92,14 +93,31 @@ module calrep_model (
     return vs * (2.0 * r - rref) / (3.0 * (r + rref + rother));
   endfunction
 
+  function automatic real settled_mv(input bit pull_up, input integer code, input integer h, input real vs);
+    return at_rref(table_mv(pull_up, code, h, vs), vs);
+  endfunction
+
+  function automatic real distance(input real a, input real b);
+    return a > b ? a - b : b - a;
+  endfunction
+
   // TARGET
+  // lsb_mv is one code's step of the comparison at the present Vs and code, the smaller of the steps to either
+  // neighbour, for the check that the inputs have settled when the comparator decides.
   always @(vs_mv or pu or pd or half or en or sel or swap or az or loaded) begin
+    integer code, top;
+    lsb_mv = 0.0;
     if (!en || vs_mv <= 0.0 || ((^{pu, pd, half, sel, swap, az}) === 1'bx))
       target_mv = 0.0;
     else if (az)
       target_mv = az_mv;
     else begin
-      target_mv = at_rref(sel ? table_mv(1, pu, half, vs_mv) : table_mv(0, pd, half, vs_mv), vs_mv);
+      code = sel ? pu : pd;
+      top = sel ? 63 : 31;
+      target_mv = settled_mv(sel, code, half, vs_mv);
+      lsb_mv = distance(target_mv, settled_mv(sel, code == 0 ? 1 : code - 1, half, vs_mv));
+      if (code > 0 && code < top && distance(target_mv, settled_mv(sel, code + 1, half, vs_mv)) < lsb_mv)
+        lsb_mv = distance(target_mv, settled_mv(sel, code + 1, half, vs_mv));
       if (swap)
         target_mv = -target_mv;
     end

@@ -87,6 +87,18 @@ module lane_model (
     codes_held <= {vsc, pu, pd};
   end
 
+  // replica settled at every replica decision
+  // A decision may carry at most a quarter of the present code's step left over from the code before.
+  always @(posedge cmp_ck)
+    if (cal_en && !cal_az && vs_mv > 0.0) begin
+      real residue;
+      residue = vin_mv - u_calrep.target_mv;
+      if (residue > u_calrep.lsb_mv / 4.0 || residue < -u_calrep.lsb_mv / 4.0)
+        fail($sformatf("replica inputs %0.4f mV (%0.2f LSB) from settled at Vs code %0d, %s code %0d, half %0d, %s",
+                       residue, residue / u_calrep.lsb_mv, vsc, cal_sel ? "pull-up" : "pull-down",
+                       cal_sel ? pu : pd, cal_half, cal_swap ? "swapped" : "straight"));
+    end
+
   // no unknown outputs after reset
   always @(negedge TxWordClkHS)
     if (rstn && ((^{TxReadyHS, Stopstate, reg_rdata, word, vsc, pu, pd, hs_en, lp_en, lp_p, lp_m,

@@ -8,7 +8,7 @@ module zcal (
   input  logic        start,
   input  logic [7:0]  vs_wait,       // wclk, Vs from 0 V or a large step, before the auto-zero
   input  logic [7:0]  vs_step,       // wclk, from a one-code step to the first pull-up comparison
-  input  logic [3:0]  settle,        // wclk, replica code change to cmp_ck
+  input  logic [3:0]  settle,        // wclk, replica step of one or two codes to cmp_ck
   input  logic [4:0]  count_low,     // comparisons a decision at Vs codes 0-7
   input  logic [5:0]  vs_margin,     // trim steps, the Vs-present check
   input  logic [3:0]  vs_tries,
@@ -70,7 +70,7 @@ module zcal (
 
   // COMPARISON ENGINE
   logic        comparing;
-  logic [3:0]  settle_count;
+  logic [4:0]  settle_count;
   logic [4:0]  reps;
   logic [4:0]  ones;
   logic        alternate;
@@ -187,7 +187,7 @@ module zcal (
         end else if (settle_count == 0)
           cmp_ck <= 1'b1;
         else
-          settle_count <= settle_count - 4'd1;
+          settle_count <= settle_count - 5'd1;
       end
 
       if (busy) begin
@@ -237,7 +237,7 @@ module zcal (
           sar       <= 7'd64;
           cmp_trim  <= 7'd64;
           comparing <= 1'b1;
-          settle_count <= settle - 4'd1;
+          settle_count <= wait_for(2'd0);
           reps      <= 5'd1;
           reps_total <= 5'd1;
           ones      <= '0;
@@ -254,12 +254,12 @@ module zcal (
               step      <= ROUND;
               cmp_trim  <= kept;
               alternate <= 1'b0;
-              start_compare(5'(low_code ? count_low : 5'd2), 4'd0);
+              start_compare(5'(low_code ? count_low : 5'd2), 5'd0);
             end else begin
               sar       <= kept | (7'd1 << (bit_index - 3'd1));
               cmp_trim  <= kept | (7'd1 << (bit_index - 3'd1));
               bit_index <= bit_index - 3'd1;
-              start_compare(n_bit_next(bit_index - 3'd1), 4'd0);
+              start_compare(n_bit_next(bit_index - 3'd1), 5'd0);
             end
           end else begin
             // rounding: the trim alternates between T and T + 1, so the count decides at T + 1/2
@@ -280,7 +280,7 @@ module zcal (
                 check_index <= 2'd0;
                 pd          <= 5'd0;
                 cmp_trim    <= trim_invert ? trim_up(rounded) : trim_down(rounded);
-                start_compare(5'd3, settle - 4'd1);
+                start_compare(5'd3, wait_for(2'd3));
               end else
                 begin_sar(SAR_PD, 3'd4);
             end else
@@ -299,7 +299,7 @@ module zcal (
             check_index <= check_index + 2'd1;
             pd          <= check_index[0] ? 5'd31 : pd;
             cmp_trim    <= (trim_invert ^ check_index[0]) ? trim_down(trim) : trim_up(trim);
-            start_compare(5'd3, settle - 4'd1);
+            start_compare(5'd3, wait_for(2'd3));
           end else if (tries + 4'd1 >= vs_tries) begin
             vs_timeout <= 1'b1;
             phase      <= FINISH;
@@ -326,17 +326,17 @@ module zcal (
                 if (kept == 0) begin
                   step <= RAIL_LOW;
                   set_code(7'd0, 1'b0);
-                  start_compare(n_rail, settle - 4'd1);
+                  start_compare(n_rail, wait_for(2'd0));
                 end else begin
                   step <= ROUND;
                   set_code(kept, 1'b1);
-                  start_compare(kept == full_scale ? n_rail : (low_code ? count_low : 5'd1), settle - 4'd1);
+                  start_compare(kept == full_scale ? n_rail : (low_code ? count_low : 5'd1), wait_for(2'd0));
                 end
               end else begin
                 sar       <= kept | (7'd1 << (bit_index - 3'd1));
                 set_code(kept | (7'd1 << (bit_index - 3'd1)), 1'b0);
                 bit_index <= bit_index - 3'd1;
-                start_compare(n_bit_next(bit_index - 3'd1), settle - 4'd1);
+                start_compare(n_bit_next(bit_index - 3'd1), wait_for(bit_extra(bit_index - 3'd1)));
               end
             end
 
@@ -346,7 +346,7 @@ module zcal (
               end else begin
                 step <= ROUND;
                 set_code(7'd0, 1'b1);
-                start_compare(low_code ? count_low : 5'd1, settle - 4'd1);
+                start_compare(low_code ? count_low : 5'd1, wait_for(2'd0));
               end
             end
 
@@ -361,12 +361,12 @@ module zcal (
                   step     <= SWAP_HIGH;
                   cal_swap <= 1'b1;
                   set_code(result + swap_distance, 1'b0);
-                  start_compare(5'd1, settle - 4'd1);
+                  start_compare(5'd1, wait_for(2'd2));
                 end else if (swap_here && result >= swap_distance) begin
                   step     <= SWAP_LOW;
                   cal_swap <= 1'b1;
                   set_code(result - swap_distance, 1'b0);
-                  start_compare(5'd1, settle - 4'd1);
+                  start_compare(5'd1, wait_for(2'd2));
                 end else
                   finish_sar(result, 1'b0);
               end
@@ -379,7 +379,7 @@ module zcal (
               if (sar >= swap_distance) begin
                 step <= SWAP_LOW;
                 set_code(sar - swap_distance, 1'b0);
-                start_compare(5'd1, settle - 4'd1);
+                start_compare(5'd1, wait_for(2'd2));
               end else
                 finish_sar(sar, 1'b0);
             end
@@ -413,7 +413,7 @@ module zcal (
               bit_index <= 3'd6;
               sar       <= 7'd64;
               cmp_trim  <= 7'd64;
-              start_compare(5'd1, 4'd0);
+              start_compare(5'd1, 5'd0);
             end
           end
         end
@@ -445,11 +445,23 @@ module zcal (
     trim_down = t < 7'(vs_margin) ? 7'd0 : t - 7'(vs_margin);
   endfunction
 
+  // Replica settling: the residue of a code step falls by a factor of 4 in about one wclk at the replica's 4 to 5 ns
+  // time constant, so each factor of 4 in the size of the step adds one wclk to SETTLE. The first comparison of a
+  // SAR and the Vs-present check start from the auto-zero level or the other path and add 3, and the swapped pair,
+  // whose sign flips, adds 2.
+  function automatic logic [4:0] wait_for(input logic [1:0] extra);
+    wait_for = {1'b0, settle} + {3'd0, extra} - 5'd1;
+  endfunction
+
+  function automatic logic [1:0] bit_extra(input logic [2:0] b);
+    bit_extra = b >= 3'd3 ? 2'd2 : (b == 3'd2 ? 2'd1 : 2'd0);
+  endfunction
+
   function automatic logic [4:0] n_bit_next(input logic [2:0] b);
     n_bit_next = b >= 3'd2 ? 5'd1 : (low_code ? count_low : 5'd3);
   endfunction
 
-  task automatic start_compare(input logic [4:0] n, input logic [3:0] wait_cycles);
+  task automatic start_compare(input logic [4:0] n, input logic [4:0] wait_cycles);
     comparing    <= 1'b1;
     settle_count <= wait_cycles;
     reps         <= n;
@@ -477,7 +489,7 @@ module zcal (
     else
       pu <= 6'd32;
     comparing    <= 1'b1;
-    settle_count <= settle - 4'd1;
+    settle_count <= wait_for(2'd3);
     reps         <= 5'd1;
     reps_total   <= 5'd1;
     ones         <= '0;
@@ -511,7 +523,7 @@ module zcal (
       sar     <= 7'd64;
       cmp_trim <= 7'd64;
       comparing    <= 1'b1;
-      settle_count <= settle - 4'd1;
+      settle_count <= wait_for(2'd0);
       reps         <= 5'd1;
       reps_total   <= 5'd1;
       ones         <= '0;

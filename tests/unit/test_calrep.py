@@ -95,50 +95,98 @@ def test_worst_keeps_sign_in_both_orders():
 
 # ---- settling time constant ----
 
-def step(tau, rising=True, t_step=5e-9, delay=0.2e-9):
-    t = np.linspace(0, 40e-9, 4001)
+def step(tau, rising=True, t_step=5e-9, delay=0.2e-9, t_stop=40e-9):
+    t = np.linspace(0, t_stop, 4001)
     v = np.where(t < t_step + delay, 0.0, 1.0 - np.exp(-(t - t_step - delay) / tau))
     v = 3e-3 + 12e-3 * (v if rising else -v)
-    return t, v
+    return t, v, 3e-3 + (12e-3 if rising else -12e-3)
 
 
 def test_tau_of_an_exponential():
     for tau in (1.5e-9, 3.2e-9):
         for rising in (True, False):
-            t, v = step(tau, rising)
-            assert calrep.fit_tau(t, v, 5e-9) == pytest.approx(tau, rel=0.01)
+            t, v, final = step(tau, rising)
+            assert calrep.fit_tau(t, v, 5e-9, final) == pytest.approx(tau, rel=0.01)
 
 
-def test_tau_picks_the_tail_of_two_poles():
-    t = np.linspace(0, 40e-9, 8001)
+def test_tau_tells_a_factor_of_two():
+    t, v, final = step(3e-9, t_stop=80e-9)
+    t2, v2, final2 = step(6e-9, t_stop=80e-9)
+    assert calrep.fit_tau(t2, v2, 5e-9, final2) / calrep.fit_tau(t, v, 5e-9, final) == pytest.approx(2.0, rel=0.02)
+
+
+def test_tau_reads_the_slow_tail_under_a_fast_pole():
+    # a fast pole carries most of the step, as the divider nodes do ahead of the input capacitors
+    t = np.linspace(0, 200e-9, 20001)
     x = np.clip(t - 5e-9, 0, None)
-    v = 1.0 - 0.9 * np.exp(-x / 3e-9) - 0.1 * np.exp(-x / 0.2e-9)
-    assert calrep.fit_tau(t, v, 5e-9) == pytest.approx(3e-9, rel=0.02)
+    v = 1.0 - 0.8 * np.exp(-x / 0.3e-9) - 0.2 * np.exp(-x / 30e-9)
+    assert calrep.fit_tau(t, v, 5e-9, 1.0) == pytest.approx(30e-9, rel=0.03)
 
 
-def test_tau_of_a_record_that_ends_before_settling():
-    t = np.linspace(0, 30e-9, 6001)
+def test_tau_of_a_tail_that_has_not_settled_fails():
+    t = np.linspace(0, 40e-9, 4001)
     x = np.clip(t - 5e-9, 0, None)
     v = 0.2 * (1 - np.exp(-x / 33e-9))
-    assert calrep.fit_tau(t, v, 5e-9) == pytest.approx(33e-9, rel=0.02)
+    with pytest.raises(SimError, match="too short"):
+        calrep.fit_tau(t, v, 5e-9, 0.2)
+
+
+def test_tau_fails_when_the_record_ends_off_its_dc_point():
+    # settled, but 3 % of the step away from the operating point of the new code
+    t, v, final = step(3e-9, t_stop=80e-9)
+    with pytest.raises(SimError, match="too short"):
+        calrep.fit_tau(t, v, 5e-9, final + 0.03 * 12e-3)
 
 
 def test_tau_rejects_garbled_records():
-    t, v = step(3e-9)
+    t, v, final = step(3e-9)
     with pytest.raises(SimError):
-        calrep.fit_tau(t, np.full_like(v, 0.01), 5e-9)     # no step
+        calrep.fit_tau(t, np.full_like(v, 0.01), 5e-9, 0.01)   # no step
     with pytest.raises(SimError):
-        calrep.fit_tau(t[::-1], v[::-1], 5e-9)               # time runs backwards
+        calrep.fit_tau(t[::-1], v[::-1], 5e-9, final)          # time runs backwards
     with pytest.raises(SimError):
-        calrep.fit_tau(t[:5], v[:5], 1e-10)                  # too short
+        calrep.fit_tau(t[:5], v[:5], 1e-10, final)             # too short
     with pytest.raises(SimError):
-        calrep.fit_tau(t, v, 50e-9)                          # step outside the record
+        calrep.fit_tau(t, v, 50e-9, final)                     # step outside the record
+    with pytest.raises(SimError):
+        calrep.fit_tau(t, v, 5e-9, float("nan"))               # no final value
     bad = v.copy()
     bad[100] = np.inf
     with pytest.raises(SimError):
-        calrep.fit_tau(t, bad, 5e-9)
+        calrep.fit_tau(t, bad, 5e-9, final)
     with pytest.raises(SimError):
-        calrep.fit_tau(t, v[:-1], 5e-9)
+        calrep.fit_tau(t, v[:-1], 5e-9, final)
+
+
+def fake_step_run(monkeypatch, taus, finals=("pu", "pd")):
+    """sr.run replaced by records of known time constants (ns) and the log lines the deck prints."""
+    def run(deck, name, d=None):
+        t = np.arange(0, calrep.T_STOP, 0.1e-9)
+        t0 = calrep.T_STEP + calrep.EDGE
+        for kind in ("pu", "pd"):
+            x = np.clip(t - t0, 0, None)
+            v = 2e-3 - 12e-3 * (1 - np.exp(-x / (taus[kind] * 1e-9)))
+            np.savetxt(os.path.join(d, f"step_{kind}.dat"), np.column_stack([t, v + 0.1, t, np.full_like(t, 0.1)]))
+        lines = ["off_0 = 1e-11", "off_1 = -2e-11"] + [f"final_{k} = {-10e-3:.6e}" for k in finals]
+        return "\n".join(lines)
+    monkeypatch.setattr(calrep.sr, "run", run)
+    monkeypatch.setattr(calrep.sr, "includes", lambda extra=(): "* kit and cells")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+@pytest.mark.parametrize("taus", [{"pu": 3.2, "pd": 4.1}, {"pu": 4.1, "pd": 3.2}])
+def test_settling_reads_both_steps(tmp_path, monkeypatch, taus):
+    fake_step_run(monkeypatch, taus)
+    got, off_na = calrep.settling(str(tmp_path), 400.0, 205.0, 14)
+    assert got["pu"] == pytest.approx(taus["pu"], rel=0.02)
+    assert got["pd"] == pytest.approx(taus["pd"], rel=0.02)
+    assert off_na == pytest.approx(-0.02)
+
+
+def test_settling_needs_the_final_operating_points(tmp_path, monkeypatch):
+    fake_step_run(monkeypatch, {"pu": 3.2, "pd": 3.2}, finals=("pu",))
+    with pytest.raises(SimError, match="final operating point"):
+        calrep.settling(str(tmp_path), 400.0, 205.0, 14)
 
 
 # ---- sweep files ----

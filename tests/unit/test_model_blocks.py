@@ -295,3 +295,119 @@ def test_lane_model_checks_fire(tmp_path, fault, fails):
     p["chan_n"], p["chan_step"] = 40, p["chan_step"][:40]
     got = simulate(tmp_path, CHECK_TOP, files, p, [f"+fault={fault}", "+cal_wait_us=0.3", "+request_wait_ns=500"])
     assert (got["failures"] > 0) == fails
+
+
+# REPLICA SETTLING CHECK
+
+LSB_TOP = """`timescale 1ps/1fs
+module top;
+  real vs, vin;
+  logic [5:0] pu = 20;
+  logic [4:0] pd = 9;
+  logic half = 0, en = 1, sel = 1, swap = 0, az = 0;
+  calrep_model u (.vs_mv(vs), .pu, .pd, .half, .en, .sel, .swap, .az, .vin_mv(vin));
+  initial begin
+    vs = 191.933;
+    #1000 $display("pu20 = %0.6f", u.lsb_mv);
+    pu = 0;
+    #1000 $display("pu0 = %0.6f", u.lsb_mv);
+    pu = 63;
+    #1000 $display("pu63 = %0.6f", u.lsb_mv);
+    sel = 0; half = 1; swap = 1;
+    #1000 $display("pd9h = %0.6f", u.lsb_mv);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_replica_lsb_is_the_smaller_neighbouring_step(tmp_path):
+    got = simulate(tmp_path, LSB_TOP, ["calrep_model.sv"])
+    vs = vs_code_mv(11)                       # a table point, so no interpolation
+    pu = [replica_mv(vs, pu_ohm(c, 0, vs)) for c in range(64)]
+    pd = [replica_mv(vs, pd_ohm(c, 1)) for c in range(32)]
+    assert got["pu20"] == pytest.approx(min(abs(pu[20] - pu[19]), abs(pu[21] - pu[20])), rel=1e-4)
+    assert got["pu0"] == pytest.approx(abs(pu[1] - pu[0]), rel=1e-4)
+    assert got["pu63"] == pytest.approx(abs(pu[63] - pu[62]), rel=1e-4)
+    assert got["pd9h"] == pytest.approx(min(abs(pd[9] - pd[8]), abs(pd[10] - pd[9])), rel=1e-4)
+    assert got["pu0"] > 2 * got["pu63"]      # the steps shrink as units are added
+
+
+# A stand-in for lane_ctrl that steps the pull-up from 32 to 48 (or back) and clocks the comparator WAIT wclk later.
+HASTY_CTRL = """`timescale 1ps/1fs
+module lane_ctrl (
+  input  logic TxWordClkHS, rstn,
+  input  logic [15:0] TxDataHS,
+  input  logic TxRequestHS,
+  output logic TxReadyHS, Stopstate,
+  input  logic TxUlpsEsc, reg_wr,
+  input  logic [5:0] reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata, word,
+  output logic [4:0] vsc,
+  output logic [5:0] pu,
+  output logic [4:0] pd,
+  output logic hs_en, lp_en, lp_p, lp_m, reg_en, reg_ld,
+  output logic cal_en, cal_sel, cal_swap, cal_az, cal_half, cmp_ck,
+  output logic [6:0] cmp_trim,
+  input  logic cmp_q,
+  output logic cal_done, cal_err, vs_timeout
+);
+  integer count, wait_wclk = 2, shorted = 0, down = 0;
+  initial begin
+    void'($value$plusargs("wait=%d", wait_wclk));
+    void'($value$plusargs("az=%d", shorted));
+    void'($value$plusargs("down=%d", down));
+  end
+  assign reg_rdata = 16'h0000;
+  always_ff @(posedge TxWordClkHS or negedge rstn)
+    if (!rstn) begin
+      count <= 0;
+      {TxReadyHS, Stopstate, hs_en, lp_en, lp_p, lp_m, reg_ld, cal_swap, cal_half, cmp_ck} <= 10'b0001_1100_00;
+      {reg_en, cal_en, cal_sel} <= 3'b111;
+      {cal_done, cal_err, vs_timeout} <= '0;
+      cal_az <= shorted;
+      word <= '0;
+      vsc <= 5'd11;
+      pu <= down ? 6'd48 : 6'd32;
+      pd <= 5'd13;
+      cmp_trim <= 7'd64;
+    end else begin
+      count <= count + 1;
+      if (count == 60) pu <= down ? 6'd32 : 6'd48;
+      cmp_ck <= count == 60 + wait_wclk - 1;
+      if (count == 80) {cal_en, cal_done, Stopstate} <= 3'b011;
+    end
+endmodule
+"""
+
+SETTLE_TOP = """`timescale 1ps/1fs
+module top;
+  logic rstn, TxWordClkHS, TxReadyHS, Stopstate, cal_done, cal_err, vs_timeout, rx_bit, rx_clk;
+  logic [15:0] reg_rdata;
+  real vs_mv, far_mv;
+  lane_model dut (.rstn, .TxWordClkHS, .TxDataHS(16'h0000), .TxRequestHS(1'b0), .TxReadyHS, .Stopstate,
+                  .TxUlpsEsc(1'b0), .reg_wr(1'b0), .reg_addr(6'd0), .reg_wdata(16'd0), .reg_rdata,
+                  .cal_done, .cal_err, .vs_timeout, .rx_bit, .rx_clk, .vs_mv, .far_mv);
+  initial begin
+    rstn = 0;
+    #20000 rstn = 1;
+    #800000 $display("failures = %0d", dut.assertion_failures);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("wait,tau,az,down,fails", [(3, 2.0, 0, 0, False), (1, 2.0, 0, 0, True), (3, 4.0, 0, 0, True),
+                                                    (3, 4.0, 0, 1, True), (3, 2.0, 0, 1, False), (1, 2.0, 1, 0, False)])
+def test_lane_model_checks_replica_settling(tmp_path, wait, tau, az, down, fails):
+    # 16 codes from 32 to 48 leave 16 exp(-t / tau) codes of residue, against a quarter of the code's step
+    files = [f for f in sorted(os.listdir(os.path.join(ROOT, "model"))) if f.endswith(".sv") and f != "model_bench.sv"]
+    (tmp_path / "hasty.sv").write_text(HASTY_CTRL)
+    files.append(str(tmp_path / "hasty.sv"))
+    p = ideal_params()
+    p["chan_n"], p["chan_step"] = 40, p["chan_step"][:40]
+    p["rep_tau_ns"] = tau
+    got = simulate(tmp_path, SETTLE_TOP, files, p, [f"+wait={wait}", f"+az={az}", f"+down={down}"])
+    assert (got["failures"] > 0) == fails

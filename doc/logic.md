@@ -97,8 +97,30 @@ zcal runs the Vs codes in the order 12, 0, 1, ..., 11, 13, ..., 31. The pull-dow
   time, because its inputs are shorted and its result barely moves with the common mode.
 - In both replica SARs q = 1 means the path's resistance is still too high, so the bit is kept. The last decision
   is taken with cal_half high at the SAR result plus half a unit. If it is still too high the code rounds up.
-- Each replica comparison waits SETTLE wclk (2, 12.8 ns, 4.7 time constants of the 2.7 ns input settling) after a
-  code change before cmp_ck rises. q is taken one wclk later, as cmp_ck falls, and a repeat follows every 2 wclk.
+- Each replica comparison waits for the replica's inputs after a code change before cmp_ck rises (below). q is
+  taken one wclk later, as cmp_ck falls, and a repeat follows every 2 wclk.
+
+### Replica settling wait
+
+The comparator inputs settle on 1 pF through about 3 kOhm, with a time constant of 3.2 ns at tt, 4.1 ns at ss and
+2.6 ns at ff (bench calrep). A decision must see less than a quarter of the present code's step left from the code
+before, and the model checks this at every replica comparison. The residue of a step of N codes needs about
+tau ln(4 N) to fall to a quarter of a code, so the wait grows with the logarithm of the step. It is SETTLE wclk for
+a step of one or two codes, and each factor of 4 in step size adds one wclk:
+
+| comparison | step | wait, wclk (SETTLE = 2) |
+|---|---|---|
+| bits 1 and 0, rounding with the half unit, rail checks | 1 or 2 codes, half a code | SETTLE (2) |
+| bit 2 | 4 codes | SETTLE + 1 (3) |
+| bits 3 and up, after the first | 8 or 16 codes | SETTLE + 2 (4) |
+| swapped pair | 4 to 16 codes and a sign change | SETTLE + 2 (4) |
+| first comparison of a SAR, Vs-present check | from the auto-zero level or the other path | SETTLE + 3 (5) |
+
+The first comparison carries more than its 32 codes, because the code's own step near the balance is a fraction
+of the average step. In the model at tt, with every other parameter kept, the check holds for a replica time
+constant up to 5.5 ns, a third above ss and above the 5 ns that bench calrep allows. A uniform wait of 4 wclk would
+cover less (the first comparison of the pull-down needs 4.5 wclk at 5 ns) and would cost 19.5 us of reset to ready
+against 18.2 us.
 
 Decisions at codes 8 to 31 take one comparison for the upper bits and the majority of 3 for the last two bits of
 each SAR. The rounding decisions take one comparison for the pull-up and pull-down and two for the trim. At codes 0
@@ -133,14 +155,14 @@ release of the synchronised reset.
 | part | wclk | us |
 |---|---|---|
 | reset release to the first code | 2 | 0.01 |
-| code 12 (full Vs wait, Vs check, pull-down, pull-up, swap checks) | 164 | 1.05 |
-| code 0 (full Vs wait after the step down, swap check) | 162 | 1.04 |
-| codes 1 to 7, each | 122 to 124 | 0.79 |
-| codes 8 to 11 and 13 to 30, each | 56 to 58 | 0.36 |
-| code 31 (swap check) | 63 | 0.40 |
-| whole calibration | 2508 | 16.05 |
+| code 12 (full Vs wait, Vs check, pull-down, pull-up, swap checks) | 189 | 1.21 |
+| code 0 (full Vs wait after the step down, swap check) | 175 | 1.12 |
+| codes 1 to 7, each | 131 | 0.84 |
+| codes 8 to 11 and 13 to 30, each | 65 | 0.42 |
+| code 31 (swap check) | 76 | 0.49 |
+| whole calibration | 2789 | 17.85 |
 
-With TxRequestHS held from reset, TxReadyHS rises 16.43 us after rstn (the model's wclk starts three CLK[7] edges
+With TxRequestHS held from reset, TxReadyHS rises 18.23 us after rstn (the model's wclk starts three CLK[7] edges
 after rstn, and the first burst takes the full 32-wclk wait and 24 zero words).
 
 ## Registers
@@ -158,7 +180,7 @@ combinational read of reg_addr. Every count is clamped at write to its floor, so
 | 0x08 | VS_WAIT | 7:0 wclk, full Vs wait (floor 32) | 32 | RW |
 | 0x09 | LP_WAIT | 7:0 wclk, wait with Vs held (floor LPX + LP00) | 16 | RW |
 | 0x0A | VS_STEP | 7:0 wclk, Vs code step to the first pull-up comparison | 24 | RW |
-| 0x0B | SETTLE | 3:0 wclk, replica code change to cmp_ck (floor 1) | 2 | RW |
+| 0x0B | SETTLE | 3:0 wclk, replica step of one or two codes to cmp_ck, larger steps add up to 3 (floor 1) | 2 | RW |
 | 0x0C | COUNT_LOW | 4:0 comparisons a decision at Vs codes 0 to 7 (8 to 16) | 8 | RW |
 | 0x0D | VS_CHECK | 5:0 margin in trim steps, 11:8 tries (1 to 14) | 0x0810 | RW |
 | 0x0E | HS_LEN | 7:0 HS-zero words (floor 24), 15:8 trail words (floor 12) | 0x0C18 | RW |
@@ -175,9 +197,9 @@ A recalibration clears cal_done while it runs and leaves the table to be rewritt
 tb/lane_ctrl_reset_tb.sv holds lane_ctrl alone with random comparator answers, requests and register addresses,
 and fails on any unknown output from the reset edge on, through two resets (one in the middle of a run). The
 self-checking bench tb/lane_ctrl_tb.sv closes the loops around model/lane_model.sv, read with the parameter file
-tests/cases/logic_model_params.txt. That file was written by hand from ideal equations (35 Ohm series resistor,
-pull-up units whose overdrive falls with 3/4 Vs, 1.7 mV comparator offset, 140 uV noise) until a file from block
-simulations takes its place. benches/logic.py builds and runs both benches and prints the counts.
+tests/cases/logic_model_params.txt, which a model run at tt wrote from block simulations (its first line names the
+command). benches/logic.py builds and runs both benches and prints the counts. Among the model's assertions, every
+replica comparison must find the inputs within a quarter of the present code's step of their settled value.
 
 | case | what is checked |
 |---|---|
@@ -187,19 +209,19 @@ simulations takes its place. benches/logic.py builds and runs both benches and p
 | rref_high | reference resistor 10 kOhm: cal_err set, calibration ends, STOP |
 | vs_stuck | a regulator that never comes up: vs_timeout set, STOP with the regulator off, HS refused |
 
-Results of `python3 benches/logic.py` (logic model, hand-written parameter file, seed 1):
+Results of `signoff sim signoff/crislane.toml logic` (logic model, tt parameter file, seed 1):
 
 | figure | value |
 |---|---|
 | failures | 0 |
 | unreachable_flagged | 1 |
 | checks (reset test) | 225 (12001) |
-| calibration | 2508 wclk, 16.05 us |
-| reset to TxReadyHS | 16.43 us |
+| calibration | 2789 wclk, 17.85 us |
+| reset to TxReadyHS | 18.23 us |
 | request to hs_en with Vs held | 16 wclk, 109.2 ns |
 | PRBS7 bits checked at the far end | 6160, no error |
-| pull-up worst distance from 50 Ohm | 1.37 Ohm (code 0, 3 LSB from the best code) |
-| CPU | about 25 s |
+| pull-up worst distance from 50 Ohm | 0.72 Ohm (1 LSB from the best code) |
+| CPU | about 36 s |
 
 The noisy tolerance of 2 Ohm is about four times the spread we saw over ten comparator seeds (case quiet run with
 the noise kept, seeds 1 to 10): 0.52 Ohm rms and 1.36 Ohm worst from the best code at Vs codes 0 to 7, 0.28 Ohm rms
@@ -210,4 +232,4 @@ algorithm itself to one LSB.
 
 `yosys -p "read_verilog -sv rtl/prbs7.sv rtl/hsframe.sv rtl/zcal.sv rtl/seq.sv rtl/regs.sv rtl/lane_ctrl.sv; synth
 -top lane_ctrl"` gives no warning of its own (ABC reports only that some networks are combinational). It maps to
-about 7200 generic cells, of which zcal takes 5700.
+about 7400 generic cells, of which zcal takes 5950.

@@ -15,9 +15,10 @@ and 29.7 ns (pull-down step) through the same fit. The inputs really settle ten 
 
 ## Cause
 
-- The settling fit in benches/calrep.py takes the record's last sample, 25 ns after the code step, as the final
-  value. A tail that has not settled by then is normalised to itself, and the fitted time constant comes out short
-  by an amount that depends on the corner.
+- The settling fit in benches/calrep.py fitted the decay of |dv/dt| between 30 % and 1 % of its peak, in a record
+  that ended 25 ns after the code step. The peak and most of that range belong to the fast part of the response,
+  and nothing checked that the record reached the new code's DC value, so a slow tail was never fitted alone. The
+  time constant came out short by an amount that depends on the corner.
 - The SAR waits the settle register (2 wclk, 12.8 ns) after every code change, whatever the measured time constant
   is. The model never compares the two, so a slow replica shows up only as different codes and never in
   model.ready_us. Model runs at tt with only rep_tau_ns edited in the parameter file gave 16.42-16.44 us for every
@@ -25,9 +26,23 @@ and 29.7 ns (pull-down step) through the same fit. The inputs really settle ten 
 
 ## Fix
 
-- Take the final value from the DC operating point of the new code (or run the record past 8 time constants), and
-  fail the measurement when the tail has not reached the fit's lower bound inside the record.
-- Have the model check at every rising cmp_ck that inp - inn lies within a quarter of the comparison's LSB step of
-  its target, and count a miss as a check failure. Setting the settle register from the measured time constant
-  would be the other way, but every extra wclk of settle costs about 1.55 us of reset to ready (16.44, 19.53,
-  25.73 and 36.57 us for 2, 4, 8 and 15 wclk in the model at tt), which leaves room for 4 wclk at most.
+- The settling deck of benches/calrep.py now takes an operating point at the new code before each step and fits
+  log |v - v_final| between 30 % and 1 % of the step. The record runs 300 ns past the step, and the fit fails when
+  the tail has not stayed within 1 % of the DC value over the record's last tenth.
+- The model checks at every replica comparison that inp - inn lies within a quarter of the present code's step
+  of its settled value, and counts every miss in model.check_failures (doc/notes/replica-settle-wait.md).
+
+With both input capacitors drawn ten times too wide (tests/faults/calrep_slow_inputs.patch), a scratch bench that
+runs only the settling function of benches/calrep.py on the schematic read these values:
+
+| corner | pull-up step | pull-down step | clean pull-up | clean pull-down |
+|---|---|---|---|---|
+| tt | 31.2 ns | 29.8 ns | 3.23 ns | 3.10 ns |
+| ss | 39.4 ns | 37.0 ns | 4.08 ns | 3.83 ns |
+| ff | 24.8 ns | 24.0 ns | 2.57 ns | 2.50 ns |
+
+With a 200 ns record the slowed replica failed at ss (still 0.6 % of the step from its DC value at the end of the
+record), which is why the record is 300 ns long. In the model bench on the patched netlist
+(`signoff sim signoff/crislane.toml model --corner X` in a patched copy of the tree) model.check_failures was 333
+at tt and 397 at ss, against 0 on the clean netlist. At tt the calibrated codes moved to pull-up 16 and pull-down
+24, from 23 and 13. Reset to ready stays near 18.2 us, because the waits are counts.
