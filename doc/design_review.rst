@@ -231,9 +231,8 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - medium
      - Every fault is a [[fault]] of signoff/crislane.toml or has its own pending row.
      - fault_logic (zcal's check at code 0 with its sense reversed, caught by logic_cal_flagged), fault_circuit
-       (calcmp's trim weights, caught by cmp_trim_nonmono) and fault_circuit_model (a quarter of calrep's pull-up
-       Rs' bypassed, caught by pullup through the model). fault_layout is pending, and no planted slip moves
-       reset_ready or model_match yet (pending fault_model_row).
+       (calcmp's trim weights, caught by cmp_trim_nonmono) and fault_circuit_model (calrep's input capacitors drawn
+       ten times too wide, caught by the model's settling check, row model_checks). fault_layout is pending.
    * - L6
      - The lane deck takes 1,220-1,500 CPU-s a corner (7 CPU-s a bit) and the whole run about 7,000 CPU-s.
      - high
