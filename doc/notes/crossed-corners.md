@@ -47,8 +47,8 @@ Values in bold miss their limit. A figure with no limit is printed for compariso
 | vsdac | step_min_mv (nominal) | >= 1 | 12.74 | 11.66 | 12.61 | 12.90 | 12.84 | 12.82 |
 | vsdac | lo_err_mv (nominal) | -25 to 25 | 0.40 | 8.59 | 1.71 | 3.09 | 2.10 | 1.81 |
 | vsdac | hi_err_mv (nominal) | -25 to 25 | -1.13 | 0.47 | -3.96 | 5.13 | 2.28 | 1.26 |
-| vsstep | settle_ns | <= 200 | 76.0 | 62.7 | 73.5 | 90.7 | 92.4 | 60.3 |
-| vsstep | handover_mv | <= 12.9 | 11.15 | **17.94** | **18.74** | 10.36 | 9.66 | **13.12** |
+| vsstep | settle_ns | <= 200 | 83.1 | 76.2 | 64.9 | 113.0 | 105.6 | 66.0 |
+| vsstep | handover_mv | <= 12.9 | 9.04 | 11.20 | 11.76 | 7.97 | 8.87 | 9.81 |
 | calcmp | cmp_cm_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | calcmp | cmp_trim_step_mv | 0.094 to 0.13 | **0.0881** | **0.1660** | **0.1440** | 0.1029 | 0.1088 | 0.1245 |
 | calcmp | cmp_trim_nonmono | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -85,11 +85,11 @@ run).
 The calrep bench stops at the same place, because its reference search of the driver raises at Vs code 31 ("code
 63: 53.53 Ohm"), so it gives no figures at ss_cold.
 
-**Vs handover with bcs passives at 1.20 V and below.** handover_mv is 17.94 mV at ff_hot, 18.74 mV at ss_bcs and
-13.12 mV at tt_bcs, against 12.9 mV. Every crossing with wcs passives meets the row (9.66 to 11.15 mV). With bcs
-passives the dummy sits below the calibrated 200 Ohm (189 Ohm at ff in doc/notes/vs-handover-dummy.md), so the load
-current falls at the handover. The locked ff corner, also bcs but at 1.26 V, met the row in that note (9.4 mV). We
-did not look further into the cause.
+**Vs handover with bcs passives (mended).** handover_mv first read 17.94 mV at ff_hot, 18.74 mV at ss_bcs and
+13.12 mV at tt_bcs, against 12.9 mV. The rppd dummy sat 8 % below the calibrated 200 Ohm hot with bcs, and the loop
+is slowest there. The dummy now has no temperature coefficient and is centred on the sheet's spread, and the loop
+meets the load step sooner, so every crossing meets the row (vs-handover-crossed.md). The vsstep rows above are
+from the mended cells.
 
 **Comparator trim step.** cmp_trim_step_mv is 0.0881 mV at ss_cold, below the 0.094 mV that 64 steps need to cover
 6 mV of offset, and 0.1660 mV (ff_hot) and 0.1440 mV (ss_bcs), above the row's 0.13 mV maximum. The step is
@@ -117,9 +117,9 @@ Measured with `/usr/bin/time` around each `signoff sim`, user plus system, one n
 | serpath | 137 | 119 | 121 | 111 | 116 | 123 | 727 |
 | drvtable | 561 | 172 | 221 | 469 | 777 | 850 | 3049 |
 | vsdac | 14 | 9 | 10 | 9 | 11 | 15 | 68 |
-| vsstep | 21 | 16 | 16 | 18 | 19 | 20 | 110 |
+| vsstep | 24 | 21 | 18 | 23 | 20 | 22 | 128 |
 | calcmp | 99 | 91 | 96 | 79 | 88 | 77 | 529 |
 | calrep | 89 | 47 | 50 | 92 | 108 | 109 | 495 |
 
-The whole check took 5,470 CPU-s. drvtable's time depends on the crossing (172 to 850 CPU-s), and the machine was
+The whole check took 5,488 CPU-s. drvtable's time depends on the crossing (172 to 850 CPU-s), and the machine was
 shared while it ran.
