@@ -24,7 +24,7 @@ not built and every figure not met.
  w[15:0] --> ser2to1 (RTL, kit cells) --b[7:0]--> aligner --d,db[7:0]--> mux8 --serp/serm--> predrv x2 --> slvs_drv x2 --> txp/txm --> chan15 --> 100R RX
  @wclk       on CLK[7], wclk = CLK[7]/2          CLK[3]/CLK[7]            pulse-AND  ^ P0..P7    ^ codes        ^ Vs
  ck[7:0] --> clkbuf x10 --> pulsegen x8 (P_k = CLK[k] & !CLK[k+1]) -----------------+             |              |
- iref -----> vsdac --> vsamp --> vspass (pass PMOS, sectioned dummy, 50 pF cmim) = vsreg -------------------------+
+ iref -----> vsdac --> vsamp --> vspass (pass PMOS, sectioned dummy, 62.5 pF cmim) = vsreg -----------------------+
  vs --> calrep (1/4 replica, Rref 400 Ohm outside) --inp/inn--> calcmp (StrongARM) --cmp_q--> lane_ctrl (RTL: seq, zcal, regs, prbs7, hsframe)
  not built yet: lpdrv x2 on txp/txm
 ```

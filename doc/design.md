@@ -94,7 +94,7 @@ Vs and a low pad at 1/4 Vs, and the loop draws Vs/200 (0.25 mA at code 0, 2.25 m
   (doc/notes/vs-handover-dummy.md).
 - vsamp's output stage carries a fixed 5 uA beside its output diode, which keeps the loop gain above 30 dB at
   code 0 (doc/notes/vs-loop-gain.md).
-- Vs is decoupled by 50 pF of cap_cmim.
+- Vs is decoupled by 62.5 pF of cap_cmim.
 
 ## Calibration
 

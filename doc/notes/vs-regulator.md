@@ -9,12 +9,13 @@ model.
   (31/8 + code) PMOS units of iref/16 steered to vref or to vss by the code bits. R0 = 20.645 kOhm rppd, the
   same 2 um width as the bench's 60 kOhm reference, so the sheet cancels. 24 uA at code 27.
 - vsamp: PMOS pair with split 23.6 kOhm source resistors (33 uS, +-0.3 V linear) into a folded cascode that
-  integrates on 1.0 pF with a 15 kOhm zero. A 1 kOhm degenerated NMOS common source carries the output diode's
-  current plus a fixed 5 uA, and the pass mirrors the diode 100:1. 0.15 pF from inn into the mirror node, and a
+  integrates on 1.0 pF with an 18.5 kOhm zero. A 1 kOhm degenerated NMOS common source carries the output diode's
+  current plus a fixed 5 uA, and the pass mirrors the diode 100:1. 0.3 pF from inn into the mirror node, and a
   preset of the integrating node while en is low.
-- vspass: 60/0.13 um pass in 5 um fingers, 50 pF of cap_cmim (four 91.3 um squares), gate pull-up while en is
-  low, and the dummy in two sections of short rppd: A, 266.7 Ohm, on with ld, and B, 800 Ohm, on with ld while
-  cal is low. With ld high the dummy is 200 Ohm. In CAL the replica (about 800 Ohm) replaces B, so Vs carries
+- vspass: 60/0.13 um pass in 5 um fingers, 62.5 pF of cap_cmim (five 91.3 um squares), gate pull-up while en is
+  low, and the dummy in two sections of short rppd, each ending in a short rsil chain whose temperature
+  coefficient cancels the rppd heads' (doc/notes/vs-handover-crossed.md): A, about 266.7 Ohm, on with ld, and B,
+  about 800 Ohm, on with ld while cal is low. With ld high the dummy is 200 Ohm. In CAL the replica (about 800 Ohm) replaces B, so Vs carries
   200 Ohm in CAL as in HS.
 
 ## Pins of vsreg
@@ -61,12 +62,15 @@ each `signoff sim signoff/crislane.toml BENCH --corner tt|ss|ff` (schematic):
 
 | corner | settle_ns | handover_mv | gain_db | pm_deg |
 |---|---|---|---|---|
-| tt | 75.6 | 4.0 | 48.6 | 73 |
-| ss | 90.2 | 9.6 | 38.9 | 82 |
-| ff | 58.6 | 9.4 | 51.8 | 56 |
+| tt | 84.6 | 3.21 | 48.6 | 74 |
+| ss | 97.6 | 11.56 | 38.9 | 87 |
+| ff | 72.1 | 8.40 | 51.8 | 55 |
+
+These are the figures with the rsil-trimmed dummy, 62.5 pF and the 0.3 pF / 18.5 kOhm compensation
+(doc/notes/vs-handover-crossed.md). The DAC table above was run before that change, which leaves the DAC alone.
 
 Limits: settle 200 ns, handover 12.9 mV, gain at least 30 dB. vsstep's transient takes at most 0.5 ns a step
-(15-19 CPU-s a corner). The earlier deck forced 0.05 ns through its print step and took about 590 CPU-s at ss, for
+(18-25 CPU-s a corner). The earlier deck forced 0.05 ns through its print step and took about 590 CPU-s at ss, for
 figures within 0.03 ns and 0.02 mV of these (a scratch copy with the old step, ss).
 
 Quiescent current from vdda, code 27, en high, the current into vs taken out (scratch operating point): 89.8 uA
