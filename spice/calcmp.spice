@@ -11,8 +11,6 @@ xc3p ckb ck2 vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
 * BIAS
 xmb pb pb vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2          $ about 20 uA; the tail copies it 40:1
 xrb pb vss vss rppd w=1u l=115u                            $ 30 kOhm
-xmbt pt pt vdda vdda sg13_lv_pmos w=2.4u l=4u              $ trim reference, 2.5 uA, formed as pb is
-xrbt pt vss vss rppd w=0.5u l=560u                         $ 290 kOhm
 
 * INTEGRATOR
 * xmk keeps the pair in inversion while ck is low, so the tail node moves about 0.2 V at the clock edge instead of
@@ -60,11 +58,27 @@ xs2q s2x yb vdda vdda sg13_lv_pmos w=1.5u l=0.13u
 xqn q s2 vss vss sg13_lv_nmos w=1u l=0.13u                 $ drives the logic's input flop
 xqp q s2 vdda vdda sg13_lv_pmos w=2u l=0.13u
 
+* TRIM REFERENCE
+* A 1/64-width copy of the pair, driven by a fixed fraction of vdda, sets the unit current to gm x dV, so the step
+* (2 Iu / gm) follows the pair's gm over process and temperature.
+xqt tr pb vdda vdda sg13_lv_pmos w=3u l=0.5u               $ 8 uA, the best of 8, 13 and 21 uA for tracking
+xq1 d1 g1 tr tr sg13_lv_pmos w=4u l=0.2u                   $ the pair's finger and length
+xq2 d2 g2 tr tr sg13_lv_pmos w=4u l=0.2u
+xna d1 d1 vss vss sg13_lv_nmos w=4u l=1u
+xnc pt d1 vss vss sg13_lv_nmos w=4u l=1u                   $ sinks I1 from pt
+xnb d2 d2 vss vss sg13_lv_nmos w=4u l=1u
+xnd e d2 vss vss sg13_lv_nmos w=4u l=1u
+xpe e e vdda vdda sg13_lv_pmos w=4u l=1u
+xpf pt e vdda vdda sg13_lv_pmos w=4u l=1u                  $ returns I2, so xmbt carries I1 - I2
+xmbt pt pt vdda vdda sg13_lv_pmos w=0.4u l=4u m=6          $ six units, so the mirror ratio holds at every corner
+xrg1 vdda g2 vss rppd w=0.5u l=441.8u                      $ g1 at 0.2 vdda keeps q1, q2 and xqt saturated
+xrg2 g2 g1 vss rppd w=0.5u l=15.5u                         $ dV 33 mV at tt, a fixed fraction of vdda
+xrg3 g1 vss vss rppd w=0.5u l=120u
+
 * TRIM
 * Binary-weighted currents steered into a (bit low) or b (bit high). A current adds to the pair's own difference
-* current, so one code moves the threshold by 2 x 0.41 uA / 7.1 mS, 0.115 mV at tt. A unit copies pt, which has the
-* form of the tail's reference, so the step stays within 0.116-0.125 mV over the corners. Sources, switches and
-* their capacitance scale with the bit weight.
+* current, so one code moves the threshold by 2 Iu / gm. Sources, switches and their capacitance scale with the
+* bit weight.
 * Both switch gates of a bit are driven by inverters sized with its weight. With the pin on one gate and a
 * minimum inverter on the other, the MSB's gate bounced during integration and its step was 0.8 LSB short.
 xti0n tb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -95,7 +109,7 @@ xti6n tb6 trim6 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=8
 xti6p tb6 trim6 vdda vdda sg13_lv_pmos w=19.2u l=0.13u ng=16
 xtp6n tp6 tb6 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=8
 xtp6p tp6 tb6 vdda vdda sg13_lv_pmos w=19.2u l=0.13u ng=16
-xu0 i0 pt vdda vdda sg13_lv_pmos w=0.4u l=4u m=1           $ 0.41 uA (tt), long for matching
+xu0 i0 pt vdda vdda sg13_lv_pmos w=0.4u l=4u m=1           $ 0.39 uA (tt), long for matching
 xsa0 a tp0 i0 vdda sg13_lv_pmos w=0.15u l=0.13u m=1
 xsb0 b tb0 i0 vdda sg13_lv_pmos w=0.15u l=0.13u m=1
 xu1 i1 pt vdda vdda sg13_lv_pmos w=0.4u l=4u m=2

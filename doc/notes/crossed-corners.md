@@ -50,10 +50,10 @@ Values in bold miss their limit. A figure with no limit is printed for compariso
 | vsstep | settle_ns | <= 200 | 76.0 | 62.7 | 73.5 | 90.7 | 92.4 | 60.3 |
 | vsstep | handover_mv | <= 12.9 | 11.15 | **17.94** | **18.74** | 10.36 | 9.66 | **13.12** |
 | calcmp | cmp_cm_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| calcmp | cmp_trim_step_mv | 0.094 to 0.13 | **0.0881** | **0.1660** | **0.1440** | 0.1029 | 0.1088 | 0.1245 |
+| calcmp | cmp_trim_step_mv | 0.094 to 0.13 | 0.0975 | 0.1257 | 0.1157 | 0.1150 | 0.1072 | 0.1152 |
 | calcmp | cmp_trim_nonmono | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| calcmp | cmp_noise_uv | <= 100 | 54.7 | 98.2 | 84.3 | 67.8 | 75.5 | 76.1 |
-| calcmp | cmp_tdec_ns | <= 2 | 1.55 | 0.83 | 1.29 | 0.74 | 1.01 | 0.93 |
+| calcmp | cmp_noise_uv | <= 100 | 54.8 | 97.5 | 83.9 | 67.9 | 75.4 | 75.9 |
+| calcmp | cmp_tdec_ns | <= 2 | 1.54 | 0.84 | 1.29 | 0.74 | 1.01 | 0.93 |
 | calrep | rep_code_err_lsb | <= 1 | **failed** | 0 | 0 | 0 | 0 | 0 |
 | calrep | rep_err_ohm | <= 1.0 | **failed** | 0.064 | 0.094 | 0.050 | 0.043 | 0.078 |
 | calrep | rep_tau_ns | <= 5 | **failed** | 2.72 | 2.85 | 3.71 | 3.84 | 2.66 |
@@ -91,14 +91,16 @@ passives the dummy sits below the calibrated 200 Ohm (189 Ohm at ff in doc/notes
 current falls at the handover. The locked ff corner, also bcs but at 1.26 V, met the row in that note (9.4 mV). We
 did not look further into the cause.
 
-**Comparator trim step.** cmp_trim_step_mv is 0.0881 mV at ss_cold, below the 0.094 mV that 64 steps need to cover
-6 mV of offset, and 0.1660 mV (ff_hot) and 0.1440 mV (ss_bcs), above the row's 0.13 mV maximum. The step is
-largest hot with bcs passives and smallest cold at 1.14 V with wcs passives. The trim current comes from a PMOS diode
-on an rppd from vdda, so supply, threshold and sheet all move it. cmp_noise_uv at ff_hot (98.2 uV) is within 2 %
-of its 100 uV limit.
+**Comparator trim step.** The first runs read 0.0881 mV at ss_cold, 0.1660 mV at ff_hot and 0.1440 mV at
+ss_bcs, because the trim current came from a PMOS diode on an rppd from vdda. The unit current now follows the
+gm of a copy of the input pair at a fixed fraction of vdda (doc/notes/cmp-trim-step-corners.md), and the calcmp
+rows above are from the final cell. cmp_noise_uv at ff_hot (97.5 uV) is within 3 % of its 100 uV limit.
 
-**Replica leakage at ff_hot.** off_na is 93.8 nA with en low, against 20 nA. Only leakage flows with en low, and
-the fast devices raise it: ss_bcs at the same temperature reads 2.6 nA.
+**Replica leakage at ff_hot.** off_na is 93.8 nA with en low, against 20 nA. It is the subthreshold current of
+off NMOS at Vgs = 0: 40 nA in the pull-up unit stacks, 34.5 nA in the pull-up divider switch and 18.8 nA in two
+input selects. Three attempts on the enable and switch devices did not reach 20 nA, and the cell is unchanged
+(doc/notes/calrep-off-leakage.md). With every switch removed the unit stacks alone still draw 21.7 nA. ss_bcs at
+the same temperature reads 2.6 nA.
 
 ## Not run
 
@@ -118,8 +120,8 @@ Measured with `/usr/bin/time` around each `signoff sim`, user plus system, one n
 | drvtable | 561 | 172 | 221 | 469 | 777 | 850 | 3049 |
 | vsdac | 14 | 9 | 10 | 9 | 11 | 15 | 68 |
 | vsstep | 21 | 16 | 16 | 18 | 19 | 20 | 110 |
-| calcmp | 99 | 91 | 96 | 79 | 88 | 77 | 529 |
+| calcmp | 105 | 100 | 121 | 114 | 115 | 118 | 673 |
 | calrep | 89 | 47 | 50 | 92 | 108 | 109 | 495 |
 
-The whole check took 5,470 CPU-s. drvtable's time depends on the crossing (172 to 850 CPU-s), and the machine was
-shared while it ran.
+The whole check took 5,614 CPU-s, with calcmp rerun on the final cell. drvtable's time depends on the crossing
+(172 to 850 CPU-s), and the machine was shared while it ran.
