@@ -32,7 +32,8 @@ DECIDE_AFTER = 2.4e-9            # q is read this long after the clock edge
 TIME_STEP = "20p"                # 10 ps gave the same thresholds
 
 INNER_NODESET = {"xd.s1": 0.0, "xd.s2": 1.0, "xd.xb": 0.0, "xd.yb": 0.0, "xd.ckb": 1.0, "xd.ck1": 1.0,
-                 "xd.ck2": 0.0, "xd.x": 1.0, "xd.y": 1.0, "xd.xp": 1.0, "xd.yp": 1.0, "xd.a": 0.0, "xd.b": 0.0}
+                 "xd.ck2": 0.0, "xd.x": 1.0, "xd.y": 1.0, "xd.xp": 1.0, "xd.yp": 1.0, "xd.a": 0.0, "xd.b": 0.0,
+                 "xd.tr": 0.55}
 
 
 # MEASUREMENT

@@ -9,7 +9,9 @@ pair never leaves inversion and the inputs see a small kick at the edge.
 
 The offset trim is a 7-bit current DAC. Each bit steers its current into a (bit low) or b (bit high), which adds
 to the pair's difference current, so a code acts as an input voltage of 2 Iu / gm per step. The unit current
-copies a reference of the same form as the tail's, so the step tracks gm over the corners. q = 1 when
+comes from a 1/64-width copy of the input pair whose gates sit about 33 mV apart, a fixed fraction of vdda from an
+rppd divider. The difference of its drain currents is gm x 33 mV, so the step depends mainly on a resistor ratio
+and stays inside its window at the crossed corners as well (doc/notes/cmp-trim-step-corners.md). q = 1 when
 v(inp) - v(inn) + offset + (trim - 64) x step > 0, with trim the unsigned code on trim6..trim0.
 
 ## Ports
@@ -23,6 +25,10 @@ v(inp) - v(inn) + offset + (trim - 64) x step > 0, with trim the unsigned code o
 | vdda, vss | supply | |
 
 ## Results
+
+The table below was run with the earlier trim reference (a PMOS diode on an rppd from vdda). With the pair-copy
+reference the mean step is 0.1108, 0.1058 and 0.1216 mV at tt, ss and ff, the noise 75.9, 84.1 and 69.0 uV, the
+decision time 0.97, 1.37 and 0.67 ns, and the idle current 139 uA at tt (cmp-trim-step-corners.md).
 
 Bench calcmp, schematic with wire-load estimates, inputs through 12 kOhm onto 1 pF each, ck from a kit buffer:
 
@@ -43,7 +49,9 @@ the seven bit weights measured by bisection, which assumes that the bits add. Th
 with the span from code 0 to 127 within 0.01 mV at every corner.
 
 Bench calcmp_mc (one mismatch sample a run, 30 samples, tt): offset from -2.05 to +2.48 mV, sigma 1.16 mV,
-against a trim range of +-7.4 mV.
+against a trim range of +-7.4 mV, with the earlier reference. With the pair-copy reference the same bench gives
+-4.48 to +2.43 mV (sigma 1.59 mV). A control run with the earlier reference and an unconnected copy of the new
+devices gave -4.47 to +2.43 mV, so the wider spread comes from the new random draws, not from the new circuit.
 
 Other figures (scratch decks, tt, schematic):
 - Supply: 121 uA with ck stopped, 418 uA on average at 156.25 MHz. There is no enable pin, so the idle current
