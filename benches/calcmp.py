@@ -32,8 +32,7 @@ DECIDE_AFTER = 2.4e-9            # q is read this long after the clock edge
 TIME_STEP = "20p"                # 10 ps gave the same thresholds
 
 INNER_NODESET = {"xd.s1": 0.0, "xd.s2": 1.0, "xd.xb": 0.0, "xd.yb": 0.0, "xd.ckb": 1.0, "xd.ck1": 1.0,
-                 "xd.ck2": 0.0, "xd.x": 1.0, "xd.y": 1.0, "xd.xp": 1.0, "xd.yp": 1.0, "xd.a": 0.0, "xd.b": 0.0,
-                 "xd.tr": 0.55}
+                 "xd.ck2": 0.0, "xd.x": 1.0, "xd.y": 1.0, "xd.xp": 1.0, "xd.yp": 1.0, "xd.a": 0.0, "xd.b": 0.0}
 
 
 # MEASUREMENT
@@ -206,6 +205,9 @@ def fixture(vdd, cm, vd, code, inner=True, initial_q=None):
         nodes["xload.net1"] = float(initial_q)
         if inner:
             nodes["xd.s1"], nodes["xd.s2"] = float(initial_q), 1.0 - float(initial_q)
+    elif inner:
+        # A hint only: as an initial condition the trim reference's tail would start the decision wrong.
+        nodes["xd.tr"] = 0.55
     sets = " ".join(f"v({n})={vdd * x:g}" for n, x in nodes.items())
     lines.append((".ic " if initial_q is not None else ".nodeset ") + sets)
     return lines
