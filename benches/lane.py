@@ -107,7 +107,8 @@ def pin_ties(pins, vdd, pu, pd):
     return lines
 
 
-def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source", tstop=TSTOP):
+def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source", n_bits=N_BITS):
+    tstop = TSTOP + (n_bits - N_BITS) * UI
     L = ["* crislane lane bench: PRBS7 through the 15 cm channel", includes]
     L.append(f".param vddl={vdd}")
     L.append("vvdd vdd 0 {vddl}")

@@ -76,20 +76,42 @@ def prbs7(n, state=0x7F):
     return np.array(out, dtype=int)
 
 
+LAG_BITS = 32      # fewest bits that fix a PRBS7 lag: distinct lags then differ in at least 10 of them
+
+
 def eye(t_ps, v_mv, t_start_ps, t_stop_ps, ui_ps=UI_PS, step_ps=2.0):
-    """Far-end eye of a PRBS7 stream: height, width, errors at its centre and bits compared.
+    """Far-end eye of a PRBS7 stream over at least one whole period: height, width, errors at its centre and bits
+    compared.
 
     Decisions at the phase of largest mean |v| are aligned with PRBS7; then every phase from 0.75 UI before to
     0.75 UI after it is judged against the same bits. Height is the best phase's least one minus greatest zero;
     width is the longest run of phases that separate every one from every zero at 0 V. Errors are counted at the
     middle of that run, and phase_ps gives it from the phase of largest mean |v|.
     """
+    return judge(t_ps, v_mv, t_start_ps, t_stop_ps, ui_ps, step_ps, min_bits=127)
+
+
+def shared_eye(t_ps, v_mv, t_start_ps, t_stop_ps, indices=None, ui_ps=UI_PS, step_ps=2.0):
+    """The eye of eye() over a window of at least LAG_BITS bits, judged only on the bits whose PRBS7 index is in
+    indices (every bit of the window when None). The lag comes from the window's own bits and must be sure: the
+    next lag must miss more than twice as many decisions. Every given index must occur in the window.
+    The result also gives the lag and the sorted PRBS7 indices judged."""
+    return judge(t_ps, v_mv, t_start_ps, t_stop_ps, ui_ps, step_ps, min_bits=LAG_BITS, indices=indices,
+                 sure_lag=True)
+
+
+def judge(t_ps, v_mv, t_start_ps, t_stop_ps, ui_ps, step_ps, min_bits, indices=None, sure_lag=False):
     t_ps, v_mv = np.asarray(t_ps, dtype=float), np.asarray(v_mv, dtype=float)
-    if t_ps.ndim != 1 or t_ps.shape != v_mv.shape or len(t_ps) < 10 or np.any(np.diff(t_ps) <= 0):
+    if (t_ps.ndim != 1 or t_ps.shape != v_mv.shape or len(t_ps) < 10 or np.any(np.diff(t_ps) <= 0)
+            or not np.isfinite(v_mv).all()):
         raise sr.SimError("eye: the wave is missing, garbled or not in time order")
     nb = int((t_stop_ps - t_start_ps - 1.5 * ui_ps) / ui_ps)
-    if t_start_ps < t_ps[0] or t_stop_ps > t_ps[-1] or nb < 127:
-        raise sr.SimError("eye: the window is outside the wave or holds less than a PRBS7 period")
+    if t_start_ps < t_ps[0] or t_stop_ps > t_ps[-1]:
+        raise sr.SimError("eye: the window is outside the wave")
+    if nb < min_bits:
+        raise sr.SimError(f"eye: the window holds {nb} bits, fewer than the {min_bits} it needs")
+
+    # phase and lag on the window's own bits
     k = np.arange(nb) * ui_ps
     coarse = np.arange(0.0, ui_ps, step_ps)
     strength = [np.mean(np.abs(np.interp(t_start_ps + 0.75 * ui_ps + ph + k, t_ps, v_mv))) for ph in coarse]
@@ -99,8 +121,30 @@ def eye(t_ps, v_mv, t_start_ps, t_stop_ps, ui_ps=UI_PS, step_ps=2.0):
     centre = len(phases) // 2
     ref = prbs7(127)
     dec = (samp[centre] > 0).astype(int)
-    lag = min(range(127), key=lambda s: int(np.sum(ref[(s + np.arange(nb)) % 127] != dec)))
-    expect = ref[(lag + np.arange(nb)) % 127]
+    misses = np.array([int(np.sum(ref[(s + np.arange(nb)) % 127] != dec)) for s in range(127)])
+    lag = int(np.argmin(misses))
+    if sure_lag and 2 * misses[lag] >= np.sort(misses)[1]:
+        raise sr.SimError(f"eye: no sure PRBS7 lag in {nb} bits (best {misses[lag]} misses, next "
+                          f"{np.sort(misses)[1]})")
+    index = (lag + np.arange(nb)) % 127
+
+    # bits judged
+    if indices is None:
+        keep = np.ones(nb, dtype=bool)
+    else:
+        wanted = np.asarray(indices)
+        if (wanted.ndim != 1 or len(wanted) == 0 or wanted.dtype.kind not in "iu"
+                or np.any((wanted < 0) | (wanted > 126))):
+            raise sr.SimError("eye: the PRBS7 indices to judge must be a non-empty list of integers 0..126")
+        missing = np.setdiff1d(wanted, index)
+        if len(missing):
+            raise sr.SimError(f"eye: the window does not hold PRBS7 indices {missing.tolist()}")
+        keep = np.isin(index, wanted)
+    expect = ref[index[keep]]
+    samp = samp[:, keep]
+    if expect.min() == expect.max():
+        raise sr.SimError("eye: the judged bits must hold both ones and zeros")
+
     ones = np.where(expect == 1, samp, np.inf).min(axis=1)
     zeros = np.where(expect == 0, samp, -np.inf).max(axis=1)
     height = ones - zeros
@@ -113,8 +157,8 @@ def eye(t_ps, v_mv, t_start_ps, t_stop_ps, ui_ps=UI_PS, step_ps=2.0):
             longest, start = run, i - run + 1
     centre = start + longest // 2 if longest else best
     return dict(eye_mv=float(height[best]), eye_ui=longest * step_ps / ui_ps,
-                errors=int(np.sum((samp[centre] > 0).astype(int) != expect)), bits=nb,
-                phase_ps=float(phases[centre] - ph0))
+                errors=int(np.sum((samp[centre] > 0).astype(int) != expect)), bits=int(keep.sum()),
+                phase_ps=float(phases[centre] - ph0), lag=lag, indices=np.unique(index[keep]))
 
 
 def read_wave(path):
@@ -129,8 +173,12 @@ def read_wave(path):
     return t[keep], v[keep]
 
 
-def model_eye(d, figs, wave):
-    """The model's far-end eye over its PRBS7 burst, skipping the words in flight when TxReadyHS rose."""
+def model_eye(d, figs, wave, indices=None):
+    """The model's far-end eye over its PRBS7 burst, skipping the words in flight when TxReadyHS rose; with
+    indices, over the bits of the burst whose PRBS7 index is among them."""
     t, v = read_wave(wave)
     start = figs["eye_start_ps"] + 4 * WCLK_PS
-    return eye(t, v, start, min(figs["eye_stop_ps"], t[-1]))
+    stop = min(figs["eye_stop_ps"], t[-1])
+    if indices is None:
+        return eye(t, v, start, stop)
+    return shared_eye(t, v, start, stop, indices)

@@ -114,6 +114,24 @@ def test_deck_instantiates_every_pin_in_order():
     assert "uic" not in text
 
 
+def stop_and_words(text):
+    tran = next(w for w in text.splitlines() if w.startswith(".tran"))
+    word0 = next(w for w in text.splitlines() if w.startswith("vw0 "))
+    return float(tran.split()[2]), word0.count("e-")
+
+
+def test_deck_ends_one_bit_after_its_compared_bits():
+    stop, words = stop_and_words(lane.deck("*", 1.2, 23, 14, 2))
+    assert stop == pytest.approx(lane.TSTOP, abs=1e-15)
+    assert stop == pytest.approx(lane.ck7_edge(2) + lane.COMPARE_START + 128 * UI, abs=1e-15)
+    assert lane.deck("*", 1.2, 23, 14, 2, n_bits=127) == lane.deck("*", 1.2, 23, 14, 2)
+    short_stop, short_words = stop_and_words(lane.deck("*", 1.2, 23, 14, 2, n_bits=36))
+    assert short_stop == pytest.approx(lane.ck7_edge(2) + lane.COMPARE_START + 37 * UI, abs=1e-15)
+    # one word every 2 CLK[7] periods, each word change written as two points
+    assert words - short_words == 2 * (int(np.ceil((stop - lane.ck7_edge(2)) / (2 * lane.T))) -
+                                       int(np.ceil((short_stop - lane.ck7_edge(2)) / (2 * lane.T))))
+
+
 # ALIGNMENT, SAMPLING, ERRORS
 
 def test_align_finds_lag_and_counts_errors():
