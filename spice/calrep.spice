@@ -2,50 +2,51 @@
 .subckt calrep vs pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 half en sel swap az calp caln inp inn vdda vss
 
 * ---- REPLICA PATHS ----
-* Every replica unit is four of the driver's own units in series (4.55 um or 2.6 um, L 0.13 um), a quarter of
+* Every replica unit is four of the driver's own units in series (6 um or 2.6 um, L 0.13 um), a quarter of
 * the conductance with the driver's device width. Units drawn at a quarter width instead carry 9-24 % less than a
 * quarter of the current, varying with Vs and corner, which would leave the driver 1.4-4.6 Ohm low after
 * calibration (doc/notes/calrep-narrow-units.md).
-* Bit k is m = 2^k stacks, the bases are one stack (pull-up) and three (pull-down) as in slvs_drv.
+* Bit k is m = 2^k stacks, the bases are one stack of the driver's 3 um half unit (pull-up) and three unit
+* stacks (pull-down) as in slvs_drv.
 * Pull-up path: vs - units - xu - Rs' - calp
-XPU0_1 vs gpu0 pu0_s1 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPU0_2 pu0_s1 gpu0 pu0_s2 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPU0_3 pu0_s2 gpu0 pu0_s3 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPU0_4 pu0_s3 gpu0 xu vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPU1_1 vs gpu1 pu1_s1 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=2
-XPU1_2 pu1_s1 gpu1 pu1_s2 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=2
-XPU1_3 pu1_s2 gpu1 pu1_s3 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=2
-XPU1_4 pu1_s3 gpu1 xu vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=2
-XPU2_1 vs gpu2 pu2_s1 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=4
-XPU2_2 pu2_s1 gpu2 pu2_s2 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=4
-XPU2_3 pu2_s2 gpu2 pu2_s3 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=4
-XPU2_4 pu2_s3 gpu2 xu vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=4
-XPU3_1 vs gpu3 pu3_s1 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=8
-XPU3_2 pu3_s1 gpu3 pu3_s2 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=8
-XPU3_3 pu3_s2 gpu3 pu3_s3 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=8
-XPU3_4 pu3_s3 gpu3 xu vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=8
-XPU4_1 vs gpu4 pu4_s1 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=16
-XPU4_2 pu4_s1 gpu4 pu4_s2 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=16
-XPU4_3 pu4_s2 gpu4 pu4_s3 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=16
-XPU4_4 pu4_s3 gpu4 xu vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=16
-XPU5_1 vs gpu5 pu5_s1 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=32
-XPU5_2 pu5_s1 gpu5 pu5_s2 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=32
-XPU5_3 pu5_s2 gpu5 pu5_s3 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=32
-XPU5_4 pu5_s3 gpu5 xu vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=32
+XPU0_1 vs gpu0 pu0_s1 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPU0_2 pu0_s1 gpu0 pu0_s2 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPU0_3 pu0_s2 gpu0 pu0_s3 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPU0_4 pu0_s3 gpu0 xu vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPU1_1 vs gpu1 pu1_s1 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=2
+XPU1_2 pu1_s1 gpu1 pu1_s2 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=2
+XPU1_3 pu1_s2 gpu1 pu1_s3 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=2
+XPU1_4 pu1_s3 gpu1 xu vss sg13_lv_nmos w=6u l=0.13u ng=1 m=2
+XPU2_1 vs gpu2 pu2_s1 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=4
+XPU2_2 pu2_s1 gpu2 pu2_s2 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=4
+XPU2_3 pu2_s2 gpu2 pu2_s3 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=4
+XPU2_4 pu2_s3 gpu2 xu vss sg13_lv_nmos w=6u l=0.13u ng=1 m=4
+XPU3_1 vs gpu3 pu3_s1 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=8
+XPU3_2 pu3_s1 gpu3 pu3_s2 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=8
+XPU3_3 pu3_s2 gpu3 pu3_s3 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=8
+XPU3_4 pu3_s3 gpu3 xu vss sg13_lv_nmos w=6u l=0.13u ng=1 m=8
+XPU4_1 vs gpu4 pu4_s1 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=16
+XPU4_2 pu4_s1 gpu4 pu4_s2 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=16
+XPU4_3 pu4_s2 gpu4 pu4_s3 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=16
+XPU4_4 pu4_s3 gpu4 xu vss sg13_lv_nmos w=6u l=0.13u ng=1 m=16
+XPU5_1 vs gpu5 pu5_s1 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=32
+XPU5_2 pu5_s1 gpu5 pu5_s2 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=32
+XPU5_3 pu5_s2 gpu5 pu5_s3 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=32
+XPU5_4 pu5_s3 gpu5 xu vss sg13_lv_nmos w=6u l=0.13u ng=1 m=32
 * base, on while en
-XPUB_1 vs gon pub_s1 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPUB_2 pub_s1 gon pub_s2 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPUB_3 pub_s2 gon pub_s3 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPUB_4 pub_s3 gon xu vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
+XPUB_1 vs gon pub_s1 vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XPUB_2 pub_s1 gon pub_s2 vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XPUB_3 pub_s2 gon pub_s3 vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XPUB_4 pub_s3 gon xu vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 * half unit: eight in series, on while half is high, so the last SAR decision compares at code + 1/2
-XPUH_1 vs ghalf puh_s1 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPUH_2 puh_s1 ghalf puh_s2 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPUH_3 puh_s2 ghalf puh_s3 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPUH_4 puh_s3 ghalf puh_s4 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPUH_5 puh_s4 ghalf puh_s5 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPUH_6 puh_s5 ghalf puh_s6 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPUH_7 puh_s6 ghalf puh_s7 vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPUH_8 puh_s7 ghalf xu vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
+XPUH_1 vs ghalf puh_s1 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPUH_2 puh_s1 ghalf puh_s2 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPUH_3 puh_s2 ghalf puh_s3 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPUH_4 puh_s3 ghalf puh_s4 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPUH_5 puh_s4 ghalf puh_s5 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPUH_6 puh_s5 ghalf puh_s6 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPUH_7 puh_s6 ghalf puh_s7 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPUH_8 puh_s7 ghalf xu vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 * Rs': four of the driver's 5.7 x 0.5 um rppd in series, so the contact heads keep their share of the resistance
 * and their corner and temperature behaviour (doc/notes/drv-rppd-heads.md)
 XRSU1 xu rsu1 vss rppd w=5.7u l=0.5u
@@ -95,8 +96,8 @@ XPDH_8 pdh_s7 ghalf vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=1
 
 * ---- UNIT GATES ----
 * NAND2 and inverter to vdda, so an enabled gate sits at the supply as the predriver holds it in HS. Each stack
-* loads its gate with about 26 fF (pull-up) or 17 fF (pull-down), and the inverters grow with the bit so the gate
-* edges stay well inside the comparator inputs' time constant (bit 5 carries 0.85 pF).
+* loads its gate with about 34 fF (pull-up) or 17 fF (pull-down), and the inverters grow with the bit so the gate
+* edges stay well inside the comparator inputs' time constant (bit 5 carries 1.1 pF).
 * pull-up bits
 XGU0A_N1 npu0 pu0 gu0a_m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XGU0A_N2 gu0a_m1 en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -10,18 +10,18 @@
 * stages with hs as the static input.
 *
 * Sizing rule (L = 0.13 um; input charge over the 0..1.2 V swing: a 1u/2u inverter 6.0 fF, i.e. 6 fF per um of
-* Wn at Wp = 2 Wn; a 4.55 um pull-up unit 6.6 fF at its bias; a 2.6 um pull-down unit 4.3 fF):
+* Wn at Wp = 2 Wn; a 6 um pull-up unit 8.7 fF at its bias; a 2.6 um pull-down unit 4.3 fF):
 *   final inverter: input = s x C_load / 2.8 (fan-out 2.8: gate edges 50-80 ps at tt), Wn = input / 6 fF/um,
 *     Wp = 2 Wn; C_load = the segment's unit gates plus its gate wire load estimate in slvs_drv;
 *   s = 1 + 0.16 x (5 - log2(units)): a small segment carries relatively more fixed parasitics (the static
 *     input's PMOS, its own drain area), so it gets a lower fan-out; this keeps all 13 segments within about
-*     10 ps of each other at tt (a 32-unit bit to the one-unit base);
+*     10 ps of each other at tt (a 32-unit bit to the base);
 *   NAND2: data and static NMOS Wn = data PMOS Wp = input / 8.4 fF/um (an equivalent inverter at fan-out
 *     2.8); the static input's PMOS is minimum width, it only holds the node while a segment is off;
 *   pull-down side: the NAND2 data PMOS and the inverter NMOS are 1.2x wider, which speeds the pull-down's
 *     turn-off edge (d rising) to meet the pull-up's turn-on, for a short crossover;
-*   phase splitter: dp = 4 inverters at fan-out 1.88 into the pull-up NAND2 data inputs
-*     (109 fF plus wire); dn = inverter, always-on transmission gate, two inverters at fan-out 1.90 into
+*   phase splitter: dp = 4 inverters at fan-out 1.98 into the pull-up NAND2 data inputs
+*     (138 fF plus wire); dn = inverter, always-on transmission gate, two inverters at fan-out 1.90 into
 *     the pull-down data inputs (53 fF plus wire): the gate stands in for dp's fourth inverter, so both
 *     rails see d together with equally sharp edges, and the pull-up/pull-down crossover stays short.
 *   d input load: about 25 fF.
@@ -30,18 +30,18 @@
 + gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 vdd vss
 
 * ---- phase splitter ----
-* dp stage 1: input 10.0 fF, drives 18.8 fF
+* dp stage 1: input 10.0 fF, drives 19.8 fF
 XP1_N p1 d vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 m=1
 XP1_P p1 d vdd vdd sg13_lv_pmos w=3.35u l=0.13u ng=1 m=1
-* dp stage 2: input 18.8 fF, drives 35.4 fF
-XP2_N p2 p1 vss vss sg13_lv_nmos w=3.15u l=0.13u ng=1 m=1
-XP2_P p2 p1 vdd vdd sg13_lv_pmos w=6.25u l=0.13u ng=2 m=1
-* dp stage 3: input 35.4 fF, drives 66.6 fF
-XP3_N p3 p2 vss vss sg13_lv_nmos w=5.9u l=0.13u ng=2 m=1
-XP3_P p3 p2 vdd vdd sg13_lv_pmos w=11.8u l=0.13u ng=3 m=1
-* dp stage 4: input 66.6 fF, drives 125.4 fF
-XP4_N dp p3 vss vss sg13_lv_nmos w=11.1u l=0.13u ng=3 m=1
-XP4_P dp p3 vdd vdd sg13_lv_pmos w=22.2u l=0.13u ng=6 m=1
+* dp stage 2: input 19.8 fF, drives 39.3 fF
+XP2_N p2 p1 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=1 m=1
+XP2_P p2 p1 vdd vdd sg13_lv_pmos w=6.6u l=0.13u ng=2 m=1
+* dp stage 3: input 39.3 fF, drives 77.8 fF
+XP3_N p3 p2 vss vss sg13_lv_nmos w=6.55u l=0.13u ng=2 m=1
+XP3_P p3 p2 vdd vdd sg13_lv_pmos w=13.1u l=0.13u ng=4 m=1
+* dp stage 4: input 77.8 fF, drives 154.0 fF
+XP4_N dp p3 vss vss sg13_lv_nmos w=12.95u l=0.13u ng=4 m=1
+XP4_P dp p3 vdd vdd sg13_lv_pmos w=25.9u l=0.13u ng=7 m=1
 * dn stage 1: input 15.0 fF, drives the gate below and stage 2 (19.0 fF)
 XN1_N q1 d vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
 XN1_P q1 d vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 m=1
@@ -127,49 +127,49 @@ XEpd4_IN e_pd4 eb_pd4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XEpd4_IP e_pd4 eb_pd4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * ---- pull-up segments: NAND2(dp, e_pu) -> inverter -> gpu ----
-* bit 0 (1 x 4.55 um units + wire): load 15.6 fF, inverter input 10.0 fF
-XU0_NA u0 dp mu0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XU0_NB mu0 e_pu0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XU0_PA u0 dp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+* bit 0 (1 x 6 um units + wire): load 19.7 fF, inverter input 12.7 fF
+XU0_NA u0 dp mu0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XU0_NB mu0 e_pu0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XU0_PA u0 dp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XU0_PB u0 e_pu0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XU0_IN gpu0 u0 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 m=1
-XU0_IP gpu0 u0 vdd vdd sg13_lv_pmos w=3.35u l=0.13u ng=1 m=1
-* bit 1 (2 x 4.55 um units + wire): load 23.2 fF, inverter input 13.6 fF
-XU1_NA u1 dp mu1 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XU1_NB mu1 e_pu1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XU1_PA u1 dp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+XU0_IN gpu0 u0 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 m=1
+XU0_IP gpu0 u0 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=2 m=1
+* bit 1 (2 x 6 um units + wire): load 29.4 fF, inverter input 17.2 fF
+XU1_NA u1 dp mu1 vss sg13_lv_nmos w=2.05u l=0.13u ng=1 m=1
+XU1_NB mu1 e_pu1 vss vss sg13_lv_nmos w=2.05u l=0.13u ng=1 m=1
+XU1_PA u1 dp vdd vdd sg13_lv_pmos w=2.05u l=0.13u ng=1 m=1
 XU1_PB u1 e_pu1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XU1_IN gpu1 u1 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 m=1
-XU1_IP gpu1 u1 vdd vdd sg13_lv_pmos w=4.55u l=0.13u ng=2 m=1
-* bit 2 (4 x 4.55 um units + wire): load 38.4 fF, inverter input 20.3 fF
-XU2_NA u2 dp mu2 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
-XU2_NB mu2 e_pu2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
-XU2_PA u2 dp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
+XU1_IN gpu1 u1 vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1 m=1
+XU1_IP gpu1 u1 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 m=1
+* bit 2 (4 x 6 um units + wire): load 48.8 fF, inverter input 25.8 fF
+XU2_NA u2 dp mu2 vss sg13_lv_nmos w=3.05u l=0.13u ng=1 m=1
+XU2_NB mu2 e_pu2 vss vss sg13_lv_nmos w=3.05u l=0.13u ng=1 m=1
+XU2_PA u2 dp vdd vdd sg13_lv_pmos w=3.05u l=0.13u ng=1 m=1
 XU2_PB u2 e_pu2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XU2_IN gpu2 u2 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=1 m=1
-XU2_IP gpu2 u2 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2 m=1
-* bit 3 (8 x 4.55 um units + wire): load 68.8 fF, inverter input 32.4 fF
-XU3_NA u3 dp mu3 vss sg13_lv_nmos w=3.85u l=0.13u ng=1 m=1
-XU3_NB mu3 e_pu3 vss vss sg13_lv_nmos w=3.85u l=0.13u ng=1 m=1
-XU3_PA u3 dp vdd vdd sg13_lv_pmos w=3.85u l=0.13u ng=1 m=1
+XU2_IN gpu2 u2 vss vss sg13_lv_nmos w=4.3u l=0.13u ng=2 m=1
+XU2_IP gpu2 u2 vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=3 m=1
+* bit 3 (8 x 6 um units + wire): load 87.6 fF, inverter input 41.3 fF
+XU3_NA u3 dp mu3 vss sg13_lv_nmos w=4.9u l=0.13u ng=2 m=1
+XU3_NB mu3 e_pu3 vss vss sg13_lv_nmos w=4.9u l=0.13u ng=2 m=1
+XU3_PA u3 dp vdd vdd sg13_lv_pmos w=4.9u l=0.13u ng=2 m=1
 XU3_PB u3 e_pu3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XU3_IN gpu3 u3 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2 m=1
-XU3_IP gpu3 u3 vdd vdd sg13_lv_pmos w=10.8u l=0.13u ng=3 m=1
-* bit 4 (16 x 4.55 um units + wire): load 129.6 fF, inverter input 53.7 fF
-XU4_NA u4 dp mu4 vss sg13_lv_nmos w=6.4u l=0.13u ng=2 m=1
-XU4_NB mu4 e_pu4 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=2 m=1
-XU4_PA u4 dp vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
+XU3_IN gpu3 u3 vss vss sg13_lv_nmos w=6.9u l=0.13u ng=2 m=1
+XU3_IP gpu3 u3 vdd vdd sg13_lv_pmos w=13.75u l=0.13u ng=4 m=1
+* bit 4 (16 x 6 um units + wire): load 165.3 fF, inverter input 68.5 fF
+XU4_NA u4 dp mu4 vss sg13_lv_nmos w=8.15u l=0.13u ng=3 m=1
+XU4_NB mu4 e_pu4 vss vss sg13_lv_nmos w=8.15u l=0.13u ng=3 m=1
+XU4_PA u4 dp vdd vdd sg13_lv_pmos w=8.15u l=0.13u ng=3 m=1
 XU4_PB u4 e_pu4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XU4_IN gpu4 u4 vss vss sg13_lv_nmos w=8.95u l=0.13u ng=3 m=1
-XU4_IP gpu4 u4 vdd vdd sg13_lv_pmos w=17.9u l=0.13u ng=5 m=1
-* bit 5 (32 x 4.55 um units + wire): load 251.2 fF, inverter input 89.7 fF
-XU5_NA u5 dp mu5 vss sg13_lv_nmos w=10.7u l=0.13u ng=3 m=1
-XU5_NB mu5 e_pu5 vss vss sg13_lv_nmos w=10.7u l=0.13u ng=3 m=1
-XU5_PA u5 dp vdd vdd sg13_lv_pmos w=10.7u l=0.13u ng=3 m=1
+XU4_IN gpu4 u4 vss vss sg13_lv_nmos w=11.4u l=0.13u ng=4 m=1
+XU4_IP gpu4 u4 vdd vdd sg13_lv_pmos w=22.8u l=0.13u ng=7 m=1
+* bit 5 (32 x 6 um units + wire): load 320.5 fF, inverter input 114.5 fF
+XU5_NA u5 dp mu5 vss sg13_lv_nmos w=13.65u l=0.13u ng=4 m=1
+XU5_NB mu5 e_pu5 vss vss sg13_lv_nmos w=13.65u l=0.13u ng=4 m=1
+XU5_PA u5 dp vdd vdd sg13_lv_pmos w=13.65u l=0.13u ng=4 m=1
 XU5_PB u5 e_pu5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XU5_IN gpu5 u5 vss vss sg13_lv_nmos w=14.95u l=0.13u ng=4 m=1
-XU5_IP gpu5 u5 vdd vdd sg13_lv_pmos w=29.9u l=0.13u ng=8 m=1
-* base (1 x 4.55 um unit + wire): load 15.6 fF, inverter input 10.0 fF
+XU5_IN gpu5 u5 vss vss sg13_lv_nmos w=19.1u l=0.13u ng=6 m=1
+XU5_IP gpu5 u5 vdd vdd sg13_lv_pmos w=38.15u l=0.13u ng=11 m=1
+* base (one 3 um half unit + wire): load 15.4 fF, inverter input 10.0 fF
 XU6_NA u6 dp mu6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XU6_NB mu6 hs vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XU6_PA u6 dp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1

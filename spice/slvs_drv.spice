@@ -8,9 +8,11 @@
 * The pull-up's overdrive is VDD - Vx - VTH(body) with x at 3/4 Vs + I Rs, so its resistance rises with Vs; the
 * pull-down's gate sees the full VDD at a Vds of tens of mV and hardly moves.
 *
-* Sizing (benches/drvcodes.py --table at tt, ss and ff; doc/notes/drv-series-rppd.md has the derivation):
-* - Rs, one rppd of about 35 Ohm (70 % of 50 Ohm, more than the 40 % first planned). Across the corners and Vs codes
-*   the pull-up's needed width spans about 7.8x (ff/50 mV: Vgs 1.22 V; ss/450 mV: Vgs 0.70 V with body effect).
+* Sizing (benches/drvcodes.py --table at tt, ss, ff and the crossed corners; doc/notes/drv-series-rppd.md and
+* doc/notes/drv-pullup-range.md have the derivation):
+* - Rs, one rppd of about 35 Ohm (70 % of 50 Ohm, more than the 40 % first planned). Across the locked corners and
+*   Vs codes the pull-up's needed width spans about 7.8x (ff/50 mV: Vgs 1.22 V; ss/450 mV: Vgs 0.70 V with body
+*   effect), and 11.5x when ss devices meet 1.14 V at -40 C with wcs passives (Rs is highest there, about 38 Ohm).
 *   Six bits with the needed codes kept in 4..59 and half an LSB <= 1.5 Ohm allow a span of only about
 *   1 + 165 / Rtr (Rtr = 50 Ohm - Rs): 6.3 at Rs = 20 Ohm, 12 at Rs = 35 Ohm. Rs also flattens the pull-down
 *   against Vds: trimmed once at Vs code 12 it stays within 0.7 Ohm of 50 Ohm over codes 0..31.
@@ -24,17 +26,18 @@
 *   63 + 1 pull-up, 31 + 3 pull-down and 1 resistor devices: 99 <= 150 (bench drvsize).
 .subckt slvs_drv gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 vs pad vss
 
-* Pull-up: unit 4.55 um. The needed code runs from 6 (ff, 50 mV) to 57 (ss, 450 mV), 6 LSB from either rail, and
-* half an LSB is at most 1.3 Ohm (ff, 50 mV, where the fewest units are on).
-XPU0 vs gpu0 x vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
-XPU1 vs gpu1 x vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=2
-XPU2 vs gpu2 x vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=4
-XPU3 vs gpu3 x vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=8
-XPU4 vs gpu4 x vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=16
-XPU5 vs gpu5 x vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=32
-* Pull-up base: one unit. A base of b units allows a span of (b + 59) / (b + 4); one unit centres the needed codes
-* (6 LSB from each rail) and keeps code 0 a finite resistance.
-XPUB vs gpu6 x vss sg13_lv_nmos w=4.55u l=0.13u ng=1 m=1
+* Pull-up: unit 6 um. The needed code runs from 5 (ff, 50 mV) to 41 (ss, 450 mV) and reaches 59 at ss, 1.14 V,
+* -40 C, wcs (450 mV), so every supply and temperature in range has a code. Half an LSB is at most 1.5 Ohm at the
+* locked corners (ff at low Vs, where the fewest units are on).
+XPU0 vs gpu0 x vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XPU1 vs gpu1 x vss sg13_lv_nmos w=6u l=0.13u ng=1 m=2
+XPU2 vs gpu2 x vss sg13_lv_nmos w=6u l=0.13u ng=1 m=4
+XPU3 vs gpu3 x vss sg13_lv_nmos w=6u l=0.13u ng=1 m=8
+XPU4 vs gpu4 x vss sg13_lv_nmos w=6u l=0.13u ng=1 m=16
+XPU5 vs gpu5 x vss sg13_lv_nmos w=6u l=0.13u ng=1 m=32
+* Pull-up base: half a unit. A base of b units allows a span of (b + 59) / (b + 4); the half unit keeps the ff code
+* at 5 with the wider units and code 0 a finite resistance.
+XPUB vs gpu6 x vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 
 * Pull-down: unit 2.6 um. At the trim point (Vs code 12, 205 mV) the needed code is 10 at ff and 22 at ss of 0..31
 * (>= 9 LSB from either rail), half an LSB <= 0.7 Ohm.
@@ -51,22 +54,23 @@ XPDB x gpd5 vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=3
 XRS x pad vss rppd w=5.7u l=0.5u
 
 * Wire loads of the drawn block, estimates until extraction (0.2 fF/um of M2-M3 routing). Gate wiring per bit:
-* a 40 um spine to the array plus a stub of about 5 um to each interleaved unit (8 fF + 1 fF a unit).
-CWU0 gpu0 vss 9f $ * wire load estimate
-CWU1 gpu1 vss 10f $ * wire load estimate
-CWU2 gpu2 vss 12f $ * wire load estimate
-CWU3 gpu3 vss 16f $ * wire load estimate
-CWU4 gpu4 vss 24f $ * wire load estimate
-CWU5 gpu5 vss 40f $ * wire load estimate
-CWU6 gpu6 vss 9f $ * wire load estimate
+* a spine to the array plus a stub of about 5 um to each interleaved unit, 1 fF a unit. The spine is 40 um on the
+* pull-down (8 fF) and 50 um on the wider pull-up array (10 fF).
+CWU0 gpu0 vss 11f $ * wire load estimate
+CWU1 gpu1 vss 12f $ * wire load estimate
+CWU2 gpu2 vss 14f $ * wire load estimate
+CWU3 gpu3 vss 18f $ * wire load estimate
+CWU4 gpu4 vss 26f $ * wire load estimate
+CWU5 gpu5 vss 42f $ * wire load estimate
+CWU6 gpu6 vss 11f $ * wire load estimate
 CWD0 gpd0 vss 9f $ * wire load estimate
 CWD1 gpd1 vss 10f $ * wire load estimate
 CWD2 gpd2 vss 12f $ * wire load estimate
 CWD3 gpd3 vss 16f $ * wire load estimate
 CWD4 gpd4 vss 24f $ * wire load estimate
 CWD5 gpd5 vss 11f $ * wire load estimate
-* x: the shared source/drain bus across both arrays, about 200 um of wide metal
-CWX x vss 40f $ * wire load estimate
+* x: the shared source/drain bus across both arrays, about 230 um of wide metal
+CWX x vss 46f $ * wire load estimate
 * pad: from the resistor to the pad cell, about 60 um of wide top metal (the pad and ESD are the bench's 200 fF)
 CWP pad vss 15f $ * wire load estimate
 .ends slvs_drv

@@ -82,9 +82,12 @@ In HS the loop is Vs, a 50 Ohm pull-up, the 100 Ohm far end, a 50 Ohm pull-down 
 Vs and a low pad at 1/4 Vs, and the loop draws Vs/200 (0.25 mA at code 0, 2.25 mA at code 31).
 
 - Vs = 50 + 12.903 x code mV. The 400 mV code is 27 (398.4 mV).
-- The pull-up has 63 binary units of 4.55 um and a one-unit base, the pull-down 31 units of 2.6 um and a three-unit
-  base. A series rppd of about 35 Ohm (0.5 um long) sits between the switches and the pad. One half holds 99
-  devices.
+- The pull-up has 63 binary units of 6 um and a half-unit base (3 um), the pull-down 31 units of 2.6 um and a
+  three-unit base. A series rppd of about 35 Ohm (0.5 um long) sits between the switches and the pad. One half
+  holds 99 devices.
+- The pull-up's range is set by two corners outside the locked three. Slow devices at 1.14 V and -40 C with wcs
+  passives need the most width (code 59 at Vs code 31), fast devices at 1.26 V and -40 C with bcs passives the
+  least (code 5 at Vs code 0), a span of 11.5x (doc/notes/drv-pullup-range.md).
 - The pull-up's overdrive is VDD - 3/4 Vs - VTH, so its resistance rises with Vs and it is retrimmed at every code.
   The pull-down sees the full VDD at a Vds of tens of mV, so it is trimmed once.
 - vsreg is vsdac, vsamp and vspass. Its dummy load equals the 200 Ohm driver loop and is the only sink, because the
@@ -342,7 +345,7 @@ real-number model around the real logic.
 | clock phase skew and duty error | <= 10 ps, 2 % | 0.67, 0.11 | 0.54, 0.09 | 0.54, 0.03 | serpath, release |
 | pulse width error | <= 15 ps | 1.17 | 2.52 | 0.69 | serpath, release |
 | aligner flop clock-to-output | <= 150 ps | 93.2 | 130.9 | 68.1 | serpath, release |
-| pull-up and pull-down code margin from the rails | >= 4 LSB | 9, 14 | 6, 9 | 6, 10 | drvtable, release |
+| pull-up and pull-down code margin from the rails | >= 4 LSB | 7, 14 | 11, 9 | 5, 10 | drvtable (doc/notes/drv-pullup-range.md) |
 | pull-down trimmed at code 12, worst error over codes 0..31 | <= 2 Ohm | 0.29 | 0.37 | 0.47 | drvtable, release |
 | devices in one driver half | <= 150 | 99 | | | drvsize, release |
 | comparator decisions wrong at +-1 mV, 0.01, 0.36, 0.42 V | 0 | 0 | 0 | 0 | calcmp (doc/notes/calcmp-design.md) |

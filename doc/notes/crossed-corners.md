@@ -41,9 +41,9 @@ Values in bold miss their limit. A figure with no limit is printed for compariso
 | serpath | tcq_ps | <= 150 | 132.1 | 83.1 | 130.9 | 68.1 | 93.2 | 93.2 |
 | serpath | ck3_to_serp_ps | none | 1335 | 1164 | 1350 | 1092 | 1193 | 1193 |
 | serpath | cross_dev_mv | none | 127.0 | 176.2 | 105.2 | 112.9 | 84.5 | 84.5 |
-| drvtable | pu_margin_lsb | >= 4 | **failed** | 9 | 10 | 9 | 11 | 8 |
-| drvtable | pd_margin_lsb | >= 4 | **failed** | 14 | 15 | 14 | 14 | 12 |
-| drvtable | rpd_worst_err_ohm | <= 2 | **failed** | 0.675 | 0.429 | 0.424 | 0.217 | 0.603 |
+| drvtable | pu_margin_lsb | >= 4 | 4 | 7 | 8 | 7 | 8 | 6 |
+| drvtable | pd_margin_lsb | >= 4 | 12 | 14 | 15 | 14 | 14 | 12 |
+| drvtable | rpd_worst_err_ohm | <= 2 | 0.236 | 0.676 | 0.429 | 0.424 | 0.217 | 0.603 |
 | vsdac | step_min_mv (nominal) | >= 1 | 12.74 | 11.66 | 12.61 | 12.90 | 12.84 | 12.82 |
 | vsdac | lo_err_mv (nominal) | -25 to 25 | 0.40 | 8.59 | 1.71 | 3.09 | 2.10 | 1.81 |
 | vsdac | hi_err_mv (nominal) | -25 to 25 | -1.13 | 0.47 | -3.96 | 5.13 | 2.28 | 1.26 |
@@ -54,36 +54,24 @@ Values in bold miss their limit. A figure with no limit is printed for compariso
 | calcmp | cmp_trim_nonmono | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | calcmp | cmp_noise_uv | <= 100 | 54.7 | 98.2 | 84.3 | 67.8 | 75.5 | 76.1 |
 | calcmp | cmp_tdec_ns | <= 2 | 1.55 | 0.83 | 1.29 | 0.74 | 1.01 | 0.93 |
-| calrep | rep_code_err_lsb | <= 1 | **failed** | 0 | 0 | 0 | 0 | 0 |
-| calrep | rep_err_ohm | <= 1.0 | **failed** | 0.064 | 0.094 | 0.050 | 0.043 | 0.078 |
-| calrep | rep_tau_ns | <= 5 | **failed** | 2.72 | 2.85 | 3.71 | 3.84 | 2.66 |
-| calrep | off_na | <= 20 | **failed** | **93.8** | 2.61 | 0.14 | 0.65 | 0.65 |
-| calrep | az_mv | <= 0.02 | **failed** | 0.0030 | 0.0035 | 0.0017 | 0.0023 | 0.0023 |
-| calrep | swap_err_mv | <= 0.02 | **failed** | 0 | 0 | 0 | 0 | 0 |
+| calrep | rep_code_err_lsb | <= 1 | 0 | 0 | 0 | 1 | 1 | 0 |
+| calrep | rep_err_ohm | <= 1.0 | 0.061 | 0.065 | 0.091 | 0.051 | 0.039 | 0.091 |
+| calrep | rep_tau_ns | <= 5 | 3.99 | 2.68 | 2.85 | 3.67 | 3.83 | 2.64 |
+| calrep | off_na | <= 20 | 0.002 | **99.5** | 2.79 | 0.16 | 0.69 | 0.69 |
+| calrep | az_mv | <= 0.02 | 0.0034 | 0.0030 | 0.0033 | 0.0016 | 0.0022 | 0.0022 |
+| calrep | swap_err_mv | <= 0.02 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ser2to1 and serpath hold no kit resistor or capacitor, so tt_wcs and tt_bcs give them the same figures.
 
 ## Misses
 
-**Pull-up out of range at ss_cold.** drvtable stops with "pull-up at Vs = 424.2 mV: no code reaches 50 Ohm (code 0:
-676.09 Ohm, code 63: 50.55 Ohm)". Cold slow devices at 1.14 V leave the pull-up too little overdrive at the top
-Vs codes. We read the resistances from the sweep file that run wrote (pu0.dat, through the bench's own
-`sweep_points`):
-
-| Vs code | Vs | needed code | R at that code | R at code 63 |
-|---|---|---|---|---|
-| 27 | 398.4 mV | 54 | 49.95 Ohm | 48.34 Ohm |
-| 28 | 411.3 mV | 59 | 50.08 Ohm | 49.36 Ohm |
-| 29 | 424.2 mV | none | | 50.55 Ohm |
-| 30 | 437.1 mV | none | | 51.93 Ohm |
-| 31 | 450.0 mV | none | | 53.53 Ohm |
-
-Codes 0 to 28 are met with a margin of 4 LSB at code 28. From code 29 up the full pull-up stays within the
-45 to 55 Ohm of the calibrated row, but the code margin (pu_code_margin, at least 4 LSB) is lost. The pull-down
-holds at code 19 (12 LSB from the rail) and stays within 0.24 Ohm of 50 Ohm over the Vs codes (pd0.dat of the same
-run).
-The calrep bench stops at the same place, because its reference search of the driver raises at Vs code 31 ("code
-63: 53.53 Ohm"), so it gives no figures at ss_cold.
+**Pull-up out of range at ss_cold (fixed).** The first run stopped in drvtable with "pull-up at Vs = 424.2 mV:
+no code reaches 50 Ohm (code 0: 676.09 Ohm, code 63: 50.55 Ohm)", and calrep stopped at the same place. Cold slow
+devices at 1.14 V leave the pull-up too little overdrive at the top Vs codes, while the wcs rppd is at its highest.
+The pull-up now has 6 um units and a half-unit base (doc/notes/drv-pullup-range.md). The drvtable and calrep
+figures above are from runs after that change, at all six crossings. ss_cold needs pull-up codes 9 to 59, and
+the pull-down holds at code 19 within 0.24 Ohm of 50 Ohm over the Vs codes. rep_code_err_lsb is 1 at ff_wcs and
+tt_wcs, where the driver crosses 50 Ohm within 0.05 code of a rounding point at Vs code 31.
 
 **Vs handover with bcs passives at 1.20 V and below.** handover_mv is 17.94 mV at ff_hot, 18.74 mV at ss_bcs and
 13.12 mV at tt_bcs, against 12.9 mV. Every crossing with wcs passives meets the row (9.66 to 11.15 mV). With bcs
@@ -97,8 +85,9 @@ largest hot with bcs passives and smallest cold at 1.14 V with wcs passives. The
 on an rppd from vdda, so supply, threshold and sheet all move it. cmp_noise_uv at ff_hot (98.2 uV) is within 2 %
 of its 100 uV limit.
 
-**Replica leakage at ff_hot.** off_na is 93.8 nA with en low, against 20 nA. Only leakage flows with en low, and
-the fast devices raise it: ss_bcs at the same temperature reads 2.6 nA.
+**Replica leakage at ff_hot.** off_na is 99.5 nA with en low, against 20 nA (93.8 nA before the pull-up units were
+widened). Only leakage flows with en low, and the fast devices raise it: ss_bcs at the same temperature reads
+2.8 nA.
 
 ## Not run
 
@@ -115,11 +104,11 @@ Measured with `/usr/bin/time` around each `signoff sim`, user plus system, one n
 |---|---|---|---|---|---|---|---|
 | ser2to1 | 116 | 72 | 69 | 76 | 78 | 81 | 492 |
 | serpath | 137 | 119 | 121 | 111 | 116 | 123 | 727 |
-| drvtable | 561 | 172 | 221 | 469 | 777 | 850 | 3049 |
+| drvtable | 38 | 21 | 29 | 50 | 48 | 48 | 234 |
 | vsdac | 14 | 9 | 10 | 9 | 11 | 15 | 68 |
 | vsstep | 21 | 16 | 16 | 18 | 19 | 20 | 110 |
 | calcmp | 99 | 91 | 96 | 79 | 88 | 77 | 529 |
-| calrep | 89 | 47 | 50 | 92 | 108 | 109 | 495 |
+| calrep | 113 | 69 | 88 | 167 | 123 | 125 | 685 |
 
-The whole check took 5,470 CPU-s. drvtable's time depends on the crossing (172 to 850 CPU-s), and the machine was
-shared while it ran.
+The whole check took 2,845 CPU-s. drvtable and calrep are from the runs after the pull-up change (drvtable took
+172 to 850 CPU-s a crossing in the first runs). The machine was shared while they ran.
