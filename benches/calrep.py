@@ -22,6 +22,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dcpath  # noqa: E402
 import drvcodes  # noqa: E402
 import spicerun as sr  # noqa: E402
 
@@ -36,6 +37,9 @@ TAU_STEP = {"pu": (16, 48), "pd": (8, 24)}   # one MSB toggle each
 T_STEP = 5e-9
 T_STOP = 30e-9
 EDGE = 50e-12 / 0.6          # 50 ps 20-80 % edges
+DC_FILE = "calrep_dc.dat"
+DC_VECTORS = (["v(inp)", "v(inn)", "v(calp)", "v(caln)", "v(vs)", "i(bvs)"]
+              + [f"v(pu{k})" for k in range(PU_BITS)] + [f"v(pd{k})" for k in range(PD_BITS)])
 
 
 # ---- MEASUREMENT ----
@@ -110,32 +114,15 @@ def _table(diff):
 
 # ---- DECKS ----
 
-def gray(i):
-    return i ^ (i >> 1)
-
-
-def _bit_sources(pins, index_node, v):
-    """Bench sources setting pins[k] to bit k of gray(index), the index an integer-valued DC sweep on index_node.
-    In Gray order one unit group switches a step, which saves about a fifth of the Newton iterations of a sweep.
-    Bit j of the index is floor(i / 2^j) mod 2 (0.25 guards the rounding)."""
-    def bit(j):
-        return (f"(floor(v({index_node}) / {2 ** j} + 0.25 / {2 ** j})"
-                f" - 2 * floor(v({index_node}) / {2 ** (j + 1)} + 0.25 / {2 ** (j + 1)}))")
-    return [f"b{p} {p} 0 v = {v} * ({bit(k)} + {bit(k + 1)} - 2 * {bit(k)} * {bit(k + 1)})"
-            for k, p in enumerate(pins)]
-
-
-def _bench_top(v):
+def _bench_top(v, controls=True):
     pu = " ".join(f"pu{k}" for k in range(PU_BITS))
     pd = " ".join(f"pd{k}" for k in range(PD_BITS))
+    held = ["vhalf half 0 0", "vsel sel 0 0", "vswap swap 0 0", "vaz az 0 0"] if controls else []
     return [
         sr.includes(),
         "vvdda vdda 0 {vdd}",
-        "vhalf half 0 0",
         f"ven en 0 {v}",
-        "vsel sel 0 0",
-        "vswap swap 0 0",
-        "vaz az 0 0",
+    ] + held + [
         f"xrep vs {pu} {pd} half en sel swap az calp caln inp inn vdda 0 calrep",
         f"rref calp caln {RREF}",
         f"cpadp calp 0 {C_PAD}",
@@ -143,48 +130,52 @@ def _bench_top(v):
     ]
 
 
-def _dc_deck(vs_list, pd_for_pu, kinds=("pd", "pu"), checks=True):
-    """DC sweeps of every code at every Vs and half: the pull-down (sel low) with the pull-up at PU_DURING_PD,
-    the pull-up (sel high) with the pull-down at pd_for_pu. Then, at both selections and the first and last Vs,
-    operating points with swap high and with az high. Vs is the inner sweep (an index into vs_list), so the
-    code, whose steps cost most of the Newton iterations, changes only once every len(vs_list) points."""
+def _dc_path(vs_list, pd_for_pu, kinds, checks):
+    """Bench states of the DC tables and, for each, what it measures: (kind, half, Vs index, code) for the tables,
+    (check, sel, Vs index, 0) for the operating points at code 0 on both paths with swap low, swap high and az
+    high, at the first and last Vs."""
     v = sr.vdd()
-    lines = ["* calrep: DC code tables"] + _bench_top(v)
-    # The off unit stacks leave internal nodes held only by leakage. A 100 MOhm shunt at every node lets Newton
-    # converge without gmin stepping at most codes, and moves the crossings by under 0.02 LSB (ss).
-    lines.append(".options rshunt=1e8")
-    pts = [(i, x * 1e-3) for i, x in enumerate(vs_list)]
-    if len(pts) == 1:
-        pts.append((1, pts[0][1]))
-    lines.append("vvi vsi 0 0")
-    lines.append("bvs vs 0 v = pwl(v(vsi), " + ", ".join(f"{i}, {x:.9g}" for i, x in pts) + ")")
-    lines += ["vcu cu 0 0", "vcd cd 0 0"]
-    lines += _bit_sources([f"pu{k}" for k in range(PU_BITS)], "cu", v)
-    lines += _bit_sources([f"pd{k}" for k in range(PD_BITS)], "cd", v)
-    lines.append(".control")
-    files = []
+
+    def state(sel, half, swap, az, vs_mv, pu, pd):
+        s = {"sel": v * sel, "half": v * half, "swap": v * swap, "az": v * az, "vs": vs_mv * 1e-3}
+        s.update({f"pu{k}": v * ((pu >> k) & 1) for k in range(PU_BITS)})
+        s.update({f"pd{k}": v * ((pd >> k) & 1) for k in range(PD_BITS)})
+        return s
+
     n = len(vs_list)
+    states, where = [], []
     for kind in kinds:
         up = kind == "pu"
-        lines.append(f"alter vsel = {v if up else 0.0}")
-        lines.append(f"alter {'vcd' if up else 'vcu'} = {_index_of(pd_for_pu if up else PU_DURING_PD)}")
         for h in (0, 1):
-            lines.append(f"alter vhalf = {v * h}")
-            lines.append(f"dc vvi 0 {n - 1} 1 {'vcu' if up else 'vcd'} 0 {PU_TOP if up else PD_TOP} 1")
-            f = f"{kind}h{h}.dat"
-            lines.append(f"wrdata {f} v(inp) v(inn) v(calp) v(caln) v(vs) i(bvs)")
-            files.append((kind, h, f))
-    # checks at code 0 on both paths, where either comparison is far from its balance
-    lines += ["alter vhalf = 0", "alter vcu = 0", "alter vcd = 0"]
+            for i, code in enumerate(dcpath.gray_codes(PU_BITS if up else PD_BITS)):
+                for j in range(n) if i % 2 == 0 else reversed(range(n)):
+                    states.append(state(up, h, 0, 0, vs_list[j], code if up else PU_DURING_PD,
+                                        pd_for_pu if up else code))
+                    where.append((kind, h, j, code))
     for s in (0, 1) if checks else ():
-        lines.append(f"alter vsel = {v * s}")
-        for i in (0, n - 1):
-            lines += [f"alter vvi = {i}", "op", f"let straight_{s}_{i} = v(inp) - v(inn)", f"print straight_{s}_{i}",
-                      f"alter vswap = {v}", "op", f"let swapped_{s}_{i} = v(inp) - v(inn)", f"print swapped_{s}_{i}",
-                      "alter vswap = 0", f"alter vaz = {v}", "op", f"let az_{s}_{i} = v(inp) - v(inn)",
-                      f"print az_{s}_{i}", "alter vaz = 0"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), files
+        for j in sorted({0, n - 1}):
+            for check, swap, az in (("straight", 0, 0), ("swapped", 1, 0), ("az", 0, 1)):
+                states.append(state(s, 0, swap, az, vs_list[j], 0, 0))
+                where.append((check, s, j, 0))
+    return states, where
+
+
+def _dc_deck(vs_list, pd_for_pu, kinds=("pd", "pu"), checks=True):
+    """One DC sweep along the path of _dc_path: the pull-down tables (sel low) with the pull-up at PU_DURING_PD,
+    the pull-up tables (sel high) with the pull-down at pd_for_pu, each code at every Vs and half state, then
+    the checks. Codes go in Gray order and Vs forward and back in turn, so each step switches one unit group or
+    moves Vs alone."""
+    lines = ["* calrep: DC code tables"] + _bench_top(sr.vdd(), controls=False)
+    # The off unit stacks leave internal nodes held only by leakage. A 100 MOhm shunt at every node lets Newton
+    # converge without gmin stepping at most codes, and moves the crossings by under 0.02 LSB (ss).
+    # inp - inn is a difference of two nodes near 0.3 V, which the default reltol leaves up to 0.1 mV off, close
+    # to a comparator trim step. reltol=1e-6 costs about a tenth more CPU.
+    lines.append(".options rshunt=1e8 reltol=1e-6")
+    states, where = _dc_path(vs_list, pd_for_pu, kinds, checks)
+    at = dcpath.positions(states, {}, 1)
+    lines += dcpath.sources(states, at)
+    lines += [".control", dcpath.sweep(at), f"wrdata {DC_FILE} " + " ".join(DC_VECTORS), ".endc", ".end", ""]
+    return "\n".join(lines), (at, where)
 
 
 def _tran_deck(vs_pu, vs_pd, pd_for_pu):
@@ -220,33 +211,35 @@ def _tran_deck(vs_pu, vs_pd, pd_for_pu):
     return "\n".join(lines), files
 
 
-def _index_of(code):
-    """The sweep index whose Gray code is code."""
-    i = 0
-    while code:
-        i ^= code
-        code >>= 1
-    return i
-
-
-def _read_dc(path, vs_list, codes):
-    """inp, inn, calp, caln and the current from vs as [len(vs_list), codes], from a sweep of Vs (inner) and
-    the Gray index (outer)."""
-    n = len(vs_list)
+def _read_path(path, at, where, vs_list, vdd):
+    """The sweep along a DC path: {(kind, half): [inp, inn, calp, caln, current from vs]} as [len(vs_list), codes]
+    arrays and {(check, sel, Vs index): inp - inn} for the checks. The pins' codes and Vs are read back and must
+    be those of the path."""
     try:
-        a = np.loadtxt(path, ndmin=2)
+        index, cols = sr.wrdata(path, len(DC_VECTORS))
     except (OSError, ValueError) as e:
         raise sr.SimError(f"{path}: unreadable sweep ({e})") from e
-    if a.shape != (n * codes, 12):
-        raise sr.SimError(f"{path}: expected {n * codes} rows of 6 vectors, got {a.shape}")
-    if np.any(np.abs(a[:, 0] - np.tile(np.arange(n), codes)) > 1e-6):
-        raise sr.SimError(f"{path}: points out of sweep order")
-    if np.any(np.abs(a[:, 9] - np.tile(np.asarray(vs_list) * 1e-3, codes)) > 1e-7):
-        raise sr.SimError(f"{path}: Vs does not follow the sweep")
-    order = np.argsort([gray(i) for i in range(codes)])
-    cols = [a[:, k].reshape(codes, n)[order].T for k in (1, 3, 5, 7, 11)]
-    cols[4] = -cols[4]
-    return cols
+    got = dict(zip(DC_VECTORS, dcpath.pick(index, cols, at, path)))
+    pu = sum(np.round(got[f"v(pu{k})"] / vdd).astype(int) << k for k in range(PU_BITS))
+    pd = sum(np.round(got[f"v(pd{k})"] / vdd).astype(int) << k for k in range(PD_BITS))
+    n = len(vs_list)
+    tables, checks = {}, {}
+    for row, (name, h, j, code) in enumerate(where):
+        if abs(got["v(vs)"][row] - vs_list[j] * 1e-3) > 1e-7:
+            raise sr.SimError(f"{path}: Vs does not follow the path at point {row}")
+        if name in ("pu", "pd"):
+            pins = pu if name == "pu" else pd
+            if pins[row] != code:
+                raise sr.SimError(f"{path}: point {row} holds {name} code {pins[row]}, not {code}")
+            t = tables.setdefault((name, h), np.full((5, n, 2 ** (PU_BITS if name == "pu" else PD_BITS)), np.nan))
+            t[:, j, code] = [got["v(inp)"][row], got["v(inn)"][row], got["v(calp)"][row], got["v(caln)"][row],
+                             -got["i(bvs)"][row]]
+        else:
+            checks[(name, h, j)] = got["v(inp)"][row] - got["v(inn)"][row]
+    for key, t in tables.items():
+        if np.any(np.isnan(t)):
+            raise sr.SimError(f"{path}: the {key[0]} table at half {key[1]} misses a point")
+    return {key: list(t) for key, t in tables.items()}, checks
 
 
 # ---- RUNS ----
@@ -262,55 +255,56 @@ def replica_tables(d, vs_mv):
         raise sr.SimError(f"Vs values {vs_mv} mV outside the replica's range")
     vs12 = drvcodes.vs_of_code(PD_TRIM_CODE) * 1e3
     pd_code = _replica_pd_code(d, vs12)
-    deck, files = _dc_deck(vs_mv, pd_code)
-    for *_, f in files:
-        if os.path.exists(os.path.join(d, f)):
-            os.remove(os.path.join(d, f))
-    text = sr.run(deck, "calrep_dc", d=d)
+    deck, (at, where) = _dc_deck(vs_mv, pd_code)
+    path = os.path.join(d, DC_FILE)
+    if os.path.exists(path):
+        os.remove(path)
+    sr.run(deck, "calrep_dc", d=d)
+    if not os.path.exists(path):
+        raise sr.SimError(f"calrep_dc wrote no {DC_FILE}")
+    tables, checks = _read_path(path, at, where, vs_mv, sr.vdd())
     n = len(vs_mv)
     out = {"pu": np.zeros((n, PU_TOP + 1, 2)), "pd": np.zeros((n, PD_TOP + 1, 2))}
-    for kind, h, f in files:
-        top = PU_TOP if kind == "pu" else PD_TOP
-        inp, inn, calp, caln, ivs = _read_dc(os.path.join(d, f), vs_mv, top + 1)
+    for (kind, h), (inp, inn, calp, caln, ivs) in sorted(tables.items()):
         out[kind][:, :, h] = (inp - inn) * 1e3
         if h == 0:
             iref = (calp - caln) / RREF
             if np.any(iref <= 0):
-                raise sr.SimError(f"{f}: no current in the reference resistor")
+                raise sr.SimError(f"{kind} table: no current in the reference resistor")
             vs = np.asarray(vs_mv)[:, None] * 1e-3
-            path = (vs - calp) / iref if kind == "pu" else caln / iref
-            out[f"{kind}_r_ohm"] = path / 4.0
+            path_ohm = (vs - calp) / iref if kind == "pu" else caln / iref
+            out[f"{kind}_r_ohm"] = path_ohm / 4.0
             out[f"{kind}_load_ohm"] = vs / ivs
     out["pd_for_pu"] = pd_code
-    out.update(_checks(text, n))
+    out.update(_checks(checks, n))
     out["vs_mv"] = vs_mv
     return out
 
 
 def _replica_pd_code(d, vs12_mv):
-    deck, files = _dc_deck([vs12_mv], 0, kinds=("pd",), checks=False)
-    for *_, f in files:
-        if os.path.exists(os.path.join(d, f)):
-            os.remove(os.path.join(d, f))
+    deck, (at, where) = _dc_deck([vs12_mv], 0, kinds=("pd",), checks=False)
+    path = os.path.join(d, DC_FILE)
+    if os.path.exists(path):
+        os.remove(path)
     sr.run(deck, "calrep_pdtrim", d=d)
-    tab = {}
-    for _, h, f in files:
-        inp, inn, *_ = _read_dc(os.path.join(d, f), [vs12_mv], PD_TOP + 1)
-        tab[h] = (inp[0] - inn[0]) * 1e3
+    if not os.path.exists(path):
+        raise sr.SimError(f"calrep_pdtrim wrote no {DC_FILE}")
+    tables, _ = _read_path(path, at, where, [vs12_mv], sr.vdd())
+    tab = {h: (tables[("pd", h)][0][0] - tables[("pd", h)][1][0]) * 1e3 for h in (0, 1)}
     return sar_code(tab[0], tab[1])
 
 
-def _checks(text, n):
-    """From the operating points at code 0: worst |inp - inn| with az high and worst |straight + swapped|, mV."""
-    m = sr.measures(text)
+def _checks(values, n):
+    """From the operating points at code 0, {(check, sel, Vs index): inp - inn in V}: worst |inp - inn| with az
+    high and worst |straight + swapped|, mV."""
     az, swap = [], []
     for s in (0, 1):
         for i in sorted({0, n - 1}):
-            keys = [f"{k}_{s}_{i}" for k in ("straight", "swapped", "az")]
-            missing = [k for k in keys if k not in m]
+            keys = [(k, s, i) for k in ("straight", "swapped", "az")]
+            missing = [k for k in keys if k not in values]
             if missing:
-                raise sr.SimError(f"operating points {missing} missing from the log")
-            st, sw, a = (m[k] for k in keys)
+                raise sr.SimError(f"operating points {missing} missing from the sweep")
+            st, sw, a = (values[k] for k in keys)
             if st < 1e-3:
                 raise sr.SimError(f"inp - inn at code 0 is {st * 1e3:.4f} mV: the path should read too resistive")
             az.append(a * 1e3)

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dcpath  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 VS0 = 0.050          # Vs at code 0 (V)
@@ -14,6 +15,7 @@ PD_TRIM_CODE = 12    # the pull-down is trimmed once, at Vs code 12 (205 mV, des
 PU_BITS, PD_BITS = 6, 5
 PU_TOP, PD_TOP = 2 ** PU_BITS - 1, 2 ** PD_BITS - 1
 TARGET = 50.0
+SWEEP_FILE = "drvcodes.dat"
 PAD_SHARE = {"pu": 0.75, "pd": 0.25}   # the pad sits at 3/4 Vs (d = 1) or 1/4 Vs (d = 0) into the 100 Ohm load
 
 
@@ -27,58 +29,59 @@ def _vsc_of(vs):
 
 # DECK
 
-def _deck(runs):
-    """A deck of DC sweeps over a code-weighted source. vcode (0..top) sets the predriver's enable pins through
-    bit-weighted behavioural sources; vvsc (Vs code, 0..31) sets Vs; the pad is forced to kpad x Vs through the
-    ammeter vmeas. RUNS: list of (kind, tag, vsc_lo, vsc_hi) with kind 'pu' (d = 1, kpad 3/4, codes 0..63) or 'pd'
-    (d = 0, kpad 1/4, codes 0..31); a run sweeps every code at each Vs code from vsc_lo to vsc_hi. Vs codes may be
-    fractional (any Vs in volts maps to one)."""
+def _path(runs):
+    """Bench states of every run in one path, with (run, Vs code, code) for each. A run visits the codes in Gray
+    order and its Vs codes forward and back in turn, so each step moves the code by one bit or Vs by one code."""
     v = sr.vdd()
+    states, where = [], []
+    for n, (kind, tag, lo, hi) in enumerate(runs):
+        up = kind == "pu"
+        vscs = [lo + j for j in range(int(round(hi - lo)) + 1)]
+        for i, code in enumerate(dcpath.gray_codes(PU_BITS if up else PD_BITS)):
+            for vsc in vscs if i % 2 == 0 else vscs[::-1]:
+                s = {"d": v if up else 0.0, "kpad": PAD_SHARE[kind], "vsc": vsc}
+                s.update({f"en_pu{k}": v * ((code >> k) & 1) for k in range(PU_BITS)})
+                states.append(s)
+                where.append((n, vsc, code))
+    return states, where
+
+
+def _deck(runs):
+    """One DC sweep along the path of all RUNS: list of (kind, tag, vsc_lo, vsc_hi) with kind 'pu' (d = 1, pad at
+    3/4 Vs, codes 0..63) or 'pd' (d = 0, pad at 1/4 Vs, codes 0..31); a run takes every code at each Vs code from
+    vsc_lo to vsc_hi. Vs codes may be fractional (any Vs in volts maps to one). The pad is forced through the
+    ammeter vmeas, and the pull-down enables follow the pull-up's low bits."""
     pins_pu = " ".join(f"en_pu{k}" for k in range(PU_BITS))
     pins_pd = " ".join(f"en_pd{k}" for k in range(PD_BITS))
     gpu = " ".join(f"gpu{k}" for k in range(PU_BITS + 1))
     gpd = " ".join(f"gpd{k}" for k in range(PD_BITS + 1))
+    states, where = _path(runs)
+    at = dcpath.positions(states, {}, 1)
     lines = [
         "* drvcodes: DC code sweep of predrv + slvs_drv",
         sr.includes(),
         "vsup vdd 0 {vdd}",
         "vhs hs 0 {vdd}",
-        "vd d 0 {vdd}",
-        "vcode code 0 0",
-        "vvsc vsc 0 0",
-        "vkpad kpad 0 0.75",
         f"bvs vs 0 v = {VS0} + {VS_LSB} * v(vsc)",
         "bpad padf 0 v = v(kpad) * v(vs)",
         "vmeas pad padf 0",
+        # Off unit stacks leave nodes held only by leakage, and Newton falls back on gmin stepping there. A
+        # 100 MOhm shunt at every node avoids it and draws about 10 nA a node against the pad's milliamps.
+        ".options rshunt=1e8",
     ]
-
-    # bit k of the code: floor(code / 2^k) mod 2, code an integer-valued DC sweep (0.25 guards the rounding)
-    for k in range(PU_BITS):
-        lines.append(f"be_pu{k} en_pu{k} 0 v = {v} * (floor(v(code) / {2 ** k} + 0.25 / {2 ** k})"
-                     f" - 2 * floor(v(code) / {2 ** (k + 1)} + 0.25 / {2 ** (k + 1)}))")
-    for k in range(PD_BITS):
-        lines.append(f"be_pd{k} en_pd{k} 0 v = v(en_pu{k})")
+    lines += dcpath.sources(states, at)
+    lines += [f"be_pd{k} en_pd{k} 0 v = v(en_pu{k})" for k in range(PD_BITS)]
     lines += [
         f"xpre d {pins_pu} {pins_pd} hs {gpu} {gpd} vdd 0 predrv",
         f"xdrv {gpu} {gpd} vs pad 0 slvs_drv",
         ".control",
+        dcpath.sweep(at),
+        f"wrdata {SWEEP_FILE} v(vs) v(pad) i(vmeas) " + " ".join(f"v(en_pu{k})" for k in range(PU_BITS)),
+        ".endc",
+        ".end",
+        "",
     ]
-
-    files = []
-    for kind, tag, lo, hi in runs:
-        up = kind == "pu"
-        top = PU_TOP if up else PD_TOP
-        lines += [f"alter vd = {v if up else 0.0}", f"alter vkpad = {PAD_SHARE[kind]}"]
-        if lo == hi:
-            lines += [f"alter vvsc = {lo:.9g}", f"dc vcode 0 {top} 1"]
-        else:
-            # Vs inner: a code step flips several gates at once and converges slowly, a Vs step is small
-            lines.append(f"dc vvsc {lo:.9g} {hi:.9g} 1 vcode 0 {top} 1")
-        f = f"{kind}{tag}.dat"
-        lines.append(f"wrdata {f} v(code) v(vs) v(pad) i(vmeas)")
-        files.append((kind, tag, lo, hi, top, f))
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), files
+    return "\n".join(lines), (at, where)
 
 
 # SWEEP RESULTS
@@ -121,34 +124,26 @@ def sweep_points(kind, lo, hi, top, columns, where):
     return out
 
 
-def code_major_to_vs_major(columns, ncodes, nvs, where):
-    """Reorder a sweep written code by code (Vs inner) into Vs code by Vs code (code inner)."""
-    out = []
-    for c in columns:
-        c = np.asarray(c, dtype=float)
-        if len(c) != ncodes * nvs:
-            raise sr.SimError(f"{where} holds {len(c)} points, expected {ncodes * nvs}")
-        out.append(c.reshape(ncodes, nvs).T.reshape(-1))
-    return out
-
-
 def _sweep(runs, name):
-    """Run the sweeps in one ngspice run; return {(kind, tag, vs_code, code): (vs, ohms)}."""
-    deck, files = _deck(runs)
+    """Run the path in one ngspice run; return {(kind, tag, vs_code, code): (vs, ohms)}."""
+    deck, (at, where) = _deck(runs)
     d = sr.workdir()
-    for *_, f in files:
-        if os.path.exists(os.path.join(d, f)):
-            os.remove(os.path.join(d, f))
+    path = os.path.join(d, SWEEP_FILE)
+    if os.path.exists(path):
+        os.remove(path)
     sr.run(deck, name, d=d)
+    if not os.path.exists(path):
+        raise sr.SimError(f"{name}: ngspice wrote no {SWEEP_FILE}")
+    index, columns = sr.wrdata(path, 3 + PU_BITS)
+    vs, vpad, ipad, *bits = dcpath.pick(index, columns, at, f"{name}: {SWEEP_FILE}")
+    code = sum(np.round(b / sr.vdd()).astype(int) << k for k, b in enumerate(bits))
     res = {}
-    for kind, tag, lo, hi, top, f in files:
-        path = os.path.join(d, f)
-        if not os.path.exists(path):
-            raise sr.SimError(f"{name}: ngspice wrote no {f}")
-        _, columns = sr.wrdata(path, 4)
-        if lo != hi:
-            columns = code_major_to_vs_major(columns, top + 1, int(round(hi - lo)) + 1, f"{name}: {f}")
-        for (vsc, c), point in sweep_points(kind, lo, hi, top, columns, f"{name}: {f}").items():
+    for n, (kind, tag, lo, hi) in enumerate(runs):
+        top = PU_TOP if kind == "pu" else PD_TOP
+        row = {(vsc, c): j for j, (m, vsc, c) in enumerate(where) if m == n}
+        order = [row[(lo + j, c)] for j in range(int(round(hi - lo)) + 1) for c in range(top + 1)]
+        cols = [x[order] for x in (code, vs, vpad, ipad)]
+        for (vsc, c), point in sweep_points(kind, lo, hi, top, cols, f"{name}: {kind}{tag}").items():
             res[(kind, tag, vsc, c)] = point
     return res
 

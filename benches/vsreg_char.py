@@ -5,7 +5,10 @@ characterise(d) runs inside a signoff command bench whose cells include vsdac, v
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dcpath  # noqa: E402
 import spicerun as sr  # noqa: E402
 import vsstep  # noqa: E402
 
@@ -13,6 +16,9 @@ CODES = 32
 SETTLE_CODES = (0, 27, 31)
 T_REQUEST = 10e-9
 T_STOP = 300e-9
+RAMP_POINTS = 24             # sweep points from one code to the next
+DC_FILE = "vsreg_char_dc.dat"
+DC_VECTORS = ["v(vshs)", "v(vscal)"] + [f"v(c{b})" for b in range(5)]
 
 REFERENCE = """VREFB rb 0 0.60
 XRB rb rbs 0 rppd w=2u l=464.2u
@@ -23,9 +29,20 @@ VLO lo 0 0
 """
 
 
+def dc_path():
+    """Every code in turn. In this order Vs moves by one LSB a step, which converges better than Gray order,
+    where a step switches one bit but moves Vs by up to 16 LSB."""
+    v = sr.vdd()
+    codes = list(range(CODES))
+    states = [{f"c{b}": v * ((code >> b) & 1) for b in range(5)} for code in codes]
+    return states, codes
+
+
 def dc_deck():
-    """Two regulators on one code bus, swept 0..31: hs with ld low and 200 Ohm (the driver loop), cal with ld and
-    cal high and 800 Ohm (the replica)."""
+    """Two regulators on one code bus: hs with ld low and 200 Ohm (the driver loop), cal with ld and cal high and
+    800 Ohm (the replica)."""
+    states, _ = dc_path()
+    at = dcpath.positions(states, {}, RAMP_POINTS)
     lines = [
         "* vsreg_char: Vs at every code, HS and CAL loads",
         sr.includes(["spice/vsreg.spice"]),
@@ -33,11 +50,7 @@ def dc_deck():
         "FH 0 ih VRBS 1",
         "FC 0 ic VRBS 1",
     ]
-    # bit b of the swept code: floor(code / 2^b) mod 2 (0.25 guards the rounding)
-    lines.append("VCODE code 0 0")
-    for b in range(5):
-        lines.append(f"BC{b} c{b} 0 v = {sr.vdd()} * (floor(v(code) / {2 ** b} + 0.25 / {2 ** b})"
-                     f" - 2 * floor(v(code) / {2 ** (b + 1)} + 0.25 / {2 ** (b + 1)}))")
+    lines += dcpath.sources(states, at)
     lines += [
         "XHS ih c0 c1 c2 c3 c4 hi lo lo vshs vdda 0 vsreg",
         "RHS vshs 0 200",
@@ -45,14 +58,29 @@ def dc_deck():
         "RCAL vscal 0 800",
         ".control",
         "set num_threads=1",
-        "dc VCODE 0 31 1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata vsreg_char_dc.dat v(vshs) v(vscal)",
+        dcpath.sweep(at),
+        f"wrdata {DC_FILE} " + " ".join(DC_VECTORS),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", at
+
+
+def dc_tables(index, columns, at, vdd):
+    """Vs (mV) under the HS and CAL loads by code, from the sweep's vectors (DC_VECTORS); the code bus is read
+    back and must follow the path."""
+    got = dict(zip(DC_VECTORS, dcpath.pick(index, columns, at, DC_FILE)))
+    codes = sum(np.round(got[f"v(c{b})"] / vdd).astype(int) << b for b in range(5))
+    _, path_codes = dc_path()
+    if list(codes) != path_codes:
+        raise sr.SimError(f"{DC_FILE}: the code bus does not follow the sweep")
+    order = np.argsort(codes)
+    vs_hs = [float(x) * 1e3 for x in got["v(vshs)"][order]]
+    vs_cal = [float(x) * 1e3 for x in got["v(vscal)"][order]]
+    top = vdd * 1e3
+    if not all(0 < x < top for x in vs_hs + vs_cal):
+        raise sr.SimError(f"{DC_FILE}: a Vs outside 0..vdd, an operating point that did not solve")
+    return vs_hs, vs_cal
 
 
 def step_deck():
@@ -87,15 +115,15 @@ def step_deck():
 
 
 def characterise(d):
-    sr.run(dc_deck(), "vsreg_char_dc", d)
-    names, cols = vsstep.read_table(os.path.join(d, "vsreg_char_dc.dat"))
-    if "v(vshs)" not in names or "v(vscal)" not in names or len(cols[0]) != CODES:
-        raise sr.SimError("vsreg_char_dc.dat: expected v(vshs) and v(vscal) at 32 codes")
-    vs_hs = [float(v) * 1e3 for v in cols[names.index("v(vshs)")]]
-    vs_cal = [float(v) * 1e3 for v in cols[names.index("v(vscal)")]]
-    top = sr.vdd() * 1e3
-    if not all(0 < v < top for v in vs_hs + vs_cal):
-        raise sr.SimError("vsreg_char_dc.dat: a Vs outside 0..vdd, an operating point that did not solve")
+    path = os.path.join(d, DC_FILE)
+    if os.path.exists(path):
+        os.remove(path)
+    deck, at = dc_deck()
+    sr.run(deck, "vsreg_char_dc", d)
+    if not os.path.exists(path):
+        raise sr.SimError(f"vsreg_char_dc wrote no {DC_FILE}")
+    index, columns = sr.wrdata(path, len(DC_VECTORS))
+    vs_hs, vs_cal = dc_tables(index, columns, at, sr.vdd())
 
     sr.run(step_deck(), "vsreg_char_step", d)
     names, cols = vsstep.read_table(os.path.join(d, "vsreg_char_step.dat"))

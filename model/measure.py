@@ -6,6 +6,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import dcpath  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 UI_PS = 400.0
@@ -19,6 +20,9 @@ CHAN_SETTLED = 2e-3          # the step is cut where it stays this close to its 
 EDGE_PS = 50.0 / 0.6         # 50 ps 20-80 % as a linear ramp
 DELAY_VS_CODE = 27
 RREF_OHM = 400.0
+DRIVER_FILE = "drv_table.dat"
+DRIVER_VECTORS = (["v(vs)", "v(pad)", "i(vmeas)"] + [f"v(en_pu{k})" for k in range(6)]
+                  + [f"v(en_pd{k})" for k in range(5)])
 
 # The far-end names are left out of a calibration-only file, which the model reads with +far_end=0.
 SCALARS = ("vs_settle_ns", "rep_tau_ns", "rep_az_mv", "rep_rref_ohm", "cmp_offset_mv", "cmp_trim_step_mv",
@@ -167,62 +171,77 @@ wrdata chanstep.dat od
 
 # DRIVER
 
-def driver_table_deck(v):
-    """predrv + slvs_drv with the pad forced to 3/4 Vs (pull-up, d = 1) or 1/4 Vs (pull-down, d = 0).
+def driver_path(v):
+    """Bench states of the driver tables, with (kind, Vs index, code) for each: the pull-up (d = 1, pad at 3/4 Vs)
+    with the pull-down off, then the pull-down (d = 0, pad at 1/4 Vs) with the pull-up off. Codes go in Gray order
+    and Vs forward and back in turn, so each step switches one unit group or moves Vs alone."""
+    states, where = [], []
+    for kind, bits, share in (("pu", 6, 0.75), ("pd", 5, 0.25)):
+        for i, code in enumerate(dcpath.gray_codes(bits)):
+            for j in range(len(DRIVER_VS_CODES)) if i % 2 == 0 else reversed(range(len(DRIVER_VS_CODES))):
+                s = {"d": v if kind == "pu" else 0.0, "kpad": share, "vsc": DRIVER_VS_CODES[j]}
+                s.update({f"en_pu{k}": v * ((code >> k) & 1) * (kind == "pu") for k in range(6)})
+                s.update({f"en_pd{k}": v * ((code >> k) & 1) * (kind == "pd") for k in range(5)})
+                states.append(s)
+                where.append((kind, j, code))
+    return states, where
 
-    Each code is set once and Vs swept over it, so the DC solution continues smoothly from point to point; a
-    sweep over codes at fixed Vs flips many gates a step and costs about ten times more.
-    """
+
+def driver_table_deck(v):
+    """predrv + slvs_drv with the pad forced to 3/4 Vs (pull-up) or 1/4 Vs (pull-down), one DC sweep along
+    driver_path."""
+    states, where = driver_path(v)
+    at = dcpath.positions(states, {}, 1)
     pins_pu = " ".join(f"en_pu{k}" for k in range(6))
     pins_pd = " ".join(f"en_pd{k}" for k in range(5))
     L = ["* model: driver resistance against code and Vs", sr.includes([]),
-         f"vsup vdd 0 {v}", f"vhs hs 0 {v}", f"vd d 0 {v}", "vvsc vsc 0 0", "vkpad kpad 0 0.75",
+         f"vsup vdd 0 {v}", f"vhs hs 0 {v}",
          f"bvs vs 0 v = {VS0_MV / 1000} + {VS_LSB_MV / 1000} * v(vsc)",
-         "bpad padf 0 v = v(kpad) * v(vs)", "vmeas pad padf 0"]
-    L += [f"vpu{k} en_pu{k} 0 0" for k in range(6)] + [f"vpd{k} en_pd{k} 0 0" for k in range(5)]
+         "bpad padf 0 v = v(kpad) * v(vs)", "vmeas pad padf 0",
+         # Off unit stacks leave nodes held only by leakage, and Newton falls back on gmin stepping there. A
+         # 100 MOhm shunt at every node avoids it and draws about 10 nA a node against the pad's milliamps.
+         ".options rshunt=1e8"]
+    L += dcpath.sources(states, at)
     L += [f"xpre d {pins_pu} {pins_pd} hs " + " ".join(f"gpu{k}" for k in range(7)) + " " +
           " ".join(f"gpd{k}" for k in range(6)) + " vdd 0 predrv",
           "xdrv " + " ".join(f"gpu{k}" for k in range(7)) + " " + " ".join(f"gpd{k}" for k in range(6)) +
-          " vs pad 0 slvs_drv", ".control", "set appendwrite"]
-    for kind, top in (("pu", 63), ("pd", 31)):
-        up = kind == "pu"
-        L += [f"alter vd = {v if up else 0.0}", f"alter vkpad = {0.75 if up else 0.25}"]
-        for code in range(top + 1):
-            L += [f"alter v{kind}{k} = {v * ((code >> k) & 1)}" for k in range(6 if up else 5)]
-            L += [f"dc vvsc {DRIVER_VS_CODES[0]} {DRIVER_VS_CODES[-1]} {DRIVER_VS_CODES[1] - DRIVER_VS_CODES[0]}",
-                  f"wrdata drv_{kind}.dat v(vs) v(pad) i(vmeas)"]
-        L += [f"alter v{kind}{k} = 0" for k in range(6 if up else 5)]
-    L += [".endc", ".end", ""]
-    return "\n".join(L)
+          " vs pad 0 slvs_drv", ".control", dcpath.sweep(at),
+          f"wrdata {DRIVER_FILE} " + " ".join(DRIVER_VECTORS), ".endc", ".end", ""]
+    return "\n".join(L), (at, where)
 
 
-def resistance_table(path, kind, ncodes, vs_mv):
-    """[Vs, code] resistance from the appended sweeps: pull-up (Vs - Vpad) / I, pull-down Vpad / -I."""
-    try:
-        a = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as e:
-        raise sr.SimError(f"cannot read {path}: {e}") from None
-    nvs = len(vs_mv)
-    if a.shape != (ncodes * nvs, 6) or not np.all(np.isfinite(a)):
-        raise sr.SimError(f"{path}: expected {ncodes * nvs} rows of 6 columns, got {a.shape}")
-    vs, pad, i = a[:, 1], a[:, 3], a[:, 5]
-    if np.max(np.abs(vs - np.tile(np.asarray(vs_mv) / 1000, ncodes))) > 1e-6:
-        raise sr.SimError(f"{path}: Vs values out of sweep order")
-    r = (vs - pad) / i if kind == "pu" else pad / -i
-    if not np.all(r > 0):
-        raise sr.SimError(f"{path}: the {kind} path carries current the wrong way")
-    return r.reshape(ncodes, nvs).T
+def resistance_tables(index, columns, at, where, vdd, vs_mv):
+    """[Vs, code] resistance of the pull-up, (Vs - Vpad) / I, and of the pull-down, Vpad / -I, from the sweep's
+    vectors (DRIVER_VECTORS). The pins' codes and Vs are read back and must be those of the path."""
+    got = dict(zip(DRIVER_VECTORS, dcpath.pick(index, columns, at, "driver tables")))
+    out = {"pu": np.full((len(vs_mv), 64), np.nan), "pd": np.full((len(vs_mv), 32), np.nan)}
+    for row, (kind, j, code) in enumerate(where):
+        pins = [got[f"v(en_{kind}{k})"][row] for k in range(6 if kind == "pu" else 5)]
+        if sum(int(round(p / vdd)) << k for k, p in enumerate(pins)) != code:
+            raise sr.SimError(f"driver tables: point {row} does not hold {kind} code {code}")
+        vs, pad, i = got["v(vs)"][row], got["v(pad)"][row], got["i(vmeas)"][row]
+        if abs(vs - vs_mv[j] / 1000) > 1e-6:
+            raise sr.SimError(f"driver tables: point {row} is not at Vs {vs_mv[j]:.1f} mV")
+        r = (vs - pad) / i if kind == "pu" else pad / -i
+        if not r > 0:
+            raise sr.SimError(f"driver tables: the {kind} path carries current the wrong way at code {code}")
+        out[kind][j, code] = r
+    if np.any(np.isnan(out["pu"])) or np.any(np.isnan(out["pd"])):
+        raise sr.SimError("driver tables: a code or Vs is missing from the sweep")
+    return out["pu"], out["pd"]
 
 
 def driver_tables(d):
     """Pull-up and pull-down resistance of predrv + slvs_drv at every code and each Vs of DRIVER_VS_CODES."""
-    for f in ("drv_pu.dat", "drv_pd.dat"):
-        if os.path.exists(os.path.join(d, f)):
-            os.remove(os.path.join(d, f))
-    sr.run(driver_table_deck(sr.vdd()), "model_drvtable", d)
-    vs = [vs_of_code(c) for c in DRIVER_VS_CODES]
-    return (resistance_table(os.path.join(d, "drv_pu.dat"), "pu", 64, vs),
-            resistance_table(os.path.join(d, "drv_pd.dat"), "pd", 32, vs))
+    path = os.path.join(d, DRIVER_FILE)
+    if os.path.exists(path):
+        os.remove(path)
+    deck, (at, where) = driver_table_deck(sr.vdd())
+    sr.run(deck, "model_drvtable", d)
+    if not os.path.exists(path):
+        raise sr.SimError(f"model_drvtable wrote no {DRIVER_FILE}")
+    index, columns = sr.wrdata(path, len(DRIVER_VECTORS))
+    return resistance_tables(index, columns, at, where, sr.vdd(), [vs_of_code(c) for c in DRIVER_VS_CODES])
 
 
 def nearest_code(ohms, target=50.0):

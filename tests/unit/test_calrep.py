@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
 import calrep  # noqa: E402
+import pathsim  # noqa: E402
 from spicerun import SimError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "..", "cases")
@@ -141,53 +143,104 @@ def test_tau_rejects_garbled_records():
         calrep.fit_tau(t, v[:-1], 5e-9)
 
 
-# ---- sweep files ----
+# ---- DC path ----
 
-def test_gray_index_round_trip():
-    assert [calrep.gray(calrep._index_of(c)) for c in range(64)] == list(range(64))
-    assert all(bin(calrep.gray(i) ^ calrep.gray(i + 1)).count("1") == 1 for i in range(63))
+VDD = 1.2
 
 
-def write_sweep(path, vs_mv, codes):
-    """A wrdata file as the DC deck writes it: Vs index inner, Gray index outer, 6 vectors (value = code)."""
-    rows = []
-    for i in range(codes):
-        c = calrep.gray(i)
-        for j, vs in enumerate(vs_mv):
-            vals = [0.1 + 1e-3 * c, 0.1, 0.3, 0.1, vs * 1e-3, -1e-4 * (j + 1)]
-            rows.append(sum(([j, x] for x in vals), []))
-    np.savetxt(path, np.array(rows))
+@pytest.fixture
+def bench_env(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
 
 
-def test_read_dc_puts_codes_back_in_order(tmp_path):
-    p = tmp_path / "sweep.dat"
-    write_sweep(p, [50.0, 450.0], 32)
-    inp, inn, calp, caln, ivs = calrep._read_dc(str(p), [50.0, 450.0], 32)
-    assert inp.shape == (2, 32)
-    assert np.allclose(inp[1] - inn[1], 1e-3 * np.arange(32))
-    assert np.allclose(ivs[:, 0], [1e-4, 2e-4])
+def replica(vs, sel, half, pu, pd):
+    """A synthetic replica: inp - inn (V) falls 2 mV a code through zero at code 20 + 40 Vs (pull-up) or
+    5 + 10 Vs (pull-down); the half unit adds half a code."""
+    balance = np.where(sel, 20 + 40 * vs, 5 + 10 * vs)
+    code = np.where(sel, pu, pd)
+    return 2e-3 * (balance - code - 0.5 * half)
 
 
-def test_read_dc_rejects_garbled_files(tmp_path):
+def fake_ngspice(shift_vs=0.0):
+    """Stands in for sr.run: evaluates the deck's path and writes the sweep file from the synthetic replica."""
+    def run(deck, name, d=None):
+        c = pathsim.controls(deck)
+        on = {k: c[k] > VDD / 2 for k in ("sel", "half", "swap", "az")}
+        pu = pathsim.code(c, "pu", calrep.PU_BITS, VDD)
+        pd = pathsim.code(c, "pd", calrep.PD_BITS, VDD)
+        diff = replica(c["vs"], on["sel"], on["half"], pu, pd)
+        diff = np.where(on["swap"], -diff + 1e-6, diff)
+        diff = np.where(on["az"], 2e-6, diff)
+        inn = np.full_like(diff, 0.1)
+        calp, caln = np.full_like(diff, 0.3), np.full_like(diff, 0.1)
+        vectors = {"v(inp)": inn + diff, "v(inn)": inn, "v(calp)": calp, "v(caln)": caln,
+                   "v(vs)": c["vs"] + shift_vs, "i(bvs)": -c["vs"] / 1000.0}
+        vectors.update({f"v({p})": c[p] for p in [f"pu{k}" for k in range(6)] + [f"pd{k}" for k in range(5)]})
+        pathsim.wrdata(os.path.join(d, calrep.DC_FILE), c["x"], [vectors[v] for v in calrep.DC_VECTORS])
+        return ""
+    return run
+
+
+def test_dc_path_visits_every_code_at_every_vs_and_half(bench_env):
+    states, where = calrep._dc_path([50.0, 250.0, 450.0], 9, ("pd", "pu"), True)
+    tables = [w for w in where if w[0] in ("pu", "pd")]
+    assert set(tables) == {(k, h, j, c) for k, top in (("pu", 64), ("pd", 32)) for c in range(top) for h in (0, 1)
+                           for j in range(3)}
+    assert len(tables) == 3 * 2 * (64 + 32)
+    for s, w in zip(states, where):
+        if w[0] == "pu":
+            assert s["sel"] == VDD and s["pd0"] == VDD and s["pd3"] == VDD and s["pd1"] == 0    # pd held at 9
+        if w[0] == "pd":
+            assert s["sel"] == 0 and s["pu5"] == VDD and s["pu0"] == 0                           # pu held at 32
+    checks = [w for w in where if w[0] not in ("pu", "pd")]
+    assert sorted(checks) == sorted((k, s, j, 0) for k in ("straight", "swapped", "az") for s in (0, 1)
+                                    for j in (0, 2))
+
+
+def test_replica_tables_of_a_synthetic_replica(bench_env, monkeypatch):
+    monkeypatch.setattr(calrep.sr, "run", fake_ngspice())
+    vs_mv = [100.0, 400.0]
+    tab = calrep.replica_tables(str(bench_env), vs_mv)
+    vs12 = calrep.drvcodes.vs_of_code(calrep.PD_TRIM_CODE)
+    assert tab["pd_for_pu"] == int(np.floor(5 + 10 * vs12 + 0.5))
+    for i, vs in enumerate(vs_mv):
+        for h in (0, 1):
+            want = replica(vs / 1e3, True, h, np.arange(64), 0) * 1e3
+            assert tab["pu"][i, :, h] == pytest.approx(want, abs=1e-9)
+            want = replica(vs / 1e3, False, h, 0, np.arange(32)) * 1e3
+            assert tab["pd"][i, :, h] == pytest.approx(want, abs=1e-9)
+    assert calrep.crossing(tab["pu"][1, :, 0]) == pytest.approx(36.0)
+    assert tab["pu_r_ohm"] == pytest.approx(np.full((2, 64), (np.array([[0.1], [0.4]]) - 0.3) / 5e-4 / 4))
+    assert tab["pd_load_ohm"] == pytest.approx(np.full((2, 32), 1000.0))
+    assert tab["az_mv"] == pytest.approx(2e-3)
+    assert tab["swap_mv"] == pytest.approx(1e-3)
+
+
+def test_replica_tables_with_vs_off_the_path_fail(bench_env, monkeypatch):
+    monkeypatch.setattr(calrep.sr, "run", fake_ngspice(shift_vs=1e-3))
     with pytest.raises(SimError):
-        calrep._read_dc(os.path.join(CASES, "calrep_dc_short.dat"), [50.0, 450.0], 32)
-    p = tmp_path / "sweep.dat"
-    write_sweep(p, [50.0, 450.0], 32)
+        calrep.replica_tables(str(bench_env), [100.0, 400.0])
+
+
+def test_read_path_rejects_garbled_or_missing_files(bench_env):
+    deck, (at, where) = calrep._dc_deck([50.0, 450.0], 9)
     with pytest.raises(SimError):
-        calrep._read_dc(str(p), [50.0, 400.0], 32)           # Vs does not follow the sweep
+        calrep._read_path(os.path.join(CASES, "calrep_dc_short.dat"), at, where, [50.0, 450.0], VDD)
     with pytest.raises(SimError):
-        calrep._read_dc(str(p), [50.0, 450.0], 64)
-    with pytest.raises(SimError):
-        calrep._read_dc(str(tmp_path / "missing.dat"), [50.0], 32)
+        calrep._read_path(str(bench_env / "missing.dat"), at, where, [50.0, 450.0], VDD)
 
 
 def test_checks_need_every_operating_point():
-    text = "\n".join(f"{k}_{s}_{i} = {v}" for s in (0, 1) for i in (0, 2)
-                     for k, v in (("straight", 0.02), ("swapped", -0.0199), ("az", 1e-6)))
-    out = calrep._checks(text, 3)
+    values = {(k, s, i): v for s in (0, 1) for i in (0, 2)
+              for k, v in (("straight", 0.02), ("swapped", -0.0199), ("az", 1e-6))}
+    out = calrep._checks(values, 3)
     assert out["swap_mv"] == pytest.approx(0.1)
     assert out["az_mv"] == pytest.approx(1e-3)
     with pytest.raises(SimError):
-        calrep._checks(text.replace("az_1_2", "az_1_9"), 3)
+        calrep._checks({k: v for k, v in values.items() if k != ("az", 1, 2)}, 3)
     with pytest.raises(SimError):
-        calrep._checks(text.replace("straight_0_0 = 0.02", "straight_0_0 = -0.02"), 3)
+        calrep._checks({**values, ("straight", 0, 0): -0.02}, 3)

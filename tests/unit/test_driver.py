@@ -8,7 +8,9 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..", "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.dirname(__file__))
 import driver  # noqa: E402
+import pathsim  # noqa: E402
 import measure  # noqa: E402
 from spicerun import SimError  # noqa: E402
 
@@ -52,56 +54,75 @@ def test_loop_deck_sets_every_case(monkeypatch):
     assert "alter vpd1 = 1.2" in first and "alter vpd0 = 0.0" in first
 
 
-# DRIVER TABLES FROM THE SWEEP FILE
+# DRIVER TABLES FROM THE PATH SWEEP
 
-def sweep_file(path, kind, rs):
-    """rs[vs, code] written as the appended DC sweeps write it: one sweep of every Vs a code."""
-    vs = np.array([measure.vs_of_code(c) for c in measure.DRIVER_VS_CODES]) / 1000
-    rows = []
-    for code in range(rs.shape[1]):
-        for j, v in enumerate(vs):
-            r = rs[j, code]
-            if kind == "pu":
-                pad = 0.75 * v
-                i = (v - pad) / r
-            else:
-                pad = 0.25 * v
-                i = -pad / r
-            rows.append((j, v, j, pad, j, i))
-    np.savetxt(path, np.array(rows))
+@pytest.fixture
+def bench_env(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
 
 
-@pytest.mark.parametrize("kind,n", [("pu", 64), ("pd", 32)])
-def test_resistance_table_reads_back(tmp_path, kind, n):
-    rs = 40.0 + np.add.outer(np.arange(9) * 0.5, np.linspace(30.0, 0.0, n))
-    path = tmp_path / "t.dat"
-    sweep_file(path, kind, rs)
-    vs = [measure.vs_of_code(c) for c in measure.DRIVER_VS_CODES]
-    got = measure.resistance_table(path, kind, n, vs)
-    assert got.shape == (9, n)
-    assert np.allclose(got, rs, rtol=1e-9)
+def r_table(kind, vsc, code):
+    """Synthetic driver: resistance falls with the code, the pull-up rises with Vs, the pull-down barely."""
+    return 20 + 30 * ((10 + vsc) if kind == "pu" else (8 + 0.05 * vsc)) / (code + 1)
 
 
-def test_resistance_table_rejects_short_or_disordered_files(tmp_path):
-    rs = np.full((9, 32), 50.0)
-    path = tmp_path / "t.dat"
-    sweep_file(path, "pd", rs)
-    vs = [measure.vs_of_code(c) for c in measure.DRIVER_VS_CODES]
+def fake_ngspice(swap_current=False):
+    """Stands in for sr.run: evaluates the deck's path and writes the sweep file from the synthetic driver."""
+    def run(deck, name, d=None):
+        c = pathsim.controls(deck)
+        vs = measure.VS0_MV / 1000 + measure.VS_LSB_MV / 1000 * c["vsc"]
+        pad = c["kpad"] * vs
+        up = c["d"] > 0.6
+        code = np.where(up, pathsim.code(c, "en_pu", 6, 1.2), pathsim.code(c, "en_pd", 5, 1.2))
+        r = np.where(up, r_table("pu", c["vsc"], code), r_table("pd", c["vsc"], code))
+        i = np.where(up, (vs - pad) / r, -pad / r)
+        if swap_current:
+            i = -i
+        vectors = {"v(vs)": vs, "v(pad)": pad, "i(vmeas)": i}
+        vectors.update({f"v({p})": c[p] for p in [f"en_pu{k}" for k in range(6)] + [f"en_pd{k}" for k in range(5)]})
+        pathsim.wrdata(os.path.join(d, measure.DRIVER_FILE), c["x"], [vectors[v] for v in measure.DRIVER_VECTORS])
+        return ""
+    return run
+
+
+def test_driver_path_holds_one_side_off():
+    states, where = measure.driver_path(1.2)
+    assert len(states) == 9 * (64 + 32)
+    for s, (kind, j, code) in zip(states, where):
+        off = "en_pd" if kind == "pu" else "en_pu"
+        assert all(s[f"{off}{k}"] == 0 for k in range(5))
+        assert s["vsc"] == measure.DRIVER_VS_CODES[j]
+        assert s["kpad"] == (0.75 if kind == "pu" else 0.25)
+
+
+def test_driver_tables_read_back(bench_env, monkeypatch):
+    monkeypatch.setattr(measure.sr, "run", fake_ngspice())
+    rpu, rpd = measure.driver_tables(str(bench_env))
+    assert rpu.shape == (9, 64) and rpd.shape == (9, 32)
+    vsc = np.array(measure.DRIVER_VS_CODES)[:, None]
+    assert rpu == pytest.approx(r_table("pu", vsc, np.arange(64)[None, :]), rel=1e-9)
+    assert rpd == pytest.approx(r_table("pd", vsc, np.arange(32)[None, :]), rel=1e-9)
+
+
+def test_driver_tables_reject_reversed_current(bench_env, monkeypatch):
+    monkeypatch.setattr(measure.sr, "run", fake_ngspice(swap_current=True))
     with pytest.raises(SimError):
-        measure.resistance_table(path, "pd", 64, vs)
-    a = np.loadtxt(path)
-    a[[0, 1]] = a[[1, 0]]
-    np.savetxt(path, a)
-    with pytest.raises(SimError):
-        measure.resistance_table(path, "pd", 32, vs)
-    with pytest.raises(SimError):
-        measure.resistance_table(tmp_path / "none.dat", "pd", 32, vs)
+        measure.driver_tables(str(bench_env))
 
 
-def test_resistance_table_rejects_reversed_current(tmp_path):
-    rs = np.full((9, 64), 50.0)
-    path = tmp_path / "t.dat"
-    sweep_file(path, "pd", rs)   # a pull-down file read as pull-up: current flows into the pad
-    vs = [measure.vs_of_code(c) for c in measure.DRIVER_VS_CODES]
+def test_driver_tables_reject_a_short_or_missing_sweep(bench_env, monkeypatch):
+    deck, (at, where) = measure.driver_table_deck(1.2)
+    x = np.arange(at[-1] + 1.0)
+    cols = [np.ones_like(x)] * len(measure.DRIVER_VECTORS)
     with pytest.raises(SimError):
-        measure.resistance_table(path, "pu", 32, vs)
+        measure.resistance_tables(x[:-1], [c[:-1] for c in cols], at, where, 1.2, [50.0] * 9)
+    with pytest.raises(SimError):
+        measure.resistance_tables(x, cols, at, where, 1.2, [50.0] * 9)         # codes do not follow the path
+    monkeypatch.setattr(measure.sr, "run", lambda *a, **k: "")
+    with pytest.raises(SimError):
+        measure.driver_tables(str(bench_env))
+

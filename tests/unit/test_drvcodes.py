@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
 import drvcodes  # noqa: E402
+import pathsim  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 VDD = 1.2
@@ -25,15 +27,12 @@ def r_pd(vsc, code):
     return 20 + 30 * (8.6 + 0.1 * vsc) / (code + 1)
 
 
-def columns(kind, lo, hi, model=None, vs_inner=False):
-    """wrdata columns (code, vs, pad, pad current) of one sweep: codes inside and Vs outside, or the other way
-    round as the deck's nested sweep writes them (vs_inner)."""
+def columns(kind, lo, hi, model=None):
+    """Columns (code, vs, pad, pad current) of one run, codes inside and Vs outside."""
     top = drvcodes.PU_TOP if kind == "pu" else drvcodes.PD_TOP
     model = model or (r_pu if kind == "pu" else r_pd)
     rows = []
     pairs = [(lo + n, c) for n in range(int(round(hi - lo)) + 1) for c in range(top + 1)]
-    if vs_inner:
-        pairs = sorted(pairs, key=lambda p: (p[1], p[0]))
     for vsc, c in pairs:
         vs = drvcodes.vs_of_code(vsc)
         pad = drvcodes.PAD_SHARE[kind] * vs
@@ -51,28 +50,20 @@ def bench_env(monkeypatch, tmp_path):
     return tmp_path
 
 
-def fake_ngspice(write=True):
-    """Stands in for sr.run: writes each wrdata file of the deck from the synthetic driver."""
+def fake_ngspice(write=True, model=None):
+    """Stands in for sr.run: evaluates the deck's path and writes the sweep file from the synthetic driver."""
     def run(deck, name, d=None):
-        kind = lo = hi = None
-        vs_inner = False
-        for line in deck.splitlines():
-            m = re.match(r"alter vd = (\S+)", line)
-            if m:
-                kind = "pu" if float(m.group(1)) > VDD / 2 else "pd"
-            m = re.match(r"alter vvsc = (\S+)", line)
-            if m:
-                lo = hi = float(m.group(1))
-                vs_inner = False
-            m = re.match(r"dc vvsc (\S+) (\S+) 1 vcode 0 \d+ 1", line)
-            if m:
-                lo, hi = float(m.group(1)), float(m.group(2))
-                vs_inner = True
-            m = re.match(r"wrdata (\S+)", line)
-            if m and write:
-                cols = columns(kind, lo, hi, vs_inner=vs_inner)
-                data = np.column_stack([x for c in cols for x in (cols[0], c)])
-                np.savetxt(os.path.join(d, m.group(1)), data)
+        c = pathsim.controls(deck)
+        vsc = c["vsc"]
+        vs = drvcodes.VS0 + drvcodes.VS_LSB * vsc
+        pad = c["kpad"] * vs
+        code = pathsim.code(c, "en_pu", drvcodes.PU_BITS, VDD)
+        up = c["d"] > VDD / 2
+        r = np.where(up, r_pu(vsc, code), r_pd(vsc, code)) if model is None else model(up, vsc, code)
+        ipad = np.where(up, (vs - pad) / r, -pad / r)
+        if write:
+            pathsim.wrdata(os.path.join(d, drvcodes.SWEEP_FILE), c["x"],
+                           [vs, pad, ipad] + [c[f"en_pu{k}"] for k in range(drvcodes.PU_BITS)])
         return ""
     return run
 
@@ -158,27 +149,26 @@ def test_half_step_is_half_the_bracketing_step():
 
 # DECK
 
+def test_path_steps_one_bit_or_one_vs_code_at_a_time(bench_env):
+    states, where = drvcodes._path([("pu", 0, 3, 5), ("pd", 1, 12, 12)])
+    assert len(states) == 3 * 64 + 32
+    assert sorted((vsc, c) for n, vsc, c in where if n == 0) == [(v, c) for v in (3, 4, 5) for c in range(64)]
+    for a, b in zip(states[:3 * 64], states[1:3 * 64]):
+        bits = [k for k in range(drvcodes.PU_BITS) if a[f"en_pu{k}"] != b[f"en_pu{k}"]]
+        assert (len(bits), abs(a["vsc"] - b["vsc"])) in ((1, 0), (0, 1))
+    assert {s["d"] for s in states[:3 * 64]} == {VDD} and {s["kpad"] for s in states[:3 * 64]} == {0.75}
+    assert {s["d"] for s in states[3 * 64:]} == {0.0} and {s["kpad"] for s in states[3 * 64:]} == {0.25}
+    assert {s["en_pu5"] for s in states[3 * 64:]} == {0.0}
+
+
 def test_deck_code_bits_reach_the_right_pins(bench_env):
-    deck, _ = drvcodes._deck([("pu", 0, 3, 3)])
-    exprs = dict(re.findall(r"^be_pu(\d) en_pu\d 0 v = (.*)$", deck, re.M))
-    assert sorted(exprs) == [str(k) for k in range(drvcodes.PU_BITS)]
-    for code in range(drvcodes.PU_TOP + 1):
-        for k, e in exprs.items():
-            v = eval(e.replace("v(code)", str(float(code))), {"floor": math.floor})
-            assert v == pytest.approx(VDD * ((code >> int(k)) & 1))
+    deck, (at, where) = drvcodes._deck([("pu", 0, 3, 3), ("pd", 0, 7, 7)])
+    c = pathsim.controls(deck)
+    code = pathsim.code(c, "en_pu", drvcodes.PU_BITS, VDD)[at]
+    assert code.tolist() == [w[2] for w in where]
+    assert c["vsc"][at].tolist() == [3.0] * 64 + [7.0] * 32
     for k in range(drvcodes.PD_BITS):
         assert f"be_pd{k} en_pd{k} 0 v = v(en_pu{k})" in deck
-
-
-def test_deck_sets_data_and_pad_for_each_side(bench_env):
-    deck, files = drvcodes._deck([("pu", 0, 2, 2), ("pd", 1, 0, 31)])
-    lines = deck.splitlines()
-    pu = lines.index("alter vvsc = 2")
-    assert lines[pu - 2:pu] == [f"alter vd = {VDD}", "alter vkpad = 0.75"]
-    assert lines[pu + 1] == "dc vcode 0 63 1"
-    pd = lines.index("dc vvsc 0 31 1 vcode 0 31 1")
-    assert lines[pd - 2:pd] == ["alter vd = 0.0", "alter vkpad = 0.25"]
-    assert [f for *_, f in files] == ["pu0.dat", "pd1.dat"]
 
 
 def test_deck_pins_follow_the_cells(bench_env):
@@ -291,14 +281,11 @@ def test_incomplete_or_inconsistent_table_fails():
         drvcodes.table_figures(rows)
 
 
-def test_vs_inner_sweep_is_reordered_code_inner():
-    cols = columns("pu", 3, 5, vs_inner=True)
-    back = drvcodes.code_major_to_vs_major(cols, drvcodes.PU_TOP + 1, 3, "pu0.dat")
-    for a, b in zip(back, columns("pu", 3, 5)):
-        assert np.array_equal(a, b)
-    points = drvcodes.sweep_points("pu", 3, 5, drvcodes.PU_TOP, back, "pu0.dat")
-    assert points[(4, 10)][1] == pytest.approx(r_pu(4, 10))
+def test_sweep_with_a_pin_stuck_fails(bench_env, monkeypatch):
+    run = fake_ngspice()
+
+    def stuck(deck, name, d=None):
+        return run(deck.replace("ben_pu0 en_pu0 0", "ven_pu0 en_pu0 0 0\nbunused unused 0"), name, d)
+    monkeypatch.setattr(sr, "run", stuck)
     with pytest.raises(sr.SimError):
-        drvcodes.sweep_points("pu", 3, 5, drvcodes.PU_TOP, cols, "pu0.dat")   # not reordered: out of order
-    with pytest.raises(sr.SimError):
-        drvcodes.code_major_to_vs_major([c[:-1] for c in cols], drvcodes.PU_TOP + 1, 3, "pu0.dat")
+        drvcodes._sweep([("pu", 0, 4, 4)], "t")

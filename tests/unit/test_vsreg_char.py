@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
+import pathsim  # noqa: E402
 import spicerun  # noqa: E402
 import vsreg_char  # noqa: E402
 from spicerun import SimError  # noqa: E402
@@ -14,19 +16,25 @@ T = np.arange(0, vsreg_char.T_STOP + 1e-15, 0.05e-9)
 TAUS = {0: 10e-9, 27: 25e-9, 31: 15e-9}
 
 
-def write_runs(d, hs_mv, cal_mv, taus, drop=None):
+def write_runs(d, hs_mv, cal_mv, taus, drop=None, stuck_bit=None):
     """Stand-in for spicerun.run: writes the files each deck would write."""
     def run(deck, name, folder=None):
         if name == "vsreg_char_dc":
-            names = ["v-sweep", "v(vshs)", "v(vscal)"]
-            cols = [np.arange(32.0), np.asarray(hs_mv) / 1e3, np.asarray(cal_mv) / 1e3]
-        else:
-            names, cols = ["time"], [T]
-            for code, tau in taus.items():
-                vf = 0.05 + 0.0129 * code
-                names.append(f"v(vs{code})")
-                cols.append(np.where(T < vsreg_char.T_REQUEST, 0.0,
-                                     vf * (1 - np.exp(-(T - vsreg_char.T_REQUEST) / tau))))
+            c = pathsim.controls(deck)
+            if stuck_bit is not None:
+                c[f"c{stuck_bit}"] = np.zeros_like(c["x"])
+            code = pathsim.code(c, "c", 5, 1.2)
+            vectors = {"v(vshs)": np.asarray(hs_mv)[code] / 1e3, "v(vscal)": np.asarray(cal_mv)[code] / 1e3}
+            vectors.update({f"v(c{b})": c[f"c{b}"] for b in range(5)})
+            pathsim.wrdata(os.path.join(d, vsreg_char.DC_FILE), c["x"],
+                           [vectors[v] for v in vsreg_char.DC_VECTORS if v != drop])
+            return ""
+        names, cols = ["time"], [T]
+        for code, tau in taus.items():
+            vf = 0.05 + 0.0129 * code
+            names.append(f"v(vs{code})")
+            cols.append(np.where(T < vsreg_char.T_REQUEST, 0.0,
+                                 vf * (1 - np.exp(-(T - vsreg_char.T_REQUEST) / tau))))
         if drop in names:
             k = names.index(drop)
             del names[k], cols[k]
@@ -77,5 +85,20 @@ def test_a_code_that_did_not_solve_fails(bench, monkeypatch):
 def test_missing_vector_fails(bench, monkeypatch, drop):
     hs = [50 + 12.9 * k for k in range(32)]
     monkeypatch.setattr(spicerun, "run", write_runs(str(bench), hs, hs, TAUS, drop=drop))
+    with pytest.raises(SimError):
+        vsreg_char.characterise(str(bench))
+
+
+def test_the_path_holds_each_code_and_ramps_between(bench):
+    deck, at = vsreg_char.dc_deck()
+    c = pathsim.controls(deck)
+    assert pathsim.code(c, "c", 5, 1.2)[at].tolist() == list(range(32))
+    assert at[1] - at[0] == vsreg_char.RAMP_POINTS
+    assert 0 < c["c0"][at[0] + 1] < 1.2
+
+
+def test_a_stuck_code_bit_fails(bench, monkeypatch):
+    hs = [50 + 12.9 * k for k in range(32)]
+    monkeypatch.setattr(spicerun, "run", write_runs(str(bench), hs, hs, TAUS, stuck_bit=3))
     with pytest.raises(SimError):
         vsreg_char.characterise(str(bench))
