@@ -268,13 +268,7 @@ def replica_tables(d, vs_mv):
     vs12 = drvcodes.vs_of_code(PD_TRIM_CODE) * 1e3
     pd_code = _replica_pd_code(d, vs12)
     deck, (at, where) = _dc_deck(vs_mv, pd_code)
-    path = os.path.join(d, DC_FILE)
-    if os.path.exists(path):
-        os.remove(path)
-    sr.run(deck, "calrep_dc", d=d)
-    if not os.path.exists(path):
-        raise sr.SimError(f"calrep_dc wrote no {DC_FILE}")
-    tables, checks = _read_path(path, at, where, vs_mv, sr.vdd())
+    tables, checks = _read_path(_run_dc(deck, "calrep_dc", d), at, where, vs_mv, sr.vdd())
     n = len(vs_mv)
     out = {"pu": np.zeros((n, PU_TOP + 1, 2)), "pd": np.zeros((n, PD_TOP + 1, 2))}
     for (kind, h), (inp, inn, calp, caln, ivs) in sorted(tables.items()):
@@ -293,15 +287,20 @@ def replica_tables(d, vs_mv):
     return out
 
 
-def _replica_pd_code(d, vs12_mv):
-    deck, (at, where) = _dc_deck([vs12_mv], 0, kinds=("pd",), checks=False)
+def _run_dc(deck, name, d):
+    """Run a DC-table deck; the path of the table it wrote, never a stale one."""
     path = os.path.join(d, DC_FILE)
     if os.path.exists(path):
         os.remove(path)
-    sr.run(deck, "calrep_pdtrim", d=d)
+    sr.run(deck, name, d=d)
     if not os.path.exists(path):
-        raise sr.SimError(f"calrep_pdtrim wrote no {DC_FILE}")
-    tables, _ = _read_path(path, at, where, [vs12_mv], sr.vdd())
+        raise sr.SimError(f"{name} wrote no {DC_FILE}")
+    return path
+
+
+def _replica_pd_code(d, vs12_mv):
+    deck, (at, where) = _dc_deck([vs12_mv], 0, kinds=("pd",), checks=False)
+    tables, _ = _read_path(_run_dc(deck, "calrep_pdtrim", d), at, where, [vs12_mv], sr.vdd())
     tab = {h: (tables[("pd", h)][0][0] - tables[("pd", h)][1][0]) * 1e3 for h in (0, 1)}
     return sar_code(tab[0], tab[1])
 
