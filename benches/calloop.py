@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -24,11 +25,13 @@ EDGE = 50e-12 / 0.6                 # 50 ps 20-80 % edges as linear ramps
 T_RESET = 20e-9
 T_FIRST_EDGE = 5e-9
 VS_OHM, VS_CAP = 0.2, "50p"         # bench Vs source: 10 ns against the regulator's 59-109 ns settling
-SETTLE = 2                          # wclk, the lane's SETTLE register at reset
 MAX_STEP = "1n"
 SOURCES = ["tb/calloop_zcal.sv", "rtl/zcal.sv"]
+REGISTERS = "rtl/regs.sv"
 
-# wclk periods zcal spends at a Vs code with the lane's register defaults (doc/logic.md), with margin
+# wclk periods zcal spends at a Vs code with SETTLE 2 and the lane's other register defaults (doc/logic.md), with
+# margin
+COUNTED_SETTLE = 2
 WCLK_AT = {12: 175, 0: 175}
 WCLK_LOW, WCLK_HIGH, WCLK_TOP = 135, 65, 75
 WCLK_TAIL = 12
@@ -52,13 +55,26 @@ def vs_of_code(code):
     return drvcodes.vs_of_code(code)
 
 
-def duration(vs_codes, settle=SETTLE):
+def duration(vs_codes, settle=COUNTED_SETTLE):
     """Transient length for a run over these Vs codes, from zcal's own counts."""
     n = WCLK_TAIL
     for c in vs_codes:
         n += WCLK_AT.get(c, WCLK_TOP if c == 31 else WCLK_LOW if c < 8 else WCLK_HIGH)
-        n += max(0, settle - SETTLE) * SETTLES_AT.get(c, SETTLES)
+        n += max(0, settle - COUNTED_SETTLE) * SETTLES_AT.get(c, SETTLES)
     return T_RESET + T_FIRST_EDGE + n * WCLK
+
+
+def lane_settle(path=os.path.join(ROOT, REGISTERS)):
+    """The SETTLE register's value at reset, from the logic's register file, so the loop waits as the lane does."""
+    if not os.path.exists(path):
+        raise sr.SimError(f"{path}: no register file to read SETTLE's reset value from")
+    found = re.findall(r"^\s*settle\s*<=\s*4'd(\d+)\s*;", open(path).read(), re.M)
+    if len(found) != 1:
+        raise sr.SimError(f"{path}: expected one reset assignment settle <= 4'dN, found {len(found)}")
+    value = int(found[0])
+    if not 1 <= value <= 15:
+        raise sr.SimError(f"{path}: SETTLE resets to {value}, outside 1..15")
+    return value
 
 
 # TRACE
@@ -130,7 +146,7 @@ def distances(found, reference):
 
 # DECKS
 
-def compile_logic(d, vs_codes, settle=SETTLE):
+def compile_logic(d, vs_codes, settle):
     visit = sum(1 << c for c in vs_codes)
     out = os.path.join(d, "calloop.vvp")
     cmd = ["iverilog", "-g2012", f"-Pcalloop_zcal.VISIT={visit}", f"-Pcalloop_zcal.SETTLE={settle}",
@@ -183,7 +199,8 @@ def loop_deck(v, vvp, tstop):
     L.append(".nodeset " + " ".join(f"v({n})={v * x:g}" for n, x in nodes.items()))
     # Keep the trtol of 1 that ngspice sets for XSPICE devices. With the usual 7 the comparator's kickback came out
     # differently enough to move the auto-zero by 16 trim steps (doc/notes/calloop-kickback.md).
-    L += [".options klu"]
+    # No KLU: at ff it stopped with a time step too small in a decision near balance (581.7 ns, SETTLE 3), where
+    # the default sparse solver went through (doc/notes/calloop-kickback.md).
     L += [".control", f"tran {MAX_STEP} {tstop:.6e} 0 {MAX_STEP}", ".endc", ".end", ""]
     return "\n".join(L)
 
@@ -227,7 +244,7 @@ def driver_ohms(d, cases):
 
 # RUNS
 
-def calibrate(d, vs_codes, settle=SETTLE):
+def calibrate(d, vs_codes, settle):
     vvp = compile_logic(d, vs_codes, settle)
     trace = os.path.join(d, TRACE)
     if os.path.exists(trace):
@@ -282,8 +299,8 @@ def bench(vs_codes, settle):
     if "mismatch" in open(sr.env("SIGNOFF_HEADER")).read():
         print("# mismatch sample: each ngspice run draws its own mismatch, so the reference codes come from another "
               "draw of the replica than the loop's, and their distance is not a calibration error")
-    print(f"# calibration ended at {got['end_ns']:.0f} ns after {got['decisions']} comparator decisions, "
-          f"order {got['order']}")
+    print(f"# SETTLE {settle} wclk, calibration ended at {got['end_ns']:.0f} ns after {got['decisions']} comparator "
+          f"decisions, order {got['order']}")
     print("# path       vs_code  found  reference  lsb  driver_ohm")
     for kind, c in sorted(found, key=lambda k: (k[0] != "pd", k[1])):
         code = found[(kind, c)]
@@ -314,11 +331,12 @@ def bench(vs_codes, settle):
 def main():
     ap = argparse.ArgumentParser(description="calibration closed on the transistor replica and comparator")
     ap.add_argument("--full", action="store_true", help=f"Vs codes {FULL_VS_CODES} (default {CI_VS_CODES})")
-    ap.add_argument("--settle", type=int, default=SETTLE, help="SETTLE register, wclk (default: the lane's)")
+    ap.add_argument("--settle", type=int, help="SETTLE register, wclk (default: the lane's value at reset)")
     a = ap.parse_args()
-    if not 1 <= a.settle <= 15:
+    if a.settle is not None and not 1 <= a.settle <= 15:
         ap.error("SETTLE takes 1 to 15")
-    sr.main(lambda: bench(FULL_VS_CODES if a.full else CI_VS_CODES, a.settle))
+    sr.main(lambda: bench(FULL_VS_CODES if a.full else CI_VS_CODES,
+                          a.settle if a.settle is not None else lane_settle()))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,20 @@
 .subckt calcmp inp inn ck trim0 trim1 trim2 trim3 trim4 trim5 trim6 q vdda vss
 
 * CLOCK
-xc1n ck1 ck vss vss sg13_lv_nmos w=0.5u l=0.13u            $ small: the pin is driven by a logic cell
-xc1p ck1 ck vdda vdda sg13_lv_pmos w=1u l=0.13u
-xc2n ck2 ck1 vss vss sg13_lv_nmos w=1.5u l=0.13u           $ ck2 drives the four latch resets and ckb's stage
-xc2p ck2 ck1 vdda vdda sg13_lv_pmos w=3u l=0.13u
-xc3n ckb ck2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2        $ ckb drives 96 um of tail switch and 16 um of resets
-xc3p ckb ck2 vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
+* ckb is NAND(ck2, open), so the tail turns off and a and b reset as soon as the latch has decided, and the pair
+* stops drawing charge from the inputs for the rest of the high phase.
+xc1n ck1 ck vss vss sg13_lv_nmos w=1u l=0.13u              $ small: the pin is driven by a logic cell
+xc1p ck1 ck vdda vdda sg13_lv_pmos w=2u l=0.13u
+xc2n ck2 ck1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2        $ ck2 drives the four latch resets and ckb's NAND
+xc2p ck2 ck1 vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2
+xc3n ckb ck2 ckm vss sg13_lv_nmos w=8u l=0.13u ng=4        $ stacked, so twice an inverter's 4 um
+xc4n ckm open vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xc3p ckb ck2 vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4      $ ckb drives 96 um of tail switch and 16 um of resets
+xc4p ckb open vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
+xo3n open xb vss vss sg13_lv_nmos w=2u l=0.13u             $ open = NOR(xb, yb): high until one side has fallen
+xo4n open yb vss vss sg13_lv_nmos w=2u l=0.13u
+xo3p open xb om vdda sg13_lv_pmos w=2u l=0.13u
+xo4p om yb vdda vdda sg13_lv_pmos w=2u l=0.13u
 
 * BIAS
 xmb pb pb vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2          $ about 20 uA; the tail copies it 40:1

@@ -203,8 +203,7 @@ XRTN caln src_caln vss rppd w=2u l=20.37u
 
 * ---- INPUT SELECT ----
 * sel low: inp = caln, inn = calp / 3. sel high: inp = tap_pu, inn = calp. swap exchanges them. While az is high
-* inn leaves its source and is shorted to inp, so both sit at the comparison's common mode with no current in
-* the short.
+* inn leaves its source and is shorted to inp, so both sit at the comparison's common mode.
 * select decode, minimum size: these change only between comparisons
 XGSEL_N selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XGSEL_P selb sel vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -274,6 +273,19 @@ XGDIVU_N1 g_divu np_tapu gdivu_m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XGDIVU_N2 gdivu_m1 np_calp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XGDIVU_P1 g_divu np_tapu vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XGDIVU_P2 g_divu np_calp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+* az source switches, on with az and inp's own select only, so a swapped selection keeps the plain short
+XGAZDA_N1 ng_azd az gazda_m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XGAZDA_N2 gazda_m1 p_caln vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XGAZDA_P1 ng_azd az vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XGAZDA_P2 ng_azd p_caln vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XGAZDI_N g_azd ng_azd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XGAZDI_P g_azd ng_azd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XGAZUA_N1 ng_azu az gazua_m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XGAZUA_N2 gazua_m1 p_tapu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XGAZUA_P1 ng_azu az vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XGAZUA_P2 ng_azu p_tapu vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XGAZUI_N g_azu ng_azu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XGAZUI_P g_azu ng_azu vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * switches: 4 um, about 300 Ohm at tt in series with the 2.667 kOhm source
 XMP1 inp p_caln src_caln vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMP2 inp p_tapu tap_pu vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
@@ -284,6 +296,11 @@ XMN2 inn n_calp src_calp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMN3 inn n_caln src_caln vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMN4 inn n_tapu tap_pu vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMAZ inp g_az inn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+* While az is high inn also takes its own switch to inp's source node, the same 4 um as inp's select. Fed only
+* through the short, inn lagged inp by the 300 Ohm under the comparator's integration current, and the auto-zero
+* stored 1.3 mV of that lag as offset (doc/notes/calloop-kickback.md).
+XMAZD inn g_azd src_caln vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMAZU inn g_azu tap_pu vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 * both inputs held at vss while en is low
 XMZP inp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMZN inn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -196,3 +196,33 @@ def test_wrapper_finds_the_ideal_loop_codes(tmp_path):
     assert got["pd"] == 10
     assert set(got["trim"].values()) == {70}
     assert got["err"] == 0 and got["sense_err"] == 0
+
+
+# SETTLE AT RESET
+
+def write_registers(tmp_path, body):
+    path = tmp_path / "regs.sv"
+    path.write_text(body)
+    return str(path)
+
+
+def test_lane_settle_reads_the_reset_value(tmp_path):
+    body = ("      vs_step     <= 8'd24;\n      settle      <= 4'd3;\n      count_low   <= 5'd8;\n"
+            "          A_SETTLE:    settle    <= reg_wdata[3:0] == 0 ? 4'd1 : reg_wdata[3:0];\n")
+    assert calloop.lane_settle(write_registers(tmp_path, body)) == 3
+
+
+def test_lane_settle_of_the_project_registers():
+    assert 1 <= calloop.lane_settle() <= 15
+
+
+@pytest.mark.parametrize("body", ["", "settle <= 4'd2;\nsettle <= 4'd3;\n", "settle <= 4'd0;\n",
+                                  "settle <= SETTLE_RESET;\n"])
+def test_lane_settle_fails_without_one_valid_reset_value(tmp_path, body):
+    with pytest.raises(SimError):
+        calloop.lane_settle(write_registers(tmp_path, body))
+
+
+def test_lane_settle_fails_without_the_file(tmp_path):
+    with pytest.raises(SimError):
+        calloop.lane_settle(str(tmp_path / "missing.sv"))

@@ -102,3 +102,94 @@ same pair of changes gave pull-down 14 against 14 at tt (0, +0, -1 LSB in all) a
 ff run with SETTLE 3 stopped at 582 ns with a time step too small, during the pull-down SAR, which is not
 understood yet. SETTLE 3 would add about 470 wclk (3 us) to the calibration, from counts, not from the logic
 bench.
+
+## Third attempt: a separate auto-zero path for inn, the early reset, SETTLE 3
+
+We made the second attempt's fix permanent and measured each part on its own. All figures are schematic.
+
+- calrep: two 4 um switches connect inn to inp's own source node while az is high (XMAZD to src_caln with sel
+  low, XMAZU to tap_pu with sel high). Each is gated by az and inp's own select, so with swap high the auto-zero
+  keeps the plain short.
+- calcmp: the end-of-decision reset of the second attempt (ckb = NAND(ck2, open), open = NOR(xb, yb)).
+- benches/calloop.py: SETTLE comes from the lane's reset value in rtl/regs.sv unless `--settle` is given, and the
+  loop deck no longer uses KLU (below).
+
+### Measured both ways
+
+With SETTLE 3 at tt (`signoff sim build/scratch/calloop.toml calloop_s3 --corner tt`, a scratch configuration
+whose bench runs `python3 benches/calloop.py --settle 3`, found minus the replica's DC code):
+
+| calcmp | pull-down 12 | pull-up 12 | pull-up 27 | auto-zeroed trim at 12 / 27 | pull-up 12 (Ohm) |
+|---|---|---|---|---|---|
+| as before, no early reset | -1 | +3 | 0 | 62 / 62 | 47.25 |
+| early reset | 0 | 0 | -1 | 62 / 62 | 50.03 |
+
+The separate az path alone brings the auto-zeroed trim to 62 at both Vs codes, one step from the comparator's
+nominal offset, but without the early reset the pull-up at Vs code 12 lands 3 LSB high (47.3 Ohm). Without it
+a and b climb to vdda after each decision and kick the inputs again (first section). We did not trace which
+decisions moved, and kept both changes.
+
+### Time step too small at ff
+
+With both changes and SETTLE 3 the ff run stopped at 581.69 ns with a time step too small. We reran the same
+deck to 583 ns with the comparator's nodes saved. The stop falls inside a pull-down SAR decision near balance
+(inp - inn 0.6 to 0.9 mV during the window), 0.5 ns after cmp_ck rose, while x and y sit together at 0.57 V
+and only start to part. open is still high, so the early reset had not acted yet. `.options itl4=100` stopped at
+the same time. The sparse solver in place of KLU went through, and the latch settled with q high at 581.86 ns.
+The fix is to run the loop deck without KLU. At tt the sparse solver gave the same codes as KLU, and the loop
+took 320 CPU-s against 322.
+
+Once the tail is off, the low side of the latch floats and a and b falling pull it to -0.12 V at ff. This is
+well short of forward bias on the drain junctions, and q is held by the SR latch.
+
+### Results with both changes
+
+`signoff sim build/scratch/calloop.toml calloop_s3 --corner X` (and calloop_s4 for SETTLE 4), found minus the
+replica's DC code, driver pull-up and pull-down at the codes found:
+
+| SETTLE | corner | pull-down 12 | pull-up 12 | pull-up 27 | trim at 12 / 27 | pull-up (Ohm) | pull-down (Ohm) | sense_err | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 3 | tt | 0 | 0 | -1 | 62 / 62 | 50.03, 50.42 | 49.84, 50.03 | 0 | 359 |
+| 3 | ss | +1 | -1 | -1 | 62 / 62 | 50.52, 50.32 | 49.61, 49.78 | 0 | 395 |
+| 3 | ff | 0 | 0 | -1 | 62 / 61 | 50.43, 50.83 | 49.66, 49.84 | 0 | 360 |
+| 4 | tt | 0 | 0 | -1 | not kept | 50.03, 50.42 | 49.84, 50.03 | 0 | 359 |
+| 4 | ss | +1 | -1 | -1 | not kept | 50.52, 50.32 | 49.61, 49.78 | 0 | 357 |
+| 4 | ff | 0 | 0 | -1 | 62 / 61 | 50.43, 50.83 | 49.66, 49.84 | 0 | 356 |
+
+SETTLE 3 is the value the loop needs at every corner. SETTLE 4 gave the same codes at all three corners, so the
+remaining 1 LSB misses are not replica settling. With SETTLE 2 the pull-down at tt lands 2 LSB high (16 against
+14, 48.3 Ohm, the other codes as with SETTLE 3; `signoff sim build/scratch/calloop.toml calloop --corner tt`, 329
+CPU-s), so the lane's SETTLE register must reset to 3. benches/calloop.py now takes SETTLE from the register's
+reset value in rtl/regs.sv, and calloop_code is met only once that value is 3. SETTLE 3 adds 173 ns at Vs codes
+12 and 27 (1637 ns against 1464 ns to the end of the calibration) and SETTLE 4 another 173 ns.
+
+### Block benches
+
+The block benches on the changed netlists (`signoff sim signoff/crislane.toml calcmp|calrep --corner X`):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cmp_cm_errors | 0 | 0 | 0 |
+| cmp_trim_step_mv | 0.1152 | 0.1238 | 0.1165 |
+| cmp_trim_nonmono | 0 | 0 | 0 |
+| cmp_noise_uv | 77.9 | 86.9 | 70.5 |
+| cmp_tdec_ns | 0.98 | 1.40 | 0.70 |
+| rep_code_err_lsb | 0 | 0 | 0 |
+| rep_err_ohm | 0.06 | 0.104 | 0.06 |
+| rep_tau_ns | 3.25 | 4.09 | 2.56 |
+| off_na | 0.73 | 2.92 | 0.16 |
+| az_mv | 0 | 0 | 0 |
+| swap_err_mv | 0.0001 | 0.0006 | 0 |
+
+az_mv was 0.0035 mV at ss before the change. swap_err_mv was 0 before. The new switches are off outside the
+auto-zero, and their leakage (largest at ss, 105 C) leaves 0.6 uV, against the 20 uV the row allows. signoff
+reads a figure this small as one printed without its unit's prefix, so rep_swap shows as not measured at tt and
+ss until the calrep bench lists swap_err_mv under as_printed.
+
+The comparator's offset over 30 mismatch samples at tt (`signoff sim signoff/crislane.toml calcmp_mc --corner tt
+--samples 30`) spans -3.39 to +2.92 mV with a standard deviation of 1.46 mV, against -2.05 to +2.48 mV and 1.16 mV
+in the run on record. Sample by sample the two runs do not track, so with the added devices the draws are not
+the same, and the difference in spread is not significant at 30 samples. It is still within the +-6 mV row.
+
+The driver bench at tt (`signoff sim signoff/crislane.toml driver --corner tt`) met every row with the changed
+blocks: pull-up 49.33 to 50.68 Ohm and pull-down 50.63 to 51.06 Ohm over the 32 Vs codes.

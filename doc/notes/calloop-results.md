@@ -6,10 +6,10 @@ wclk with 50 ps edges and reads q through a logic buffer. Its outputs reach the 
 50 Ohm and cmp_ck through a logic buffer, with 50 ps edges. Vs comes from a bench source at the DAC's nominal
 value for the logic's code (50 + 12.903 x code mV) through 0.2 Ohm onto 50 pF, not from the transistor vsreg.
 
-tb/calloop_zcal.sv holds zcal at the lane's register defaults (SETTLE 2, VS_STEP 24, COUNT_LOW 8, swap check on)
-and lets it calibrate only the chosen Vs codes. zcal always starts at Vs code 12 (auto-zero, Vs check,
-pull-down SAR, pull-up SAR). When it finishes a code, the wrapper moves its code index so that the next code run is
-the next chosen one. From code 12 to code 27 Vs therefore steps by 15 codes in one go, which the bench source
+tb/calloop_zcal.sv holds zcal at the lane's register defaults (VS_STEP 24, COUNT_LOW 8, swap check on) and lets
+it calibrate only the chosen Vs codes. SETTLE is the lane's reset value, which the bench reads from rtl/regs.sv,
+unless `--settle N` is given. zcal always starts at Vs code 12 (auto-zero, Vs check, pull-down SAR, pull-up
+SAR). When it finishes a code, the wrapper moves its code index so that the next code run is the next chosen one. From code 12 to code 27 Vs therefore steps by 15 codes in one go, which the bench source
 follows in about 10 ns, well inside the 24 wclk before the first pull-up comparison.
 
 The codes are read from the logic's own trace (one line a wclk). They are compared with the codes the replica's
@@ -19,36 +19,39 @@ as benches/drvcodes.py does (pad forced to 3/4 Vs for the pull-up, 1/4 Vs for th
 
 ## CI bench: Vs codes 12 and 27
 
-`signoff sim CONFIG calloop --corner tt` (and ss, ff), schematic.
+`signoff sim CONFIG calloop --corner tt` (and ss, ff), schematic, with calrep's separate auto-zero path for inn
+and calcmp's end-of-decision reset (doc/notes/calloop-kickback.md, third attempt). The runs used a scratch
+configuration whose benches pass `--settle 3` or `--settle 4` to benches/calloop.py.
 
-| corner | path | Vs code | found | replica DC | LSB | driver (Ohm) |
-|---|---|---|---|---|---|---|
-| tt | pull-down | 12 | 16 | 14 | +2 | 48.27 |
-| tt | pull-up | 12 | 11 | 12 | -1 | 51.27 |
-| tt | pull-up | 27 | 22 | 23 | -1 | 50.42 |
-| ss | pull-down | 12 | 19 | 22 | -3 | 51.97 |
-| ss | pull-up | 12 | 19 | 20 | -1 | 50.52 |
-| ss | pull-up | 27 | 39 | 42 | -3 | 50.96 |
-| ff | pull-down | 12 | 9 | 10 | -1 | 51.03 |
-| ff | pull-up | 12 | 11 | 8 | +3 | 46.19 |
-| ff | pull-up | 27 | 14 | 14 | 0 | 49.70 |
+| SETTLE | corner | path | Vs code | found | replica DC | LSB | driver (Ohm) |
+|---|---|---|---|---|---|---|---|
+| 3 | tt | pull-down | 12 | 14 | 14 | 0 | 49.84 |
+| 3 | tt | pull-up | 12 | 12 | 12 | 0 | 50.03 |
+| 3 | tt | pull-up | 27 | 22 | 23 | -1 | 50.42 |
+| 3 | ss | pull-down | 12 | 23 | 22 | +1 | 49.61 |
+| 3 | ss | pull-up | 12 | 19 | 20 | -1 | 50.52 |
+| 3 | ss | pull-up | 27 | 41 | 42 | -1 | 50.32 |
+| 3 | ff | pull-down | 12 | 10 | 10 | 0 | 49.66 |
+| 3 | ff | pull-up | 12 | 8 | 8 | 0 | 50.43 |
+| 3 | ff | pull-up | 27 | 13 | 14 | -1 | 50.83 |
 
-The pull-down held at Vs code 27 measures 48.43 Ohm (tt), 52.20 Ohm (ss) and 51.24 Ohm (ff).
+The pull-down held at Vs code 27 measures 50.03 Ohm (tt), 49.78 Ohm (ss) and 49.84 Ohm (ff) with SETTLE 3.
 
-- Every resistance is inside 45 to 55 Ohm, the closest being the pull-up at Vs code 12 at ff (46.2 Ohm).
-- The codes miss the replica's DC balance by up to 2 LSB at tt and 3 LSB at ss and ff, against the 1 LSB
-  allowed. The cause is the comparator's kickback (doc/notes/calloop-kickback.md).
-- cal_err stayed low. sense_err was set at tt and ss. The pull-down's swapped pair answered as expected at every
-  corner, but the pull-up's swapped comparison at its result plus 4 LSB answered 0 at tt and ss, where 1 was
-  expected. With the inputs swapped the kick residue is not the one the auto-zero cancelled.
-- CPU a corner: 291 s (tt), 284 s (ss), 297 s (ff), of which the loop took 243-253 s, the replica's DC tables
-  37-42 s and the driver 2-3 s.
+- With SETTLE 3 every code is within 1 LSB of the replica's DC balance at every corner, and every resistance is
+  within 49.6 to 50.9 Ohm. cal_err and sense_err stayed low in every run.
+- SETTLE 4 gave the same codes as SETTLE 3 at every corner. SETTLE 2, the lane's reset value in rtl/regs.sv
+  at the time of these runs, left the pull-down at tt 2 LSB high (16 against 14, 48.27 Ohm), so calloop_code
+  needs SETTLE 3 at reset.
+- The auto-zeroed trim came out at 61 to 62, one to three steps from the comparator's nominal offset.
+- CPU a corner with SETTLE 3: 359 s (tt), 395 s (ss), 360 s (ff), of which the loop took 318-345 s and the
+  replica's DC tables 37-47 s.
 
 ## Full set: Vs codes 0, 12, 27 and 31
 
 `make calloop-full`, which runs bench calloop_full (`python3 benches/calloop.py --full`) at tt, ss and ff, and
-three mismatch samples at tt, schematic. The codes at Vs codes 12 and 27 are those of the CI bench at every
-corner.
+three mismatch samples at tt, schematic. These runs predate the third attempt's changes to calrep and calcmp and
+used SETTLE 2, so the codes at Vs codes 12 and 27 were those of the CI bench of that time (2 LSB at tt, 3 at ss
+and ff).
 
 | corner | path | Vs code | found | replica DC | LSB | driver (Ohm) |
 |---|---|---|---|---|---|---|
@@ -66,7 +69,36 @@ At Vs code 0 the pull-up comparison moves only about 0.2 mV per LSB, so the same
 3 LSB at the upper codes costs 6 to 10 LSB there, and the pull-up comes out below 45 Ohm at every corner
 (42.8 Ohm at ff). A run takes 485-520 CPU-s.
 
-### Mismatch samples at tt
+### With the third attempt's changes and SETTLE 3
+
+`signoff sim build/scratch/calloop.toml calloop_full_s3 --corner tt` (and ss, ff), a scratch bench that runs
+`python3 benches/calloop.py --full --settle 3`, schematic:
+
+| corner | path | Vs code | found | replica DC | LSB | driver (Ohm) |
+|---|---|---|---|---|---|---|
+| tt | pull-down | 12 | 14 | 14 | 0 | 49.84 |
+| tt | pull-up | 0 | 8 | 9 | -1 | 51.35 |
+| tt | pull-up | 12 | 12 | 12 | 0 | 50.03 |
+| tt | pull-up | 27 | 22 | 23 | -1 | 50.42 |
+| tt | pull-up | 31 | 29 | 29 | 0 | 50.01 |
+| ss | pull-down | 12 | 23 | 22 | +1 | 49.61 |
+| ss | pull-up | 0 | 13 | 14 | -1 | 50.81 |
+| ss | pull-up | 12 | 19 | 20 | -1 | 50.52 |
+| ss | pull-up | 27 | 41 | 42 | -1 | 50.32 |
+| ss | pull-up | 31 | 56 | 57 | -1 | 50.26 |
+| ff | pull-down | 12 | 10 | 10 | 0 | 49.66 |
+| ff | pull-up | 0 | 6 | 6 | 0 | 50.89 |
+| ff | pull-up | 12 | 8 | 8 | 0 | 50.43 |
+| ff | pull-up | 27 | 13 | 14 | -1 | 50.83 |
+| ff | pull-up | 31 | 16 | 17 | -1 | 50.59 |
+
+The pull-down held at Vs codes 0, 27 and 31 measures 49.71, 50.03 and 50.09 Ohm (tt) and 49.50, 49.78 and 49.83
+Ohm (ss), 49.53, 49.84 and 49.89 Ohm (ff). The auto-zeroed trim was 61 or 62 at every Vs code, cal_err and
+sense_err stayed low, and the runs took 658 CPU-s (tt), 635 CPU-s (ss) and 649 CPU-s (ff). The pull-up at Vs
+code 0 moved from +7, +10 and +6 LSB (42.8 to 44.7 Ohm) to -1, -1 and 0 LSB (50.8 to 51.4 Ohm). The mismatch
+samples were not rerun.
+
+### Mismatch samples at tt (before the third attempt)
 
 Each ngspice run draws its own mismatch, so the replica in the loop deck and the replica whose DC tables give the
 reference codes are different draws. The distance is listed for completeness and is not a calibration error. The
