@@ -32,8 +32,8 @@ REGISTERS = "rtl/regs.sv"
 # wclk periods zcal spends at a Vs code with SETTLE 2 and the lane's other register defaults (doc/logic.md), with
 # margin
 COUNTED_SETTLE = 2
-WCLK_AT = {12: 175, 0: 175}
-WCLK_LOW, WCLK_HIGH, WCLK_TOP = 135, 65, 75
+WCLK_AT = {12: 200, 0: 188}
+WCLK_LOW, WCLK_HIGH, WCLK_TOP = 142, 72, 88
 WCLK_TAIL = 12
 SETTLES_AT = {12: 30, 0: 20}        # replica comparisons that wait SETTLE, about
 SETTLES = 14

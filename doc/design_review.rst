@@ -172,7 +172,9 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - high
      - Bench calloop runs the real zcal through d_cosim on the transistor calrep and calcmp at Vs codes 12 and
        27 at every corner, and make calloop-full adds codes 0 and 31 and 3 mismatch samples at tt. Each SAR
-       step waits SETTLE (2 wclk, 12.8 ns).
+       step waits by its size for the replica's measured settling (3.2, 4.1 and 2.6 ns at tt, ss and ff):
+       SETTLE (2 wclk) for one or two codes, up to SETTLE + 3 for the first comparison of a SAR. The model
+       checks at every replica decision that the inputs lie within a quarter code step of settled.
      - Bench calloop, row calloop_code unmet (2, 3, 3 LSB against 1 LSB), from the comparator's kickback, attempt 1
        of 3 (doc/notes/calloop-kickback.md, pending crislane:spec:calloop_code). Rows calloop_rpu (50.4-51.3,
        50.5-51.0, 46.2-49.7 Ohm) and calloop_rpd (48.3-48.4, 52.0-52.2, 51.0-51.2 Ohm) met. At Vs code 0
