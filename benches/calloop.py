@@ -8,9 +8,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import calcmp  # noqa: E402
 import calrep  # noqa: E402
+import driver  # noqa: E402
 import drvcodes  # noqa: E402
+import measure  # noqa: E402
+import run  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 ROOT = sr.ROOT
@@ -25,6 +29,7 @@ EDGE = 50e-12 / 0.6                 # 50 ps 20-80 % edges as linear ramps
 T_RESET = 20e-9
 T_FIRST_EDGE = 5e-9
 VS_OHM, VS_CAP = 0.2, "50p"         # bench Vs source: 10 ns against the regulator's 59-109 ns settling
+PARAMS = "model_params.txt"
 MAX_STEP = "1n"
 SOURCES = ["tb/calloop_zcal.sv", "rtl/zcal.sv"]
 REGISTERS = "rtl/regs.sv"
@@ -49,10 +54,6 @@ OUT_PINS = ([f"vsc{k}" for k in reversed(range(5))] + [f"pu{k}" for k in reverse
             + ["en", "sel", "swap", "az", "half", "cmp_ck"] + [f"trim{k}" for k in reversed(range(TRIM_BITS))])
 TO_REPLICA = [f"pu{k}" for k in range(PU_BITS)] + [f"pd{k}" for k in range(PD_BITS)] + [
     "half", "en", "sel", "swap", "az"]
-
-
-def vs_of_code(code):
-    return drvcodes.vs_of_code(code)
 
 
 def duration(vs_codes, settle=COUNTED_SETTLE):
@@ -134,6 +135,20 @@ def found_codes(tr):
                 decisions=int(np.sum(np.diff(tr["ck"]) == 1)))
 
 
+def keyed(pu, pd, vs_codes):
+    """Pull-up codes at the given Vs codes and the pull-down code as {("pu", vs_code): code, ("pd", 12): code}. A
+    Vs code without a pull-up code, or a code outside its range, fails."""
+    missing = [c for c in vs_codes if c not in pu]
+    if missing:
+        raise sr.SimError(f"no pull-up code for Vs codes {missing}")
+    out = {("pu", c): pu[c] for c in vs_codes} | {("pd", PD_VS_CODE): pd}
+    for (kind, c), code in out.items():
+        top = TOPS[kind]
+        if not (isinstance(code, (int, np.integer)) and 0 <= code <= top):
+            raise sr.SimError(f"{kind} code {code!r} at Vs code {c} is not an integer in 0..{top}")
+    return out
+
+
 def distances(found, reference):
     """Signed distance in LSB, found minus reference, for every key both hold, and the one of largest magnitude."""
     keys = sorted(set(found) & set(reference), key=str)
@@ -158,7 +173,7 @@ def compile_logic(d, vs_codes, settle):
     return out
 
 
-def loop_deck(v, vvp, tstop):
+def loop_deck(v, vvp, tstop, vs_mv):
     pu = " ".join(f"pu{k}" for k in range(PU_BITS))
     pd = " ".join(f"pd{k}" for k in range(PD_BITS))
     trim = " ".join(f"trim{k}" for k in range(TRIM_BITS))
@@ -184,10 +199,15 @@ def loop_deck(v, vvp, tstop):
     L += [f"r{p} l_{p} {p} 50" for p in TO_REPLICA + [f"trim{k}" for k in range(TRIM_BITS)]]
     L += ["xck ck l_cmp_ck vdda 0 sg13g2_buf_2", "xload qload q vdda 0 sg13g2_buf_1", ""]
 
-    # Vs follows the logic's code at the DAC's nominal value through 10 ns.
+    vs_mv = np.asarray(vs_mv, dtype=float)
+    if vs_mv.shape != (32,) or not np.all(np.isfinite(vs_mv)) or np.any(vs_mv <= 0):
+        raise sr.SimError("the loop's Vs needs 32 positive values, one a Vs code")
+
+    # Vs follows the logic's code at the regulator's own value under the CAL load, through 10 ns.
     code = " + ".join(f"{2 ** k} * v(l_vsc{k})" for k in range(5))
+    table = ", ".join(f"{c}, {vs_mv[c] / 1000:.6f}" for c in range(32))
     L += ["* VS",
-          f"bvs vs_set 0 v = {drvcodes.VS0} + {drvcodes.VS_LSB} * ({code}) / {v}",
+          f"bvs vs_set 0 v = pwl(({code}) / {v}, {table})",
           f"rvs vs_set vs {VS_OHM}", f"cvs vs 0 {VS_CAP}", ""]
 
     L += ["* REPLICA AND COMPARATOR",
@@ -207,7 +227,7 @@ def loop_deck(v, vvp, tstop):
 
 def driver_deck(v, cases):
     """predrv and slvs_drv as benches/drvcodes.py measures them (pad forced to 3/4 or 1/4 of Vs through an ammeter),
-    one operating point a case (kind, vs_code, code)."""
+    one operating point a case (kind, vs_mv, code)."""
     pins_pu = " ".join(f"en_pu{k}" for k in range(PU_BITS))
     pins_pd = " ".join(f"en_pd{k}" for k in range(PD_BITS))
     gpu = " ".join(f"gpu{k}" for k in range(PU_BITS + 1))
@@ -218,11 +238,11 @@ def driver_deck(v, cases):
     L += [f"ven_pu{k} en_pu{k} 0 0" for k in range(PU_BITS)] + [f"ven_pd{k} en_pd{k} 0 0" for k in range(PD_BITS)]
     L += [f"xpre d {pins_pu} {pins_pd} hs {gpu} {gpd} vdd 0 predrv", f"xdrv {gpu} {gpd} vs pad 0 slvs_drv",
           ".control"]
-    for n, (kind, vs_code, code) in enumerate(cases):
+    for n, (kind, vs_mv, code) in enumerate(cases):
         up = kind == "pu"
         bits = PU_BITS if up else PD_BITS
         L += [f"alter vd = {v if up else 0.0}", f"alter vkpad = {drvcodes.PAD_SHARE[kind]}",
-              f"alter vvs = {vs_of_code(vs_code):.9g}"]
+              f"alter vvs = {vs_mv / 1000:.9g}"]
         L += [f"alter ven_{kind}{k} = {v * ((code >> k) & 1)}" for k in range(bits)]
         L += ["op", f"echo drv_{n}_vs = $&v(vs)", f"echo drv_{n}_pad = $&v(pad)", f"echo drv_{n}_i = $&i(vmeas)"]
         L += [f"alter ven_{kind}{k} = 0" for k in range(bits)]
@@ -244,24 +264,56 @@ def driver_ohms(d, cases):
 
 # RUNS
 
-def calibrate(d, vs_codes, settle):
+def calibrate(d, vs_codes, settle, vs_cal_mv):
     vvp = compile_logic(d, vs_codes, settle)
     trace = os.path.join(d, TRACE)
     if os.path.exists(trace):
         os.remove(trace)
-    sr.run(loop_deck(sr.vdd(), vvp, duration(vs_codes, settle)), "calloop", d)
+    sr.run(loop_deck(sr.vdd(), vvp, duration(vs_codes, settle), vs_cal_mv), "calloop", d)
     return found_codes(read_trace(trace))
 
 
-def reference_codes(d, vs_codes):
-    """The replica's own DC balance codes at the same Vs values (SAR on its half-low table, then the half
-    decision), from benches/calrep.characterise at this corner."""
-    vs_mv = [vs_of_code(c) * 1e3 for c in vs_codes]
-    tab = calrep.characterise(d, vs_mv)
-    pu = {c: calrep.sar_code(tab["pu"][i, :, 0], tab["pu"][i, :, 1]) for i, c in enumerate(vs_codes)}
-    i12 = list(vs_codes).index(PD_VS_CODE)
-    pd = calrep.sar_code(tab["pd"][i12, :, 0], tab["pd"][i12, :, 1])
-    return pu, pd, tab["tau_ns"]
+def characterise(d):
+    """The blocks' model parameters at this corner, measured here and written to the parameter file."""
+    params, _ = measure.characterise(d, far_end=False)
+    path = os.path.join(d, PARAMS)
+    measure.write_params(path, params, f"python3 benches/calloop.py (bench calloop, corner {sr.corner()})",
+                         far_end=False)
+    return params, path
+
+
+def model_codes(d, params_path):
+    """The real logic on the model of this corner: the pull-up code of each of the 32 Vs codes and the pull-down
+    code."""
+    table, pd = driver.calibrate(run.compile_model(d), d, params_path, "calloop_model")
+    return {c: int(table[c]) for c in range(32)}, int(pd)
+
+
+def table_at(vs_table_mv, table, vs_mv):
+    """A replica table [Vs, code, half] at one Vs, with d / Vs linear in Vs between the table's Vs values, as the
+    model reads it. Outside the table the end intervals are extended."""
+    vs_table_mv, table = np.asarray(vs_table_mv, dtype=float), np.asarray(table, dtype=float)
+    if vs_table_mv.ndim != 1 or len(vs_table_mv) < 2 or table.ndim != 3 or table.shape[0] != len(vs_table_mv):
+        raise sr.SimError(f"replica table of shape {table.shape} does not match its {vs_table_mv.size} Vs values")
+    if np.any(np.diff(vs_table_mv) <= 0) or vs_table_mv[0] <= 0:
+        raise sr.SimError("replica table Vs values must be positive and rise")
+    k = int(np.clip(np.searchsorted(vs_table_mv, vs_mv) - 1, 0, len(vs_table_mv) - 2))
+    w = (vs_mv - vs_table_mv[k]) / (vs_table_mv[k + 1] - vs_table_mv[k])
+    r0, r1 = table[k] / vs_table_mv[k], table[k + 1] / vs_table_mv[k + 1]
+    return vs_mv * (r0 + w * (r1 - r0))
+
+
+def replica_codes(params, vs_codes):
+    """The replica's own DC balance codes at the loop's Vs (vs_cal_mv), the SAR and half decision as zcal takes
+    them, from the characterised tables. Printed only, to tell the replica's share of a distance from the
+    comparator's."""
+    missing = [n for n in ("vs_cal_mv", "rep_vs_mv", "rep_pu_mv", "rep_pd_mv") if n not in params]
+    if missing:
+        raise sr.SimError(f"the model parameters hold no {', '.join(missing)}")
+    vs = params["vs_cal_mv"]
+    pu = {c: calrep.sar_code(*table_at(params["rep_vs_mv"], params["rep_pu_mv"], vs[c]).T) for c in vs_codes}
+    pd = calrep.sar_code(*table_at(params["rep_vs_mv"], params["rep_pd_mv"], vs[PD_VS_CODE]).T)
+    return pu, pd
 
 
 def child_cpu():
@@ -275,40 +327,50 @@ def bench(vs_codes, settle):
         raise sr.SimError("Vs code 12 must be run: the pull-down is set there")
     cpu = {}
     mark = child_cpu()
-    got = calibrate(d, vs_codes, settle)
+    params, params_path = characterise(d)
+    cpu["characterisation"] = child_cpu() - mark
+
+    mark = child_cpu()
+    model_pu, model_pd = model_codes(d, params_path)
+    cpu["model"] = child_cpu() - mark
+
+    mark = child_cpu()
+    vs_cal = [float(x) for x in params["vs_cal_mv"]]
+    got = calibrate(d, vs_codes, settle, vs_cal)
     cpu["loop"] = child_cpu() - mark
     if sorted(got["order"]) != sorted(vs_codes):
         raise sr.SimError(f"the logic visited Vs codes {got['order']}, not {sorted(vs_codes)}")
 
+    # The driver sees Vs under the HS load, not the CAL load of the calibration.
     mark = child_cpu()
-    ref_pu, ref_pd, tau_ns = reference_codes(d, vs_codes)
-    cpu["reference"] = child_cpu() - mark
-
-    mark = child_cpu()
-    cases = [("pu", c, got["pu"][c]) for c in vs_codes] + [("pd", c, got["pd"]) for c in vs_codes]
+    vs_hs = {c: round(float(params["vs_hs_mv"][c]), 3) for c in vs_codes}
+    cases = [("pu", vs_hs[c], got["pu"][c]) for c in vs_codes] + [("pd", vs_hs[c], got["pd"]) for c in vs_codes]
     ohms = driver_ohms(d, cases)
     cpu["driver"] = child_cpu() - mark
 
-    found = {("pu", c): got["pu"][c] for c in vs_codes} | {("pd", PD_VS_CODE): got["pd"]}
-    reference = {("pu", c): ref_pu[c] for c in vs_codes} | {("pd", PD_VS_CODE): ref_pd}
+    found = keyed(got["pu"], got["pd"], vs_codes)
+    reference = keyed(model_pu, model_pd, vs_codes)
     dist, worst = distances(found, reference)
+    replica = keyed(*replica_codes(params, vs_codes), vs_codes)
 
     print(f"# calloop at corner {sr.corner()}: zcal (Icarus, d_cosim) on transistor calrep and calcmp, Vs from a "
-          f"bench source at the DAC's nominal value, reference codes from the replica's DC balance "
-          f"(benches/calrep.characterise), replica input time constant {tau_ns:.2f} ns")
+          f"bench source at the regulator's value under the CAL load, reference codes from the real logic on the "
+          f"model of this corner, replica input time constant {params['rep_tau_ns']:.2f} ns")
     if "mismatch" in open(sr.env("SIGNOFF_HEADER")).read():
-        print("# mismatch sample: each ngspice run draws its own mismatch, so the reference codes come from another "
-              "draw of the replica than the loop's, and their distance is not a calibration error")
+        print("# mismatch sample: each ngspice run draws its own mismatch, so the model's parameters come from other "
+              "draws of the blocks than the loop's, and their distance is not a calibration error")
     print(f"# SETTLE {settle} wclk, calibration ended at {got['end_ns']:.0f} ns after {got['decisions']} comparator "
           f"decisions, order {got['order']}")
-    print("# path       vs_code  found  reference  lsb  driver_ohm")
+    print("# path       vs_code  vs_cal_mV  found  model  lsb  replica_dc  vs_hs_mV  driver_ohm")
     for kind, c in sorted(found, key=lambda k: (k[0] != "pd", k[1])):
         code = found[(kind, c)]
-        print(f"# {'pull-up' if kind == 'pu' else 'pull-down':10s} {c:7d}  {code:5d}  {reference[(kind, c)]:9d}  "
-              f"{dist[(kind, c)]:3d}  {ohms[(kind, c, code)]:10.3f}")
+        print(f"# {'pull-up' if kind == 'pu' else 'pull-down':10s} {c:7d}  {vs_cal[c]:9.2f}  {code:5d}  "
+              f"{reference[(kind, c)]:5d}  {dist[(kind, c)]:3d}  {replica[(kind, c)]:10d}  {vs_hs[c]:8.2f}  "
+              f"{ohms[(kind, vs_hs[c], code)]:10.3f}")
     for c in vs_codes:
         if c != PD_VS_CODE:
-            print(f"# pull-down  {c:7d}  {got['pd']:5d}  (held)          {ohms[('pd', c, got['pd'])]:10.3f}")
+            print(f"# pull-down  {c:7d}  {vs_cal[c]:9.2f}  {got['pd']:5d}  (held)                   {vs_hs[c]:8.2f}  "
+                  f"{ohms[('pd', vs_hs[c], got['pd'])]:10.3f}")
     print("# auto-zeroed trim at the end of each Vs code: "
           + ", ".join(f"{c}: {got['trim'][c]}" for c in got["order"]))
     sys.stdout.flush()
@@ -318,9 +380,9 @@ def bench(vs_codes, settle):
     sr.figure("pd_code", got["pd"], "{:d}")
     sr.figure("code_dist_lsb", abs(worst), "{:d}")
     for c in vs_codes:
-        sr.figure("rpu_ohm", ohms[("pu", c, got["pu"][c])], "{:.3f}")
+        sr.figure("rpu_ohm", ohms[("pu", vs_hs[c], got["pu"][c])], "{:.3f}")
     for c in vs_codes:
-        sr.figure("rpd_ohm", ohms[("pd", c, got["pd"])], "{:.3f}")
+        sr.figure("rpd_ohm", ohms[("pd", vs_hs[c], got["pd"])], "{:.3f}")
     sr.figure("cal_err", got["err"], "{:d}")
     sr.figure("sense_err", got["sense_err"], "{:d}")
     for part, s in cpu.items():

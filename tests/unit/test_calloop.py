@@ -162,12 +162,153 @@ def test_distance_keys_must_match():
         calloop.distances({}, {})
 
 
+# COMPARISON WITH THE MODEL
+
+def test_keyed_codes():
+    got = calloop.keyed({12: 30, 27: 22, 31: 5}, 9, (12, 27))
+    assert got == {("pu", 12): 30, ("pu", 27): 22, ("pd", 12): 9}
+
+
+def test_keyed_fails_on_a_missing_vs_code():
+    with pytest.raises(SimError):
+        calloop.keyed({12: 30}, 9, (12, 27))
+    with pytest.raises(SimError):
+        calloop.keyed({}, 9, (12,))
+
+
+@pytest.mark.parametrize("pu, pd", [({12: 64, 27: 1}, 9), ({12: -1, 27: 1}, 9), ({12: 3, 27: 1}, 32),
+                                    ({12: 3.0, 27: 1}, 9), ({12: 3, 27: None}, 9)])
+def test_keyed_fails_on_a_code_out_of_range(pu, pd):
+    with pytest.raises(SimError):
+        calloop.keyed(pu, pd, (12, 27))
+
+
+def test_loop_against_model_in_both_orders():
+    loop = calloop.keyed({12: 12, 27: 22}, 14, (12, 27))
+    model = calloop.keyed({12: 13, 27: 20}, 14, (12, 27))
+    d, worst = calloop.distances(loop, model)
+    assert d == {("pu", 12): -1, ("pu", 27): 2, ("pd", 12): 0}
+    assert worst == 2
+    d, worst = calloop.distances(model, loop)
+    assert d == {("pu", 12): 1, ("pu", 27): -2, ("pd", 12): 0}
+    assert worst == -2
+
+
+def test_pull_down_distance_counts():
+    loop = calloop.keyed({12: 12, 27: 22}, 17, (12, 27))
+    model = calloop.keyed({12: 12, 27: 21}, 14, (12, 27))
+    assert calloop.distances(loop, model)[1] == 3
+    assert calloop.distances(model, loop)[1] == -3
+
+
+def test_model_codes_on_a_parameter_file(tmp_path):
+    pu, pd = calloop.model_codes(str(tmp_path), os.path.join(ROOT, "tests", "cases", "logic_model_params.txt"))
+    assert sorted(pu) == list(range(32))
+    assert all(0 <= code <= 63 for code in pu.values()) and 0 <= pd <= 31
+    assert pu[31] > pu[12] > pu[0]
+
+
+def test_model_codes_fail_without_parameters(tmp_path):
+    with pytest.raises(SimError):
+        calloop.model_codes(str(tmp_path), str(tmp_path / "missing.txt"))
+
+
+def test_model_codes_fail_on_a_parameter_file_without_the_replica(tmp_path):
+    case = open(os.path.join(ROOT, "tests", "cases", "logic_model_params.txt")).read()
+    path = tmp_path / "params.txt"
+    path.write_text("".join(line for line in case.splitlines(True) if not line.startswith("rep_pu_mv")))
+    with pytest.raises(SimError):
+        calloop.model_codes(str(tmp_path), str(path))
+
+
+# REPLICA DC DIAGNOSTIC
+
+VS_TABLE = [50.0, 100.0, 200.0, 400.0]
+
+
+def linear_table(codes, crossing, slope_mv=1.0):
+    """d = Vs / 100 mV x slope x (crossing - code - half / 2), so the balance falls at the same code at every Vs."""
+    c = np.arange(codes)[None, :, None] + 0.5 * np.arange(2)[None, None, :]
+    return np.array(VS_TABLE)[:, None, None] / 100.0 * slope_mv * (crossing - c)
+
+
+def test_table_at_is_exact_for_d_proportional_to_vs():
+    tab = linear_table(64, 20.3)
+    for vs in (50.0, 75.0, 150.0, 400.0):
+        got = calloop.table_at(VS_TABLE, tab, vs)
+        assert got.shape == (64, 2)
+        assert np.allclose(got, vs / 100.0 * (20.3 - np.arange(64)[:, None] - 0.5 * np.arange(2)[None, :]))
+
+
+def test_table_at_interpolates_d_over_vs():
+    tab = np.zeros((4, 32, 2))
+    tab[1] = 10.0       # d / Vs 0.1 at 100 mV
+    tab[2] = 40.0       # d / Vs 0.2 at 200 mV
+    assert np.allclose(calloop.table_at(VS_TABLE, tab, 150.0), 150.0 * 0.15)
+    assert np.allclose(calloop.table_at(VS_TABLE, tab, 100.0), 10.0)
+    assert np.allclose(calloop.table_at(VS_TABLE, tab, 40.0), 40.0 * -0.02)
+    assert np.allclose(calloop.table_at(VS_TABLE, tab, 500.0), 500.0 * -0.1)
+
+
+@pytest.mark.parametrize("vs_table, shape", [([50.0, 100.0, 200.0], (4, 64, 2)), ([50.0, 40.0, 200.0, 400.0],
+                                              (4, 64, 2)), (VS_TABLE, (4, 64)), ([0.0, 100.0, 200.0, 400.0],
+                                                                                  (4, 64, 2))])
+def test_table_at_fails_on_a_garbled_table(vs_table, shape):
+    with pytest.raises(SimError):
+        calloop.table_at(vs_table, np.ones(shape), 150.0)
+
+
+def replica_params(pu_crossing, pd_crossing):
+    return {"vs_cal_mv": 50.0 + 12.9 * np.arange(32), "rep_vs_mv": np.array(VS_TABLE),
+            "rep_pu_mv": linear_table(64, pu_crossing), "rep_pd_mv": linear_table(32, pd_crossing)}
+
+
+def test_replica_codes_at_a_known_balance():
+    # The half decision moves to code + 1 when d is still positive at code + 1/2.
+    pu, pd = calloop.replica_codes(replica_params(20.7, 9.3), (12, 27))
+    assert pu == {12: 21, 27: 21}
+    assert pd == 9
+    pu, pd = calloop.replica_codes(replica_params(9.3, 20.7), (12, 27))
+    assert pu == {12: 9, 27: 9}
+    assert pd == 21
+
+
+def test_replica_codes_fail_without_a_table():
+    params = replica_params(20.7, 9.3)
+    del params["rep_pu_mv"]
+    with pytest.raises(SimError):
+        calloop.replica_codes(params, (12, 27))
+
+
 # DECK AND WRAPPER
 
 def test_output_vector_matches_the_wrapper():
     text = open(os.path.join(ROOT, "tb", "calloop_zcal.sv")).read()
     width = int(re.search(r"output logic \[(\d+):0\] pins_out", text).group(1)) + 1
     assert width == len(calloop.OUT_PINS) <= 32
+
+
+@pytest.fixture
+def deck_env(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_loop_vs_follows_the_given_table(deck_env):
+    vs_mv = 60.0 + 13.0 * np.arange(32)
+    vs_mv[12] = 211.5
+    deck = calloop.loop_deck(1.2, "logic.vvp", 1e-6, vs_mv)
+    line = next(x for x in deck.splitlines() if x.startswith("bvs "))
+    points = [float(x) for x in line[line.index("/ 1.2,") + 6:line.rindex(")")].split(",")]
+    assert points[0::2] == list(range(32))
+    assert points[2 * 12 + 1] == pytest.approx(0.2115)
+    assert points[2 * 27 + 1] == pytest.approx(0.411)
+
+
+@pytest.mark.parametrize("vs_mv", [np.ones(31), np.r_[np.ones(31), np.nan], np.r_[np.ones(31), 0.0]])
+def test_loop_vs_fails_on_a_garbled_table(deck_env, vs_mv):
+    with pytest.raises(SimError):
+        calloop.loop_deck(1.2, "logic.vvp", 1e-6, vs_mv)
 
 
 def test_duration_covers_zcal_counts():

@@ -3,25 +3,76 @@
 Bench calloop runs the real zcal (rtl/zcal.sv, Icarus through ngspice's d_cosim) around the transistor calrep
 and calcmp, with the 400 Ohm reference resistor between calp and caln. The logic is clocked by a 156.25 MHz bench
 wclk with 50 ps edges and reads q through a logic buffer. Its outputs reach the replica and trim pins through
-50 Ohm and cmp_ck through a logic buffer, with 50 ps edges. Vs comes from a bench source at the DAC's nominal
-value for the logic's code (50 + 12.903 x code mV) through 0.2 Ohm onto 50 pF, not from the transistor vsreg.
+50 Ohm and cmp_ck through a logic buffer, with 50 ps edges. Vs comes from a bench source through 0.2 Ohm onto
+50 pF, not from the transistor vsreg. The source follows the logic's code at the regulator's own Vs under the CAL
+load (vs_cal_mv), which the bench measures first in the same run.
 
 tb/calloop_zcal.sv holds zcal at the lane's register defaults (VS_STEP 24, COUNT_LOW 8, swap check on) and lets
 it calibrate only the chosen Vs codes. SETTLE is the lane's reset value, which the bench reads from rtl/regs.sv,
 unless `--settle N` is given. zcal always starts at Vs code 12 (auto-zero, Vs check, pull-down SAR, pull-up
-SAR). When it finishes a code, the wrapper moves its code index so that the next code run is the next chosen one. From code 12 to code 27 Vs therefore steps by 15 codes in one go, which the bench source
-follows in about 10 ns, well inside the 24 wclk before the first pull-up comparison.
+SAR). When it finishes a code, the wrapper moves its code index so that the next code run is the next chosen one.
+From code 12 to code 27 Vs therefore steps by 15 codes in one go, which the bench source follows in about 10 ns,
+well inside the 24 wclk before the first pull-up comparison.
 
-The codes are read from the logic's own trace (one line a wclk). They are compared with the codes the replica's
-DC tables give at the same Vs (benches/calrep.characterise, the SAR and half decision as zcal takes them), not
-with a model calibration. The driver's resistance at the codes found is measured on predrv and slvs_drv in DC,
-as benches/drvcodes.py does (pad forced to 3/4 Vs for the pull-up, 1/4 Vs for the pull-down).
+The reference is the model's calibration at the same corner. The bench measures the regulator, replica and
+comparator as bench driver does (model/measure.py without the driver and channel), writes the model's parameter
+file, and runs the real lane_ctrl on the model (model/model_bench.sv). The model's pull-down code and its pull-up
+codes at the loop's Vs codes are compared with the codes read from the loop's own trace (one line a wclk).
+
+Two more columns are printed:
+
+- the replica's own DC balance at the loop's Vs, from the same tables with d / Vs interpolated in Vs as the model
+  does, then the SAR and half decision as zcal takes them,
+- the driver's resistance at the codes found, measured on predrv and slvs_drv in DC as benches/drvcodes.py does
+  (pad forced to 3/4 Vs for the pull-up, 1/4 Vs for the pull-down), at the regulator's Vs under the HS load.
+
+The replica's DC codes gate nothing. The driver's resistance gives rows calloop_rpu and calloop_rpd.
 
 ## CI bench: Vs codes 12 and 27
 
-`signoff sim CONFIG calloop --corner tt` (and ss, ff), schematic, with calrep's separate auto-zero path for inn
-and calcmp's end-of-decision reset (doc/notes/calloop-kickback.md, third attempt). The runs used a scratch
-configuration whose benches pass `--settle 3` or `--settle 4` to benches/calloop.py.
+`signoff sim build/scratch/modelref.toml calloop --corner tt` (and ss, ff), a scratch configuration whose bench
+runs `python3 benches/calloop.py` with cells calrep, calcmp, predrv, slvs_drv, vsdac, vsamp and vspass, schematic.
+SETTLE was 2, the reset value in rtl/regs.sv, with zcal's size-dependent settle waits. Found is the loop's code,
+model the model's, LSB their difference.
+
+| corner | path | Vs code | Vs CAL (mV) | found | model | LSB | replica DC | Vs HS (mV) | driver (Ohm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | pull-down | 12 | 207.16 | 14 | 13 | +1 | 14 | 207.16 | 49.84 |
+| tt | pull-up | 12 | 207.16 | 9 | 9 | 0 | 9 | 207.16 | 50.34 |
+| tt | pull-up | 27 | 400.46 | 17 | 17 | 0 | 17 | 400.46 | 49.97 |
+| ss | pull-down | 12 | 205.76 | 23 | 22 | +1 | 22 | 205.67 | 49.62 |
+| ss | pull-up | 12 | 205.76 | 15 | 15 | 0 | 15 | 205.67 | 49.93 |
+| ss | pull-up | 27 | 397.44 | 30 | 30 | 0 | 31 | 397.29 | 50.25 |
+| ff | pull-down | 12 | 208.65 | 10 | 10 | 0 | 10 | 208.67 | 49.66 |
+| ff | pull-up | 12 | 208.65 | 6 | 7 | -1 | 6 | 208.67 | 51.08 |
+| ff | pull-up | 27 | 402.77 | 10 | 10 | 0 | 10 | 402.81 | 50.77 |
+
+The pull-down held at Vs code 27 measures 50.03 Ohm (tt), 49.78 Ohm (ss) and 49.84 Ohm (ff).
+
+- Every code is within 1 LSB of the model's calibration at every corner (code_dist_lsb 1 at tt, ss and ff).
+- At tt and ff the loop's codes equal the replica's DC balance codes, and the model's pull-down (tt) and pull-up
+  at Vs code 12 (ff) differ from both by 1 LSB. At ss the loop's pull-down is 1 LSB above the model's and the
+  replica's code, and the loop and the model both stored 30 at Vs code 27 against 31 from the replica's DC
+  balance.
+- Each difference sits on a comparison close to balance. The auto-zeroed trim of 62 leaves the model's
+  comparator with offset + (62 - 64) x step of -0.17 mV (tt), -0.16 mV (ss) and -0.18 mV (ff), and the model
+  draws 0.12, 0.13 and 0.11 mV rms of noise a decision from one seed. The transistor loop's transient carries
+  no noise. In the model's trace at tt (`vvp` of the run's lane_model.vvp with `+trace`), the half decision at
+  pull-down 13 + 1/2 saw -0.002 mV, from 0.218 mV of replica difference, the trim residue and the noise draw,
+  and so kept 13.
+- The auto-zeroed trim came out at 62 at both Vs codes at every corner, in the loop and in the model.
+- cal_err and sense_err stayed low in every run.
+- CPU a corner: 307 s (tt), 367 s (ss), 434 s (ff), of which the characterisation took 69-111 s, the model's
+  calibration 1-2 s, the loop 235-319 s and the driver 2 s. An earlier run of the same bench at tt and ss gave
+  the same figures in 427 s and 438 s, so the spread comes from the machine's load.
+
+### Against the replica's DC balance, Vs at the DAC's nominal value
+
+Before the comparison with the model, the bench compared the loop's codes with the replica's DC balance codes at
+the DAC's nominal Vs (50 + 12.903 x code mV). These runs, with calrep's separate auto-zero path for inn and
+calcmp's end-of-decision reset (doc/notes/calloop-kickback.md, third attempt), predate the driver's 6 um pull-up
+units (doc/notes/drv-pullup-range.md), so their pull-up codes are not those of the table above. They used a
+scratch configuration whose benches pass `--settle 3` or `--settle 4` to benches/calloop.py.
 
 | SETTLE | corner | path | Vs code | found | replica DC | LSB | driver (Ohm) |
 |---|---|---|---|---|---|---|---|
@@ -37,16 +88,19 @@ configuration whose benches pass `--settle 3` or `--settle 4` to benches/calloop
 
 The pull-down held at Vs code 27 measures 50.03 Ohm (tt), 49.78 Ohm (ss) and 49.84 Ohm (ff) with SETTLE 3.
 
-- With SETTLE 3 every code is within 1 LSB of the replica's DC balance at every corner, and every resistance is
+- With SETTLE 3 every code was within 1 LSB of the replica's DC balance at every corner, and every resistance was
   within 49.6 to 50.9 Ohm. cal_err and sense_err stayed low in every run.
-- SETTLE 4 gave the same codes as SETTLE 3 at every corner. SETTLE 2, the lane's reset value in rtl/regs.sv
-  at the time of these runs, left the pull-down at tt 2 LSB high (16 against 14, 48.27 Ohm), so calloop_code
-  needs SETTLE 3 at reset.
+- SETTLE 4 gave the same codes as SETTLE 3 at every corner. SETTLE 2 left the pull-down at tt 2 LSB high (16
+  against 14, 48.27 Ohm). zcal now waits longer after the larger SAR steps, and the runs of the first table use
+  SETTLE 2.
 - The auto-zeroed trim came out at 61 to 62, one to three steps from the comparator's nominal offset.
 - CPU a corner with SETTLE 3: 359 s (tt), 395 s (ss), 360 s (ff), of which the loop took 318-345 s and the
   replica's DC tables 37-47 s.
 
 ## Full set: Vs codes 0, 12, 27 and 31
+
+The full set has not been run with the model's calibration as the reference. The figures below compare with
+the replica's DC balance at the DAC's nominal Vs.
 
 `make calloop-full`, which runs bench calloop_full (`python3 benches/calloop.py --full`) at tt, ss and ff, and
 three mismatch samples at tt, schematic. These runs predate the third attempt's changes to calrep and calcmp and
