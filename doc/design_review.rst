@@ -175,11 +175,10 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
        step waits by its size for the replica's measured settling (3.2, 4.1 and 2.6 ns at tt, ss and ff):
        SETTLE (2 wclk) for one or two codes, up to SETTLE + 3 for the first comparison of a SAR. The model
        checks at every replica decision that the inputs lie within a quarter code step of settled.
-     - Bench calloop, row calloop_code unmet (2, 3, 3 LSB against 1 LSB), from the comparator's kickback, attempt 1
-       of 3 (doc/notes/calloop-kickback.md, pending crislane:spec:calloop_code). Rows calloop_rpu (50.4-51.3,
-       50.5-51.0, 46.2-49.7 Ohm) and calloop_rpd (48.3-48.4, 52.0-52.2, 51.0-51.2 Ohm) met. At Vs code 0
-       make calloop-full gives a pull-up of 42.8-44.7 Ohm (pending calloop_low_vs). The codes are compared with
-       the replica's DC codes, not the model's (pending calloop_model_compare, calrep_mismatch).
+     - Bench calloop, row calloop_code met (0, 1 and 0 LSB at tt, ss and ff) after the third attempt
+       (doc/notes/calloop-kickback.md). Rows calloop_rpu and calloop_rpd met. Bench model, row model_checks (the
+       settling check), and fault_circuit_model (a slow replica) caught there. The codes are still compared with the
+       replica's DC codes, not the model's (pending calloop_model_compare).
    * - D4
      - Two transistor lane decks a corner at 1,500 CPU-s take 9,000 of the 10,000 CPU-s budget before the other
        benches and the fault reruns.

@@ -126,7 +126,11 @@ until the next rising edge. The latch fires while the pair is still saturated, s
 weight (doc/notes/calcmp-late-decision.md). The trim is a 7-bit current DAC that steers binary-weighted currents
 into either node, and q is 1 when v(inp) - v(inn) + offset + (trim - 64) x step > 0, with trim the unsigned code.
 A 5 % copy of the tail current stays on while cmp_ck is low, which keeps the common-mode kick at the clock edge
-small. calcmp has no enable pin and draws 121 uA with its clock stopped. Its sizes and figures are in
+small. Once the latch has decided, the tail is switched off and the integrating nodes are reset for the rest of the
+clock's high phase, so the inputs see no kick from the nodes climbing to vdda (doc/notes/calloop-kickback.md). The
+trim's unit current comes from a 1/64-width copy of the input pair driven by a fixed fraction of vdda, so the trim
+step follows the pair's gm (doc/notes/cmp-trim-step-corners.md). calcmp has no enable pin and draws 139 uA with its
+clock stopped. Its sizes and figures are in
 doc/notes/calcmp-design.md.
 
 zcal runs the Vs codes in the order 12, 0, 1, ..., 11, 13, ..., 31, so the pull-down is trimmed before any pull-up
@@ -136,8 +140,10 @@ comparison depends on it. At each code:
    7-bit trim SAR runs from 64 with one comparison every 2 wclk, and a rounding decision at T + 1/2 takes the sign
    of a count in which the trim alternates between T and T + 1.
 2. At code 12 only, a Vs-present check follows, then the pull-down SAR with the pull-up at code 32.
-3. The pull-up SAR starts VS_STEP (24 wclk) after the Vs code changed. Each replica comparison waits SETTLE
-   (2 wclk, 12.8 ns) after a code change before cmp_ck rises.
+3. The pull-up SAR starts VS_STEP (24 wclk) after the Vs code changed. Each replica comparison waits for the
+   replica's 1 pF inputs to settle after a code change, by the size of the step: SETTLE (2 wclk, 12.8 ns) for one
+   or two codes, one more for bit 2, two more for the higher bits and the swapped pair, and three more for the
+   first comparison of a SAR and the Vs-present check (doc/notes/replica-settle-wait.md).
 4. The final decision of each SAR is taken with cal_half high, at the result plus half a unit, so the stored code
    is the one nearest 200 Ohm in the replica and 50 Ohm in the driver.
 5. At codes 8-31 the last two bits of each SAR take the majority of three decisions. At codes 0-7, where the
@@ -149,8 +155,8 @@ comparison depends on it. At each code:
 
 cal_err is set from explicit comparisons at the code rails (a target outside the range), never from a bit that did
 not flip. A missing Vs ends in vs_timeout, and a watchdog ends a calibration that overruns, so a reference resistor
-out of reach ends flagged, never hung. With the default registers the whole calibration takes 2508 wclk
-(16.05 us). The registers, counts and status bits are given in doc/logic.md.
+out of reach ends flagged, never hung. With the default registers the whole calibration takes 2789 wclk
+(17.85 us). The registers, counts and status bits are given in doc/logic.md.
 
 A calibrated resistance must lie within 45 to 55 Ohm. Its error terms are budgeted as follows, 4.0 Ohm in all:
 
@@ -171,9 +177,11 @@ found on the transistor predrivers and driver halves in the loop through 100 Ohm
 calibration with +5 mV and -5 mV in series with the comparator input, and with 10 noise seeds at Vs codes 0-3. The
 lane bench takes its codes in the same way. Bench calloop closes the loop on transistors, with the real zcal
 through ngspice's d_cosim around the transistor calrep and calcmp at Vs codes 12 and 27, and compares the codes
-with the replica's own DC balance. make calloop-full adds Vs codes 0 and 31 and three mismatch samples at tt. On
-transistors the comparator's kickback leaves a residue on the 1 pF inputs that differs between the auto-zero and
-the replica comparisons, and the codes miss the balance by up to 3 LSB (doc/notes/calloop-kickback.md).
+with the replica's own DC balance. make calloop-full adds Vs codes 0 and 31 and three mismatch samples at tt. The
+comparator's kickback first left a residue on the 1 pF inputs that differed between the auto-zero and the replica
+comparisons, and the codes missed the balance by up to 3 LSB. A separate auto-zero path for inn in calrep, the
+end-of-decision reset in calcmp and the size-dependent settle wait brought every code within 1 LSB at tt, ss and
+ff (doc/notes/calloop-kickback.md).
 
 ## Sequencer and HS entry
 
@@ -270,8 +278,9 @@ The block figures the model takes at the locked corners are these (schematic, bl
 | rep_tau_ns | 3.17 | 3.71 | | bench calrep (doc/notes/fault-replica-settling.md) |
 | ser_delay_ps, CLK[5] pin to the pads | 619 | | | bench modelcmp (doc/notes/model-serial-delay.md) |
 
-Empty cells were not recorded in the notes. The SAR waits SETTLE whatever rep_tau_ns is, so a slow replica changes
-the codes the model finds but not its reset-to-ready time (doc/notes/fault-replica-settling.md).
+Empty cells were not recorded in the notes. At every replica decision the model checks that the comparator's
+inputs lie within a quarter of that comparison's code step of their settled value, so a replica slower than the
+SAR's waits fails the model's checks (doc/notes/fault-replica-settling.md).
 
 ## Block ports
 
