@@ -25,8 +25,10 @@ def model_run(d, params):
     vvp = run.compile_model(d)
     wave = os.path.join(d, "far_model.txt")
     trace = os.path.join(d, "cal_trace.txt")
-    figs, table, _ = run.run(vvp, d, params, "model_run", vs_code=EYE_VS_CODE, eye_words=EYE_WORDS,
-                             wave=wave, trace=trace, table=1)
+    figs, table, _ = run.run(vvp, d, params, "model_run", ready_required=False, vs_code=EYE_VS_CODE,
+                             eye_words=EYE_WORDS, wave=wave, trace=trace, table=1)
+    if not figs["ready"]:
+        return figs, table
     for name in ("ready_us", "lp_hs_ns", "eye_start_ps", "eye_stop_ps", "pu", "pd", "vs_code"):
         if name not in figs:
             raise sr.SimError(f"the model run printed no {name}")
@@ -114,6 +116,14 @@ def main():
 
     print(f"# {bench}: every figure below comes from the real-number model fed by block simulations at corner "
           f"{corner}, except those named transistor_", flush=True)
+    if not figs["ready"]:
+        # The check count stands; every figure of a ready lane is left out, so its rows read as not measured.
+        print(f"# the lane never became ready after reset (cal_err {figs.get('cal_err', 0):.0f}, vs_timeout "
+              f"{figs.get('vs_timeout', 0):.0f}): no reset-to-ready time, return time or eye", flush=True)
+        sr.figure("check_failures", figs["check_failures"], "{:d}")
+        sr.figure("cal_err", figs.get("cal_err", 0), "{:.0f}")
+        sr.figure("cpu_s", sum(cpu.values()), "{:.1f}")
+        return
     sr.figure("ready_us", figs["ready_us"], "{:.4f}")
     sr.figure("lp_hs_ns", figs["lp_hs_ns"], "{:.2f}")
     sr.figure("eye_mv", figs["eye_mv"], "{:.2f}")

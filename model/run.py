@@ -50,8 +50,12 @@ def parse(text):
     return figs, [table[c] for c in sorted(table)]
 
 
-def run(vvp, d, params, name, **plusargs):
-    """Run the model bench once; returns (figures, pull-up table, log text)."""
+def run(vvp, d, params, name, ready_required=True, **plusargs):
+    """Run the model bench once; returns (figures, pull-up table, log text).
+
+    A lane that never becomes ready raises, unless ready_required is false: then figures holds ready = 0 with the
+    check count and the status the bench printed, and the table is empty.
+    """
     args = ["vvp", "-n", vvp, f"+params={os.path.abspath(params)}", f"+vs_reg_addr={VS_CODE_REGISTER}"]
     args += [f"+{k}={v}" for k, v in plusargs.items()]
     log = os.path.join(d, name + ".log")
@@ -60,10 +64,18 @@ def run(vvp, d, params, name, **plusargs):
     text = open(log).read()
     if p.returncode != 0 or "FATAL:" in text:
         raise sr.SimError(f"model run {name} failed (exit {p.returncode}):\n{text[-2000:]}")
-    if "no TxReadyHS after reset" in text:
+    figs, table = result(text, name, ready_required)
+    return figs, table, text
+
+
+def result(text, name, ready_required=True):
+    """Figures and table of a finished model run's log, with ready = 0 or 1."""
+    ready = "no TxReadyHS after reset" not in text
+    if not ready and ready_required:
         raise sr.SimError(f"model run {name}: the lane never became ready\n{text[-2000:]}")
     figs, table = parse(text)
-    return figs, table, text
+    figs["ready"] = int(ready)
+    return figs, (table if ready else [])
 
 
 # EYE

@@ -159,3 +159,33 @@ def test_eye_bad_input_fails(bad):
 def test_prbs7_matches_the_lane_bench():
     import lane
     assert np.array_equal(run.prbs7(300), lane.prbs7(300))
+
+
+# MODEL RUN RESULT
+
+READY_LOG = "model: ready_us = 18.2\nmodel: cal_err = 0\n" + "".join(
+    f"model: table {c} {c + 1}\n" for c in range(32)) + "lane_model: 0 check failures\n"
+NEVER_READY_LOG = ("model: cal_done = 0\nmodel: cal_err = 1\nmodel: vs_timeout = 0\nmodel: no TxReadyHS after reset\n"
+                   "lane_model: 62 check failures\n")
+
+
+def test_result_ready_lane():
+    figs, table = run.result(READY_LOG, "t")
+    assert figs["ready"] == 1 and figs["ready_us"] == 18.2 and figs["check_failures"] == 0
+    assert table[0] == 1 and table[31] == 32
+
+
+def test_result_never_ready_raises_when_required():
+    with pytest.raises(SimError, match="never became ready"):
+        run.result(NEVER_READY_LOG, "t")
+
+
+def test_result_never_ready_keeps_its_check_count():
+    figs, table = run.result(NEVER_READY_LOG, "t", ready_required=False)
+    assert figs["ready"] == 0 and figs["check_failures"] == 62 and figs["cal_err"] == 1
+    assert "ready_us" not in figs and table == []
+
+
+def test_result_without_check_count_fails():
+    with pytest.raises(SimError, match="check count"):
+        run.result(NEVER_READY_LOG.replace("lane_model: 62 check failures\n", ""), "t", ready_required=False)

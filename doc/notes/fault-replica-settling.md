@@ -46,3 +46,15 @@ record), which is why the record is 300 ns long. In the model bench on the patch
 (`signoff sim signoff/crislane.toml model --corner X` in a patched copy of the tree) model.check_failures was 333
 at tt and 397 at ss, against 0 on the clean netlist. At tt the calibrated codes moved to pull-up 16 and pull-down
 24, from 23 and 13. Reset to ready stays near 18.2 us, because the waits are counts.
+
+## The fault at ss: a lane that never becomes ready
+
+In the first clean-clone CI run with this fault (`bash .ci/run`, faults check), the patched model caught the slip
+at tt and ff (335 and 336 check failures) but not at ss. There the slowed replica pushed the pull-up to code 63 at
+Vs code 1, zcal set cal_err, TxReadyHS never rose, and benches/model.py raised before printing any figure. The
+model_checks row then had no value at ss, so the fault did not count as caught.
+
+The model bench now keeps the check count of a lane that never becomes ready and prints it with cal_err, and it
+leaves out every figure of a ready lane (reset to ready, return time, eye), so those rows read as not measured and
+fail. With the patch at ss (`signoff sim signoff/crislane.toml model --corner ss` on a patched copy, model) the bench
+printed 62 check failures and cal_err 1, row model_checks missed, and reset_ready and lp_return read as not measured.
