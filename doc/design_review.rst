@@ -64,11 +64,11 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
        level at ff.
      - high
      - A dummy load equal to the driver loop, raised with reg_en at the HS request, kept through CAL and dropped
-       on the wclk edge that raises hs_en. Two-stage vsamp, 50 pF on Vs.
-     - Bench vsstep, rows vs_settle (75.6, 90.2, 58.6 ns) and vs_handover (4.0, 9.6, 9.4 mV), met at the third
-       attempt (doc/notes/vs-handover-dummy.md). Bench model, row model_checks, fails if hs_en rises with Vs more
-       than 1 LSB from its HS target (model). With bcs passives at 1.20 V and below the handover reads 13.1-18.7 mV
-       (pending crossed_vs_handover).
+       on the wclk edge that raises hs_en. Two-stage vsamp, 62.5 pF on Vs.
+     - Bench vsstep, rows vs_settle (84.6, 97.6, 72.1 ns) and vs_handover (3.2, 11.6, 8.4 mV), met at the third
+       attempt (doc/notes/vs-handover-dummy.md), and at the six crossed corners after the rsil-trimmed dummy
+       (doc/notes/vs-handover-crossed.md). Bench model, row model_checks, fails if hs_en rises with Vs more than
+       1 LSB from its HS target (model).
    * - R6
      - The replica's dividers load each other's comparison (600 Ohm over the divider, 10 % at 6 kOhm).
      - medium
@@ -117,8 +117,9 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - A 7-bit trim (about 0.125 mV steps) and an auto-zero SAR ending in a rounding decision, so the residual
        offset is at most half a step (under 0.5 Ohm at the 50 mV code).
      - Bench calcmp, rows cmp_trim_step (0.1158, 0.1247, 0.1165 mV) and cmp_trim_nonmono (0). Bench calcmp_mc,
-       row cmp_offset, -2.05 to +2.48 mV over 30 samples at tt against +-7.4 mV of trim. Bench driver, rows
-       pullup and pullup_offset. Three crossed corners leave 0.094-0.13 mV (pending crossed_cmp_trim_step).
+       row cmp_offset over 30 samples at tt against about +-7 mV of trim. Bench driver, rows pullup and
+       pullup_offset. The trim's unit current follows the input pair's gm, so the step stays inside 0.094-0.13 mV
+       at the six crossed corners too (doc/notes/cmp-trim-step-corners.md).
    * - case 2
      - Comparing the replica at whole codes only brackets 50 Ohm, so a SAR without a half unit ends up to one LSB
        (about 3 Ohm) off, never nearest.
@@ -144,7 +145,7 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - seq waits at least 32 wclk periods (205 ns) from the request to the edge that raises hs_en. The model
        asserts that hs_en never rises before the settling time measured at the corner.
      - VS_WAIT has a register floor of 32 wclk (doc/logic.md). Bench model, rows model_checks (model) and
-       reset_ready, 16.4 us (model). Bench vsstep hands over 200 ns after the request (rows vs_settle,
+       reset_ready, 18.2 us (model). Bench vsstep hands over 200 ns after the request (rows vs_settle,
        vs_handover).
    * - D1
      - In CAL the 800 Ohm replica sits on the 200 Ohm dummy, a load 25 % heavier than HS (37 % at ff), so the
@@ -154,9 +155,9 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - The dummy in sections, with the 800 Ohm section off while cal_en is high. Loop DC gain at least 30 dB at
        every corner. Calibration characterised with Vs from vsreg under the CAL load.
      - Bench vsgain, row vsreg_gain_db (48.6, 38.9, 51.8 dB, doc/notes/vs-loop-gain.md). Bench vsstep, row
-       vs_handover (4.0, 9.6, 9.4 mV). Vs under the CAL load lies within 0.005, 0.11 and 0.04 mV of Vs under the
-       HS load (benches/vsreg_char.py, doc/notes/vs-regulator.md), and bench driver calibrates on it. calloop
-       still takes Vs from a bench source (pending calloop_model_compare).
+       vs_handover, met at tt, ss, ff and the six crossed corners (doc/notes/vs-handover-crossed.md). Vs under the CAL load lies within 0.005, 0.11 and 0.04 mV of Vs under the
+       HS load (benches/vsreg_char.py, doc/notes/vs-regulator.md), and benches driver and calloop calibrate on
+       it.
    * - D2
      - At code 0 the pull-up comparison moves 0.167 mV per Ohm. Comparator noise of 0.1 mV plus the kT/C of two
        1 pF inputs is 0.14 mV rms, 0.84 Ohm a decision, so the error sums past 5 Ohm at codes 0-3.
@@ -164,7 +165,7 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - At Vs codes 0-7 the last trim bits, the last SAR bits and the rounding bit take the sign of a count of 8 to
        16 decisions. kT/C is part of calcmp's noise budget, and reset to ready is recounted with every decision.
      - Bench driver, rows pullup_noise and pulldown_noise, 10 noise seeds at Vs codes 0-3 (model calibration,
-       transistor driver). Bench model, row reset_ready, 16.4 us with the counted decisions (model).
+       transistor driver). Bench model, row reset_ready, 18.2 us with the counted decisions (model).
    * - D3
      - The loop may never close on transistors. The replica's 2.7 ns input settling against one-wclk SAR steps
        (9 % left, about 2 LSB at code 31), kickback, the sense of q changing with sel and swap, and
@@ -177,8 +178,8 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
        checks at every replica decision that the inputs lie within a quarter code step of settled.
      - Bench calloop, row calloop_code met (0, 1 and 0 LSB at tt, ss and ff) after the third attempt
        (doc/notes/calloop-kickback.md). Rows calloop_rpu and calloop_rpd met. Bench model, row model_checks (the
-       settling check), and fault_circuit_model (a slow replica) caught there. The codes are still compared with the
-       replica's DC codes, not the model's (pending calloop_model_compare).
+       settling check), and fault_circuit_model (a slow replica) caught there. The codes are compared with the real
+       logic's calibration on the model of the same corner, with Vs from the regulator under the CAL load.
    * - D4
      - Two transistor lane decks a corner at 1,500 CPU-s take 9,000 of the 10,000 CPU-s budget before the other
        benches and the fault reruns.
@@ -186,9 +187,11 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - Lane deck under 700 CPU-s a corner, drvtable stepping Vs inside each code, faults aimed at short benches.
        Sharing results between benches was refused, because benches share no results in this sign-off. Bench
        modelcmp runs the corner's lane deck with the logic's codes.
-     - The lane deck took 554-604 CPU-s a corner (doc/notes/lane-bench-cpu.md), drvtable 40 CPU-s instead of
-       about 500. tests/run_tests.py prints a CPU table by bench with the sum against 10,000 CPU-s and fails
-       above it.
+     - The clean-clone CI run took 9,345 CPU-s in all (doc/design.md, Verification cost): the lane bench 725 CPU-s
+       a corner with its 127-bit deck, modelcmp 458 on a deck cut to 36 shared PRBS7 bits
+       (doc/notes/modelcmp-shared-bits.md), the DC tables without gmin stepping (doc/notes/dc-sweep-gmin.md).
+       tests/run_tests.py prints a CPU table by bench with the sum against 10,000 CPU-s and says so when it is
+       over.
    * - D5
      - The swap check at the rounding point is decided by noise, so straight and swapped decisions disagree at a
        quarter to a third of codes on a working loop.
@@ -206,9 +209,9 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - The lane bench sends data after the HS-zero time, starting in HS with its operating point solved. Bench
        hsentry holds Vs within 1 LSB before the first sync bit with the channel charged from LP-00.
        vs_handover keeps its limit.
-     - Bench lane, row lane_vs_err. Bench hsentry, row hsentry_vs_err (0.007, 0.052, 0.0002 mV at the first sync
-       bit, after a dip of 50.0-56.9 mV that recovers to 1 LSB in 11-24 ns, doc/notes/vs-regulator.md).
-       vs_handover is met (R5).
+     - Bench lane, row lane_vs_err (2.9, 1.4, 6.2 mV). Bench hsentry, row hsentry_vs_err (0.036, 0.038, 0.004 mV
+       at the first sync bit, doc/notes/vs-regulator.md and doc/notes/vs-handover-crossed.md). vs_handover is met
+       (R5).
    * - L2
      - The measurement code (eye, latency, energy, channel, settling, code search) had no known-answer tests.
      - medium

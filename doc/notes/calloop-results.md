@@ -102,6 +102,25 @@ The pull-down held at Vs code 27 measures 50.03 Ohm (tt), 49.78 Ohm (ss) and 49.
 The full set has not been run with the model's calibration as the reference. The figures below compare with
 the replica's DC balance at the DAC's nominal Vs.
 
+### With the lane's settle waits, the third attempt and the 6 um pull-up units
+
+`make calloop-full` on the design of the clean-clone sign-off run named in the README, before the bench took the
+model's calibration as its reference (`signoff sim signoff/crislane.toml calloop_full --corner tt,ss,ff -j 1`, then
+`--corner tt --samples 3`), schematic, SETTLE 2 with the size-dependent waits of rtl/zcal.sv:
+
+| run | pull-up at Vs code 0, 12, 27, 31 | pull-down | worst distance from the replica DC | pull-up (Ohm) | pull-down (Ohm) | CPU-s |
+|---|---|---|---|---|---|---|
+| tt | 6, 9, 17, 21 | 14 | 1 LSB | 49.85 to 51.91 | 49.71 to 50.09 | 715 |
+| ss | 10, 15, 30, 41 | 23 | 1 LSB | 49.90 to 50.72 | 49.50 to 49.83 | 710 |
+| ff | 5, 6, 10, 12 | 10 | 0 LSB | 50.06 to 50.96 | 49.53 to 49.89 | 575 |
+| tt, 3 mismatch samples | 6-7, 9, 17, 21-22 | 14-15 | 1 LSB | 49.86 to 52.12 | 48.97 to 50.36 | 655-737 a sample |
+
+cal_err and sense_err stayed low in every run. Every code is within 1 LSB of the replica's DC balance, and the
+pull-up at Vs code 0 is 51.91, 50.72 and 50.06 Ohm at tt, ss and ff, where it was 42.8 to 44.7 Ohm before the
+third attempt. The mismatch
+samples draw the replica, comparator and driver independently in each ngspice run, so the distance in those rows
+is not a calibration error alone. The older tables below are kept for the record.
+
 `make calloop-full`, which runs bench calloop_full (`python3 benches/calloop.py --full`) at tt, ss and ff, and
 three mismatch samples at tt, schematic. These runs predate the third attempt's changes to calrep and calcmp and
 used SETTLE 2, so the codes at Vs codes 12 and 27 were those of the CI bench of that time (2 LSB at tt, 3 at ss
