@@ -136,7 +136,7 @@ A swapped pair checks the loop's sense after the pull-down SAR and after the pul
 the ends and middle of the common-mode range. The sense does not move with Vs, so the other codes skip it. With
 cal_swap high, the comparator is asked at the result plus and minus SWAP_LSB (4 LSB, doubled at codes 0 to 7). It
 must answer 1 and 0. A disagreement sets the sense_err status bit and counts in ERRORS, and it never sets cal_err.
-The distance is wider than the 2 LSB of the plan because this driver's LSB is about 0.5 Ohm, so at 2 LSB the check
+The distance is 4 LSB rather than 2 because this driver's LSB is about 0.5 Ohm, so at 2 LSB the check
 is decided by noise at low Vs.
 
 The Vs-present check runs after the first auto-zero. With the pull-down at code 0, the trim is moved VS_MARGIN steps
