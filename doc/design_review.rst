@@ -187,8 +187,8 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - Lane deck under 700 CPU-s a corner, drvtable stepping Vs inside each code, faults aimed at short benches.
        Sharing results between benches was refused, because benches share no results in this sign-off. Bench
        modelcmp runs the corner's lane deck with the logic's codes.
-     - The clean-clone CI run took 9,345 CPU-s in all (doc/design.md, Verification cost): the lane bench 725 CPU-s
-       a corner with its 127-bit deck, modelcmp 458 on a deck cut to 36 shared PRBS7 bits
+     - The clean-clone CI run took 9,101 CPU-s in all (doc/design.md, Verification cost): the lane bench 730 CPU-s
+       a corner with its 127-bit deck, modelcmp 451 on a deck cut to 36 shared PRBS7 bits
        (doc/notes/modelcmp-shared-bits.md), the DC tables without gmin stepping (doc/notes/dc-sweep-gmin.md).
        tests/run_tests.py prints a CPU table by bench with the sum against 10,000 CPU-s and says so when it is
        over.

@@ -49,7 +49,7 @@ not built and every figure not met.
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/crislane.toml` inside `.ci/run` on a clean clone,
-2026-12-20, 2028 s wall on 8 cores, 9,345 CPU-s over all benches and faults (budget 10,000). Each bench runs at the corners its row
+2026-12-20, 1698 s wall on 8 cores, 9,101 CPU-s over all benches and faults (budget 10,000). Each bench runs at the corners its row
 names (tt = tt, 1.20 V, 25 C; ss = ss, 1.14 V, 105 C, passives wcs; ff = ff, 1.26 V, -40 C, bcs). "Schematic" figures
 come from transistor simulations of the blocks' schematics with estimated wire loads (no layout yet); "model" figures
 from the real-number model around the real logic, whose block parameters the same bench measured at that corner.

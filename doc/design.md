@@ -319,33 +319,33 @@ in Gray order, so no point falls into gmin stepping (doc/notes/dc-sweep-gmin.md)
 
 | bench | runs | CPU-s |
 |---|---|---|
-| lane | 3 | 2176 |
-| modelcmp | 3 | 1375 |
-| calloop | 3 | 1333 |
-| vsdac | 90 | 587 |
-| model | 3 | 528 |
-| faults/fault_circuit_model | 3 | 506 |
-| driver | 3 | 472 |
-| serpath | 3 | 422 |
-| faults/fault_circuit | 3 | 356 |
-| hsentry | 3 | 336 |
-| calcmp | 3 | 308 |
-| ser2to1 | 3 | 258 |
-| calcmp_mc | 30 | 218 |
-| calrep | 3 | 173 |
-| drvtable | 3 | 72 |
-| vsstep | 3 | 64 |
-| vsgain | 3 | 46 |
-| logic | 1 | 39 |
-| faults/fault_logic | 1 | 31 |
-| lane_behav | 1 | 26 |
-| channel | 1 | 19 |
+| lane | 3 | 2190 |
+| modelcmp | 3 | 1352 |
+| calloop | 3 | 1282 |
+| vsdac | 90 | 527 |
+| driver | 3 | 489 |
+| model | 3 | 485 |
+| faults/fault_circuit_model | 3 | 468 |
+| serpath | 3 | 349 |
+| hsentry | 3 | 347 |
+| calcmp | 3 | 339 |
+| faults/fault_circuit | 3 | 327 |
+| calcmp_mc | 30 | 251 |
+| calrep | 3 | 208 |
+| ser2to1 | 3 | 198 |
+| drvtable | 3 | 73 |
+| vsstep | 3 | 60 |
+| vsgain | 3 | 47 |
+| logic | 1 | 38 |
+| faults/fault_logic | 1 | 32 |
+| lane_behav | 1 | 23 |
+| channel | 1 | 16 |
 | drvsize | 1 | 0 |
-| sum | | 9,345 |
+| sum | | 9,101 |
 
-These are the CPU-s of the clean-clone `.ci/run` of 2026-12-20 (2028 s wall on 8 cores), as tests/run_tests.py
-prints them: the lane and modelcmp benches take 725 and 458 CPU-s a corner, calloop 444. Other work shared the machine
-during that run, and the same deck has read about 10 % apart between runs.
+These are the CPU-s of the clean-clone `.ci/run` of 2026-12-20 (1698 s wall on 8 cores), as tests/run_tests.py
+prints them: the lane and modelcmp benches take 730 and 451 CPU-s a corner, calloop 427. An earlier run of the
+same code with other work on the machine read 9,345 CPU-s, so the same deck can read a few percent apart.
 
 ## Budgets
 
@@ -365,7 +365,7 @@ same run here (schematic with estimated wire loads, or model where marked).
 | calibrated pull-up and pull-down, 32 Vs codes | 45 to 55 Ohm | 48 to 52 | 49.06 to 51.06 | 49.37 to 50.76 | 48.48 to 51.54 |
 | reset to HS ready (model) | <= 20 us | <= 12 | 18.20 | 18.24 | 18.20 |
 | LP to HS return with stored codes (model, stretch) | <= 150 ns | <= 120 | 108.8 | 108.8 | 108.8 |
-| whole sign-off run | 10,000 CPU-s | | 9,345 | | |
+| whole sign-off run | 10,000 CPU-s | | 9,101 | | |
 
 Three goals are missed. Energy is 2.33 pJ/bit against 2.0, with the predrivers' fast edges the largest item
 (review L7). Latency at ss is 1.67 ns against 1.5. Reset to ready is 18.2 us against 12, because the
