@@ -288,14 +288,7 @@ def replica_tables(d, vs_mv):
 
 
 def _run_dc(deck, name, d):
-    """Run a DC-table deck; the path of the table it wrote, never a stale one."""
-    path = os.path.join(d, DC_FILE)
-    if os.path.exists(path):
-        os.remove(path)
-    sr.run(deck, name, d=d)
-    if not os.path.exists(path):
-        raise sr.SimError(f"{name} wrote no {DC_FILE}")
-    return path
+    return sr.run_for_file(deck, name, DC_FILE, d)
 
 
 def _replica_pd_code(d, vs12_mv):

@@ -127,13 +127,7 @@ def sweep_points(kind, lo, hi, top, columns, where):
 def _sweep(runs, name):
     """Run the path in one ngspice run; return {(kind, tag, vs_code, code): (vs, ohms)}."""
     deck, (at, where) = _deck(runs)
-    d = sr.workdir()
-    path = os.path.join(d, SWEEP_FILE)
-    if os.path.exists(path):
-        os.remove(path)
-    sr.run(deck, name, d=d)
-    if not os.path.exists(path):
-        raise sr.SimError(f"{name}: ngspice wrote no {SWEEP_FILE}")
+    path = sr.run_for_file(deck, name, SWEEP_FILE)
     index, columns = sr.wrdata(path, 3 + PU_BITS)
     vs, vpad, ipad, *bits = dcpath.pick(index, columns, at, f"{name}: {SWEEP_FILE}")
     code = sum(np.round(b / sr.vdd()).astype(int) << k for k, b in enumerate(bits))

@@ -82,6 +82,18 @@ def run(deck, name, d=None, timeout_s=None):
     return text
 
 
+def run_for_file(deck, name, filename, d=None):
+    """Run DECK and return the path of FILENAME, which the deck must write afresh (a stale copy is removed first)."""
+    d = d or workdir()
+    path = os.path.join(d, filename)
+    if os.path.exists(path):
+        os.remove(path)
+    run(deck, name, d)
+    if not os.path.exists(path):
+        raise SimError(f"{name} wrote no {filename}")
+    return path
+
+
 def measures(text):
     """name = value lines that ngspice's .meas and echo printed, as floats (failed ones are absent)."""
     out = {}

@@ -115,13 +115,8 @@ def step_deck():
 
 
 def characterise(d):
-    path = os.path.join(d, DC_FILE)
-    if os.path.exists(path):
-        os.remove(path)
     deck, at = dc_deck()
-    sr.run(deck, "vsreg_char_dc", d)
-    if not os.path.exists(path):
-        raise sr.SimError(f"vsreg_char_dc wrote no {DC_FILE}")
+    path = sr.run_for_file(deck, "vsreg_char_dc", DC_FILE, d)
     index, columns = sr.wrdata(path, len(DC_VECTORS))
     vs_hs, vs_cal = dc_tables(index, columns, at, sr.vdd())
 

@@ -233,13 +233,8 @@ def resistance_tables(index, columns, at, where, vdd, vs_mv):
 
 def driver_tables(d):
     """Pull-up and pull-down resistance of predrv + slvs_drv at every code and each Vs of DRIVER_VS_CODES."""
-    path = os.path.join(d, DRIVER_FILE)
-    if os.path.exists(path):
-        os.remove(path)
     deck, (at, where) = driver_table_deck(sr.vdd())
-    sr.run(deck, "model_drvtable", d)
-    if not os.path.exists(path):
-        raise sr.SimError(f"model_drvtable wrote no {DRIVER_FILE}")
+    path = sr.run_for_file(deck, "model_drvtable", DRIVER_FILE, d)
     index, columns = sr.wrdata(path, len(DRIVER_VECTORS))
     return resistance_tables(index, columns, at, where, sr.vdd(), [vs_of_code(c) for c in DRIVER_VS_CODES])
 

@@ -72,7 +72,7 @@ xqp q s2 vdda vdda sg13_lv_pmos w=2u l=0.13u
 xqt tr pb vdda vdda sg13_lv_pmos w=3u l=0.5u               $ 8 uA, the best of 8, 13 and 21 uA for tracking
 xq1 d1 g1 tr tr sg13_lv_pmos w=4u l=0.2u                   $ the pair's finger and length
 xq2 d2 g2 tr tr sg13_lv_pmos w=4u l=0.2u
-xna d1 d1 vss vss sg13_lv_nmos w=4u l=1u
+xna d1 d1 vss vss sg13_lv_nmos w=4u l=1u                   $ 1 um mirrors, so I1 - I2 survives their mismatch
 xnc pt d1 vss vss sg13_lv_nmos w=4u l=1u                   $ sinks I1 from pt
 xnb d2 d2 vss vss sg13_lv_nmos w=4u l=1u
 xnd e d2 vss vss sg13_lv_nmos w=4u l=1u

@@ -80,3 +80,20 @@ def test_pick_reads_the_states_rows():
 def test_pick_rejects_a_garbled_sweep(scale, column):
     with pytest.raises(SimError):
         dcpath.pick(scale, [column], [0, 1, 9, 17], "t")
+
+
+# FRESH OUTPUT FILE
+
+def test_run_for_file_removes_a_stale_table(tmp_path, monkeypatch):
+    import spicerun
+    (tmp_path / "table.dat").write_text("stale\n")
+    monkeypatch.setattr(spicerun, "run", lambda deck, name, d=None: "")
+    with pytest.raises(spicerun.SimError, match="wrote no table.dat"):
+        spicerun.run_for_file("* deck", "deck", "table.dat", str(tmp_path))
+
+
+def test_run_for_file_returns_the_new_table(tmp_path, monkeypatch):
+    import spicerun
+    monkeypatch.setattr(spicerun, "run", lambda deck, name, d=None: (tmp_path / "table.dat").write_text("1 2\n"))
+    path = spicerun.run_for_file("* deck", "deck", "table.dat", str(tmp_path))
+    assert open(path).read() == "1 2\n"
