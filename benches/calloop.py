@@ -357,8 +357,9 @@ def bench(vs_codes, settle):
           f"bench source at the regulator's value under the CAL load, reference codes from the real logic on the "
           f"model of this corner, replica input time constant {params['rep_tau_ns']:.2f} ns")
     if "mismatch" in open(sr.env("SIGNOFF_HEADER")).read():
-        print("# mismatch sample: each ngspice run draws its own mismatch, so the model's parameters come from other "
-              "draws of the blocks than the loop's, and their distance is not a calibration error")
+        print("# mismatch sample: each ngspice run restarts the sample's sequence on its own netlist, so the model's "
+              "parameters come from other draws of the blocks than the loop's, and their distance is not a calibration "
+              "error (doc/notes/mismatch-seed-sessions.md)")
     print(f"# SETTLE {settle} wclk, calibration ended at {got['end_ns']:.0f} ns after {got['decisions']} comparator "
           f"decisions, order {got['order']}")
     print("# path       vs_code  vs_cal_mV  found  model  lsb  replica_dc  vs_hs_mV  driver_ohm")

@@ -118,7 +118,8 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
        offset is at most half a step (under 0.5 Ohm at the 50 mV code).
      - Bench calcmp, rows cmp_trim_step (0.1158, 0.1247, 0.1165 mV) and cmp_trim_nonmono (0). Bench calcmp_mc,
        row cmp_offset over 30 samples at tt against about +-7 mV of trim. Bench driver, rows pullup and
-       pullup_offset. The trim's unit current follows the input pair's gm, so the step stays inside 0.094-0.13 mV
+       pullup_offset. Bench calmc, row calrep_mismatch: the calibrated pull-up at Vs codes 0 and 31 over 10
+       mismatch samples at tt, with the comparator auto-zeroed in the same draw as the replica and driver. The trim's unit current follows the input pair's gm, so the step stays inside 0.094-0.13 mV
        at the six crossed corners too (doc/notes/cmp-trim-step-corners.md).
    * - case 2
      - Comparing the replica at whole codes only brackets 50 Ohm, so a SAR without a half unit ends up to one LSB

@@ -91,6 +91,7 @@ One bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt`.
 | replica current with en low / inputs apart under az / swap error (rep_off, rep_az, rep_swap, project) | <= 20 nA / <= 0.02 mV / <= 0.02 mV | 0.774 / 0 / 0.0001 | 3.112 / 0 / 0.0006 | 0.175 / 0 / 0 | calrep, schematic |
 | calibration on transistors through d_cosim, codes against the logic's calibration on the model (calloop_code, project) | <= 1 LSB | 1 | 1 | 1 | calloop, schematic |
 | driver at calloop's codes (calloop_rpu, calloop_rpd, project) | 45 .. 55 Ohm | 49.97 .. 50.34 / 49.84 .. 50.03 | 49.93 .. 50.25 / 49.62 .. 49.78 | 50.77 .. 51.08 / 49.66 .. 49.84 | calloop, schematic |
+| calibrated pull-up at Vs codes 0 and 31, 10 mismatch samples (calrep_mismatch, project) | 45 .. 55 Ohm | 49.35 .. 50.82 | | | calmc, schematic |
 | channel loss at 1.25 GHz (channel_loss) | 3.8 .. 4.2 dB | 4.005 | | | channel |
 | ladder pulse against inverse FFT of S21 (channel_pulse) | <= 5 % | 0.515 | | | channel |
 | devices in one driver half (driver_devices) | <= 150 | 99 | | | drvsize, schematic netlist |
@@ -105,7 +106,7 @@ One bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt`.
 Energy is a typical-corner row. Every row above is met at every corner it names. The eye rows run on the driver's
 schematic. The drawn and extracted driver, the low-power driver and mode changes, and the logic's OpenROAD flow are
 not built yet. `signoff/pending` lists them, with the replica's off current at one crossed corner (three recorded
-attempts, doc/notes/calrep-off-leakage.md) and the calibrated pull-up under mismatch, which is not a CI row yet.
+attempts, doc/notes/calrep-off-leakage.md).
 `make calloop-full` ran the transistor calibration loop at Vs codes 0, 12, 27 and 31 at tt, ss and ff and on three
 mismatch samples at tt (doc/notes/calloop-results.md). The eye plot comes from `make lane` (tt, schematic), and the
 training trace and bathtub from the model bench of the run above (tt, model).

@@ -178,7 +178,12 @@ calibration with +5 mV and -5 mV in series with the comparator input, and with 1
 lane bench takes its codes in the same way. Bench calloop closes the loop on transistors, with the real zcal
 through ngspice's d_cosim around the transistor calrep and calcmp at Vs codes 12 and 27, with Vs at the
 regulator's value under the CAL load, and compares the codes with those the real logic finds on the model of the
-same corner. make calloop-full adds Vs codes 0 and 31 and three mismatch samples at tt. The
+same corner. make calloop-full adds Vs codes 0 and 31 and three mismatch samples at tt. Bench calmc takes the
+calibrated pull-up over 10 mismatch samples at tt. Each sample is one ngspice session, in which the replica and the
+driver are swept in DC at Vs codes 0 and 31, and the comparator, read in as a second circuit, is auto-zeroed at the
+pull-up comparison's common mode and its residual threshold found. The SAR and the half decision are then taken on
+the replica's tables less that threshold, and the driver's pull-up is read at the code found. Two runs of one sample
+would repeat the same draws on their first devices (doc/notes/mismatch-seed-sessions.md). The
 comparator's kickback first left a residue on the 1 pF inputs that differed between the auto-zero and the replica
 comparisons, and the codes missed the balance by up to 3 LSB. A separate auto-zero path for inn in calrep, the
 end-of-decision reset in calcmp and the size-dependent settle wait brought every code within 1 LSB at tt, ss and

@@ -118,8 +118,10 @@ model's calibration as its reference (`signoff sim signoff/crislane.toml calloop
 cal_err and sense_err stayed low in every run. Every code is within 1 LSB of the replica's DC balance, and the
 pull-up at Vs code 0 is 51.91, 50.72 and 50.06 Ohm at tt, ss and ff, where it was 42.8 to 44.7 Ohm before the
 third attempt. The mismatch
-samples draw the replica, comparator and driver independently in each ngspice run, so the distance in those rows
-is not a calibration error alone. The older tables below are kept for the record.
+samples run the loop and the driver as separate ngspice runs, which restart the sample's sequence on their own
+netlists (doc/notes/mismatch-seed-sessions.md), so the distance in those rows is not a calibration error alone,
+and the driver's deviations are not independent of the replica's. Bench calmc holds the calibrated pull-up under
+mismatch with every block in one session. The older tables below are kept for the record.
 
 `make calloop-full`, which runs bench calloop_full (`python3 benches/calloop.py --full`) at tt, ss and ff, and
 three mismatch samples at tt, schematic. These runs predate the third attempt's changes to calrep and calcmp and
@@ -173,8 +175,8 @@ samples were not rerun.
 
 ### Mismatch samples at tt (before the third attempt)
 
-Each ngspice run draws its own mismatch, so the replica in the loop deck and the replica whose DC tables give the
-reference codes are different draws. The distance is listed for completeness and is not a calibration error. The
+Each ngspice run restarts the sample's sequence on its own netlist, so the replica in the loop deck and the
+replica whose DC tables give the reference codes are different draws. The distance is listed for completeness and is not a calibration error. The
 resistances are the driver's own draw at the loop's codes, which is what the lane would see.
 
 | sample | pull-down (Vs 12) | pull-up 0 / 12 / 27 / 31 | driver pull-up (Ohm) | driver pull-down (Ohm) |
