@@ -1,9 +1,11 @@
 import os
-import re
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import dcpath  # noqa: E402
 import spicerun as sr  # noqa: E402
 import measure  # noqa: E402
 import run  # noqa: E402
@@ -12,6 +14,10 @@ OFFSETS_MV = (5.0, -5.0)
 LOW_CODES = (0, 1, 2, 3)
 SEEDS = range(101, 111)
 RLOAD_OHM = 100.0
+PU_BITS, PD_BITS = 6, 5
+LOOP_FILE = "driver_loop.dat"
+LOOP_VECTORS = (["v(vs)", "v(txp)", "v(txm)"] + [f"v(pu{k})" for k in range(PU_BITS)]
+                + [f"v(pd{k})" for k in range(PD_BITS)])
 
 
 # LOOP MEASUREMENT
@@ -24,40 +30,60 @@ def loop_ohms(vs_v, vtxp, vtxm, rload=RLOAD_OHM):
     return (vs_v - vtxp) / i, vtxm / i
 
 
-def loop_deck(cases):
-    """Both halves with their predrivers, txp high and txm low, 100 Ohm between the pads, one op a case."""
+def _loop_states(cases):
     v = sr.vdd()
-    pins = " ".join(f"pu{k}" for k in range(6)) + " " + " ".join(f"pd{k}" for k in range(5))
+    states = []
+    for vs_mv, pu, pd in cases:
+        s = {"vs": vs_mv / 1000}
+        s.update({f"pu{k}": v * ((pu >> k) & 1) for k in range(PU_BITS)})
+        s.update({f"pd{k}": v * ((pd >> k) & 1) for k in range(PD_BITS)})
+        states.append(s)
+    return states
+
+
+def loop_deck(cases):
+    """Both halves with their predrivers, txp high and txm low, 100 Ohm between the pads, every case one state
+    of a single DC sweep (benches/dcpath.py), so no case starts Newton from nothing. Each case is one sweep step
+    from the last: a ramp held the predrivers' inputs at mid-rail and sent half the points into gmin stepping."""
+    pins = " ".join(f"pu{k}" for k in range(PU_BITS)) + " " + " ".join(f"pd{k}" for k in range(PD_BITS))
+    states = _loop_states(cases)
+    at = dcpath.positions(states, {}, 1)
     L = ["* driver: pull-up and pull-down in the driver loop", sr.includes([]),
-         f"vsup vdd 0 {v}", f"vhs hs 0 {v}", f"vdp dp 0 {v}", "vdm dm 0 0", "vvs vs 0 0.4"]
-    L += [f"vpu{k} pu{k} 0 0" for k in range(6)] + [f"vpd{k} pd{k} 0 0" for k in range(5)]
+         "vsup vdd 0 {vdd}", "vhs hs 0 {vdd}", "vdp dp 0 {vdd}", "vdm dm 0 0",
+         # Off unit stacks leave nodes held only by leakage: a 100 MOhm shunt at every node keeps Newton out of
+         # gmin stepping and draws about 10 nA a node against the loop's milliamps. A point reached from the last
+         # one settles anywhere within reltol, and the default let the pads move 0.04 Ohm from case to case.
+         ".options rshunt=1e8 reltol=1e-5"]
+    L += dcpath.sources(states, at)
     for side in ("p", "m"):
-        gpu = " ".join(f"gu{side}{k}" for k in range(7))
-        gpd = " ".join(f"gd{side}{k}" for k in range(6))
+        gpu = " ".join(f"gu{side}{k}" for k in range(PU_BITS + 1))
+        gpd = " ".join(f"gd{side}{k}" for k in range(PD_BITS + 1))
         L.append(f"xpre{side} d{side} {pins} hs {gpu} {gpd} vdd 0 predrv")
         L.append(f"xdrv{side} {gpu} {gpd} vs tx{side} 0 slvs_drv")
-    L += [f"rload txp txm {RLOAD_OHM:g}", ".control"]
-    for n, (vs_mv, pu, pd) in enumerate(cases):
-        L.append(f"alter vvs = {vs_mv / 1000:.6f}")
-        L += [f"alter vpu{k} = {v * ((pu >> k) & 1)}" for k in range(6)]
-        L += [f"alter vpd{k} = {v * ((pd >> k) & 1)}" for k in range(5)]
-        L += ["op", f"echo loop_{n}_txp = $&v(txp)", f"echo loop_{n}_txm = $&v(txm)"]
-    L += [".endc", ".end", ""]
-    return "\n".join(L)
+    L += [f"rload txp txm {RLOAD_OHM:g}", ".control", dcpath.sweep(at),
+          f"wrdata {LOOP_FILE} " + " ".join(LOOP_VECTORS), ".endc", ".end", ""]
+    return "\n".join(L), at
 
 
 def measure_loops(d, cases):
-    """{(vs_mv, pu, pd): (rpu, rpd)} for every distinct case, in one ngspice run."""
+    """{(vs_mv, pu, pd): (rpu, rpd)} for every distinct case, in one ngspice run. The Vs and codes of each point
+    are read back and must be the case's."""
     cases = sorted(set(cases))
-    text = sr.run(loop_deck(cases), "driver_loop", d)
-    got = {}
-    for m in re.finditer(r"^loop_(\d+)_(txp|txm) = ([-+0-9.eE]+)\s*$", text, re.M):
-        got[(int(m.group(1)), m.group(2))] = float(m.group(3))
+    deck, at = loop_deck(cases)
+    path = sr.run_for_file(deck, "driver_loop", LOOP_FILE, d)
+    try:
+        index, cols = sr.wrdata(path, len(LOOP_VECTORS))
+    except (OSError, ValueError) as e:
+        raise sr.SimError(f"{path}: unreadable sweep ({e})") from e
+    got = dict(zip(LOOP_VECTORS, dcpath.pick(index, cols, at, path)))
+    v = sr.vdd()
+    pu = sum(np.round(got[f"v(pu{k})"] / v).astype(int) << k for k in range(PU_BITS))
+    pd = sum(np.round(got[f"v(pd{k})"] / v).astype(int) << k for k in range(PD_BITS))
     out = {}
     for n, case in enumerate(cases):
-        if (n, "txp") not in got or (n, "txm") not in got:
-            raise sr.SimError(f"driver loop case {n} {case} printed no pad voltages")
-        out[case] = loop_ohms(case[0] / 1000, got[(n, "txp")], got[(n, "txm")])
+        if abs(got["v(vs)"][n] - case[0] / 1000) > 1e-7 or pu[n] != case[1] or pd[n] != case[2]:
+            raise sr.SimError(f"{path}: point {n} does not hold case {case}")
+        out[case] = loop_ohms(case[0] / 1000, got["v(txp)"][n], got["v(txm)"][n])
     return out
 
 

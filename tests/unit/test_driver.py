@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 
 import numpy as np
@@ -40,18 +39,50 @@ def test_loop_without_current_fails():
         driver.loop_ohms(0.4, 0.1, 0.3)
 
 
-def test_loop_deck_sets_every_case(monkeypatch):
+def loop_ngspice(rpu=48.0, rpd=52.0, garble=None):
+    """Stands in for sr.run on the loop deck: both halves as fixed resistors at every point of the path."""
+    def run(deck, name, d=None):
+        c = pathsim.controls(deck)
+        txp, txm = pads(c["vs"], rpu, rpd)
+        vectors = {"v(vs)": c["vs"], "v(txp)": txp, "v(txm)": txm}
+        vectors.update({f"v({p})": c[p] for p in [f"pu{k}" for k in range(6)] + [f"pd{k}" for k in range(5)]})
+        if garble:
+            garble(vectors)
+        pathsim.wrdata(os.path.join(d, driver.LOOP_FILE), c["x"], [vectors[v] for v in driver.LOOP_VECTORS])
+        return ""
+    return run
+
+
+def test_loop_path_sets_every_case(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    deck = driver.loop_deck([(398.4, 23, 14), (50.0, 0, 31)])
-    assert deck.count("\nop\n") == 2
-    assert "alter vvs = 0.398400" in deck and "alter vvs = 0.050000" in deck
+    deck, at = driver.loop_deck([(50.0, 0, 31), (398.4, 23, 14)])
+    c = pathsim.controls(deck)
+    assert c["vs"][at] == pytest.approx([0.05, 0.3984])
     # code 23 = 010111: bits 0, 1, 2 and 4 high
-    first = deck.split("alter vvs = 0.398400")[1].split("op")[0]
-    high = sorted(int(m) for m in re.findall(r"alter vpu(\d) = 1\.2", first))
-    assert high == [0, 1, 2, 4]
-    assert "alter vpd1 = 1.2" in first and "alter vpd0 = 0.0" in first
+    assert list(pathsim.code(c, "pu", 6, 1.2)[at]) == [0, 23]
+    assert list(pathsim.code(c, "pd", 5, 1.2)[at]) == [31, 14]
+
+
+def test_loops_read_back(bench_env, monkeypatch):
+    monkeypatch.setattr(driver.sr, "run", loop_ngspice(47.0, 53.5))
+    cases = [(398.4, 23, 14), (50.0, 0, 31), (398.4, 23, 14), (205.2, 9, 14)]
+    got = driver.measure_loops(str(bench_env), cases)
+    assert sorted(got) == sorted(set(cases))
+    for case in got:
+        assert got[case] == pytest.approx((47.0, 53.5), rel=1e-6)
+
+
+def test_loops_reject_a_point_off_its_case(bench_env, monkeypatch):
+    def flip(vectors):
+        vectors["v(pu0)"] = 1.2 - vectors["v(pu0)"]
+    monkeypatch.setattr(driver.sr, "run", loop_ngspice(garble=flip))
+    with pytest.raises(SimError):
+        driver.measure_loops(str(bench_env), [(398.4, 23, 14), (50.0, 0, 31)])
+    monkeypatch.setattr(driver.sr, "run", lambda *a, **k: "")
+    with pytest.raises(SimError):
+        driver.measure_loops(str(bench_env), [(398.4, 23, 14)])
 
 
 # DRIVER TABLES FROM THE PATH SWEEP

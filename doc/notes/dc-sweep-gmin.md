@@ -86,3 +86,13 @@ and 0.01 mV, except rep_err_ohm of bench calrep (tt 0.060 to 0.063, ss 0.104 to 
 the tighter tolerance moved. At ss the reference read inp - inn = 0.160 mV at Vs code 27 and pull-up code 42, and
 an operating point solved from scratch at that state gives 0.0064 mV at reltol=1e-3 and at 1e-9, as the new
 table does.
+
+## The driver bench's loop
+
+Bench driver still solved its 68 loop cases as separate operating points, 34 of them through gmin stepping
+(62 CPU-s of 166 at tt). The cases are now one sweep path with a 100 MOhm shunt at every node. A first try ramped
+each changed code bit over four sweep points, which held the predrivers' inputs at mid-rail and sent 34 points
+into gmin stepping again (48 CPU-s). One sweep point per case, each case reached in a single step from the last,
+took 7.6 CPU-s with one gmin stepping (the first point). At the default reltol those points settled up to
+0.04 Ohm away from the separate operating points, and reltol=1e-5 brought every case within 0.0012 Ohm of them.
+These figures are from the loop deck of the bench's tt run, re-run on its own (scratch script, not kept).
