@@ -14,15 +14,6 @@ from spicerun import SimError  # noqa: E402
 STEP_MV = 0.12
 
 
-@pytest.fixture
-def bench_env(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
-
-
 # COMPARATOR LOG
 
 def threshold_mv(th64_mv, trim):

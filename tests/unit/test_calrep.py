@@ -196,15 +196,6 @@ def test_settling_needs_the_final_operating_points(tmp_path, monkeypatch):
 VDD = 1.2
 
 
-@pytest.fixture
-def bench_env(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
-
-
 def replica(vs, sel, half, pu, pd):
     """A synthetic replica: inp - inn (V) falls 2 mV a code through zero at code 20 + 40 Vs (pull-up) or
     5 + 10 Vs (pull-down); the half unit adds half a code."""

@@ -87,15 +87,6 @@ def test_loops_reject_a_point_off_its_case(bench_env, monkeypatch):
 
 # DRIVER TABLES FROM THE PATH SWEEP
 
-@pytest.fixture
-def bench_env(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
-
-
 def r_table(kind, vsc, code):
     """Synthetic driver: resistance falls with the code, the pull-up rises with Vs, the pull-down barely."""
     return 20 + 30 * ((10 + vsc) if kind == "pu" else (8 + 0.05 * vsc)) / (code + 1)

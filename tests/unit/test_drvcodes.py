@@ -41,15 +41,6 @@ def columns(kind, lo, hi, model=None):
     return [np.array(x) for x in zip(*rows)]
 
 
-@pytest.fixture
-def bench_env(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
-
-
 def fake_ngspice(write=True, model=None):
     """Stands in for sr.run: evaluates the deck's path and writes the sweep file from the synthetic driver."""
     def run(deck, name, d=None):
