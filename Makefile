@@ -81,6 +81,20 @@ calloop-full:
 	$(SIGNOFF) sim $(CONFIG) calloop_full --corner tt,ss,ff
 	$(SIGNOFF) sim $(CONFIG) calloop_full --corner tt --samples 3
 
+## The driver half's layout: Magic draws build/layout/slvs_drv.gds from layout/slvs_drv.tcl, then EXTBlock is added
+## over the rppd (Magic's GDS leaves it out). The plot is drawn from that GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout-plot
+layout:
+	mkdir -p build/layout && rm -f build/layout/slvs_drv.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slvs_drv.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/slvs_drv.gds || { tail -20 build/layout/magic.log; echo "layout: magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/slvs_drv.gds slvs_drv
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/slvs_drv.gds doc/plots/slvs_drv_layout.png
+
 ## Tests: the RTL and gate-level benches of ser2to1, its generated netlist against a fresh synthesis, unit tests of the bench arithmetic,
 ## then the sign-off run (which prints its verdict) and the pending list.
 test:

@@ -52,25 +52,4 @@ XPDB x gpd5 vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=3
 * Series resistor: rppd 5.7 um x 0.5 um, about 35 Ohm at tt with its heads; 5.7 um carries the 2.25 mA of Vs code 31
 * at 0.4 mA/um (the kit's rppd current-density rule is still to be checked in its process specification).
 XRS x pad vss rppd w=5.7u l=0.5u
-
-* Wire loads of the drawn block, estimates until extraction (0.2 fF/um of M2-M3 routing). Gate wiring per bit:
-* a spine to the array plus a stub of about 5 um to each interleaved unit, 1 fF a unit. The spine is 40 um on the
-* pull-down (8 fF) and 50 um on the wider pull-up array (10 fF).
-CWU0 gpu0 vss 11f $ * wire load estimate
-CWU1 gpu1 vss 12f $ * wire load estimate
-CWU2 gpu2 vss 14f $ * wire load estimate
-CWU3 gpu3 vss 18f $ * wire load estimate
-CWU4 gpu4 vss 26f $ * wire load estimate
-CWU5 gpu5 vss 42f $ * wire load estimate
-CWU6 gpu6 vss 11f $ * wire load estimate
-CWD0 gpd0 vss 9f $ * wire load estimate
-CWD1 gpd1 vss 10f $ * wire load estimate
-CWD2 gpd2 vss 12f $ * wire load estimate
-CWD3 gpd3 vss 16f $ * wire load estimate
-CWD4 gpd4 vss 24f $ * wire load estimate
-CWD5 gpd5 vss 11f $ * wire load estimate
-* x: the shared source/drain bus across both arrays, about 230 um of wide metal
-CWX x vss 46f $ * wire load estimate
-* pad: from the resistor to the pad cell, about 60 um of wide top metal (the pad and ESD are the bench's 200 fF)
-CWP pad vss 15f $ * wire load estimate
 .ends slvs_drv

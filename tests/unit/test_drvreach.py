@@ -1,0 +1,126 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
+import drvcodes  # noqa: E402
+import drvreach  # noqa: E402
+import spicerun as sr  # noqa: E402
+
+
+# SYNTHETIC SWEEP
+# R = 50 Ohm * (c0 + 1) / (code + 1) + error: the code c0 is nearest 50 Ohm while |error| stays under half the
+# step (2.1 Ohm at the pull-up's c0 = 10, 1.6 at the pull-down's c0 = 14).
+
+def pd_centre(vc):
+    return 14 if vc < 16 else 16
+
+
+def points(pu_error=None, pd_error=None):
+    pu_error, pd_error = pu_error or {}, pd_error or {}
+    out = {}
+    for vc in range(drvcodes.VS_CODES):
+        vs = drvcodes.vs_of_code(vc)
+        for c in range(drvcodes.PU_TOP + 1):
+            out[("pu", 0, vc, c)] = (vs, 50.0 * 11 / (c + 1) + pu_error.get(vc, 0.0))
+        for c in range(drvcodes.PD_TOP + 1):
+            out[("pd", 0, vc, c)] = (vs, 50.0 * (pd_centre(vc) + 1) / (c + 1) + pd_error.get(vc, 0.0))
+    return out
+
+
+def test_best_codes_per_vs_code():
+    rows = drvreach.best_codes(points())
+    assert [w["pu"] for w in rows] == [10] * drvcodes.VS_CODES
+    assert [w["pd"] for w in rows] == [pd_centre(vc) for vc in range(drvcodes.VS_CODES)]
+    assert all(w["rpu_ohm"] == pytest.approx(50.0) for w in rows)
+
+
+def test_worst_is_pull_down():
+    rows = drvreach.best_codes(points(pu_error={5: 1.2}, pd_error={20: -1.5}))
+    err, kind, vc = drvreach.reach_error(rows)
+    assert err == pytest.approx(1.5)
+    assert (kind, vc) == ("pd", 20)
+
+
+def test_worst_is_pull_up():
+    rows = drvreach.best_codes(points(pu_error={20: -1.5}, pd_error={5: 1.2}))
+    err, kind, vc = drvreach.reach_error(rows)
+    assert err == pytest.approx(1.5)
+    assert (kind, vc) == ("pu", 20)
+
+
+def test_error_above_half_step_moves_the_code():
+    # +3 Ohm on every pull-up code at Vs code 7: code 11 (45.8 + 3) now beats code 10 (53)
+    rows = drvreach.best_codes(points(pu_error={7: 3.0}))
+    assert rows[7]["pu"] == 11
+    err, kind, vc = drvreach.reach_error(rows)
+    assert err == pytest.approx(50.0 - (50.0 * 11 / 12 + 3.0))
+    assert (kind, vc) == ("pu", 7)
+
+
+def test_missing_point_fails():
+    table = points()
+    del table[("pd", 0, 31, 17)]
+    with pytest.raises(sr.SimError, match="no pd point"):
+        drvreach.best_codes(table)
+
+
+def test_value_not_finite_fails():
+    table = points()
+    table[("pu", 0, 3, 40)] = (drvcodes.vs_of_code(3), math.nan)
+    with pytest.raises(sr.SimError, match="not finite"):
+        drvreach.best_codes(table)
+
+
+def test_out_of_range_fails():
+    # every pull-up code above 50 Ohm at Vs code 9
+    table = points(pu_error={9: 60.0})
+    with pytest.raises(sr.SimError, match="no code reaches"):
+        drvreach.best_codes(table)
+
+
+def test_table_out_of_order_fails():
+    rows = drvreach.best_codes(points())
+    with pytest.raises(sr.SimError, match="in order"):
+        drvreach.reach_error(rows[1:] + rows[:1])
+    with pytest.raises(sr.SimError, match="in order"):
+        drvreach.reach_error(rows[:-1])
+
+
+def test_garbled_row_fails():
+    rows = drvreach.best_codes(points())
+    rows[4]["rpd_ohm"] = math.inf
+    with pytest.raises(sr.SimError, match="not finite"):
+        drvreach.reach_error(rows)
+
+
+# DECK
+
+DECK_WITH_PREDRIVER = "\n".join([
+    "* drvcodes",
+    "vsup vdd 0 {vdd}",
+    "xpre d en_pu0 en_pu1 en_pu2 en_pu3 en_pu4 en_pu5 en_pd0 en_pd1 en_pd2 en_pd3 en_pd4 hs gpu0 gpu1 gpu2 gpu3 gpu4"
+    " gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 vdd 0 predrv",
+    "xdrv gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 vs pad 0 slvs_drv",
+    ".end",
+])
+
+
+def test_ideal_gates_replace_the_predriver():
+    deck = drvreach.ideal_gates(DECK_WITH_PREDRIVER)
+    lines = deck.splitlines()
+    assert not any(line.startswith("xpre") for line in lines)
+    assert "bgpu3 gpu3 0 v = v(d) * v(en_pu3) / {vdd}" in lines
+    assert "bgpu6 gpu6 0 v = v(d)" in lines
+    assert "bgpd4 gpd4 0 v = ({vdd} - v(d)) * v(en_pd4) / {vdd}" in lines
+    assert "bgpd5 gpd5 0 v = {vdd} - v(d)" in lines
+    assert len([line for line in lines if line.startswith("bgp")]) == 13
+    assert lines.index("bgpu0 gpu0 0 v = v(d) * v(en_pu0) / {vdd}") < lines.index(
+        "xdrv gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 vs pad 0 slvs_drv")
+
+
+def test_deck_without_predriver_fails():
+    with pytest.raises(sr.SimError, match="found 0"):
+        drvreach.ideal_gates(DECK_WITH_PREDRIVER.replace("xpre", "* xpre"))

@@ -99,6 +99,89 @@ Vs and a low pad at 1/4 Vs, and the loop draws Vs/200 (0.25 mA at code 0, 2.25 m
   code 0 (doc/notes/vs-loop-gain.md).
 - Vs is decoupled by 62.5 pF of cap_cmim.
 
+## Driver layout
+
+One driver half is drawn by layout/slvs_drv.tcl, a Magic script that places the kit's own NMOS and rppd generators
+and wires them. `make layout` writes build/layout/slvs_drv.gds and then adds EXTBlock over the rppd, which Magic's
+GDS leaves out (layout/extblock.py). `make layout-plot` draws doc/plots/slvs_drv_layout.png from that GDS.
+
+From top to bottom the block holds:
+- vs rail A, then pull-up row A (slots 0..31, gate contacts below),
+- a gate channel of seven Metal3 lines shared by both pull-up rows,
+- pull-up row B (slots 32..63, gate contacts above, half a pitch over so that the two rows' gate stubs interleave),
+- vs rail B, the vss rail over a substrate tie, and the pull-down row (34 slots),
+- the pull-down's channel of six Metal3 lines.
+
+Every unit is one device with its drain and source as Metal1 columns. One column joins its row's x strip (Metal2
+and Metal3 over the row), the other runs in Metal1 to the row's rail. A 3 um strap on the left joins the three
+x strips, and the series rppd sits at the strap's middle, so the pull-up and pull-down currents reach it over
+about the same length. The pad side of the rppd runs to a 6 um square landing of Metal2 and Metal3 at the left
+edge, which is kept clear for the port's pad and ESD. A strap on the right joins vs rails A and B. A ring of
+substrate ties around the block and the tie under the vss rail are the only body contacts, so the body is vss.
+
+### Unit order
+
+We place the units in bit-reversed order of their turn-on sequence. The sequence numbers the base first, then
+bit 0 and up to the MSB. Slot s takes the unit whose sequence number, reversed over six bits, is the s-th
+smallest. For the pull-up's 64 slots this is the plain bit reversal: the MSB's units take every other slot, bit 4
+every fourth, and so on. Whatever code is on, its units are spread at an even stride along the x strips and the
+rails, so the current does not gather at one end. The lowest sequence bit picks the row, so every bit from 1 up
+is split evenly between rows A and B. The pull-down's 34 slots take the same ranking: the base units land in
+slots 0, 9 and 17, and bit 4 in 16 slots at a stride of two or three.
+
+### Current density
+
+The rails are sized for the 2.25 mA of Vs code 31 by the kit's standard-cell technology LEF, layer sections
+Metal1, Metal2 and Via1 (DCCURRENTDENSITY AVERAGE): 1 mA/um in Metal1, 2 mA/um in Metal2 to Metal5 and 0.4 mA
+a Via1 cut. The kit's layout rules are a PDF that this machine cannot read.
+
+| path | drawn | carries at most |
+|---|---|---|
+| vs rails A and B | 2.5 um Metal1 and Metal2, 375 Via1 cuts each | 2.25 mA |
+| vss rail | 2.5 um Metal1 and Metal2, 360 Via1 cuts | 2.25 mA |
+| x strap | 3 um Metal2 and Metal3 | 2.25 mA |
+| x strips | 5.5 um (pull-up rows), 2.35 um (pull-down row), Metal2 and Metal3 | 2.25 mA |
+| rppd heads | 62 Via1 cuts a head | 2.25 mA |
+
+The wide heads matter for resistance more than for current. One row of Via1 cuts on a head, as the generator
+draws it, adds about 1.4 Ohm at the kit's 20 Ohm a cut (doc/notes/drv-layout-wire-resistance.md).
+
+### Ports
+
+| port | layer | place |
+|---|---|---|
+| gpu0..gpu6 | Metal3 | right edge, upper channel |
+| gpd0..gpd5 | Metal3 | right edge, lower channel |
+| vs | Metal2 | right strap |
+| vss | Metal2 | right end of the vss rail |
+| pad | Metal3 | landing at the left edge |
+
+### Results
+
+The block passes the kit's KLayout DRC deck with no error and matches spice/slvs_drv.spice in LVS. Its
+extracted netlist (capacitance only) replaces the schematic's wire-load estimates. The figures below come from
+`signoff run signoff/slvs_drv.toml` after `make layout`. The bench drvreach drives the gates from ideal sources
+that follow the predriver's logic, because the predriver has no layout yet. At DC the predriver's outputs sit at
+0 or VDD, so only its leakage is left out (0.871 Ohm at tt against 0.872 with the predriver's schematic).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| area | 2012 um2 | | |
+| wiring capacitance | 356 fF | | |
+| drvreach err_ohm (at most 3 Ohm) | 0.871 | 0.495 | 1.355 |
+| drvreach CPU-s | 11.1 | 12.6 | 11.7 |
+
+Of the wiring capacitance, node x carries 197 fF against the 46 fF estimated before the layout, because its
+strips cover all three rows. The gate lines carry 9 to 36 fF each, close to their estimates, and pad 5 fF.
+
+Magic's resistance extraction (parasitics = "rc", a scratch configuration) puts more in series at the same code:
+1.4 to 2.3 Ohm on the pull-up and 2.3 to 2.8 Ohm on the pull-down at tt, mostly the 22 Ohm diffusion contacts of
+the units and the rppd's heads. The kit's MOS model already carries a series resistance per width (rsw1), fitted
+on measured devices, so part of this is counted twice. The best codes still reach 50 Ohm (err_ohm 0.704 at tt,
+0.387 at ss, 1.086 at ff), but they move up: by 3 codes at tt, 2 at ff and 6 at ss, where the pull-down's code
+at Vs code 31 becomes 29 of 31. If that extraction is right, the pull-down's margin from its top code falls
+below the 4 LSB of pd_code_margin at ss.
+
 ## Calibration
 
 The calibration is asymmetric. The 5-bit pull-down is trimmed once at Vs code 12 (205 mV). The 6-bit pull-up is
