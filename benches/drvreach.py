@@ -1,10 +1,18 @@
+import json
 import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import drvcodes as dc  # noqa: E402
 import spicerun as sr  # noqa: E402
+
+
+# The kit's rppd current limit per um of width, as its rppd PCell computes Imax (KLayout PCell technology
+# parameters of SG13G2, rppdG2_ipspec in A/m)
+KIT_TECH = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+KIT_RPPD_KEY = "rppdG2_ipspec"
 
 
 # DECK
@@ -78,6 +86,49 @@ def reach_error(rows):
     return worst
 
 
+# SERIES RESISTOR
+
+def rppd_widths_um(netlist_text, cell="slvs_drv"):
+    """Widths (um) of the rppd devices inside CELL of a netlist; none fails."""
+    body = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise sr.SimError(f"drvreach: no .subckt {cell} in the netlist")
+    widths = []
+    for line in body.group(1).splitlines():
+        f = line.split()
+        if f and f[0][:1].lower() == "x" and "rppd" in [t.lower() for t in f if "=" not in t]:
+            w = [t.split("=", 1)[1] for t in f if t.lower().startswith("w=")]
+            if len(w) != 1 or not re.fullmatch(r"[0-9.]+u", w[0]):
+                raise sr.SimError(f"drvreach: rppd without a plain width in um: {line.strip()}")
+            widths.append(float(w[0][:-1]))
+    if not widths:
+        raise sr.SimError(f"drvreach: no rppd in {cell}")
+    return widths
+
+
+def kit_rppd_limit_ma_per_um(pdk_root):
+    """The kit's rppd current limit in mA per um of width, from its PCell technology parameters."""
+    path = os.path.join(pdk_root, KIT_TECH)
+    try:
+        value = json.load(open(path))["techParams"][KIT_RPPD_KEY]
+        return float(value) * 1e3 / 1e6
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise sr.SimError(f"drvreach: the kit's rppd current limit cannot be read from {path} ({e})") from None
+
+
+def rppd_density(rows, width_um):
+    """Worst current per um of the series rppd over the Vs codes, mA/um: the pull-up at its best code with the pad
+    at 3/4 Vs carries (Vs - pad) / R."""
+    worst = 0.0
+    for w in rows:
+        vs = dc.vs_of_code(w["vs_code"])
+        current = (1 - dc.PAD_SHARE["pu"]) * vs / float(w["rpu_ohm"])
+        if not (math.isfinite(current) and current > 0):
+            raise sr.SimError(f"drvreach: no pull-up current at Vs code {w['vs_code']}")
+        worst = max(worst, current * 1e3 / width_um)
+    return worst
+
+
 def _cli():
     points = sweep([("pu", 0, 0, dc.VS_CODES - 1), ("pd", 0, 0, dc.VS_CODES - 1)], "drvreach")
     rows = best_codes(points)
@@ -88,8 +139,15 @@ def _cli():
     for w in rows:
         print(f"# {w['vs_code']:7d}  {w['pu']:4d}  {w['rpu_ohm']:7.3f}  {w['pd']:3d}  {w['rpd_ohm']:7.3f}")
     print(f"# worst: {kind} at Vs code {vc}")
+    widths = rppd_widths_um(open(sr.env("SIGNOFF_NETLIST")).read())
+    if len(widths) != 1:
+        raise sr.SimError(f"drvreach: expected one series rppd, found {len(widths)}")
+    limit = kit_rppd_limit_ma_per_um(sr.env("PDK_ROOT"))
+    print(f"# series rppd {widths[0]:g} um wide; the kit's limit {limit:g} mA/um ({KIT_RPPD_KEY})")
     sys.stdout.flush()
     sr.figure("err_ohm", err, "{:.3f}")
+    sr.figure("rppd_ma_per_um", rppd_density(rows, widths[0]), "{:.4f}")
+    sr.figure("rppd_limit_ma_per_um", limit, "{:.4f}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,8 @@ KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 KIT_PASSIVE = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim"}
 MARK = "wire load estimate"
 _NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+EXTRACTED_C = re.compile(r"^cw\d+$")       # Magic's coupling and ground capacitors
+FLOAT_TIE = re.compile(r"^rfloat\d+$")     # signoff ties a floating extracted net to ground through 1e15 Ohm
 
 
 def logical_lines(text):
@@ -101,13 +103,29 @@ def count_of(p, key, where):
     return int(x)
 
 
-def count(netlist_text, marks):
-    """Kit devices in the cell, each multiplier copy (m) and gate finger (ng) counted as one, and marked wire loads.
+def _value(token):
+    if not _NUM.match(token):
+        raise sr.SimError(f"{token} is not a plain number")
+    return float(token)
 
-    Ideal capacitors are allowed only as wire-load estimates and are left out of the count. Anything else that is
-    not a kit device stops the count, so a count is never guessed.
+
+def source_elements(path):
+    """Element names of the cell in its own source, lower case."""
+    if not os.path.exists(path):
+        raise sr.SimError(f"{path} is missing: the cell's own elements cannot be read")
+    return {s.split()[0].lower() for s, _ in subckt_body(logical_lines(open(path).read()), CELL)}
+
+
+def count(netlist_text, marks, own=frozenset()):
+    """Kit devices in the cell, each multiplier copy (m) and gate finger (ng) counted as one, marked wire loads and
+    extracted capacitors.
+
+    Ideal capacitors are allowed only as wire-load estimates or as the extraction's Cw elements (never an element
+    of the cell's own source, OWN), and resistors only as the extraction's ties of a floating net; none of them is
+    a device. Anything else that is not a kit device
+    stops the count, so a count is never guessed.
     """
-    devices, wires, kinds = 0, 0, {}
+    devices, wires, parasitics, kinds = 0, 0, 0, {}
     for s, _ in subckt_body(logical_lines(netlist_text), CELL):
         if s.startswith("."):
             raise sr.SimError(f"unexpected control line inside {CELL}: {s!r}")
@@ -127,28 +145,34 @@ def count(netlist_text, marks):
             kinds[model] = kinds.get(model, 0) + n
         elif kind == "c" and name in marks:
             wires += 1
+        elif kind == "c" and EXTRACTED_C.match(name) and name not in own:
+            parasitics += 1
+        elif kind == "r" and FLOAT_TIE.match(name) and len(f) == 4 and _value(f[3]) >= 1e12:
+            pass
         else:
             raise sr.SimError(f"{name}: an element that is neither a kit device nor a marked wire load: {s!r}")
-    return devices, wires, kinds
+    return devices, wires, parasitics, kinds
 
 
 def measure(netlist_path, source_path):
     if not os.path.exists(netlist_path):
         raise sr.SimError(f"SIGNOFF_NETLIST {netlist_path} does not exist")
     marks = marked_wire_loads(source_path)
-    devices, wires, kinds = count(open(netlist_path).read(), marks)
+    own = source_elements(source_path)
+    devices, wires, parasitics, kinds = count(open(netlist_path).read(), marks, own)
     if devices == 0:
         raise sr.SimError(f"{CELL} holds no kit device")
-    return devices, wires, kinds
+    return devices, wires, parasitics, kinds
 
 
 def main():
     # signoff drops comments from the netlist, so the wire-load marks are read from the block's own source
     source = os.path.join(sr.ROOT, "spice", f"{CELL}.spice")
-    devices, wires, kinds = measure(sr.env("SIGNOFF_NETLIST"), source)
+    devices, wires, parasitics, kinds = measure(sr.env("SIGNOFF_NETLIST"), source)
     print("drvsize: " + ", ".join(f"{k} {v}" for k, v in sorted(kinds.items())), file=sys.stderr)
     sr.figure("devices", devices, "{:d}")
     sr.figure("wireloads", wires, "{:d}")
+    sr.figure("parasitic_caps", parasitics, "{:d}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ import time
 STEPS = [
     ("ser2to1", ["make", "--no-print-directory", "test-ser2to1"]),
     ("units", ["make", "--no-print-directory", "test-units"]),
+    ("layout", ["make", "--no-print-directory", "layout"]),
 ]
 
 
@@ -29,12 +30,17 @@ def run(name, cmd):
     return ok
 
 
-def signoff():
+def configurations():
+    """Every sign-off configuration in signoff/ (the locked limits files are included by them, not run)."""
+    return sorted(os.path.join("signoff", f) for f in os.listdir("signoff")
+                  if f.endswith(".toml") and not f.endswith(".limits.toml"))
+
+
+def signoff(config):
     t = time.time()
-    print("== signoff: signoff run signoff/crislane.toml", flush=True)
+    print(f"== signoff: signoff run {config}", flush=True)
     try:
-        p = subprocess.run(["signoff", "run", "signoff/crislane.toml"], stdout=subprocess.PIPE,
-                           stderr=subprocess.STDOUT, text=True)
+        p = subprocess.run(["signoff", "run", config], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as e:
         print(f"signoff: cannot run: {e}", flush=True)
         return False
@@ -42,11 +48,11 @@ def signoff():
     lines = [ln for ln in p.stdout.splitlines() if ln.strip()]
     last = lines[-1] if lines else ""
     ok = p.returncode == 0 and (last.startswith("SIGNOFF PASS") or last.startswith("SIGNOFF OPEN"))
-    print(f"== signoff: {'passed' if ok else 'FAILED'} ({time.time() - t:.0f} s): {last}", flush=True)
+    print(f"== signoff {config}: {'passed' if ok else 'FAILED'} ({time.time() - t:.0f} s): {last}", flush=True)
     return ok
 
 
-RUN_DIR = "build/signoff/crislane"
+RUN_ROOT = "build/signoff"
 CMD_CPU = re.compile(r"^bench_cpu_s = ([0-9.eE+-]+)\s*$", re.M)
 DECK_CPU = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 CPU_BUDGET_S = 10000
@@ -67,27 +73,32 @@ def run_cpu(folder):
     return total if seen else None
 
 
-def cpu_table(root=RUN_DIR):
-    """CPU by bench over every run folder of the sign-off run; False when a run's CPU can't be read."""
-    if not os.path.isdir(root):
-        print(f"CPU table: {root} does not exist", flush=True)
-        return False
+def cpu_table(names, root=RUN_ROOT):
+    """CPU by bench over every run folder of the sign-off runs of the configurations NAMES (a bench of any
+    configuration but the first is listed as CONFIG/BENCH); False when a run's CPU can't be read."""
     by_bench, unread = {}, []
-    for folder, dirs, files in os.walk(root):
-        if "command.log" not in files and "run.log" not in files:
-            continue
-        parts = os.path.relpath(folder, root).split(os.sep)
-        # bench runs sit under spec/BENCH/..., a fault's under faults/NAME/run/spec/BENCH/...; other logs are
-        # signoff's own
-        if "spec" not in parts or parts.index("spec") + 1 >= len(parts):
-            continue
-        bench = parts[1] if parts[0] == "spec" else "/".join(parts[:2])
-        cpu = run_cpu(folder)
-        if cpu is None:
-            unread.append(os.path.relpath(folder, root))
-            continue
-        runs, total = by_bench.get(bench, (0, 0.0))
-        by_bench[bench] = (runs + 1, total + cpu)
+    for n, name in enumerate(names):
+        top = os.path.join(root, name)
+        if not os.path.isdir(top):
+            print(f"CPU table: {top} does not exist", flush=True)
+            return False
+        for folder, dirs, files in os.walk(top):
+            if "command.log" not in files and "run.log" not in files:
+                continue
+            parts = os.path.relpath(folder, top).split(os.sep)
+            # bench runs sit under spec/BENCH/..., a fault's under faults/NAME/run/spec/BENCH/...; other logs are
+            # signoff's own
+            if "spec" not in parts or parts.index("spec") + 1 >= len(parts):
+                continue
+            bench = parts[1] if parts[0] == "spec" else "/".join(parts[:2])
+            if n:
+                bench = f"{name}/{bench}"
+            cpu = run_cpu(folder)
+            if cpu is None:
+                unread.append(os.path.relpath(folder, root))
+                continue
+            runs, total = by_bench.get(bench, (0, 0.0))
+            by_bench[bench] = (runs + 1, total + cpu)
     print("== CPU by bench (sign-off run, every corner and sample)", flush=True)
     print(f"{'bench':<32} {'runs':>5} {'CPU-s':>9}")
     for bench, (runs, total) in sorted(by_bench.items(), key=lambda kv: -kv[1][1]):
@@ -106,8 +117,9 @@ def main():
     os.chdir(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     t0 = time.time()
     results = [run(n, c) for n, c in STEPS]
-    results.append(signoff())
-    results.append(cpu_table())
+    configs = configurations()
+    results += [signoff(c) for c in configs]
+    results.append(cpu_table([os.path.splitext(os.path.basename(c))[0] for c in configs]))
     print("== signoff/pending: every unmet figure and every part not built yet", flush=True)
     try:
         print(open("signoff/pending").read(), end="", flush=True)

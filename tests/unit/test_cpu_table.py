@@ -12,13 +12,13 @@ def write(path, text):
 
 
 def test_command_and_deck_runs_are_summed_by_bench(tmp_path, capsys):
-    root = str(tmp_path)
+    root = str(tmp_path / "crislane")
     write(f"{root}/spec/lane/tt/command.log", "eye_mv = 250\nbench_cpu_s = 600.25\n")
     write(f"{root}/spec/lane/ss/command.log", "bench_cpu_s = 20\nbench_cpu_s = 650.0\n")
     write(f"{root}/spec/vsdac/tt/s1/run.log", "Total analysis time (seconds) = 2.5\n")
     write(f"{root}/spec/vsdac/tt/s2/run.log", "Total analysis time (seconds) = 7.5\n"
           "Total analysis time (seconds) = 1\n")
-    assert run_tests.cpu_table(root)
+    assert run_tests.cpu_table(["crislane"], str(tmp_path))
     out = capsys.readouterr().out
     rows = {ln.split()[0]: ln.split()[1:] for ln in out.splitlines() if ln and ln.split()[0] in ("lane", "vsdac", "sum")}
     assert rows["lane"] == ["2", "1250"]
@@ -27,10 +27,10 @@ def test_command_and_deck_runs_are_summed_by_bench(tmp_path, capsys):
 
 
 def test_a_run_without_its_cpu_fails(tmp_path, capsys):
-    root = str(tmp_path)
+    root = str(tmp_path / "crislane")
     write(f"{root}/spec/lane/tt/command.log", "eye_mv = 250\n")
-    assert not run_tests.cpu_table(root)
-    assert "CPU not readable: spec/lane/tt" in capsys.readouterr().out
+    assert not run_tests.cpu_table(["crislane"], str(tmp_path))
+    assert "CPU not readable: crislane/spec/lane/tt" in capsys.readouterr().out
 
 
 def test_garbled_figure_is_not_read(tmp_path):
@@ -39,24 +39,45 @@ def test_garbled_figure_is_not_read(tmp_path):
 
 
 def test_over_budget_is_said(tmp_path, capsys):
-    write(f"{tmp_path}/spec/lane/tt/command.log", "bench_cpu_s = 10001\n")
-    run_tests.cpu_table(str(tmp_path))
+    write(f"{tmp_path}/crislane/spec/lane/tt/command.log", "bench_cpu_s = 10001\n")
+    run_tests.cpu_table(["crislane"], str(tmp_path))
     assert "over the budget of 10000" in capsys.readouterr().out
 
 
 def test_missing_folder_fails(tmp_path):
-    assert not run_tests.cpu_table(str(tmp_path / "none"))
+    assert not run_tests.cpu_table(["none"], str(tmp_path))
+    write(f"{tmp_path}/crislane/spec/lane/tt/command.log", "bench_cpu_s = 10\n")
+    assert not run_tests.cpu_table(["crislane", "none"], str(tmp_path))
 
 
 def test_fault_runs_count_under_the_fault_and_signoff_logs_are_left_out(tmp_path, capsys):
-    root = str(tmp_path)
+    root = str(tmp_path / "crislane")
     write(f"{root}/spec/calcmp/tt/command.log", "bench_cpu_s = 90\n")
     write(f"{root}/faults/fault_circuit/run.log", "signoff's own log\n")
     write(f"{root}/faults/fault_circuit/run/spec/calcmp/tt/command.log", "bench_cpu_s = 100\n")
     write(f"{root}/faults/fault_circuit/run/spec/calcmp/ss/command.log", "bench_cpu_s = 120\n")
-    assert run_tests.cpu_table(root)
+    assert run_tests.cpu_table(["crislane"], str(tmp_path))
     out = capsys.readouterr().out
     rows = {ln.split()[0]: ln.split()[1:] for ln in out.splitlines() if ln.strip()}
     assert rows["faults/fault_circuit"] == ["2", "220"]
     assert rows["calcmp"] == ["1", "90"]
     assert "not readable" not in out
+
+
+def test_every_configuration_adds_to_one_sum(tmp_path, capsys):
+    write(f"{tmp_path}/crislane/spec/lane/tt/command.log", "bench_cpu_s = 700\n")
+    write(f"{tmp_path}/slvs_drv/spec/drvreach/tt/command.log", "bench_cpu_s = 11\n")
+    write(f"{tmp_path}/slvs_drv/spec/drvreach/ss/command.log", "bench_cpu_s = 13\n")
+    assert run_tests.cpu_table(["crislane", "slvs_drv"], str(tmp_path))
+    out = capsys.readouterr().out
+    rows = {ln.split()[0]: ln.split()[1:] for ln in out.splitlines() if ln.strip()}
+    assert rows["lane"] == ["1", "700"]
+    assert rows["slvs_drv/drvreach"] == ["2", "24"]
+    assert rows["sum"][0] == "724"
+
+
+def test_configurations_leave_the_limits_files_out(tmp_path, monkeypatch):
+    for f in ("crislane.toml", "crislane.limits.toml", "slvs_drv.toml", "slvs_drv.limits.toml", "pending"):
+        write(f"{tmp_path}/signoff/{f}", "")
+    monkeypatch.chdir(tmp_path)
+    assert run_tests.configurations() == ["signoff/crislane.toml", "signoff/slvs_drv.toml"]

@@ -124,3 +124,48 @@ def test_ideal_gates_replace_the_predriver():
 def test_deck_without_predriver_fails():
     with pytest.raises(sr.SimError, match="found 0"):
         drvreach.ideal_gates(DECK_WITH_PREDRIVER.replace("xpre", "* xpre"))
+
+
+# SERIES RESISTOR
+
+EXTRACTED = """* slvs_drv
+.subckt slvs_drv gpu0 vs pad vss
+X0 vs gpu0 x vss sg13_lv_nmos l=0.13u w=6u
+X40 x pad vss rppd l=0.5u w=5.7u
+Cw0 x vss 1e-15
+.ends slvs_drv
+"""
+
+
+def test_rppd_width_from_the_netlist():
+    assert drvreach.rppd_widths_um(EXTRACTED) == [5.7]
+    assert drvreach.rppd_widths_um(EXTRACTED.replace("X0 vs", "X1 x pad vss rppd l=0.5u w=2u\nX0 vs")) == [2.0, 5.7]
+
+
+@pytest.mark.parametrize("old, new", [("w=5.7u", "w={wr}"), ("w=5.7u", ""), ("rppd", "rsil"),
+                                      (".subckt slvs_drv", ".subckt other")])
+def test_rppd_width_garbled_fails(old, new):
+    with pytest.raises(sr.SimError):
+        drvreach.rppd_widths_um(EXTRACTED.replace(old, new))
+
+
+def test_kit_limit_read_from_the_pcell_parameters(tmp_path):
+    path = tmp_path / drvreach.KIT_TECH
+    path.parent.mkdir(parents=True)
+    path.write_text('{"techParams": {"rppdG2_ipspec": "1.2e3", "rppd_rspec": "250.0"}}')
+    assert drvreach.kit_rppd_limit_ma_per_um(str(tmp_path)) == pytest.approx(1.2)
+    path.write_text('{"techParams": {"rppd_rspec": "250.0"}}')
+    with pytest.raises(sr.SimError):
+        drvreach.kit_rppd_limit_ma_per_um(str(tmp_path))
+    with pytest.raises(sr.SimError):
+        drvreach.kit_rppd_limit_ma_per_um(str(tmp_path / "none"))
+
+
+def test_rppd_density_is_the_worst_vs_code():
+    rows = drvreach.best_codes(points())
+    # pull-up at its best code (10, exactly 50 Ohm) with the pad at 3/4 Vs: 2.25 mA at Vs code 31
+    assert drvreach.rppd_density(rows, 5.7) == pytest.approx(0.25 * drvcodes.vs_of_code(31) / 50.0 * 1e3 / 5.7)
+    low = [dict(w, rpu_ohm=4.0) if w["vs_code"] == 0 else w for w in rows]
+    assert drvreach.rppd_density(low, 5.7) == pytest.approx(0.25 * drvcodes.vs_of_code(0) / 4.0 * 1e3 / 5.7)
+    with pytest.raises(sr.SimError):
+        drvreach.rppd_density([dict(rows[0], rpu_ohm=-1.0)] + rows[1:], 5.7)

@@ -18,15 +18,15 @@ def netlist_text():
 
 
 def count(text):
-    return drvsize.count(text, drvsize.marked_wire_loads(SOURCE))
+    return drvsize.count(text, drvsize.marked_wire_loads(SOURCE), drvsize.source_elements(SOURCE))
 
 
 # KNOWN COUNT
 
 def test_case_netlist_counts_fingers_and_copies():
-    devices, wires, kinds = drvsize.measure(NETLIST, SOURCE)
+    devices, wires, parasitics, kinds = drvsize.measure(NETLIST, SOURCE)
     assert devices == 14            # 2 x 3 + 4 + 1 + 2 + 1, the other cell's 50 left out
-    assert wires == 2
+    assert wires == 2 and parasitics == 0
     assert kinds == {"sg13_lv_nmos": 10, "sg13_lv_pmos": 1, "rppd": 2, "cap_cmim": 1}
 
 
@@ -52,6 +52,7 @@ def test_inline_comment_is_not_a_parameter():
 @pytest.mark.parametrize("old, new", [
     ("CW2 pad vss 15f", "CW2 pad vss 15f\nCX x vss 3f"),              # capacitor not marked in the source
     ("CW2 pad vss 15f", "CW2 pad vss 15f\nRW pad vss 1k"),            # an ideal resistor
+    ("CW2 pad vss 15f", "CW2 pad vss 15f\nRfloat0 pad 0 1k"),        # a float tie too small to be one
     ("XPB x g2 vss vss sg13_lv_pmos", "XPB x g2 vss vss inverter"),   # a sub-block, not a kit device
     ("m=4", "m={units}"),                                           # a parameter that is not a plain number
     ("m=4", "m=2.5"),                                               # not a whole count
@@ -65,6 +66,22 @@ def test_garbled_netlist_fails(old, new):
     assert old in text
     with pytest.raises(sr.SimError):
         count(text.replace(old, new, 1))
+
+
+def test_extracted_netlist_counts_devices_not_parasitics():
+    # as Magic's extraction writes it: Cw coupling capacitors and a tie of a floating net, none in the source
+    text = netlist_text().replace("CW1", "Cw7").replace("CW2", "Cw8")
+    text = text.replace(".ends slvs_drv", "Cw9 g2 x 0.3f\nRfloat0 net_n1 0 1e15\n.ends slvs_drv")
+    devices, wires, parasitics, _ = count(text)
+    assert (devices, wires, parasitics) == (14, 0, 3)
+
+
+def test_unmarked_capacitor_of_the_source_fails():
+    # a Cw-named capacitor the source holds without the wire-load mark is the designer's, not the extraction's
+    own = drvsize.source_elements(SOURCE) | {"cw3"}
+    text = netlist_text().replace(".ends slvs_drv", "CW3 x vss 5f\n.ends slvs_drv")
+    with pytest.raises(sr.SimError):
+        drvsize.count(text, drvsize.marked_wire_loads(SOURCE), own)
 
 
 def test_cell_defined_twice_fails():
