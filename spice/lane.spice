@@ -2,7 +2,6 @@
 + w12 w13 w14 w15 wclk vsc0 vsc1 vsc2 vsc3 vsc4 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 hs_en
 + lp_en lp_p lp_m reg_en reg_ld cal_en cal_sel cal_swap cal_az cal_half cmp_ck cmp_trim0 cmp_trim1
 + cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_trim6 cmp_q iref txp txm calp caln
-* lp_en, lp_p and lp_m are not connected inside yet.
 
 * CLOCK BUFFERS
 xcb0 ck0 c0 vdd vss clkbuf
@@ -53,6 +52,10 @@ xpdm serm pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 hs_en gum0 gum1 gum2 gum3 
 * DRIVER
 xdrvp gup0 gup1 gup2 gup3 gup4 gup5 gup6 gdp0 gdp1 gdp2 gdp3 gdp4 gdp5 vs txp vss slvs_drv
 xdrvm gum0 gum1 gum2 gum3 gum4 gum5 gum6 gdm0 gdm1 gdm2 gdm3 gdm4 gdm5 vs txm vss slvs_drv
+
+* LP DRIVERS
+xlpp lp_p lp_en txp vdd vss lpdrv
+xlpm lp_m lp_en txm vdd vss lpdrv
 
 * VS REGULATOR
 xreg iref vsc0 vsc1 vsc2 vsc3 vsc4 reg_en reg_ld cal_en vs vdda vss vsreg
