@@ -25,7 +25,7 @@ TSTOP = T7 + 2 * T + COMPARE_START + (N_BITS + 1) * UI
 PHASE_STEP = 2e-12
 PARENTS = ["spice/aligner.spice", "spice/vsreg.spice", "spice/lane.spice", "benches/chan15.spice"]
 LEAF_BLOCKS = ["clkbuf", "ser2to1", "dff", "pulsegen", "mux8", "predrv", "slvs_drv", "vsdac", "vsamp", "vspass",
-               "calcmp", "calrep"]
+               "calcmp", "calrep", "lpdrv"]
 
 LANE_PINS = (["vdd", "vdda", "vss"] + [f"ck{k}" for k in range(8)] + ["rstn"] + [f"w{i}" for i in range(16)] +
              ["wclk"] + [f"vsc{i}" for i in range(5)] + [f"pu{i}" for i in range(6)] + [f"pd{i}" for i in range(5)] +

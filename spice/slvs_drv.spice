@@ -50,6 +50,6 @@ XPD4 x gpd4 vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=16
 XPDB x gpd5 vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=3
 
 * Series resistor: rppd 5.7 um x 0.5 um, about 35 Ohm at tt with its heads; 5.7 um carries the 2.25 mA of Vs code 31
-* at 0.4 mA/um (the kit's rppd current-density rule is still to be checked in its process specification).
+* at 0.4 mA/um, against the kit's 1.2 mA/um for rppd (row rppd_density of signoff/slvs_drv.toml).
 XRS x pad vss rppd w=5.7u l=0.5u
 .ends slvs_drv

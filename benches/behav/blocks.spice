@@ -96,6 +96,12 @@ rs x pad 20
 cx x vss 50f
 .ends slvs_drv
 
+* lpdrv: 400 Ohm to the level of d while en is high, open while en is low
+.subckt lpdrv d en pad vdd vss
+bo pad vss i = (v(pad) - {vdd} * (v(d) > {vdd/2})) / 400 * (v(en) > {vdd/2})
+cp pad vss 40f
+.ends lpdrv
+
 * vsdac: vref = 50 mV + 12.903 mV x code while en is high
 .subckt vsdac iref code0 code1 code2 code3 code4 en vref vdda vss
 rin iref vss 10k

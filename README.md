@@ -26,7 +26,7 @@ not built and every figure not met.
  ck[7:0] --> clkbuf x10 --> pulsegen x8 (P_k = CLK[k] & !CLK[k+1]) -----------------+             |              |
  iref -----> vsdac --> vsamp --> vspass (pass PMOS, sectioned dummy, 62.5 pF cmim) = vsreg -----------------------+
  vs --> calrep (1/4 replica, Rref 400 Ohm outside) --inp/inn--> calcmp (StrongARM) --cmp_q--> lane_ctrl (RTL: seq, zcal, regs, prbs7, hsframe)
- not built yet: lpdrv x2 on txp/txm
+ lp_en, lp_p, lp_m --> lpdrv x2 (full swing, 445 Ohm, high-Z when off) --> txp/txm
 ```
 
 | block | file | what it is |
@@ -37,7 +37,8 @@ not built and every figure not met.
 | pulsegen | spice/pulsegen.spice | one-UI pulse P_k = CLK[k] and not CLK[k+1] |
 | mux8 | spice/mux8.spice | pulse-AND 8:1 mux, ratioed NMOS stacks, restored to full swing |
 | predrv | spice/predrv.spice | per-segment CMOS gating of the driver, bases switched with the data |
-| slvs_drv | spice/slvs_drv.spice | one half of the segmented NMOS voltage-mode driver with its series rppd |
+| slvs_drv | spice/slvs_drv.spice, layout/slvs_drv.tcl | one half of the segmented NMOS voltage-mode driver with its series rppd, drawn in Magic (`make layout`) |
+| lpdrv | spice/lpdrv.spice | full-swing LP driver with its series rppd, high-Z when off |
 | vsdac, vsamp, vspass, vsreg | spice/vs*.spice | Vs regulator: current DAC into rppd, two-stage amplifier, PMOS pass device, dummy load in two sections so that calibration and HS load Vs alike |
 | calrep | spice/calrep.spice | quarter-scale replica of the driver loop with half units and matched dividers |
 | calcmp | spice/calcmp.spice | calibration comparator: PMOS integrating pair into a StrongARM latch, 7-bit current trim, SR latch |

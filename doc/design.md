@@ -27,7 +27,7 @@ cells, and the lane simulates it as those cells.
 | vsdac, vsamp, vspass, vsreg | spice/vs*.spice | Vs regulator: current DAC, two-stage amplifier, pass PMOS with a dummy load in two sections |
 | calrep | spice/calrep.spice | 1/4-scale replica of the driver loop with half units and the comparison dividers |
 | calcmp | spice/calcmp.spice | PMOS integrating pair into a StrongARM latch, 7-bit current trim, SR latch |
-| lpdrv | not built | full-swing LP driver on each pad, high-Z when off |
+| lpdrv | spice/lpdrv.spice | full-swing LP driver on each pad with a series rppd, high-Z when off |
 | lane | spice/lane.spice | the IP's top, every block above |
 | lane_ctrl | rtl/lane_ctrl.sv and its modules | sequencer (seq), calibration (zcal), PRBS7, framing, registers (doc/logic.md) |
 | lane_model | model/*.sv | real-number model of every analog block around the real lane_ctrl |
