@@ -1,9 +1,9 @@
 """Vs through the entry into HS: the regulator, the real predrivers and driver halves, the channel from LP-00.
 
-A command bench (cells predrv, slvs_drv, vsdac, vsamp, vspass). The driver codes come from the DC search at Vs code
-27 with the pull-down trimmed at code 12. The operating point is LP-00: both pads held at 0 V by NMOS pull-downs
-that stand in for the low-power driver, the HS driver off, Vs regulated on the dummy. On one edge hs_en rises,
-reg_ld falls and the pull-downs let go; the driver then sends HS-0 into the channel and the 100 Ohm receiver.
+A command bench (cells predrv, slvs_drv, vsdac, vsamp, vspass, lpdrv). The driver codes come from the DC search at Vs code
+27 with the pull-down trimmed at code 12. The operating point is LP-00: both pads held at 0 V by the two LP drivers,
+the HS driver off, Vs regulated on the dummy. On one edge hs_en rises, reg_ld falls and lp_en falls; the driver
+then sends HS-0 into the channel and the 100 Ohm receiver.
 """
 import os
 import sys
@@ -47,7 +47,7 @@ def deck(codes, vdd):
         "VRBS rbs 0 0",
         "FI 0 iref VRBS 1",
         "",
-        "* ONE EDGE: hs_en up, reg_ld and the LP-00 pull-downs down",
+        "* ONE EDGE: hs_en up, reg_ld and lp_en down",
         f"VHS hs 0 PWL(0 0 {T_HS} 0 {T_HS + EDGE} {{vdd}})",
         f"VLD ld 0 PWL(0 {{vdd}} {T_HS} {{vdd}} {T_HS + EDGE} 0)",
         f"VLP lp 0 PWL(0 {{vdd}} {T_HS} {{vdd}} {T_HS + EDGE} 0)",
@@ -59,9 +59,9 @@ def deck(codes, vdd):
         f"XDP {gp} vs txp 0 slvs_drv",
         f"XDM {gm} vs txm 0 slvs_drv",
         "",
-        "* LP-00 PULL-DOWNS, CHANNEL, RECEIVER",
-        "XLPP txp lp 0 0 sg13_lv_nmos w=10u l=0.13u",
-        "XLPM txm lp 0 0 sg13_lv_nmos w=10u l=0.13u",
+        "* LP DRIVERS AT LP-00, CHANNEL, RECEIVER",
+        "XLPP lo lp txp vdd 0 lpdrv",
+        "XLPM lo lp txm vdd 0 lpdrv",
         "XCH txp txm rxp rxm chan15",
         "RRX rxp rxm 100",
         "",
