@@ -1,9 +1,9 @@
 """Vs through the entry into HS: the regulator, the real predrivers and driver halves, the channel from LP-00.
 
-A command bench (cells predrv, slvs_drv, vsdac, vsamp, vspass, lpdrv). The driver codes come from the DC search at Vs code
-27 with the pull-down trimmed at code 12. The operating point is LP-00: both pads held at 0 V by the two LP drivers,
-the HS driver off, Vs regulated on the dummy. On one edge hs_en rises, reg_ld falls and lp_en falls; the driver
-then sends HS-0 into the channel and the 100 Ohm receiver.
+A command bench (cells predrv, slvs_drv, vsdac, vsamp, vspass, lpdrv). The driver codes come from the DC search at
+Vs code 27 with the pull-down trimmed at code 12. The operating point is LP-00: both pads held at 0 V by the two LP
+drivers, the HS driver off, Vs regulated on the dummy. On one edge hs_en rises, reg_ld falls and lp_en falls; the
+driver then sends HS-0 into the channel and the 100 Ohm receiver.
 """
 import os
 import sys
