@@ -95,6 +95,12 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/slvs_drv.gds doc/plots/slvs_drv_layout.png
 
+## The result tables of README.md and doc/datasheet.md, filled from the last sign-off runs' spec/values.csv.
+.PHONY: tables
+tables:
+	$(PYTHON) doc/tables.py --values build/signoff/crislane/spec/values.csv \
+	  --values build/signoff/slvs_drv/spec/values.csv README.md doc/datasheet.md
+
 ## Tests: the RTL and gate-level benches of ser2to1, its generated netlist against a fresh synthesis, unit tests of the bench arithmetic,
 ## then the sign-off run (which prints its verdict) and the pending list.
 test:
