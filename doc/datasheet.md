@@ -1,0 +1,176 @@
+# crislane datasheet
+
+crislane is one 2.5 Gb/s SLVS transmit lane in the style of MIPI D-PHY, in IHP SG13G2 1.2 V CMOS, for the display
+and camera ports of a mobile processor. A 16-bit word from the core is serialised eighth-rate and sent by a
+segmented NMOS voltage-mode driver as a ground-referenced differential pair. The swing supply Vs is set by a 5-bit
+code from 50 to 450 mV. The driver calibrates its own impedance to 50 Ohm against one external 400 Ohm resistor,
+and it keeps its codes through the low-power states, so a return to HS waits only for Vs. Two full-swing LP drivers
+share the pads for the D-PHY low-power states.
+
+## Features
+
+- 2.5 Gb/s per lane, 16-bit word on a 156.25 MHz word clock, eight 312.5 MHz clock phases from the host's PLL
+- Vs from 50 to 450 mV in 32 codes (12.9 mV steps), regulated on chip, for a differential swing of Vs peak to peak
+  into the 100 Ohm far end at DC
+- Pull-up trimmed at every Vs code (6 bits, a 32 x 6 table), pull-down trimmed once (5 bits), both to 50 Ohm
+- Calibration with a StrongARM comparator on a quarter-scale replica, offset trimmed by auto-zero before every Vs
+  code, 17.85 us at reset
+- LP-11, LP-01, LP-00 and ULPS with full-swing LP drivers, HS entry and trail as D-PHY orders them
+- PRBS7 payload and checker for bring-up, D-PHY PPI names on the core side
+
+## Pins
+
+The lane's own pins are its pads, supplies and reference. The core drives the lane through the logic's PPI-style
+ports. The pins between the logic and the analog lane are listed in doc/design.md.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vdda, vss | supply | 1.2 V digital and analog supplies, ground |
+| ck0..ck7 | in | clock phases, 312.5 MHz, phase k rising at k x 400 ps |
+| iref | in | reference current, 10 uA at typical (0.60 V across a 60 kOhm rppd) |
+| txp, txm | out | lane pads, each with its pad and ESD (200 fF assumed) |
+| calp, caln | analog | the 400 Ohm (1 %) calibration resistor goes between them, off chip |
+| TxWordClkHS | out | word clock, CLK[7] / 2, 156.25 MHz |
+| rstn | in | asynchronous reset, synchronised inside |
+| TxDataHS[15:0] | in | payload word, bit 0 first on the line |
+| TxRequestHS | in | HS request |
+| TxReadyHS | out | payload word accepted |
+| Stopstate | out | lane in STOP (LP-11) |
+| TxUlpsEsc | in | ULPS request |
+| reg_wr, reg_addr[5:0], reg_wdata[15:0], reg_rdata[15:0] | in, in, in, out | register access on TxWordClkHS |
+| cal_done, cal_err, vs_timeout | out | calibration status |
+
+## Registers
+
+The register bus is synchronous to TxWordClkHS. Every count is clamped at write to its floor, so a read returns the
+value in use.
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0x00 | CTRL | 0 recalibrate (reads 0), 1 PRBS payload, 2 KEEP_VS, 3 KEEP_LOAD, 4 swap check, 5 trim sense inverted | 0x0014 | RW |
+| 0x01 | VS_CODE | 4:0 Vs code, applied outside HS | 27 | RW |
+| 0x02 | STATUS | 0 cal_done, 1 cal_err, 2 vs_timeout, 3 sense_err, 4 trim at a rail, 5 watchdog, 6 calibrating, 7 Vs held, 11:8 state, 12 first rail error on the pull-down | - | RO |
+| 0x03 | PD_CODE | 4:0 pull-down code, 12:8 Vs code of the first rail error | 16 | RO |
+| 0x04 | ERRORS | 7:0 swap-check disagreements, 15:8 Vs time-outs (saturating) | 0 | RO |
+| 0x08 | VS_WAIT | 7:0 wclk, full Vs wait (floor 32) | 32 | RW |
+| 0x09 | LP_WAIT | 7:0 wclk, wait with Vs held (floor LPX + LP00) | 16 | RW |
+| 0x0A | VS_STEP | 7:0 wclk, Vs code step to the first pull-up comparison | 24 | RW |
+| 0x0B | SETTLE | 3:0 wclk, replica settling wait (floor 1) | 2 | RW |
+| 0x0C | COUNT_LOW | 4:0 comparisons a decision at Vs codes 0 to 7 (8 to 16) | 8 | RW |
+| 0x0D | VS_CHECK | 5:0 margin in trim steps, 11:8 tries (1 to 14) | 0x0810 | RW |
+| 0x0E | HS_LEN | 7:0 HS-zero words (floor 24), 15:8 trail words (floor 12) | 0x0C18 | RW |
+| 0x0F | LP_LEN | 3:0 LPX (floor 8), 7:4 LP00 (7 to 13) | 0x0088 | RW |
+| 0x10 | WAKE | 15:0 ULPS exit mark in units of 64 wclk | 2442 | RW |
+| 0x11 | WATCHDOG | 7:0 calibration limit in units of 256 wclk (0 disables) | 64 | RW |
+| 0x12 | SWAP_LSB | 3:0 swap-check distance in LSB (floor 2) | 4 | RW |
+| 0x20 to 0x3F | TABLE | 5:0 pull-up code of Vs code (address - 0x20) | 32 | RO |
+
+## Modes and timing
+
+After reset the lane calibrates and then waits in STOP (LP-11). A request takes it through the D-PHY start of
+transmission, and the fall of TxRequestHS ends the burst with the trail. Every wait is a count of word clocks.
+
+| state | line | length (reset values) |
+|---|---|---|
+| calibration | LP-11 | 2789 wclk, 17.85 us (reset to TxReadyHS 18.2 us with a request held) |
+| STOP | LP-11 | until a request |
+| HS request | LP-01 | at least LPX (8 wclk, 51 ns) |
+| bridge and HS prepare | LP-00 | LP00 (8 wclk, 51 ns) |
+| request to HS-zero, Vs from off | LP-01, LP-00 | VS_WAIT, 32 wclk (205 ns) |
+| request to HS-zero, Vs held | LP-01, LP-00 | LP_WAIT, 16 wclk (102 ns) |
+| HS-zero | HS-0 | 24 words (154 ns) |
+| sync | 0xB8 | one word |
+| payload | HS | while TxRequestHS |
+| trail | inverse of the last bit | 12 words (77 ns) |
+| ULPS | LP-00 | while TxUlpsEsc, left through a Mark-1 of WAKE x 64 wclk |
+
+The regulator is enabled at the request, so Vs settles under LP-01 and LP-00. With KEEP_VS (the default) it stays
+on in STOP once a burst has run at the present code, and the next request waits only LP_WAIT.
+
+## Electrical characteristics
+
+Figures are the least (min), typical (typ, at tt) and greatest (max) over the sign-off corners: tt (1.20 V, 25 C),
+ss (1.14 V, 105 C, slow passives) and ff (1.26 V, -40 C, fast passives). They come from the clean-clone run of
+`.ci/run` named in README.md, which runs `signoff run` on signoff/crislane.toml and signoff/slvs_drv.toml. The
+kind says how each figure was made. "Extracted" means the drawn driver's extraction with the other blocks'
+schematics, "schematic" the transistor schematics, and "model" the real-number model around the real logic, built
+from block simulations at the same corner. The columns are filled by `make tables` (doc/tables.py) from the runs'
+spec/values.csv.
+
+| figure (rows) | limit | min | typ | max | kind |
+|---|---|---|---|---|---|
+| far-end bit errors, 127 bits of PRBS7 at 2.5 Gb/s (prbs_errors) | 0 | | | | extracted |
+| far-end eye height at Vs code 27, mVppd (eye_height) | >= 160 | | | | extracted |
+| far-end eye width, UI (eye_width) | >= 0.65 | | | | extracted |
+| CLK[3] capture to first bit at the pad, ns (latency) | <= 4.0 | | | | extracted |
+| energy per bit at Vs code 27, regulator and clock buffers included, pJ (energy) | <= 7.5 | | | | extracted, tt |
+| mean Vs less its target while data flows, mV (lane_vs_err) | <= 12.9 | | | | extracted |
+| pull-up after calibration, 32 Vs codes, Ohm (pullup) | 45 .. 55 | | | | extracted, model codes |
+| pull-down after calibration, 32 Vs codes, Ohm (pulldown) | 45 .. 55 | | | | extracted, model codes |
+| pull-up with 10 mismatch samples, Vs codes 0 and 31, Ohm (calrep_mismatch) | 45 .. 55 | | | | extracted, tt |
+| best codes' distance from 50 Ohm, drawn driver alone, Ohm (trim_reach) | <= 3 | | | | extracted |
+| series rppd current density, mA/um (rppd_density) | <= 1.2 | | | | extracted |
+| Vs DAC smallest step, 30 samples, mV (vs_monotonic) | >= 1 | | | | schematic |
+| Vs at code 0 less 50 mV, 30 samples, mV (vs_low) | +-25 | | | | schematic |
+| Vs at code 31 less 450 mV, 30 samples, mV (vs_high) | +-25 | | | | schematic |
+| HS request to Vs within one LSB, ns (vs_settle) | <= 200 | | | | schematic |
+| Vs from the first sync bit on, LP-00 start, mV (hsentry_vs_err) | <= 12.9 | | | | extracted |
+| reset to HS ready, us (reset_ready) | <= 20 | | | | model |
+| LP to HS return with stored codes, ns (lp_return) | <= 150 | | | | model |
+| model against transistors on the eye, % (model_match) | <= 20 | | | | model and extracted |
+| LP output impedance, Ohm (lp_zout) | >= 110 | | | | schematic |
+| LP 10-90 % edges at the pad and the open far end, ns (lp_edge_min, lp_edge_max) | 15 .. 25 | | | | schematic |
+| LP high level below VDD / LP low level, no load, mV (lp_voh, lp_vol) | <= 50 | | | | schematic |
+| disabled LP driver: pad leakage, nA / capacitance, fF (lp_off_leak, lp_off_cap) | <= 500 / <= 50 | | | | schematic |
+| channel loss at 1.25 GHz, dB (channel_loss) | 3.8 .. 4.2 | | | | bench channel |
+| devices in one driver half (driver_devices) | <= 150 | | | | netlist |
+
+The drawn driver half takes 2012 um2 and carries 356 fF of wiring capacitance (signoff's figures from
+`signoff run signoff/slvs_drv.toml`). The lane draws 5.7 mW from vdd and vdda at Vs code 27 at tt.
+
+## Calibration
+
+The calibration is asymmetric, because the two halves of the driver see different bias. The pull-down's gate sits
+at the full VDD and its drain at tens of mV, so its resistance hardly moves with Vs: trimmed once at Vs code 12, it
+stays within 0.3 Ohm of 50 Ohm over all 32 Vs codes at tt and within 0.5 Ohm at ff (bench drvtable, row pd_drift).
+The pull-up's overdrive is VDD - 3/4 Vs - VTH with body effect. At tt its code runs from 7 at the 50 mV code to
+21 at 450 mV, and over the corners it spans 5 (ff, 50 mV) to 41 (ss, 450 mV), so the logic trims it at every Vs
+code into a 32 x 6 table.
+
+Each Vs code starts with the comparator's auto-zero. The trim SAR ends in a rounding decision, which leaves at most
+half a trim step (about 0.06 mV) of offset. Then the pull-up SAR runs on the replica, ending with the half-unit
+decision, so the stored code is the one nearest 50 Ohm and never a code that only brackets it. At the low Vs codes,
+where the pull-up comparison moves only 0.17 mV per Ohm, the last decisions take the sign of a count of 8 to 16
+comparisons. The calibrated resistance lies within 49.1 to 51.5 Ohm over the corners, against the 45 to 55 Ohm
+limit (rows pullup and pulldown above).
+
+## Error rate
+
+The transistor runs compare 127 PRBS7 bits at each corner (bench lane) and 36 more in the model comparison (bench
+modelcmp), so they show an open eye and no error but prove no error rate. The bathtub in README.md is an estimate
+from the model's far-end waveform at tt with 2 mV rms noise and 3 ps rms jitter assumed. The model and the
+transistors agree on eye height within 1 % at every corner (row model_match).
+
+## Differences from the published transmitter
+
+The lane ports "A 2-Gb/s SLVS Transmitter for MIPI D-PHY" (title in translation), a 1.8 V design in 0.18 um CMOS,
+to SG13G2 at 1.2 V.
+
+| item | published | crislane | why |
+|---|---|---|---|
+| supply | 1.8 V | 1.2 V | the process's core devices |
+| rate | 2 Gb/s, eight 250 MHz phases | 2.5 Gb/s, eight 312.5 MHz phases | the faster process; the same eighth-rate pulse-AND mux |
+| word | eight bits into the aligner | 16-bit word, a 2:1 stage in kit cells, then the aligner | the logic runs at 156.25 MHz, a comfortable rate for the kit's cells |
+| swing range | 50 to 650 mV | 50 to 450 mV | the pull-up's overdrive VDD - 3/4 Vs - VTH vanishes near 650 mV at 1.2 V |
+| pull-up segments | 15 of 19 units by a 4-bit thermometer decoder | 6-bit binary (63 units and a half-unit base) | the pull-up's width spans 11.5 times over corners, supply and temperature at 1.2 V |
+| pull-down | 15 of 19 units, 4 bits | 5-bit binary with a series rppd | the rppd flattens the resistance against Vds, so one trim holds |
+| calibration | a code per Vs code, within +-5 % in simulation (section 3) | on-chip SAR against a replica and a 400 Ohm resistor, auto-zeroed comparator | process, supply and temperature are tracked on the part |
+| regulator | amplifier and PMOS pass, NMOS load enable | two-stage amplifier, PMOS pass, sectioned rppd dummy | the dummy equals the driver loop, so Vs stays put at the handover |
+| driver layout | units interleaved to spread current | units in bit-reversed turn-on order | the same aim, drawn in Magic |
+
+## Verification
+
+Every figure above is a simulation of the block at the corner named. The logic has a self-checking bench around
+the model, a reset test that fails on any unknown output, and three planted faults that the sign-off must catch
+(two circuits, one logic), with a fourth in the driver's layout. signoff/pending lists what is not built or not
+met, each with its reason and best figure.
