@@ -101,6 +101,11 @@ tables:
 	$(PYTHON) doc/tables.py --values build/signoff/crislane/spec/values.csv \
 	  --values build/signoff/slvs_drv/spec/values.csv README.md doc/datasheet.md
 
+## The far-end eyes of the last sign-off run's lane bench at tt, ss and ff in one plot.
+.PHONY: eyes
+eyes:
+	$(PYTHON) doc/eyes.py build/signoff/crislane/spec/lane doc/plots/eye_corners.png
+
 ## Tests: the RTL and gate-level benches of ser2to1, its generated netlist against a fresh synthesis, unit tests of the bench arithmetic,
 ## then the sign-off run (which prints its verdict) and the pending list.
 test:
