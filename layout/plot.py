@@ -3,7 +3,7 @@ import sys
 
 import klayout.lay as lay
 
-# Activ to Metal3 and the rppd, each (layer, datatype, fill colour, stipple)
+# Activ to Metal5 and the rppd, each (layer, datatype, fill colour, stipple); Metal4 and Metal5 as outlines
 LAYERS = [
     ((1, 0), 0x2ca02c, 1),      # Activ
     ((14, 0), 0xbcbd22, 5),     # pSD
@@ -12,13 +12,15 @@ LAYERS = [
     ((8, 0), 0x1f77b4, 2),      # Metal1
     ((10, 0), 0x9467bd, 3),     # Metal2
     ((30, 0), 0xff7f0e, 4),     # Metal3
+    ((50, 0), 0x17becf, 1),     # Metal4
+    ((67, 0), 0x7f7f7f, 1),     # Metal5
 ]
-LABELS = [(8, 25), (10, 25), (30, 25)]
+LABELS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)]
 WIDTH_PX = 1100
 
 
 def plot(gds, png):
-    """Draw the layout's devices and wiring up to Metal3, with its port labels, as a PNG."""
+    """Draw the layout's devices and wiring up to Metal5, with its port labels, as a PNG."""
     if not os.path.exists(gds):
         raise SystemExit(f"plot: {gds} is missing; run make layout")
     view = lay.LayoutView()

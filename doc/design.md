@@ -112,12 +112,13 @@ From top to bottom the block holds:
 - vs rail B, the vss rail over a substrate tie, and the pull-down row (34 slots),
 - the pull-down's channel of six Metal3 lines.
 
-Every unit is one device with its drain and source as Metal1 columns. One column joins its row's x strip (Metal2
-and Metal3 over the row), the other runs in Metal1 to the row's rail. A 3 um strap on the left joins the three
-x strips, and the series rppd sits at the strap's middle, so the pull-up and pull-down currents reach it over
-about the same length. The pad side of the rppd runs to a 6 um square landing of Metal2 and Metal3 at the left
-edge, which is kept clear for the port's pad and ESD. A strap on the right joins vs rails A and B. A ring of
-substrate ties around the block and the tie under the vss rail are the only body contacts, so the body is vss.
+Every unit is one device with its drain and source as Metal1 columns. One column joins its row's x strip, the other
+runs in Metal1 to the row's rail. A 4 um strap on the left joins the three x strips. The series rppd lies on its
+side left of the strap, just above the pull-down strip, with one head facing the strap and the other facing the
+pad. The pad side runs at the head's full length to a 6 um square landing at the left edge, which is kept clear
+for the port's pad and ESD. A strap on the right and a Metal4 and Metal5 plane over the pull-up rows join vs rails
+A and B. A ring of substrate ties around the block and the tie under the vss rail are the only body contacts, so
+the body is vss.
 
 ### Unit order
 
@@ -129,22 +130,26 @@ rails, so the current does not gather at one end. The lowest sequence bit picks 
 is split evenly between rows A and B. The pull-down's 34 slots take the same ranking: the base units land in
 slots 0, 9 and 17, and bit 4 in 16 slots at a stride of two or three.
 
-### Current density
+### Wiring
 
-The rails are sized for the 2.25 mA of Vs code 31 by the kit's standard-cell technology LEF, layer sections
-Metal1, Metal2 and Via1 (DCCURRENTDENSITY AVERAGE): 1 mA/um in Metal1, 2 mA/um in Metal2 to Metal5 and 0.4 mA
-a Via1 cut. The kit's layout rules are a PDF that this machine cannot read.
+The wiring is sized for resistance as much as for current, because every Ohm in series moves the calibrated codes
+(doc/notes/drv-layout-wire-resistance.md). Where a path uses several metal layers, the vias between them go in
+pieces of about 1.2 um, Via1 and Via3 in every other piece and Via2 and Via4 in the rest. Magic cannot keep a
+Via2 over a Via1, and the pieces give its resistance extraction a node every 1.2 um.
 
-| path | drawn | carries at most |
-|---|---|---|
-| vs rails A and B | 2.5 um Metal1 and Metal2, 375 Via1 cuts each | 2.25 mA |
-| vss rail | 2.5 um Metal1 and Metal2, 360 Via1 cuts | 2.25 mA |
-| x strap | 3 um Metal2 and Metal3 | 2.25 mA |
-| x strips | 5.5 um (pull-up rows), 2.35 um (pull-down row), Metal2 and Metal3 | 2.25 mA |
-| rppd heads | 62 Via1 cuts a head | 2.25 mA |
+| path | drawn |
+|---|---|
+| vs rails A and B | 2.5 um, Metal1 to Metal5, 144 cuts of each via |
+| vs strap | 2.5 um, Metal1 to Metal5, Metal1 and Metal3 to Metal5 where the gate lines cross in Metal2 |
+| vs plane | Metal4 and Metal5 over both pull-up rows and their channel, 0.6 um from the x strap and the vss rail (M4.f) |
+| vss rail | 2.5 um, Metal1 to Metal5, 300 Via1 cuts |
+| x strap | 4 um, Metal2 to Metal5 |
+| x strips | 5.5 um in Metal2 and Metal3 (pull-up rows), 3.2 um in Metal2 to Metal5 (pull-down row) |
+| rppd heads | a Metal1 plate under 149 Via1 cuts (pad) and 122 (x) |
 
-The wide heads matter for resistance more than for current. One row of Via1 cuts on a head, as the generator
-draws it, adds about 1.4 Ohm at the kit's 20 Ohm a cut (doc/notes/drv-layout-wire-resistance.md).
+The kit's standard-cell technology LEF, layer sections Metal1, Metal2 and Via1 (DCCURRENTDENSITY AVERAGE), allows
+1 mA/um in Metal1, 2 mA/um in Metal2 to Metal5 and 0.4 mA a Via1 cut, far above the 2.25 mA of Vs code 31 on every
+path above. The kit's layout rules are a PDF that this machine cannot read.
 
 ### Ports
 
@@ -152,7 +157,7 @@ draws it, adds about 1.4 Ohm at the kit's 20 Ohm a cut (doc/notes/drv-layout-wir
 |---|---|---|
 | gpu0..gpu6 | Metal3 | right edge, upper channel |
 | gpd0..gpd5 | Metal3 | right edge, lower channel |
-| vs | Metal2 | right strap |
+| vs | Metal4 | right strap, at the upper channel |
 | vss | Metal2 | right end of the vss rail |
 | pad | Metal3 | landing at the left edge |
 
@@ -166,21 +171,22 @@ that follow the predriver's logic, because the predriver has no layout yet. At D
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| area | 2012 um2 | | |
-| wiring capacitance | 356 fF | | |
+| area | 2022 um2 | | |
+| wiring capacitance | 465 fF | | |
 | drvreach err_ohm (at most 3 Ohm) | 0.871 | 0.495 | 1.355 |
-| drvreach CPU-s | 11.1 | 12.6 | 11.7 |
+| drvreach CPU-s | 10.0 | 10.8 | 11.2 |
 
-Of the wiring capacitance, node x carries 197 fF against the 46 fF estimated before the layout, because its
-strips cover all three rows. The gate lines carry 9 to 36 fF each, close to their estimates, and pad 5 fF.
+Of the wiring capacitance, node x carries 266 fF against the 46 fF estimated before the layout, because its
+strips cover all three rows and the strap and the pull-down strip run up to Metal5. vs carries 237 fF and vss
+159 fF, the gate lines 11 to 40 fF each and pad 11 fF.
 
-Magic's resistance extraction (parasitics = "rc", a scratch configuration) puts more in series at the same code:
-1.4 to 2.3 Ohm on the pull-up and 2.3 to 2.8 Ohm on the pull-down at tt, mostly the 22 Ohm diffusion contacts of
-the units and the rppd's heads. The kit's MOS model already carries a series resistance per width (rsw1), fitted
-on measured devices, so part of this is counted twice. The best codes still reach 50 Ohm (err_ohm 0.704 at tt,
-0.387 at ss, 1.086 at ff), but they move up: by 3 codes at tt, 2 at ff and 6 at ss, where the pull-down's code
-at Vs code 31 becomes 29 of 31. If that extraction is right, the pull-down's margin from its top code falls
-below the 4 LSB of pd_code_margin at ss.
+The metal and vias add 0.53 to 0.59 Ohm to the pull-up and 0.71 to 0.74 Ohm to the pull-down at their mid and
+top codes (1.02 Ohm at pull-up code 4 and 0.86 Ohm at pull-down code 8), solved with the kit's typical sheet and
+via values. Magic's resistance extraction (parasitics = "rc", a scratch configuration) also counts the units'
+diffusion contacts, which the kit's MOS model holds already (rsw1), and 0.30 Ohm more at the rppd heads than the
+model leaves out. With it the codes move up by at most 2 at tt, 4 at ss and 1 at ff, the pull-down's code at ss
+reaches 25 of 31, and err_ohm is 0.809 at tt, 0.398 at ss and 1.190 at ff. The sign-off keeps the
+capacitance-only extraction.
 
 ## Calibration
 
