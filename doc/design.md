@@ -149,7 +149,9 @@ Via2 over a Via1, and the pieces give its resistance extraction a node every 1.2
 
 The kit's standard-cell technology LEF, layer sections Metal1, Metal2 and Via1 (DCCURRENTDENSITY AVERAGE), allows
 1 mA/um in Metal1, 2 mA/um in Metal2 to Metal5 and 0.4 mA a Via1 cut, far above the 2.25 mA of Vs code 31 on every
-path above. The kit's layout rules are a PDF that this machine cannot read.
+path above. The series rppd's own limit comes from the kit's KLayout PCell technology parameters
+(rppdG2_ipspec, 1.2 mA per um of width, which the rppd PCell reports as Imax). At Vs code 31 its 5.7 um carry
+0.39 mA/um (bench drvreach, row rppd_density of signoff/slvs_drv.toml).
 
 ### Ports
 
