@@ -1,0 +1,434 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import drvcodes  # noqa: E402
+import lpdrv  # noqa: E402
+import spicerun as sr  # noqa: E402
+import vsstep  # noqa: E402
+from spicerun import SimError  # noqa: E402
+
+VS_CODE = 27
+UI = 400e-12
+WCLK = 6.4e-9
+RTL = ["prbs7", "hsframe", "zcal", "seq", "regs", "lane_ctrl"]
+TESTBENCH = "tb/modechange_tb.sv"
+FIELDS = ["row", "state", "hs_en", "lp_en", "lp_p", "lp_m", "reg_en", "reg_ld", "cal_en", "vsc", "pu", "pd", "word",
+          "stop"]
+CONTROLS = ["hs_en", "lp_en", "lp_p", "lp_m", "reg_en", "reg_ld"]
+CODES = ["cal_en", "vsc", "pu", "pd"]
+
+HS_SYNC, HS_TRAIL = 7, 9      # seq's state codes
+HELD_WAIT = 15                # wclk from the request to hs_en with Vs held, LP_WAIT as the testbench sets it
+
+# TIMING
+# The deck starts in the first burst's trail, LEAD_ROWS wclk before its end, with the HS operating point solved,
+# and ends TRAIL_ROWS wclk into the second burst's trail.
+LEAD_ROWS = 2
+TRAIL_ROWS = 3
+T_FIRST = 2e-9                # the first simulated wclk edge
+CONTROL_DELAY = 0.3e-9        # the logic's flop and output buffer after the wclk edge
+# A word set on wclk edge n is captured by the 2:1 stage on edge n + 1, and its bit 0 rides P5, 6 UI after that.
+# The clock buffer, pulse generator and mux8 add 0.38 ns at tt ahead of the predriver's d input.
+SERIAL_LEAD = 0.38e-9
+BIT_OFFSET = WCLK + 6 * UI + SERIAL_LEAD
+EDGE = 83e-12                 # 0-100 % ramp of a 50 ps 20-80 % edge
+LOGIC_OHM = 200.0             # the logic's output drive
+SERIAL_OHM = 100.0            # mux8's output inverter
+MAX_STEP = 0.2e-9
+# The LP driver's gates kick its pad by a few mV within a nanosecond of each change, which MAX_STEP alone reads
+# 1.2-1.5 mV low. Breakpoints every FINE_STEP for FINE_SPAN after each change read it within 0.15 mV of a 20 ps
+# step throughout, at about a quarter of that run's CPU.
+FINE_STEP = 50e-12
+FINE_SPAN = 3e-9
+
+# RECEIVER
+RX_VIL, RX_VIH = 0.55, 0.88   # LP receiver thresholds that switch the termination on and off
+TERM_DELAY = 22e-9            # LP-00 seen to termination on, inside a D-PHY receiver's 35 ns + 4 UI
+TERM_TAU = 10e-9
+TERM_ON = 1 - np.exp(-TERM_DELAY / TERM_TAU)
+TERM_OHM = 100.0
+
+LEVEL_SPAN = 1e-9             # a level is the mean over this span before the end of its state
+MIN_MOVE = 0.05               # a change must move the far-end differential voltage at least this far
+HS0_SPAN = 20e-9              # the HS-0 amplitude is averaged over this span before the first sync bit
+SAVED = ["v(txp)", "v(txm)", "v(rxp)", "v(rxm)", "v(vs)", "v(term)"]
+
+
+# RECORDING
+
+def record(d, pu, pd):
+    """Run lane_ctrl in Icarus through calibration and two bursts, recorded from the first one's sync word on, and
+    return the recording's path. The testbench's ideal comparator makes the logic calibrate to PU and PD, so the
+    codes in the deck are the logic's own outputs."""
+    vvp = os.path.join(d, "modechange.vvp")
+    out = os.path.join(d, "modechange_rec.txt")
+    if os.path.exists(out):
+        os.remove(out)
+    src = [os.path.join(sr.ROOT, "rtl", f"{m}.sv") for m in RTL] + [os.path.join(sr.ROOT, TESTBENCH)]
+    steps = [["iverilog", "-g2012", "-s", "modechange_tb", "-o", vvp] + src,
+             ["vvp", "-n", vvp, f"+out={out}", f"+pu={pu}", f"+pd={pd}"]]
+    for cmd in steps:
+        p = subprocess.run(cmd, cwd=d, capture_output=True, text=True)
+        if p.returncode != 0 or "FAIL" in p.stdout:
+            raise SimError(f"{cmd[0]} failed (exit {p.returncode}):\n{(p.stdout + p.stderr)[-2000:]}")
+    if "modechange_tb: done" not in p.stdout or not os.path.exists(out):
+        raise SimError(f"the logic testbench wrote no recording:\n{p.stdout[-2000:]}")
+    return out
+
+
+def read_recording(path):
+    """The recording as {field: integer array}, one entry a wclk. Raises on a missing, garbled or short file."""
+    try:
+        with open(path) as f:
+            lines = [line.split() for line in f if line.strip()]
+    except OSError as e:
+        raise SimError(f"{path}: {e}") from e
+    if not lines or lines[0] != FIELDS:
+        raise SimError(f"{path}: the header is not {' '.join(FIELDS)}")
+    rows = lines[1:]
+    if len(rows) < 2 or any(len(r) != len(FIELDS) for r in rows):
+        raise SimError(f"{path}: expected rows of {len(FIELDS)} fields")
+    try:
+        data = np.array([[int(x, 10) for x in r] for r in rows], dtype=np.int64)
+    except ValueError as e:
+        raise SimError(f"{path}: {e}") from e
+    rec = {name: data[:, k] for k, name in enumerate(FIELDS)}
+    if not np.array_equal(rec["row"], np.arange(len(rows))):
+        raise SimError(f"{path}: rows are not numbered 0, 1, 2, ...")
+    for name in ("hs_en", "lp_en", "lp_p", "lp_m", "reg_en", "reg_ld", "cal_en", "stop"):
+        if not np.isin(rec[name], (0, 1)).all():
+            raise SimError(f"{path}: {name} is not a single bit")
+    if rec["word"].min() < 0 or rec["word"].max() > 0xFFFF:
+        raise SimError(f"{path}: word is not 16 bits")
+    return rec
+
+
+def phases(rec):
+    """Rows where the recorded line changes: stop1 (LP-11 after the first burst), request (LP-01), bridge (LP-00),
+    hs (hs_en up), sync, trail and stop (LP-11 after the second burst), and first, the first row simulated. The
+    rows must run HS, LP-11, LP-01, LP-00, HS, LP-11 with the regulator on and the codes fixed."""
+    kinds = {"LP-11": (1, 1, 1, 0), "LP-01": (0, 1, 1, 0), "LP-00": (0, 0, 1, 0), "HS": (0, 0, 0, 1)}
+    row_kind = []
+    for k in range(len(rec["row"])):
+        line = (rec["lp_p"][k], rec["lp_m"][k], rec["lp_en"][k], rec["hs_en"][k])
+        found = [name for name, pattern in kinds.items() if pattern == tuple(int(x) for x in line)]
+        if not found:
+            raise SimError(f"row {k} is no LP or HS line state: lp_p, lp_m, lp_en, hs_en = {line}")
+        row_kind.append(found[0])
+    runs = [(row_kind[0], 0)]
+    for k in range(1, len(row_kind)):
+        if row_kind[k] != row_kind[k - 1]:
+            runs.append((row_kind[k], k))
+    order = ["HS", "LP-11", "LP-01", "LP-00", "HS", "LP-11"]
+    if [kind for kind, _ in runs] != order:
+        raise SimError(f"the line runs {' -> '.join(kind for kind, _ in runs)}, not {' -> '.join(order)}")
+    ev = dict(zip(["stop1", "request", "bridge", "hs", "stop"], [start for _, start in runs[1:]]))
+    ev["first"] = ev["stop1"] - LEAD_ROWS
+    if ev["first"] < 1:
+        raise SimError(f"the recording holds fewer than {LEAD_ROWS + 1} HS rows before the first LP-11")
+    burst = np.arange(len(rec["row"])) >= ev["hs"]
+    for name, code in (("sync", HS_SYNC), ("trail", HS_TRAIL)):
+        found = np.nonzero(burst & (rec["state"] == code))[0]
+        if not len(found) or found[0] >= ev["stop"]:
+            raise SimError(f"the second burst has no {name} word")
+        ev[name] = int(found[0])
+    if ev["trail"] + TRAIL_ROWS > ev["stop"]:
+        raise SimError(f"the trail is shorter than the {TRAIL_ROWS} words simulated")
+
+    if not (rec["reg_en"] == 1).all():
+        raise SimError("the regulator is not on through the recording (Vs held from STOP)")
+    if not ((rec["reg_ld"] == 1) == ((rec["row"] >= ev["request"]) & (rec["row"] < ev["hs"]))).all():
+        raise SimError("reg_ld is not high exactly from the request to the edge that raises hs_en")
+    for name in CODES:
+        if (rec[name] != rec[name][0]).any():
+            raise SimError(f"{name} changes during the recording")
+    if rec["cal_en"][0]:
+        raise SimError("calibration is on during the recording")
+    if (rec["word"][ev["stop1"]:ev["hs"]] != 0).any() or (rec["word"][ev["stop"]:] != 0).any():
+        raise SimError("a word outside HS is not zero")
+    return ev
+
+
+def check_case(rec, ev, pu, pd):
+    """The recording must apply Vs code VS_CODE with the codes PU and PD, and its second request must take the
+    wait of a held Vs."""
+    got = {"vsc": int(rec["vsc"][0]), "pu": int(rec["pu"][0]), "pd": int(rec["pd"][0])}
+    if got != {"vsc": VS_CODE, "pu": pu, "pd": pd}:
+        raise SimError(f"the logic applies {got}, not Vs code {VS_CODE}, pu {pu} and pd {pd}")
+    if ev["hs"] - ev["request"] != HELD_WAIT:
+        raise SimError(f"the second request waited {ev['hs'] - ev['request']} wclk, not the {HELD_WAIT} of a held Vs")
+
+
+# STIMULUS
+
+def edge_time(row, ev):
+    """Deck time of the wclk edge that sets ROW's outputs."""
+    return T_FIRST + (row - ev["first"]) * WCLK
+
+
+def t_stop(ev):
+    return edge_time(ev["trail"] + TRAIL_ROWS, ev)
+
+
+def bit_stream(rec, ev):
+    """(times, bits) at the predriver's d: bit k of each word from its edge + BIT_OFFSET + k UI, LSB first."""
+    times, bits = [], []
+    for row, w in zip(rec["row"], rec["word"]):
+        t0 = edge_time(row, ev) + BIT_OFFSET
+        for k in range(16):
+            times.append(t0 + k * UI)
+            bits.append((int(w) >> k) & 1)
+    return np.array(times), np.array(bits)
+
+
+def pwl(times, levels, start, vdd, t_end):
+    """PWL points of a logic level that starts at START and takes LEVELS[i] at TIMES[i], with EDGE ramps."""
+    pts = [f"0 {start * vdd:g}"]
+    now = start
+    for t, level in zip(times, levels):
+        if level != now and 0 < t < t_end:
+            pts.append(f"{t:.6e} {now * vdd:g} {t + EDGE:.6e} {level * vdd:g}")
+            now = level
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def first_toggle(rec, ev):
+    """Deck time at which the bit stream first leaves 0 after hs_en has risen (the first sync bit that is 1)."""
+    times, bits = bit_stream(rec, ev)
+    late = np.nonzero((times > edge_time(ev["hs"], ev)) & (bits == 1))[0]
+    if not len(late):
+        raise SimError("no bit of the burst is 1")
+    return float(times[late[0]])
+
+
+def breakpoints(starts, t_end):
+    """A PWL whose corners every FINE_STEP for FINE_SPAN after each of STARTS hold the time step fine there."""
+    pts = ["0 0"]
+    for t_a in sorted(starts):
+        for k, t in enumerate(np.arange(t_a, min(t_a + FINE_SPAN, t_end) - FINE_STEP / 2, FINE_STEP)):
+            if t > float(pts[-1].split()[0]):
+                pts.append(f"{t:.6e} {1e-3 * (k % 2):g}")
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def deck(rec, ev, vdd):
+    tend = t_stop(ev)
+    first = ev["first"]
+    pu = " ".join("hi" if (rec["pu"][0] >> b) & 1 else "lo" for b in range(6))
+    pd = " ".join("hi" if (rec["pd"][0] >> b) & 1 else "lo" for b in range(5))
+    vsc = " ".join("hi" if (rec["vsc"][0] >> b) & 1 else "lo" for b in range(5))
+    gp = " ".join(f"gup{k}" for k in range(7)) + " " + " ".join(f"gdp{k}" for k in range(6))
+    gm = " ".join(f"gum{k}" for k in range(7)) + " " + " ".join(f"gdm{k}" for k in range(6))
+    target = drvcodes.vs_of_code(int(rec["vsc"][0]))
+    lines = [
+        "* modechange: the pad side from a trail through LP-11, LP-01, LP-00 and HS-0 to the next trail",
+        sr.includes(["spice/vsreg.spice", "benches/chan15.spice"]),
+        "",
+        "* SUPPLIES AND BENCH REFERENCE",
+        "VDD vdd 0 {vdd}",
+        "VDDA vdda 0 {vdd}",
+        "VHI hi 0 {vdd}",
+        "VLO lo 0 0",
+        "VREFB rb 0 0.60",
+        "XRB rb rbs 0 rppd w=2u l=464.2u",
+        "VRBS rbs 0 0",
+        "FI 0 iref VRBS 1",
+        "",
+        "* SEQUENCER OUTPUTS AS RECORDED",
+    ]
+    rows = rec["row"][first:]
+    change = [edge_time(r, ev) + CONTROL_DELAY for r in rows]
+    for name in CONTROLS:
+        levels = rec[name][first:]
+        lines.append(f"V{name} {name}_s 0 {pwl(change, levels, int(rec[name][first - 1]), vdd, tend)}")
+        lines.append(f"R{name} {name}_s {name} {LOGIC_OHM:g}")
+    times, bits = bit_stream(rec, ev)
+    before = bits[times <= 0]
+    now = int(before[-1]) if len(before) else 0
+    lines += [f"VSERP serp_s 0 {pwl(times, bits, now, vdd, tend)}", f"RSERP serp_s serp {SERIAL_OHM:g}",
+              f"VSERM serm_s 0 {pwl(times, 1 - bits, 1 - now, vdd, tend)}", f"RSERM serm_s serm {SERIAL_OHM:g}"]
+    lines += [
+        "",
+        "* REGULATOR, PREDRIVERS, DRIVER HALVES, LP DRIVERS",
+        f"XREG iref {vsc} reg_en reg_ld lo vs vdda 0 vsreg",
+        f"XPDP serp {pu} {pd} hs_en {gp} vdd 0 predrv",
+        f"XPDM serm {pu} {pd} hs_en {gm} vdd 0 predrv",
+        f"XDP {gp} vs txp 0 slvs_drv",
+        f"XDM {gm} vs txm 0 slvs_drv",
+        "XLPP lp_p lp_en txp vdd 0 lpdrv",
+        "XLPM lp_m lp_en txm vdd 0 lpdrv",
+        "",
+        "* CHANNEL",
+        "XCH txp txm rxp rxm chan15",
+        "",
+        "* RECEIVER TERMINATION",
+        f".func lo2(x) = 0.5 * (1 + tanh(({RX_VIL} - x) / 0.01))",
+        f".func hi2(x) = 0.5 * (1 + tanh((x - {RX_VIH}) / 0.01))",
+        "* A bench receiver. Its state term rises towards 1 while both lines are below VIL (LP-00 seen) and falls",
+        f"* towards 0 while both are above VIH (LP-11 seen). The 100 Ohm is on above {TERM_ON:.3f}, which term",
+        f"* reaches {TERM_DELAY * 1e9:.0f} ns after LP-00 is seen, so the LP-00 edge is the LP driver's own, and",
+        "* about 1 ns after LP-11 is seen.",
+        f"BTS 0 term I = 1e-12 / {TERM_TAU:.3e} * ((1 - v(term)) * lo2(v(rxp)) * lo2(v(rxm))"
+        f" - v(term) * hi2(v(rxp)) * hi2(v(rxm)))",
+        "CTS term 0 1p",
+        "RTS term 0 1e12",
+        f".func on(x) = 0.5 * (1 + tanh((x - {TERM_ON:.4f}) / 0.01))",
+        f"BRX rxp rxm I = v(rxp, rxm) * on(v(term)) / {TERM_OHM:g}",
+        "",
+        "* TIME STEP",
+        f"VFINE fine 0 {breakpoints([a for a, _ in change_times(ev, rec).values()], tend)}",
+        "RFINE fine 0 1meg",
+        "",
+        f".nodeset v(vs)={target:.4f}",
+        ".options klu",
+        ".save " + " ".join(SAVED),
+        f".tran 20p {tend:.6e} 0 {MAX_STEP:.3e}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata modechange.dat " + " ".join(SAVED),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# MEASUREMENTS
+
+def level(t, v, t_end, span=LEVEL_SPAN):
+    """Mean of v over SPAN before T_END."""
+    if t_end - span < t[0] or t_end > t[-1] + 1e-15:
+        raise SimError(f"level window {t_end - span:.4e}..{t_end:.4e} s is not inside the run")
+    grid = np.linspace(t_end - span, t_end, 41)
+    return float(np.mean(np.interp(grid, t, v)))
+
+
+def change_times(ev, rec):
+    """Deck times of the four changes, each with the end of its window."""
+    at = {key: edge_time(ev[key], ev) + CONTROL_DELAY for key in ("stop1", "request", "bridge", "hs")}
+    return {"lp11": (at["stop1"], at["request"]), "lp01": (at["request"], at["bridge"]),
+            "lp00": (at["bridge"], at["hs"]), "hs0": (at["hs"], first_toggle(rec, ev))}
+
+
+def lp_levels(t, w, win):
+    """Far-end LP levels at the end of each LP state: the lowest high line and the low line furthest from 0 V."""
+    highs = [level(t, w["rxp"], win["lp11"][1]), level(t, w["rxm"], win["lp11"][1]), level(t, w["rxm"], win["lp01"][1])]
+    lows = [level(t, w["rxp"], win["lp01"][1]), level(t, w["rxp"], win["lp00"][1]),
+            level(t, w["rxm"], win["lp00"][1])]
+    return {"lp_high_v": min(highs), "lp_low_mv": max(abs(x) for x in lows) * 1e3}
+
+
+def lp_edges(t, w, win):
+    """10-90 % times (ns) of the far-end LP edges: both lines rising into LP-11 after the trail (from their HS
+    levels), rxp falling into LP-01 and rxm falling into LP-00."""
+    cases = {"rise_p": ("rxp", "lp11", True), "rise_m": ("rxm", "lp11", True),
+             "fall_p": ("rxp", "lp01", False), "fall_m": ("rxm", "lp00", False)}
+    return {name: lpdrv.edge_10_90(t, w[node], *win[key], rising) * 1e9 for name, (node, key, rising) in cases.items()}
+
+
+def wrong_way(t, vd, t_a, t_b, min_move=MIN_MOVE):
+    """Largest move of vd against the direction of the change that starts at T_A and has settled by T_B (V)."""
+    if t_a < t[0] or t_b > t[-1] + 1e-15 or t_b <= t_a:
+        raise SimError(f"change window {t_a:.4e}..{t_b:.4e} s is not inside the run")
+    start = float(np.interp(t_a, t, vd))
+    move = level(t, vd, t_b) - start
+    if abs(move) < min_move:
+        raise SimError(f"the change at {t_a:.4e} s moves the far end only {move * 1e3:.1f} mV")
+    inside = (t >= t_a) & (t <= t_b)
+    against = -np.sign(move) * (vd[inside] - start)
+    return max(0.0, float(np.max(against)))
+
+
+def hs0_amplitude(t, vd, t_sync):
+    """Far-end HS-0 amplitude (V) over HS0_SPAN before the first sync bit. HS-0 must read negative (txp low)."""
+    v = level(t, vd, t_sync, HS0_SPAN)
+    if v > -MIN_MOVE:
+        raise SimError(f"the far end reads {v * 1e3:.1f} mV in HS-0, not HS-0")
+    return -v
+
+
+def termination(t, term, win):
+    """Time (ns) from the receiver's termination turning on to the change into HS-0. The termination must be on in
+    the first trail, off in LP-01 and at the start of LP-00, and on from the change into HS-0 to the end."""
+    on = term > TERM_ON
+    lp = (t >= win["lp01"][0]) & (t <= win["lp00"][0])
+    burst = t >= win["hs0"][0]
+    if not on[0] or not lp.any() or on[lp].any() or not burst.any() or not on[burst].all():
+        raise SimError("the receiver's termination did not switch off for LP-11 and LP-01 and on again for HS")
+    after = np.nonzero(on & (t > win["lp00"][0]))[0]
+    return (win["hs0"][0] - t[after[0]]) * 1e9
+
+
+def vs_figures(t, vs, win, t_sync):
+    """Vs against its value in the first trail (the HS load, settled at the operating point): the highest rise in
+    STOP, the error when hs_en rises and the worst error from the sync word's wclk edge to the end (mV), and the
+    time from the request after which Vs stays within one LSB (ns)."""
+    ref = float(vs[0])
+    stop = (t >= win["lp11"][0]) & (t <= win["lp11"][1])
+    late = t >= t_sync
+    if not stop.any() or not late.any():
+        raise SimError("the run holds no STOP or no time after the sync word")
+    return {"vs_stop_mv": (float(np.max(vs[stop])) - ref) * 1e3,
+            "vs_hs_err_mv": abs(float(np.interp(win["hs0"][0], t, vs)) - ref) * 1e3,
+            "vs_sync_err_mv": float(np.max(np.abs(vs[late] - ref))) * 1e3,
+            "vs_settle_ns": vsstep.settle_time(t, vs, win["lp01"][0], t[-1], ref) * 1e9}
+
+
+def measure(t, w, win):
+    """Every figure of the bench from the far-end waves W (rxp, rxm) and the change windows WIN."""
+    for node in ("rxp", "rxm"):
+        if node not in w:
+            raise SimError(f"no waveform of {node}")
+    vd = w["rxp"] - w["rxm"]
+    figs = lp_levels(t, w, win)
+    edges = lp_edges(t, w, win)
+    figs.update({f"lp_{k}_ns": v for k, v in edges.items()})
+    figs["lp_edge_min_ns"] = min(edges.values())
+    figs["lp_edge_max_ns"] = max(edges.values())
+    for key in ("lp01", "lp00", "hs0", "lp11"):
+        figs[f"wrong_{key}_mv"] = wrong_way(t, vd, *win[key]) * 1e3
+    figs["wrong_way_mv"] = max(figs[f"wrong_{k}_mv"] for k in ("lp01", "lp00", "hs0", "lp11"))
+    figs["hs0_mv"] = hs0_amplitude(t, vd, win["hs0"][1]) * 1e3
+    return figs
+
+
+FIGURES = ("lp_high_v", "lp_low_mv", "lp_fall_p_ns", "lp_fall_m_ns", "lp_rise_p_ns", "lp_rise_m_ns",
+           "lp_edge_min_ns", "lp_edge_max_ns", "wrong_lp01_mv", "wrong_lp00_mv", "wrong_hs0_mv", "wrong_lp11_mv",
+           "wrong_way_mv", "hs0_mv", "term_lead_ns", "vs_stop_mv", "vs_hs_err_mv", "vs_sync_err_mv",
+           "vs_settle_ns")
+
+
+def main():
+    d = sr.workdir()
+    codes = drvcodes.find_codes(drvcodes.vs_of_code(VS_CODE), drvcodes.vs_of_code(drvcodes.PD_TRIM_CODE))
+    rec = read_recording(record(d, codes["pu"], codes["pd"]))
+    ev = phases(rec)
+    check_case(rec, ev, codes["pu"], codes["pd"])
+    print("# recorded rows: " + ", ".join(f"{k} {v}" for k, v in ev.items()), file=sys.stderr)
+
+    path = sr.run_for_file(deck(rec, ev, sr.vdd()), "modechange", "modechange.dat", d)
+    names, cols = vsstep.read_table(path)
+    col = {n: c for n, c in zip(names, cols)}
+    for name in SAVED:
+        if name not in col:
+            raise SimError(f"modechange.dat lacks {name}")
+    t = cols[0]
+    if t[-1] < t_stop(ev) - 1e-12:
+        raise SimError(f"the run ended at {t[-1]:.4e} s, before {t_stop(ev):.4e} s")
+    win = change_times(ev, rec)
+    figs = measure(t, {"rxp": col["v(rxp)"], "rxm": col["v(rxm)"]}, win)
+    figs["term_lead_ns"] = termination(t, col["v(term)"], win)
+    figs.update(vs_figures(t, col["v(vs)"], win, edge_time(ev["sync"], ev)))
+    sr.figure("pu_code", codes["pu"])
+    sr.figure("pd_code", codes["pd"])
+    for name in FIGURES:
+        sr.figure(name, figs[name])
+
+
+if __name__ == "__main__":
+    sr.main(main)
