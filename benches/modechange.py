@@ -141,8 +141,9 @@ def phases(rec):
 
     if not (rec["reg_en"] == 1).all():
         raise SimError("the regulator is not on through the recording (Vs held from STOP)")
-    if not ((rec["reg_ld"] == 1) == ((rec["row"] >= ev["request"]) & (rec["row"] < ev["hs"]))).all():
-        raise SimError("reg_ld is not high exactly from the request to the edge that raises hs_en")
+    # KEEP_LOAD: the dummy takes the driver's load on the edge that ends a trail and hands it back as hs_en rises
+    if not ((rec["reg_ld"] == 1) == (rec["hs_en"] == 0)).all():
+        raise SimError("reg_ld is not high exactly while hs_en is low (the dummy in place of the driver)")
     for name in CODES:
         if (rec[name] != rec[name][0]).any():
             raise SimError(f"{name} changes during the recording")
@@ -367,7 +368,8 @@ def termination(t, term, win):
 def vs_figures(t, vs, win, t_sync):
     """Vs against its value in the first trail (the HS load, settled at the operating point): the highest rise in
     STOP, the error when hs_en rises and the worst error from the sync word's wclk edge to the end (mV), and the
-    time from the request after which Vs stays within one LSB (ns)."""
+    time from the request after which Vs stays within one LSB up to the sync word (ns). From the sync word on the
+    data's own ripple, which vs_sync_err_mv reports, is no settling."""
     ref = float(vs[0])
     stop = (t >= win["lp11"][0]) & (t <= win["lp11"][1])
     late = t >= t_sync
@@ -376,7 +378,7 @@ def vs_figures(t, vs, win, t_sync):
     return {"vs_stop_mv": (float(np.max(vs[stop])) - ref) * 1e3,
             "vs_hs_err_mv": abs(float(np.interp(win["hs0"][0], t, vs)) - ref) * 1e3,
             "vs_sync_err_mv": float(np.max(np.abs(vs[late] - ref))) * 1e3,
-            "vs_settle_ns": vsstep.settle_time(t, vs, win["lp01"][0], t[-1], ref) * 1e9}
+            "vs_settle_ns": vsstep.settle_time(t, vs, win["lp01"][0], t_sync, ref) * 1e9}
 
 
 def measure(t, w, win):

@@ -109,7 +109,12 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - The far-end 100 Ohm loads the LP states (LP-01 reads 0.41 and 0.79 V).
      - medium
      - The bench receiver switches its termination off in LP, as a D-PHY receiver does.
-     - Mode-change bench. Not built (pending lpdrv, mode_change).
+     - Bench modechange: the logic's recorded outputs drive both LP drivers, the predrivers and driver halves,
+       the regulator and the channel from a trail through LP-11, LP-01, LP-00 and HS-0 to the next trail, with
+       the receiver's termination switched. Rows mode_lp_high, mode_lp_low, mode_lp_edge_min, mode_lp_edge_max,
+       mode_wrong_way, mode_hs0, mode_vs_settle and mode_vs_at_hs at tt, ss and ff. The bench found Vs left
+       190-310 mV high in STOP after a burst; the dummy now takes the load at the trail's end
+       (doc/notes/modechange-vs-held-return.md).
    * - case 1
      - A 5-bit offset trim over +-8 mV steps 0.52 mV, about 3 Ohm in the pull-up comparison at the 50 mV code,
        so a truncating auto-zero takes the error sum to about 6.5 Ohm.

@@ -79,7 +79,7 @@ module regs (
       recal       <= 1'b0;
       prbs_en     <= 1'b0;
       keep_vs     <= 1'b1;
-      keep_load   <= 1'b0;
+      keep_load   <= 1'b1;
       swap_check  <= 1'b1;
       trim_invert <= 1'b0;
       vs_code     <= 5'd27;

@@ -213,13 +213,14 @@ module seq (
         exit_count <= exit_count - 5'd1;
 
       // Vs tracking: codes move only in LP. Vs counts as held only after a burst has run at this code with the
-      // regulator on since, because with the dummy off in STOP the pass device cannot pull Vs down to a lower code.
+      // regulator and the dummy on since. The dummy takes the driver's load on the edge that ends the trail; with
+      // the dummy off the pass current charges Vs some 200-300 mV high in STOP and the next request needs VS_WAIT.
       if (next_lp_idle && vsc_applied != vs_code) begin
         vsc_applied <= vs_code;
         vs_held     <= 1'b0;
-      end else if (!reg_en || in_cal)
+      end else if (!reg_en || in_cal || !keep_load)
         vs_held <= 1'b0;
-      else if (state == HS_TRAIL && next == STOP)
+      else if (state == HS_TRAIL && next == STOP && keep_vs)
         vs_held <= 1'b1;
 
       TxReadyHS <= (next == HS_SYNC || next == HS_DATA) && TxRequestHS;

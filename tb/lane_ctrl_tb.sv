@@ -22,8 +22,8 @@ module lane_ctrl_tb;
   localparam logic [5:0] A_WATCHDOG  = 6'h11;
   localparam logic [5:0] A_TABLE     = 6'h20;
 
-  localparam logic [15:0] CTRL_DEFAULT = 16'h0014;   // keep_vs, swap_check
-  localparam logic [15:0] CTRL_PRBS    = 16'h0016;
+  localparam logic [15:0] CTRL_DEFAULT = 16'h001C;   // keep_vs, keep_load, swap_check
+  localparam logic [15:0] CTRL_PRBS    = 16'h001E;
 
   logic        rstn;
   logic        TxWordClkHS;
@@ -462,6 +462,14 @@ module lane_ctrl_tb;
       end
     end
     check(cal_quiet, "no calibration activity between bursts");
+
+    // Without KEEP_LOAD the dummy is off in STOP, Vs is not held, and every return waits the full count.
+    write_reg(A_CTRL, CTRL_PRBS & ~16'h0008);
+    for (int b = 0; b < 2; b++) begin
+      burst(40, 1'b1, b * 3, $sformatf("burst %0d without KEEP_LOAD", b), wait_edges);
+      check(wait_edges >= 32, $sformatf("burst %0d without KEEP_LOAD: %0d wclk from the request to hs_en", b,
+                                       wait_edges));
+    end
 
     // core data
     write_reg(A_CTRL, CTRL_DEFAULT);

@@ -21,12 +21,13 @@ TRAIL, STOP, LP01, LP00, ZERO = 12, 16, 8, 7, 24
 
 def rows(lead=TRAIL, stop=STOP, lp01=LP01, lp00=LP00, zero=ZERO, data=2, trail=TRAIL, post=12, pu=17, pd=14,
          vsc=27):
-    """A recording as the testbench writes it: the end of a first burst, then a second burst, one row a wclk."""
-    hs = [("trail", 1, 0, 0, 0, 0, 0xFFFF)] * lead + [("stop", 0, 1, 1, 1, 0, 0)] * stop
+    """A recording as the testbench writes it: the end of a first burst, then a second burst, one row a wclk,
+    the dummy load (reg_ld) on wherever hs_en is low."""
+    hs = [("trail", 1, 0, 0, 0, 0, 0xFFFF)] * lead + [("stop", 0, 1, 1, 1, 1, 0)] * stop
     seq = hs + [("rqst", 0, 1, 0, 1, 1, 0)] * lp01 + [("bridge", 0, 1, 0, 0, 1, 0)] * lp00
     seq += [("zero", 1, 0, 0, 0, 0, 0)] * zero + [("sync", 1, 0, 0, 0, 0, 0xB800)]
     seq += [("data", 1, 0, 0, 0, 0, 0x3AC5)] * data + [("trail", 1, 0, 0, 0, 0, 0xFFFF)] * trail
-    seq += [("stop", 0, 1, 1, 1, 0, 0)] * post
+    seq += [("stop", 0, 1, 1, 1, 1, 0)] * post
     out = []
     for k, (state, hs_en, lp_en, lp_p, lp_m, ld, word) in enumerate(seq):
         out.append([k, STATE[state], hs_en, lp_en, lp_p, lp_m, 1, ld, 0, vsc, pu, pd, word, int(state == "stop")])
@@ -102,6 +103,8 @@ def damaged(change):
         table[20][6] = 0
     elif change == "load_late":
         table[28][7] = 0
+    elif change == "load_off_in_stop":
+        table[20][7] = 0
     elif change == "load_kept_in_hs":
         table[43][7] = 1
     elif change == "no_return":
@@ -128,7 +131,7 @@ def damaged(change):
 
 
 @pytest.mark.parametrize("change", ["lp00_before_lp01", "code_moves", "calibrating", "regulator_off", "load_late",
-                                    "load_kept_in_hs", "no_return", "no_first_burst", "short_lead", "word_in_lp",
+                                    "load_off_in_stop", "load_kept_in_hs", "no_return", "no_first_burst", "short_lead", "word_in_lp",
                                     "lp_glitch_in_hs", "no_sync", "short_trail"])
 def test_a_wrong_sequence_fails(tmp_path, change):
     rec = mc.read_recording(write(tmp_path / "r.txt", damaged(change)))
@@ -392,6 +395,16 @@ def test_vs_figures_against_the_trail(sync_error):
     assert figs["vs_sync_err_mv"] == pytest.approx(11, abs=0.01)
     settled = mc.edge_time(EV["sync"], EV) - 10e-9 - WIN["lp01"][0]
     assert figs["vs_settle_ns"] == pytest.approx(settled * 1e9, abs=0.05)
+
+
+def test_data_ripple_after_the_sync_word_is_no_settling():
+    v = vs_wave(after_sync=0.0)
+    t_sync = mc.edge_time(EV["sync"], EV)
+    v[T > t_sync + 5e-9] = 0.40 - 0.015          # the payload's ripple, beyond one LSB
+    figs = mc.vs_figures(T, v, WIN, t_sync)
+    settled = t_sync - 10e-9 - WIN["lp01"][0]
+    assert figs["vs_settle_ns"] == pytest.approx(settled * 1e9, abs=0.05)
+    assert figs["vs_sync_err_mv"] == pytest.approx(15, abs=0.01)
 
 
 def test_vs_that_never_settles_fails():

@@ -47,7 +47,7 @@ value in use.
 
 | address | name | bits | reset | access |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 recalibrate (reads 0), 1 PRBS payload, 2 KEEP_VS, 3 KEEP_LOAD, 4 swap check, 5 trim sense inverted | 0x0014 | RW |
+| 0x00 | CTRL | 0 recalibrate (reads 0), 1 PRBS payload, 2 KEEP_VS, 3 KEEP_LOAD, 4 swap check, 5 trim sense inverted | 0x001C | RW |
 | 0x01 | VS_CODE | 4:0 Vs code, applied outside HS | 27 | RW |
 | 0x02 | STATUS | 0 cal_done, 1 cal_err, 2 vs_timeout, 3 sense_err, 4 trim at a rail, 5 watchdog, 6 calibrating, 7 Vs held, 11:8 state, 12 first rail error on the pull-down | - | RO |
 | 0x03 | PD_CODE | 4:0 pull-down code, 12:8 Vs code of the first rail error | 16 | RO |
@@ -84,8 +84,9 @@ transmission, and the fall of TxRequestHS ends the burst with the trail. Every w
 | trail | inverse of the last bit | 12 words (77 ns) |
 | ULPS | LP-00 | while TxUlpsEsc, left through a Mark-1 of WAKE x 64 wclk |
 
-The regulator is enabled at the request, so Vs settles under LP-01 and LP-00. With KEEP_VS (the default) it stays
-on in STOP once a burst has run at the present code, and the next request waits only LP_WAIT.
+The regulator is enabled at the request, so Vs settles under LP-01 and LP-00. With KEEP_VS and KEEP_LOAD (the
+default) the regulator and its dummy load stay on in STOP after a burst, at about 2 mA, and the next request at the
+same Vs code waits only LP_WAIT. Clearing KEEP_LOAD saves that current, and every request then waits VS_WAIT.
 
 ## Electrical characteristics
 

@@ -291,10 +291,12 @@ Every wait is a count of wclk, so the sequencer never waits on an analog block.
 - hs_en rises and reg_ld falls on the same wclk edge at the start of HS-ZERO.
 - From the request to that edge the sequencer waits VS_WAIT (32 wclk, 205 ns, the register's floor), longer than
   the 200 ns Vs settling limit, because no pin reports that Vs has settled.
-- With KEEP_VS set (the default) the regulator stays on in STOP after calibration. Vs counts as held once a burst
-  has run at the present code, and the next request then waits only LP_WAIT (16 wclk, 102 ns). A code change,
-  ULPS, a recalibration or a disabled regulator clears the held state, because with the dummy off the pass device
-  cannot pull Vs down to a lower code (doc/notes/logic-vs-held.md).
+- With KEEP_VS and KEEP_LOAD set (the default) the regulator and the dummy stay on in STOP after calibration, and
+  reg_ld rises on the edge that ends the trail, so the dummy takes the driver's load without a step. Vs counts as
+  held once a burst has run at the present code, and the next request then waits only LP_WAIT (16 wclk, 102 ns).
+  Without the dummy in STOP the pass current charges Vs 190 to 310 mV high when the driver's load leaves, so
+  clearing KEEP_LOAD, a code change, ULPS, a recalibration or a disabled regulator clears the held state
+  (doc/notes/modechange-vs-held-return.md, doc/notes/logic-vs-held.md).
 - HS-ZERO lasts at least 24 wclk (154 ns), so Vs recovers from the channel's common-mode charge before the sync
   byte (0xB8, LSB first). HS-TRAIL lasts at least 12 wclk.
 

@@ -60,12 +60,16 @@ the trail.
 
 ### Vs through STOP
 
-With KEEP_VS set (the default) the regulator stays enabled in STOP once calibrated. Vs then counts as held after a
-burst has run at the present code, and the next request waits only LP_WAIT. Any code change, ULPS, a
-recalibration or a disabled regulator clears the held state, and the next request waits the full VS_WAIT. We do not
-count Vs as held after a quiet spell in STOP. With the dummy load off the pass device cannot pull Vs down to a lower
-code, so only a burst at load proves Vs. KEEP_LOAD also keeps the dummy on in STOP, which holds Vs at its HS load
-at the cost of about 2 mA.
+With KEEP_VS and KEEP_LOAD set (the default) the regulator and its dummy load stay on in STOP once calibrated. The
+dummy takes the driver's load on the wclk edge that ends the trail, as the driver takes it from the dummy on the
+edge that raises hs_en, so the regulator never sees its load step. Vs then counts as held after a burst has run at
+the present code, and the next request waits only LP_WAIT. The dummy costs about 2 mA in STOP at Vs code 27.
+
+Without KEEP_LOAD the dummy is off in STOP. The pass device cannot sink, so when the driver's 2 mA leaves Vs at
+the end of the trail the pass current charges the decoupling 190 to 310 mV high before the amplifier shuts it, and
+the next request must wait the full VS_WAIT with the dummy on (bench modechange, doc/notes/modechange-vs-held-return.md).
+Clearing KEEP_LOAD therefore clears the held state, as do a code change, ULPS, a recalibration and a disabled
+regulator. We do not count Vs as held after a quiet spell in STOP without the dummy either.
 
 ### ULPS
 
@@ -172,7 +176,7 @@ combinational read of reg_addr. Every count is clamped at write to its floor, so
 
 | address | name | bits | reset | access |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 recalibrate (reads 0), 1 PRBS payload, 2 KEEP_VS, 3 KEEP_LOAD, 4 swap check, 5 trim sense inverted | 0x0014 | RW |
+| 0x00 | CTRL | 0 recalibrate (reads 0), 1 PRBS payload, 2 KEEP_VS, 3 KEEP_LOAD, 4 swap check, 5 trim sense inverted | 0x001C | RW |
 | 0x01 | VS_CODE | 4:0 Vs code, applied outside HS | 27 | RW |
 | 0x02 | STATUS | 0 cal_done, 1 cal_err, 2 vs_timeout, 3 sense_err, 4 trim at a rail, 5 watchdog, 6 calibrating, 7 Vs held, 11:8 state, 12 first rail error on the pull-down | - | RO |
 | 0x03 | PD_CODE | 4:0 pull-down code, 12:8 Vs code of the first rail error | 16 | RO |

@@ -26,16 +26,25 @@ again. The sequencer counts Vs as held from the end of any burst at the present 
 so on transistors.
 
 ## Fix
-Not fixed here, because the sequencer and regulator lie outside the bench. Ways out, for the designers to weigh:
+The dummy now takes the driver's load on the edge that ends the trail, as the driver takes it from the dummy on the
+edge that raises hs_en, and stays on through STOP: KEEP_LOAD is set at reset (CTRL 0x001C), and reg_ld is high
+wherever hs_en is low. Vs counts as held after a burst only with KEEP_LOAD, and clearing it clears the held state,
+so a lane without the dummy in STOP waits the full VS_WAIT (the logic bench checks both). The cost is the dummy's
+2 mA in STOP at Vs code 27. We weighed the other ways out. A longer LP_WAIT (about 26 wclk) would leave little
+between it and VS_WAIT, and stepping the dummy down slowly would still step the load faster than the amplifier
+shuts the pass device.
 
-- Raise LP_WAIT. The slowest return (ss) needs 162 ns, about 26 wclk, which leaves LP_WAIT little below VS_WAIT.
-- Keep the dummy on through STOP (KEEP_LOAD), at about 2 mA, so the load never leaves Vs.
-- Stop counting Vs as held after a burst, so every request waits VS_WAIT with the dummy on from the request.
-- Drain the pass current at the end of the trail, for example by holding reg_ld for a few wclk from the edge that
-  drops hs_en and releasing it slowly, and check that Vs then stays within 1 LSB in STOP.
+The same bench, with the same recording apart from reg_ld and the settling time taken up to the sync word (the
+payload's ripple after it is reported as vs_sync_err_mv), now reads:
 
-The bench prints vs_stop_mv, vs_hs_err_mv, vs_sync_err_mv and vs_settle_ns in every run, so any of these can be
-checked on it.
+| corner | Vs rise in STOP (mV) | Vs error at hs_en (mV) | request to Vs within 1 LSB (ns) | worst error from the sync word (mV) |
+|---|---|---|---|---|
+| tt | 0.25 | 0.18 | 102.9 | 16.6 |
+| ss | 8.5 | 0.45 | 107.7 | 15.8 |
+| ff | 0.27 | 0.07 | 115.4 | 17.1 |
 
-Runs: `signoff sim` of bench modechange (benches/modechange.py) in a scratch configuration with the cells predrv,
-slvs_drv, vsdac, vsamp, vspass and lpdrv, corners tt, ss and ff, schematic with wire-load estimates.
+The settling time now ends at the dip where the driver takes over from the dummy at hs_en. From the sync word on,
+Vs moves up to 17 mV while the payload starts toggling, the regulator's answer to the change of load between HS-0
+and data. The lane bench holds the mean Vs over its 127 bits to one LSB (row lane_vs_err).
+
+Runs: `signoff sim signoff/crislane.toml modechange --corner tt,ss,ff`, driver extracted, other blocks schematic.
