@@ -20,7 +20,7 @@ WCLK_PERIOD = 6.4e-9
 HS_ZERO_PERIODS = 24          # the sequencer's HS-ZERO before the first sync bit
 T_HS = 5e-9
 T_SYNC = T_HS + HS_ZERO_PERIODS * WCLK_PERIOD
-T_STOP = T_SYNC + 200e-9
+T_STOP = T_SYNC + 50e-9       # a 200 ns tail read the same figures within 0.005 mV and 0.01 ns (tt)
 EDGE = 83e-12                 # 0-100 % ramp of a 50 ps 20-80 % edge
 SAVED = ["v(vs)", "v(txp)", "v(txm)", "v(rxp)", "v(rxm)"]
 

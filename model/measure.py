@@ -289,7 +289,7 @@ def serial_delay(d, vs_mv, pu, pd):
         gpd = " ".join(f"gd{side}{k}" for k in range(6))
         L.append(f"xpre{side} ser{side} {pins} hs {gpu} {gpd} vdp 0 predrv")
         L.append(f"xdrv{side} {gpu} {gpd} vs tx{side} 0 slvs_drv")
-    t_stop = 3 * period + 2000
+    t_stop = 2 * period + 2000
     L += ["xch txp txm rxp rxm chan15", "rrx rxp rxm 100",
           ".control", f"tran 1p {t_stop:.0f}p 0 {CHAN_DT_PS:g}p",
           "let tx = v(txp) - v(txm)", "let ipre = -i(vpre)", "wrdata serdelay.dat tx v(ck5) v(ck0) ipre",
@@ -297,8 +297,9 @@ def serial_delay(d, vs_mv, pu, pd):
     sr.run("\n".join(L), "model_serdelay", d)
     t, (tx, ck5, ck0, ipre) = sr.wrdata(os.path.join(d, "serdelay.dat"), 4)
     t = t * 1e12
-    # the last whole period: the first ones hold the start-up of the pulse generators
-    t0 = 200.0 + 2 * period
+    # the second period: the first holds the start-up of the pulse generators (a third period read the same delays
+    # within 0.1 ps and the same energy within 0.01 %)
+    t0 = 200.0 + period
     worst = None
     for ck, up, offset in ((ck5, True, 5 * UI_PS), (ck0, False, period)):
         t_ck = crossing_ps(t, ck, v / 2, t0 + offset - UI_PS, rising=True)
