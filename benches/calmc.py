@@ -17,7 +17,7 @@ PU_BITS, PD_BITS = calrep.PU_BITS, calrep.PD_BITS
 PU_TOP = calrep.PU_TOP
 TRIM_BITS, TRIM_TOP = calcmp.TRIM_BITS, calcmp.TRIM_TOP
 WINDOW_MV = 0.4                 # residual bisection range, +-; a trim step is about 0.12 mV
-WINDOW_STEPS = 8                # 3 uV resolution
+WINDOW_STEPS = 6                # 12.5 uV resolution, 0.07 Ohm of pull-up at Vs code 0
 SWEEP_FILE = "calmc_dc.dat"
 CMP_FILE = "calmc_cmp.sp"
 SEED_LINE = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.I)

@@ -12,6 +12,7 @@ import pathsim  # noqa: E402
 from spicerun import SimError  # noqa: E402
 
 STEP_MV = 0.12
+RESOLUTION_MV = 2 * calmc.WINDOW_MV / 2 ** calmc.WINDOW_STEPS   # of a residual bisection
 
 
 # COMPARATOR LOG
@@ -50,17 +51,17 @@ def test_autozero_ends_on_the_trim_nearest_zero():
     # 0.5 mV at code 64: the SAR stops at 68 (+0.02 mV), 69 reads -0.10 mV
     code, found = calmc.read_autozero(autozero_log("vs0", 0.5), ["vs0"], 1.2)["vs0"]
     assert code == 68
-    assert calmc.nearest_trim(code, found) == (68, pytest.approx(0.02, abs=0.004))
+    assert calmc.nearest_trim(code, found) == (68, pytest.approx(0.02, abs=RESOLUTION_MV))
     # 0.45 mV: the SAR stops at 67 (+0.09 mV) but 68 (-0.03 mV) lies nearer zero
     code, found = calmc.read_autozero(autozero_log("vs0", 0.45), ["vs0"], 1.2)["vs0"]
     assert code == 67
-    assert calmc.nearest_trim(code, found) == (68, pytest.approx(-0.03, abs=0.004))
+    assert calmc.nearest_trim(code, found) == (68, pytest.approx(-0.03, abs=RESOLUTION_MV))
 
 
 def test_autozero_of_a_negative_offset():
     code, found = calmc.read_autozero(autozero_log("vs1", -2.0), ["vs1"], 1.2)["vs1"]
     assert code == 47                       # -2.0 + 17 x 0.12 = +0.04 mV
-    assert calmc.nearest_trim(code, found) == (47, pytest.approx(0.04, abs=0.004))
+    assert calmc.nearest_trim(code, found) == (47, pytest.approx(0.04, abs=RESOLUTION_MV))
 
 
 def test_autozero_rejects_a_log_that_is_not_the_sar():
