@@ -59,20 +59,20 @@ One bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt`.
 
 | row (figure) | limit | tt | ss | ff | bench, kind |
 |---|---|---|---|---|---|
-| far-end bit errors, PRBS7 at 2.5 Gb/s (prbs_errors, prbs_typical) | 0 | 0 | 0 | 0 | lane, schematic |
-| bits compared (prbs_bits) | >= 127 | 127 | 127 | 127 | lane, schematic |
-| far-end eye height, Vs code 27 (eye_height) | >= 160 mVppd | 269.9 | 265.3 | 274.3 | lane, schematic |
-| far-end eye width (eye_width) | >= 0.65 UI | 0.94 | 0.925 | 0.945 | lane, schematic |
-| CLK[3] capture to first bit at the pad (latency) | <= 4.0 ns | 1.427 | 1.666 | 1.269 | lane, schematic |
-| energy per bit, PRBS7, regulator and clock buffers included (energy) | <= 7.5 pJ/bit | 2.332 | | | lane, schematic |
-| mean Vs less its 398.4 mV target over the compared bits (lane_vs_err, project) | <= 12.9 mV | 2.852 | 1.361 | 6.240 | lane, schematic |
-| pull-up after calibration, 32 Vs codes (pullup) | 45 .. 55 Ohm | 49.06 .. 50.80 | 49.37 .. 50.76 | 48.48 .. 51.54 | driver, model codes on schematic driver |
+| far-end bit errors, PRBS7 at 2.5 Gb/s (prbs_errors, prbs_typical) | 0 | 0 | 0 | 0 | lane, extracted |
+| bits compared (prbs_bits) | >= 127 | 127 | 127 | 127 | lane, extracted |
+| far-end eye height, Vs code 27 (eye_height) | >= 160 mVppd | 269.9 | 265.3 | 274.3 | lane, extracted |
+| far-end eye width (eye_width) | >= 0.65 UI | 0.94 | 0.925 | 0.945 | lane, extracted |
+| CLK[3] capture to first bit at the pad (latency) | <= 4.0 ns | 1.427 | 1.666 | 1.269 | lane, extracted |
+| energy per bit, PRBS7, regulator and clock buffers included (energy) | <= 7.5 pJ/bit | 2.332 | | | lane, extracted |
+| mean Vs less its 398.4 mV target over the compared bits (lane_vs_err, project) | <= 12.9 mV | 2.852 | 1.361 | 6.240 | lane, extracted |
+| pull-up after calibration, 32 Vs codes (pullup) | 45 .. 55 Ohm | 49.06 .. 50.80 | 49.37 .. 50.76 | 48.48 .. 51.54 | driver, model codes on the extracted driver |
 | pull-down after calibration, 32 Vs codes (pulldown) | 45 .. 55 Ohm | 50.63 .. 51.06 | 50.01 .. 50.37 | 49.53 .. 49.89 | driver, same |
 | pull-up / pull-down with +-5 mV in series with the comparator (pullup_offset, pulldown_offset, project) | 45 .. 55 Ohm | 48.80 .. 51.27 / 49.71 .. 51.06 | 49.08 .. 50.76 / 50.01 .. 50.37 | 48.73 .. 51.87 / 49.53 .. 49.90 | driver, same |
 | pull-up / pull-down at Vs codes 0-3, 10 noise seeds (pullup_noise, pulldown_noise, project) | 45 .. 55 Ohm | 47.98 .. 51.96 / 49.71 .. 49.74 | 49.08 .. 50.76 / 49.50 .. 50.04 | 50.12 .. 50.93 / 49.53 .. 49.56 | driver, same |
 | reset to HS ready, calibration included (reset_ready) | <= 20 us | 18.20 | 18.24 | 18.20 | model |
 | LP to HS return with stored codes (lp_return, stretch) | <= 150 ns | 108.8 | 108.8 | 108.8 | model |
-| model against transistors on eye height (model_match) | <= 20 % | 0.3 | 0.52 | 0.94 | modelcmp, model and schematic |
+| model against transistors on eye height (model_match) | <= 20 % | 0.3 | 0.52 | 0.94 | modelcmp, model and extracted |
 | failed checks of the model around the logic (model_checks, project) | 0 | 0 | 0 | 0 | model |
 | failed checks of the logic bench (logic_failures) | 0 | 0 | | | logic, RTL on the model |
 | out-of-reach reference ends flagged (logic_cal_flagged) | 1 | 1 | | | logic, RTL on the model |
@@ -82,27 +82,38 @@ One bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt`.
 | HS request to Vs within 1 LSB (vs_settle) | <= 200 ns | 84.64 | 97.62 | 72.05 | vsstep, schematic |
 | Vs after the dummy-to-driver handover (vs_handover, project) | <= 12.9 mV | 3.207 | 11.56 | 8.402 | vsstep, schematic |
 | regulator DC loop gain (vsreg_gain_db, project) | >= 30 dB | 48.64 | 38.92 | 51.79 | vsgain, schematic |
-| Vs from the first sync bit on, channel from LP-00 (hsentry_vs_err, project) | <= 12.9 mV | 0.0358 | 0.0385 | 0.00393 | hsentry, schematic |
+| Vs from the first sync bit on, channel from LP-00 (hsentry_vs_err, project) | <= 12.9 mV | 0.0358 | 0.0385 | 0.00393 | hsentry, extracted |
 | comparator: wrong decisions at 0.01/0.36/0.42 V common mode (cmp_cm_errors, project) | 0 | 0 | 0 | 0 | calcmp, schematic |
 | comparator trim step / non-monotonic steps (cmp_trim_step, cmp_trim_nonmono, project) | 0.094 .. 0.13 mV / 0 | 0.11 / 0 | 0.105 / 0 | 0.122 / 0 | calcmp, schematic |
 | comparator noise / decision time at 10 uV (cmp_noise, cmp_tdec, project) | <= 100 uV / <= 2 ns | 77.82 / 0.989 | 86.51 / 1.401 | 70.51 / 0.696 | calcmp, schematic |
 | comparator offset, 30 mismatch samples (cmp_offset, project) | +-6 mV | -2.332 .. +2.277 | | | calcmp_mc, schematic |
-| replica code against the driver's / its error (rep_code, rep_error, project) | <= 1 LSB / <= 1 Ohm | 0 / 0.069 | 0 / 0.032 | 0 / 0.085 | calrep, schematic |
+| replica code against the driver's / its error (rep_code, rep_error, project) | <= 1 LSB / <= 1 Ohm | 0 / 0.069 | 0 / 0.032 | 0 / 0.085 | calrep, extracted driver |
 | replica input time constant (rep_settle, project) | <= 5 ns | 3.259 | 4.100 | 2.594 | calrep, schematic |
 | replica current with en low / inputs apart under az / swap error (rep_off, rep_az, rep_swap, project) | <= 20 nA / <= 0.02 mV / <= 0.02 mV | 0.774 / 0 / 0.0001 | 3.112 / 0 / 0.0006 | 0.175 / 0 / 0 | calrep, schematic |
 | calibration on transistors through d_cosim, codes against the logic's calibration on the model (calloop_code, project) | <= 1 LSB | 1 | 1 | 1 | calloop, schematic |
-| driver at calloop's codes (calloop_rpu, calloop_rpd, project) | 45 .. 55 Ohm | 49.97 .. 50.34 / 49.84 .. 50.03 | 49.93 .. 50.25 / 49.62 .. 49.78 | 50.77 .. 51.08 / 49.66 .. 49.84 | calloop, schematic |
-| calibrated pull-up at Vs codes 0 and 31, 10 mismatch samples (calrep_mismatch, project) | 45 .. 55 Ohm | 49.35 .. 50.82 | | | calmc, schematic |
+| driver at calloop's codes (calloop_rpu, calloop_rpd, project) | 45 .. 55 Ohm | 49.97 .. 50.34 / 49.84 .. 50.03 | 49.93 .. 50.25 / 49.62 .. 49.78 | 50.77 .. 51.08 / 49.66 .. 49.84 | calloop, extracted driver |
+| calibrated pull-up at Vs codes 0 and 31, 10 mismatch samples (calrep_mismatch, project) | 45 .. 55 Ohm | 49.35 .. 50.82 | | | calmc, extracted driver |
+| drawn driver alone: best codes' distance from 50 Ohm at every Vs code (trim_reach) | <= 3 Ohm | | | | drvreach, extracted (signoff/slvs_drv.toml) |
+| series rppd current per um of width (rppd_density, project) | <= 1.2 mA/um | | | | drvreach, extracted (signoff/slvs_drv.toml) |
+| LP driver output impedance (lp_zout, project) | >= 110 Ohm | | | | lpdrv, schematic |
+| LP edges, 10-90 %, pad and open far end (lp_edge_min, lp_edge_max, project) | 15 .. 25 ns | | | | lpdrv, schematic |
+| LP levels below VDD and above 0 V (lp_voh, lp_vol, project) | <= 50 mV | | | | lpdrv, schematic |
+| disabled LP driver: leakage / capacitance (lp_off_leak, lp_off_cap, project) | <= 500 nA / <= 50 fF | | | | lpdrv, schematic |
+| far-end LP high / low levels through the mode changes (mode_lp_high, mode_lp_low, project) | >= 1.1 V / <= 50 mV | | | | modechange, extracted |
+| far-end LP edges through the mode changes (mode_lp_edge_min, mode_lp_edge_max, project) | 15 .. 25 ns | | | | modechange, extracted |
+| worst wrong-way move of the far-end differential at a change (mode_wrong_way, project) | <= 25 mV | | | | modechange, extracted |
+| far-end HS-0 before the sync word (mode_hs0, project) | 140 .. 270 mV | | | | modechange, extracted |
+| request to Vs within 1 LSB / Vs error at hs_en, return with Vs held (mode_vs_settle, mode_vs_at_hs, project) | <= 200 ns / <= 12.9 mV | | | | modechange, extracted |
 | channel loss at 1.25 GHz (channel_loss) | 3.8 .. 4.2 dB | 4.005 | | | channel |
 | ladder pulse against inverse FFT of S21 (channel_pulse) | <= 5 % | 0.515 | | | channel |
-| devices in one driver half (driver_devices) | <= 150 | 99 | | | drvsize, schematic netlist |
+| devices in one driver half (driver_devices) | <= 150 | 99 | | | drvsize, extracted netlist |
 | behavioural lane errors, stand-ins for every leaf block (behav_errors, project) | 0 | 0 | | | lane_behav, stand-ins |
 | ser2to1 as kit cells, byte errors (ser2to1_errors, project) | 0 | 0 | 0 | 0 | ser2to1, schematic |
 | serial path bit errors / bits checked (serpath_errors, serpath_bits, project) | 0 / >= 96 | 0 / 96 | 0 / 96 | 0 / 96 | serpath, schematic |
 | clock skew / duty error (clk_skew, clk_duty, project) | <= 10 ps / 2 % | 0.67 / 0.114 | 0.54 / 0.0916 | 0.54 / 0.0262 | serpath, schematic |
 | pulse width error / aligner tcq (pulse_width, dff_tcq, project) | <= 15 ps / 150 ps | 1.170 / 93.19 | 2.520 / 130.9 | 0.69 / 68.06 | serpath, schematic |
-| code margins from the rails (pu_code_margin, pd_code_margin, project) | >= 4 LSB | 7 / 14 | 11 / 9 | 5 / 10 | drvtable, schematic |
-| pull-down drift over Vs codes, DC search (pd_drift, project) | <= 2 Ohm | 0.288 | 0.368 | 0.467 | drvtable, schematic |
+| code margins from the rails (pu_code_margin, pd_code_margin, project) | >= 4 LSB | 7 / 14 | 11 / 9 | 5 / 10 | drvtable, extracted |
+| pull-down drift over Vs codes, DC search (pd_drift, project) | <= 2 Ohm | 0.288 | 0.368 | 0.467 | drvtable, extracted |
 
 Energy is a typical-corner row. Every row above is met at every corner it names. The eye rows run on the driver's
 schematic. The drawn and extracted driver, the low-power driver and mode changes, and the logic's OpenROAD flow are
