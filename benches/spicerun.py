@@ -59,6 +59,13 @@ def includes(extra=()):
     return "\n".join(f".include {p}" for p in inc)
 
 
+def supplies_and_iref():
+    """Deck lines of the pad-side benches: vdd and vdda, logic levels hi and lo, and the bench reference current
+    into iref, 0.60 V across a 60 kOhm rppd of the DAC resistor's type mirrored by an ideal CCCS."""
+    return ["* SUPPLIES AND BENCH REFERENCE", "VDD vdd 0 {vdd}", "VDDA vdda 0 {vdd}", "VHI hi 0 {vdd}", "VLO lo 0 0",
+            "VREFB rb 0 0.60", "XRB rb rbs 0 rppd w=2u l=464.2u", "VRBS rbs 0 0", "FI 0 iref VRBS 1"]
+
+
 _ERR = re.compile(r"^(Error|ERROR|.*[Ff]atal|.*doAnalyses: .*|.*Timestep too small.*|.*singular matrix.*)", re.M)
 
 
