@@ -84,11 +84,18 @@ module zcal (
   // DECISION COUNTS
   logic        low_code;
   logic [4:0]  n_rail;
-  logic        majority;
+  logic        majority, minority;
+  logic        majority_if_one, majority_if_zero, minority_if_one, minority_if_zero;
 
   assign low_code = vsc < 5'd8;
   assign n_rail   = low_code ? count_low : 5'd3;
-  assign majority = {ones_total, 1'b0} > {1'b0, reps_total};
+  // cmp_q arrives late in the wclk: both outcomes of the count come from registers and cmp_q selects between them
+  assign majority_if_one  = {ones + 5'd1, 1'b0} > {1'b0, reps_total};
+  assign majority_if_zero = {ones, 1'b0} > {1'b0, reps_total};
+  assign minority_if_one  = {ones + 5'd1, 1'b0} < {1'b0, reps_total};
+  assign minority_if_zero = {ones, 1'b0} < {1'b0, reps_total};
+  assign majority = cmp_q ? majority_if_one : majority_if_zero;
+  assign minority = cmp_q ? minority_if_one : minority_if_zero;
 
   // The loop's sense does not move with Vs, so the swapped pair is taken on the pull-down and on the pull-up at
   // both ends and the middle of the common-mode range only.
@@ -265,8 +272,7 @@ module zcal (
             // rounding: the trim alternates between T and T + 1, so the count decides at T + 1/2
             logic [6:0] rounded;
             logic       up;
-            up = trim_invert ? {ones_total, 1'b0} > {1'b0, reps_total}
-                             : {ones_total, 1'b0} < {1'b0, reps_total};
+            up = trim_invert ? majority : minority;
             rounded = (up && trim != 7'd127) ? trim + 7'd1 : trim;
             trim     <= rounded;
             cmp_trim <= rounded;
