@@ -301,7 +301,25 @@ Every wait is a count of wclk, so the sequencer never waits on an analog block.
   byte (0xB8, LSB first). HS-TRAIL lasts at least 12 wclk.
 
 At the handover the driver charges the channel's common mode from 0 V. Bench hsentry shows Vs dipping by about
-50-57 mV and recovering within one LSB long before the first sync bit.
+46 mV at tt and recovering within one LSB in about 7 ns, long before the first sync bit.
+
+## LP driver and mode changes
+
+Each pad carries an lpdrv beside its HS driver half. Its output devices (a 40 um PMOS and a 13 um NMOS) are each
+about an eighth of its 445 Ohm, and a 6 x 8.8 um rppd carries the rest, so the rppd's spread sets the spread of
+the edges. The edge is about 2.2 RC of that resistance and the 20 to 22 pF of pad, line and far pad, 18 to 24 ns
+over the corners. Each output device is turned off by a strong branch and on by a weak stack, so the two never
+conduct together, and en low turns both off whatever d is. Disabled, it adds about 40 fF and a few nA to the pad
+(doc/notes/lpdrv-fast-edge-ff.md).
+
+Bench modechange drives the pad side in transistors from the logic's own outputs. The bench runs lane_ctrl in
+Icarus through calibration and two bursts, records the sequencer's line controls, regulator controls and serial
+bits a wclk at a time, and plays them into both LP drivers, the predrivers and driver halves, the regulator and
+the channel. The deck starts in the first burst's trail and runs through LP-11, LP-01, LP-00 and HS-0 to the
+sync word, two payload words and the second trail, at the shortest legal state lengths and with Vs held. The
+far-end termination turns on 22 ns after both lines fall below 550 mV and off once both rise above 880 mV, as a
+D-PHY receiver's does. The bench found that Vs was not held after a burst while the dummy was off in STOP, which
+the KEEP_LOAD default above now mends (doc/notes/modechange-vs-held-return.md).
 
 ## Logic ports
 
