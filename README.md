@@ -138,21 +138,24 @@ jitter; the transistor runs compare 127 bits and prove no error rate.
   the transistor lane, started in HS with its operating point solved, carries 2.5 Gb/s PRBS7 from the word to the
   far-end receiver with the logic's codes (127 bits compared). It prints its figures and writes `doc/plots/eye_tt.png`.
 - `make test`: the tests, the same as `.ci/run`: the ser2to1 RTL and gate-level benches, the check that the
-  committed `spice/ser2to1.spice` equals a fresh synthesis, the unit tests of every measurement, then
-  `signoff run signoff/crislane.toml`; it prints the CPU of each bench and their sum, then `signoff/pending`, and
+  committed `spice/ser2to1.spice` equals a fresh synthesis, the unit tests of every measurement, the driver's
+  layout (`make layout`), then `signoff run` on every configuration in `signoff/` (the lane, `crislane.toml`, and
+  the drawn driver, `slvs_drv.toml`); it prints the CPU of each bench and their sum, then `signoff/pending`, and
   ends with `make-test: N passed, N failed`.
 
 Other targets: `make model` (the model at typical, with the training trace and bathtub plots), `make logic` (the
 logic's reset test and its bench around the model), `make lane-behav` (the behavioural lane; `benches/lane.py
 --behav --real BLOCK,...` swaps named leaf blocks for their transistor versions against the stand-ins), `make
-channel` (channel bench and plot), `make ser2to1` (regenerate the cell netlist), and two longer sweeps that CI does
+channel` (channel bench and plot), `make ser2to1` (regenerate the cell netlist), `make layout` and `make
+layout-plot` (the driver half drawn by layout/slvs_drv.tcl in Magic, and its picture), `make tables` and `make eyes`
+(this README's and the datasheet's figures and the eye plot from the last sign-off run), and two longer sweeps that CI does
 not run: `make crossed` (each block's bench at six crossed corners, results in doc/notes/crossed-corners.md) and
 `make calloop-full` (the calibration loop on transistors at four Vs codes and three mismatch samples, results in
 doc/notes/calloop-results.md). Each bench alone: `signoff sim signoff/crislane.toml BENCH --corner tt`.
 
 ## Tools
 
-The project needs, on the machine: ngspice 45 with IHP SG13G2 under `$PDK_ROOT`, Icarus Verilog, Yosys, Python 3
-with NumPy and Matplotlib (`.ci/run` installs the Python packages), and the sign-off command `signoff`, which
+The project needs, on the machine: ngspice 45 with IHP SG13G2 under `$PDK_ROOT`, Icarus Verilog, Yosys, Magic
+and KLayout (with its Python module), Python 3 with NumPy and Matplotlib (`.ci/run` installs the Python packages), and the sign-off command `signoff`, which
 judges the project against the locked limits. Only a run whose last line is **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
