@@ -64,6 +64,19 @@ logic-reset:
 	vvp -n build/logic/reset.vvp > build/logic/reset.log
 	@grep "^reset_tb:" build/logic/reset.log && grep -q "^reset_tb: failures = 0$$" build/logic/reset.log
 
+## The logic through OpenROAD-flow-scripts into build/flow (flow/config.mk, flow/lane_ctrl.sdc), then the picture of
+## the routed block. flow-gl runs the reset test and the self-checking bench on the routed netlist. FLOW_CORES gives
+## OpenROAD its threads.
+FLOW_CORES ?= 1
+FLOW_MAKE := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) NUM_CORES=$(FLOW_CORES)
+.PHONY: flow flow-gl
+flow:
+	$(FLOW_MAKE) finish
+	$${PYTHON_EXE:-python3} flow/plot.py
+
+flow-gl:
+	$(PYTHON) flow/gl.py
+
 ## Crossed corners: each block's own bench at the supply, temperature and passive crossings that the locked corners
 ## leave out (benches/crossed.toml). Run by hand, never by CI; the figures are kept in doc/notes/crossed-corners.md.
 CROSSED_CORNERS := ss_cold ff_hot ss_bcs ff_wcs tt_wcs tt_bcs

@@ -1,0 +1,30 @@
+# Flow: setup miss behind cmp_q
+
+**Seen.** Every setup violation of the routed logic at the slow Liberty corner starts at cmp_q. Worst setup slack
+in three runs of the flow (slow and fast Liberty in one session during repair, 5 % derates):
+
+| run | cmp_q budget | after the clock tree | after global routing | routed, bench flow |
+|---|---|---|---|---|
+| first, `make flow` | 3.0 ns | -1.21 ns, stopped by hand | not reached | - |
+| second, FLOW_VARIANT=v2, all failing endpoints repaired | 2.2 ns | -0.64 ns | -0.86 ns, stopped by hand | - |
+| third, FLOW_VARIANT=v3 TNS_END_PERCENT=10 (the committed flow/config.mk) | 2.2 ns | -0.27 ns | -0.69 ns | -0.42 ns |
+
+The first two columns are OpenROAD's estimates. The last is `python3 benches/flow.py` on the routed block, slow
+Liberty alone with 11 % more RC. In a scratch OpenSTA session on the placed block of the second run (slow Liberty,
+placement parasitics, ideal clock) the worst slack was -1.02 ns, and +0.30 ns with the paths from cmp_q set false.
+Nothing else is near the limit.
+
+**Cause.** In zcal, cmp_q enters `ones_total = ones + cmp_q`, then the majority compare against `reps_total`, then
+the next state of the SAR, the trim and the table. That is 14 cells in series, 4.4 ns at the slow corner before
+repair. The comparator's answer reaches the pin 2.2 ns after the mean clock arrival. cmp_ck leaves the block 0.74 ns
+after it (flop and output buffer, second run after the clock tree), calcmp decides in 1.40 ns at ss, and the wires
+take about 0.1 ns. That leaves 3.9 ns of the 6.4 ns period for the cone, less the 5 % derate. Sizing, buffering
+and cloning in the flow's repair recover only part of the gap.
+
+**Fix.** None in the flow. The RTL must shorten the cone behind cmp_q, for example by computing the next state
+for both answers from registered values and selecting with cmp_q in the last gate, which keeps every wclk count.
+Taking cmp_q into a flop first would also close timing, but it adds a wclk to every comparison and changes the
+calibration time in doc/logic.md. Until then the row flow_setup stays pending.
+
+Setup repair is limited to the worst 10 % of the failing endpoints (TNS_END_PERCENT). Repairing all 287 took
+644 s in the clock tree stage of the second run and did not end better.
