@@ -77,6 +77,11 @@ flow:
 flow-gl:
 	$(PYTHON) flow/gl.py
 
+## The kit's KLayout DRC deck on the routed block, read by the sign-off bench flow.
+.PHONY: flow-drc
+flow-drc:
+	$(PYTHON) benches/flow.py --run-drc
+
 ## Crossed corners: each block's own bench at the supply, temperature and passive crossings that the locked corners
 ## leave out (benches/crossed.toml). Run by hand, never by CI; the figures are kept in doc/notes/crossed-corners.md.
 CROSSED_CORNERS := ss_cold ff_hot ss_bcs ff_wcs tt_wcs tt_bcs

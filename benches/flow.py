@@ -10,6 +10,7 @@ import xml.etree.ElementTree as ET
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RESULTS = os.path.join(ROOT, "build", "flow", "results", "ihp-sg13g2", "lane_ctrl", "base")
 SDC = os.path.join(ROOT, "flow", "lane_ctrl.sdc")
+DRC_DIR = os.path.join(ROOT, "build", "flow", "drc")
 RUN_LIMIT_S = 1800
 
 # Each corner is timed alone: its Liberty only, parasitics scaled to that corner's RC (11 % from the rules' nominal,
@@ -127,21 +128,34 @@ def timing(work, results, platform):
     return slacks
 
 
-def drc(work, results):
+def run_drc(drc_dir, results):
+    """The kit's KLayout deck on the routed GDS, writing its report databases into drc_dir (make flow-drc)."""
     gds = os.path.join(results, "6_final.gds")
     if not os.path.exists(gds):
         raise BenchError(f"{gds} missing")
     deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     python = os.environ.get("PYTHON_EXE", "python3")
-    drc_dir = os.path.join(work, "drc")
     # Density is left out because the block carries no metal fill, which the chip gets. The deck's extra rule set
-    # (sg13g2_maximal) took 1166 CPU-s on this block and found nothing, so the bench runs the main deck only.
+    # (sg13g2_maximal) took 1166 CPU-s on this block and found nothing, so the main deck only.
     os.makedirs(drc_dir, exist_ok=True)
+    for f in os.listdir(drc_dir):
+        if f.endswith(".lyrdb"):
+            os.remove(os.path.join(drc_dir, f))
     run([python, deck, f"--path={gds}", "--topcell=lane_ctrl", f"--run_dir={drc_dir}", "--mp=1",
-         "--density_thr=1", "--no_density", "--disable_extra_rules"], os.path.join(work, "drc.log"), cwd=drc_dir)
-    reports = sorted(f for f in os.listdir(drc_dir) if f.endswith(".lyrdb"))
+         "--density_thr=1", "--no_density", "--disable_extra_rules"], os.path.join(drc_dir, "drc.log"), cwd=drc_dir)
+
+
+def read_drc(drc_dir, results):
+    """Markers in the report databases of run_drc, which must be newer than the routed GDS they judge."""
+    gds = os.path.join(results, "6_final.gds")
+    if not os.path.exists(gds):
+        raise BenchError(f"{gds} missing")
+    reports = sorted(f for f in os.listdir(drc_dir) if f.endswith(".lyrdb")) if os.path.isdir(drc_dir) else []
     if not reports:
-        raise BenchError(f"KLayout wrote no report under {drc_dir}")
+        raise BenchError(f"no KLayout report under {drc_dir}: run `make flow-drc` after `make flow`")
+    stale = [f for f in reports if os.path.getmtime(os.path.join(drc_dir, f)) < os.path.getmtime(gds)]
+    if stale:
+        raise BenchError(f"DRC reports {stale} are older than {gds}: run `make flow-drc` again")
     return sum(drc_count(os.path.join(drc_dir, f)) for f in reports)
 
 
@@ -149,6 +163,8 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "flow", "bench")))
     ap.add_argument("--results", default=RESULTS)
+    ap.add_argument("--drc-dir", default=DRC_DIR)
+    ap.add_argument("--run-drc", action="store_true", help="run the kit's DRC deck into --drc-dir and stop")
     args = ap.parse_args()
     work = os.path.abspath(args.dir)
     os.makedirs(work, exist_ok=True)
@@ -160,12 +176,15 @@ def main():
         if not os.path.exists(os.path.join(results, name)):
             raise BenchError(f"{name} missing under {results}: run `make flow` first")
     platform = os.path.join(os.environ["FLOW_HOME"], "platforms", "ihp-sg13g2")
+    if args.run_drc:
+        run_drc(os.path.abspath(args.drc_dir), results)
+        return
 
     slacks = timing(work, results, platform)
     figures = {name: slacks[key] for name, key in ROWS.items()}
     figures["setup_slack_fast_ns"] = slacks["fast", "max"]
     figures["hold_slack_slow_ns"] = slacks["slow", "min"]
-    figures["drc_violations"] = drc(work, results)
+    figures["drc_violations"] = read_drc(os.path.abspath(args.drc_dir), results)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 

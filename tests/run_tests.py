@@ -14,6 +14,9 @@ STEPS = [
     ("ser2to1", ["make", "--no-print-directory", "test-ser2to1"]),
     ("units", ["make", "--no-print-directory", "test-units"]),
     ("layout", ["make", "--no-print-directory", "layout"]),
+    ("flow", ["make", "--no-print-directory", "flow", f"FLOW_CORES={os.cpu_count() or 1}"]),
+    ("flow-drc", ["make", "--no-print-directory", "flow-drc"]),
+    ("flow-gl", ["make", "--no-print-directory", "flow-gl"]),
 ]
 
 

@@ -190,3 +190,32 @@ def test_routed_netlist_without_one_top_fails(tmp_path, text):
     source.write_text(text)
     with pytest.raises(gl.logic.BenchError):
         gl.routed_netlist(str(source), str(tmp_path / "routed.v"))
+
+
+def test_drc_reports_summed_and_newer_than_the_gds(tmp_path):
+    results, drc_dir = tmp_path / "results", tmp_path / "drc"
+    results.mkdir()
+    drc_dir.mkdir()
+    gds = results / "6_final.gds"
+    gds.write_text("gds")
+    (drc_dir / "lane_ctrl_main.lyrdb").write_text(DRC_REPORT)
+    (drc_dir / "lane_ctrl_antenna.lyrdb").write_text("<report-database><items><item/></items></report-database>")
+    old = os.path.getmtime(gds) - 100
+    assert flow.read_drc(str(drc_dir), str(results)) == 4
+    for f in drc_dir.iterdir():
+        os.utime(f, (old, old))
+    with pytest.raises(flow.BenchError):
+        flow.read_drc(str(drc_dir), str(results))
+
+
+def test_drc_without_reports_fails(tmp_path):
+    results = tmp_path / "results"
+    results.mkdir()
+    (results / "6_final.gds").write_text("gds")
+    with pytest.raises(flow.BenchError):
+        flow.read_drc(str(tmp_path / "none"), str(results))
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(flow.BenchError):
+        flow.read_drc(str(tmp_path / "empty"), str(results))
+    with pytest.raises(flow.BenchError):
+        flow.read_drc(str(tmp_path / "empty"), str(tmp_path))
