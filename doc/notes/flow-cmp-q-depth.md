@@ -28,3 +28,12 @@ calibration time in doc/logic.md. Until then the row flow_setup stays pending.
 
 Setup repair is limited to the worst 10 % of the failing endpoints (TNS_END_PERCENT). Repairing all 287 took
 644 s in the clock tree stage of the second run and did not end better.
+
+**Fourth attempt, in the RTL.** zcal now forms both outcomes of the decision count from registers
+(`{ones + 1, 0} > reps_total` and `{ones, 0} > reps_total`, and the same for the rounding count) and lets cmp_q
+select between them, which takes the adder and the compare out of the path. The logic bench and the reset test
+give the same figures as before (2789 wclk of calibration, 0 failures). A scratch run of the flow with this RTL
+and the settings of the first runs (40 % utilisation, a site of padding) reached -0.61 ns after the repair at
+global routing. The worst path still starts at cmp_q and now runs 13 cells, the SAR's branch selection and the
+next comparison's settle count, into calibration.settle_count. A further cut needs the whole next state computed
+for both answers, the first fix above.
