@@ -22,9 +22,12 @@ export SETUP_SLACK_MARGIN = 0.05
 # (doc/notes/flow-cmp-q-depth.md), and repairing all of them took 644 s at the clock tree stage alone.
 export TNS_END_PERCENT = 10
 
-# FLOORPLAN
-export CORE_UTILIZATION = 45
+# FLOORPLAN AND PLACEMENT
+# A free site on either side of every cell leaves Metal2 room to reach the pins.
+export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(PROJECT_DIR)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 
