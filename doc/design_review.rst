@@ -4,7 +4,8 @@ crislane design review
 Every failing case found by the design reviews is kept in the table below with its severity, its fix or the
 reason for none, and the test or run that covers it. The R rows come from the review of the design before any
 circuit existed, cases 1-4 and the D rows from the reviews of the calibration, sequencer, model and CPU plans, and
-the L rows from the review of the first lane's netlists, benches and waveforms. A row is updated when its fix or
+the L rows from the review of the first lane's netlists, benches and waveforms. The S rows are failures our own
+benches found later. A row is updated when its fix or
 its test changes. A row whose test is not built yet, or whose figure is not met, names its key in signoff/pending.
 
 Unless a row says otherwise, a figure comes from a `signoff sim` run of the bench the row names
@@ -242,7 +243,8 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - Every fault is a [[fault]] of signoff/crislane.toml or has its own pending row.
      - fault_logic (zcal's check at code 0 with its sense reversed, caught by logic_cal_flagged), fault_circuit
        (calcmp's trim weights, caught by cmp_trim_nonmono) and fault_circuit_model (calrep's input capacitors drawn
-       ten times too wide, caught by the model's settling check, row model_checks). fault_layout is pending.
+       ten times too wide, caught by the model's settling check, row model_checks). fault_layout (the pull-down's
+       drain contacts drawn at the pull-up row's height) is a [[fault]] of signoff/slvs_drv.toml, caught by LVS.
    * - L6
      - The lane deck takes 1,220-1,500 CPU-s a corner (7 CPU-s a bit) and the whole run about 7,000 CPU-s.
      - high
@@ -254,3 +256,18 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - low
      - None for now, because no row fails (release, 2.30 of 7.5 pJ/bit). Kept for the energy work.
      - Bench lane, row energy.
+   * - S1
+     - Our own bench modechange found Vs 190-310 mV high in STOP after a burst, because the pass device cannot
+       sink when the driver's load leaves and the dummy was off. The next request, counting Vs as held, raised
+       hs_en with Vs 37 mV (tt) and 86 mV (ss) off.
+     - high
+     - KEEP_LOAD is set at reset: the dummy takes the driver's load on the edge that ends the trail and holds Vs
+       in STOP (about 2 mA), and Vs counts as held only with it (doc/notes/modechange-vs-held-return.md).
+     - Bench modechange, rows mode_vs_at_hs and mode_vs_settle. Logic bench, the waits with and without KEEP_LOAD.
+   * - S2
+     - Our own flow found every setup miss of the routed logic at the slow Liberty corner behind cmp_q, which
+       arrives 2.2 ns into the wclk and drives zcal's whole next state.
+     - medium
+     - The decision count now comes from registers with cmp_q selecting (fourth attempt). The fix left is the next
+       state computed for both answers (doc/notes/flow-cmp-q-depth.md).
+     - Bench flow, row flow_setup, pending.
