@@ -345,6 +345,23 @@ controller can drive it.
 | cal_done, cal_err, vs_timeout | 1 each | out | calibration status |
 
 
+## Logic flow
+
+`make flow` takes lane_ctrl from the committed RTL through the kit's stock OpenROAD-flow-scripts (platform
+ihp-sg13g2, flow/config.mk) into build/flow: synthesis with the slang front end, a floorplan at 40 % utilisation
+with a free site beside every cell, placement, the clock tree (clusters of at most 8 sinks, the Liberty fanout
+limit), global and detailed routing and fill. Repair runs against the slow and fast Liberty corners together.
+The SDC (flow/lane_ctrl.sdc) sets wclk at 6.4 ns with the 5 % derates, gives the core-facing ports 1.5 ns in and
+out because the register read is combinational, the analog outputs and the word 2.0 ns, and cmp_q 2.2 ns, the
+comparator's decision after cmp_ck leaves the block.
+
+Bench flow times the routed block with each Liberty corner alone and the derates, and reads the markers of
+`make flow-drc`, the kit's KLayout deck on the routed GDS without its density rules (the block has no fill) and
+without its extra rule set. `make flow-gl` runs the reset test and the self-checking bench's main and
+out-of-reach cases on the routed netlist in Icarus. The flow's own LVS is not set up for this platform, so the
+routed logic has no LVS. Hold and DRC are met, and setup misses at the slow corner behind cmp_q
+(doc/notes/flow-cmp-q-depth.md).
+
 ## Model
 
 The model top lane_model (model/lane_model.sv) wraps the real lane_ctrl with a real-number model of each analog
