@@ -12,9 +12,9 @@ export MPLBACKEND := Agg
 all: lane
 
 ## The main job: the whole lane at the typical corner (codes, PRBS7 through the channel), then the eye plot.
-lane:
+lane: layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
-	cp build/signoff/crislane.sim.lane/spec/lane/tt/eye.png doc/plots/eye_tt.png
+	mkdir -p build/plots && cp build/signoff/crislane.sim.lane/spec/lane/tt/eye.png build/plots/eye_tt.png
 
 ## The behavioural lane (every leaf block a stand-in), the reference each transistor block is swapped against.
 lane-behav:
@@ -27,7 +27,7 @@ channel:
 
 ## The model at the typical corner (block measurements, reset to HS ready, the model's eye), with the training trace
 ## and bathtub plots.
-model:
+model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	cp build/signoff/crislane.sim.model/spec/model/tt/training_tt.png build/signoff/crislane.sim.model/spec/model/tt/bathtub_tt.png doc/plots/
 

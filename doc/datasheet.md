@@ -100,34 +100,34 @@ spec/values.csv.
 
 | figure (rows) | limit | min | typ | max | kind |
 |---|---|---|---|---|---|
-| far-end bit errors, 127 bits of PRBS7 at 2.5 Gb/s (prbs_errors) | 0 | | | | extracted |
-| far-end eye height at Vs code 27, mVppd (eye_height) | >= 160 | | | | extracted |
-| far-end eye width, UI (eye_width) | >= 0.65 | | | | extracted |
-| CLK[3] capture to first bit at the pad, ns (latency) | <= 4.0 | | | | extracted |
-| energy per bit at Vs code 27, regulator and clock buffers included, pJ (energy) | <= 7.5 | | | | extracted, tt |
-| mean Vs less its target while data flows, mV (lane_vs_err) | <= 12.9 | | | | extracted |
-| pull-up after calibration, 32 Vs codes, Ohm (pullup) | 45 .. 55 | | | | extracted, model codes |
-| pull-down after calibration, 32 Vs codes, Ohm (pulldown) | 45 .. 55 | | | | extracted, model codes |
-| pull-up with 10 mismatch samples, Vs codes 0 and 31, Ohm (calrep_mismatch) | 45 .. 55 | | | | extracted, tt |
-| best codes' distance from 50 Ohm, drawn driver alone, Ohm (trim_reach) | <= 3 | | | | extracted |
-| series rppd current density, mA/um (rppd_density) | <= 1.2 | | | | extracted |
-| Vs DAC smallest step, 30 samples, mV (vs_monotonic) | >= 1 | | | | schematic |
-| Vs at code 0 less 50 mV, 30 samples, mV (vs_low) | +-25 | | | | schematic |
-| Vs at code 31 less 450 mV, 30 samples, mV (vs_high) | +-25 | | | | schematic |
-| HS request to Vs within one LSB, ns (vs_settle) | <= 200 | | | | schematic |
-| Vs from the first sync bit on, LP-00 start, mV (hsentry_vs_err) | <= 12.9 | | | | extracted |
-| reset to HS ready, us (reset_ready) | <= 20 | | | | model |
-| LP to HS return with stored codes, ns (lp_return) | <= 150 | | | | model |
-| model against transistors on the eye, % (model_match) | <= 20 | | | | model and extracted |
-| LP output impedance, Ohm (lp_zout) | >= 110 | | | | schematic |
-| LP 10-90 % edges at the pad and the open far end, ns (lp_edge_min, lp_edge_max) | 15 .. 25 | | | | schematic |
-| LP high level below VDD / LP low level, no load, mV (lp_voh, lp_vol) | <= 50 | | | | schematic |
-| disabled LP driver: pad leakage, nA / capacitance, fF (lp_off_leak, lp_off_cap) | <= 500 / <= 50 | | | | schematic |
-| channel loss at 1.25 GHz, dB (channel_loss) | 3.8 .. 4.2 | | | | bench channel |
-| devices in one driver half (driver_devices) | <= 150 | | | | netlist |
+| far-end bit errors, 127 bits of PRBS7 at 2.5 Gb/s (prbs_errors) | 0 | 0 | 0 | 0 | extracted |
+| far-end eye height at Vs code 27, mVppd (eye_height) | >= 160 | 263.4 | 268.8 | 273.2 | extracted |
+| far-end eye width, UI (eye_width) | >= 0.65 | 0.93 | 0.94 | 0.94 | extracted |
+| CLK[3] capture to first bit at the pad, ns (latency) | <= 4.0 | 1.271 | 1.426 | 1.662 | extracted |
+| energy per bit at Vs code 27, regulator and clock buffers included, pJ (energy) | <= 7.5 | 2.310 | 2.310 | 2.310 | extracted, tt |
+| mean Vs less its target while data flows, mV (lane_vs_err) | <= 12.9 | 0.371 | 0.371 | 5.701 | extracted |
+| pull-up after calibration, 32 Vs codes, Ohm (pullup) | 45 .. 55 | 48.48 | 49.06 .. 50.80 | 51.54 | extracted, model codes |
+| pull-down after calibration, 32 Vs codes, Ohm (pulldown) | 45 .. 55 | 49.53 | 50.63 .. 51.06 | 51.06 | extracted, model codes |
+| pull-up with 10 mismatch samples, Vs codes 0 and 31, Ohm (calrep_mismatch) | 45 .. 55 | 49.47 | 49.47 .. 50.58 | 50.58 | extracted, tt |
+| best codes' distance from 50 Ohm, drawn driver alone, Ohm (trim_reach) | <= 3 | 0.495 | 0.871 | 1.355 | extracted |
+| series rppd current density, mA/um (rppd_density) | <= 1.2 | 0.391 | 0.393 | 0.394 | extracted |
+| Vs DAC smallest step, 30 samples, mV (vs_monotonic) | >= 1 | 11.82 | 11.84 .. 12.79 | 12.85 | schematic |
+| Vs at code 0 less 50 mV, 30 samples, mV (vs_low) | +-25 | -2.183 | -2.183 .. +4.206 | 5.135 | schematic |
+| Vs at code 31 less 450 mV, 30 samples, mV (vs_high) | +-25 | -6.490 | -3.524 .. +7.636 | 10.46 | schematic |
+| HS request to Vs within one LSB, ns (vs_settle) | <= 200 | 72.05 | 84.64 | 97.62 | schematic |
+| Vs from the first sync bit on, LP-00 start, mV (hsentry_vs_err) | <= 12.9 | 0.00378 | 0.0319 | 0.0319 | extracted |
+| reset to HS ready, us (reset_ready) | <= 20 | 18.20 | 18.20 | 18.24 | model |
+| LP to HS return with stored codes, ns (lp_return) | <= 150 | 108.8 | 108.8 | 108.8 | model |
+| model against transistors on the eye, % (model_match) | <= 20 | 0.32 | 0.32 | 1.360 | model and extracted |
+| LP output impedance, Ohm (lp_zout) | >= 110 | 387.8 | 443.5 | 506.8 | schematic |
+| LP 10-90 % edges at the pad and the open far end, ns (lp_edge_min, lp_edge_max) | 15 .. 25 | 16.29 / 19.31 | 18.83 / 21.58 | 21.65 / 23.79 | schematic |
+| LP high level below VDD / LP low level, no load, mV (lp_voh, lp_vol) | <= 50 | 0.00192 / 5.54e-05 | 0.00872 / 7.59e-05 | 0.034 / 0.000385 | schematic |
+| disabled LP driver: pad leakage, nA / capacitance, fF (lp_off_leak, lp_off_cap) | <= 500 / <= 50 | 0.562 / 39.21 | 1.328 / 39.65 | 5.896 / 40.14 | schematic |
+| channel loss at 1.25 GHz, dB (channel_loss) | 3.8 .. 4.2 | 4.005 | 4.005 | 4.005 | bench channel |
+| devices in one driver half (driver_devices) | <= 150 | 99 | 99 | 99 | netlist |
 
-The drawn driver half takes 2012 um2 and carries 356 fF of wiring capacitance (signoff's figures from
-`signoff run signoff/slvs_drv.toml`). The lane draws 5.7 mW from vdd and vdda at Vs code 27 at tt.
+The drawn driver half takes 2022 um2 and carries 465 fF of wiring capacitance (signoff's figures from
+`signoff run signoff/slvs_drv.toml`). The lane draws 5.8 mW from vdd and vdda at Vs code 27 at tt in HS (5.6 mW at ss, 6.3 mW at ff, bench lane).
 
 ## Calibration
 
@@ -142,15 +142,15 @@ Each Vs code starts with the comparator's auto-zero. The trim SAR ends in a roun
 half a trim step (about 0.06 mV) of offset. Then the pull-up SAR runs on the replica, ending with the half-unit
 decision, so the stored code is the one nearest 50 Ohm and never a code that only brackets it. At the low Vs codes,
 where the pull-up comparison moves only 0.17 mV per Ohm, the last decisions take the sign of a count of 8 to 16
-comparisons. The calibrated resistance lies within 49.1 to 51.5 Ohm over the corners, against the 45 to 55 Ohm
-limit (rows pullup and pulldown above).
+comparisons. The calibrated resistance lies within 48.5 to 51.5 Ohm over the corners, against the 45 to 55 Ohm
+limit (rows pullup and pulldown above), and within 49.5 to 50.6 Ohm over 10 mismatch samples at tt.
 
 ## Error rate
 
 The transistor runs compare 127 PRBS7 bits at each corner (bench lane) and 36 more in the model comparison (bench
 modelcmp), so they show an open eye and no error but prove no error rate. The bathtub in README.md is an estimate
 from the model's far-end waveform at tt with 2 mV rms noise and 3 ps rms jitter assumed. The model and the
-transistors agree on eye height within 1 % at every corner (row model_match).
+transistors agree on eye height within 1.4 % at every corner (row model_match).
 
 ## Differences from the published transmitter
 

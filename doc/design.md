@@ -452,55 +452,62 @@ in Gray order, so no point falls into gmin stepping (doc/notes/dc-sweep-gmin.md)
 
 | bench | runs | CPU-s |
 |---|---|---|
-| lane | 3 | 2190 |
-| modelcmp | 3 | 1352 |
-| calloop | 3 | 1282 |
-| vsdac | 90 | 527 |
-| driver | 3 | 489 |
-| model | 3 | 485 |
-| faults/fault_circuit_model | 3 | 468 |
-| serpath | 3 | 349 |
-| hsentry | 3 | 347 |
-| calcmp | 3 | 339 |
-| faults/fault_circuit | 3 | 327 |
-| calcmp_mc | 30 | 251 |
-| calrep | 3 | 208 |
-| ser2to1 | 3 | 198 |
-| drvtable | 3 | 73 |
-| vsstep | 3 | 60 |
-| vsgain | 3 | 47 |
-| logic | 1 | 38 |
-| faults/fault_logic | 1 | 32 |
+| lane | 3 | 2321 |
+| modelcmp | 3 | 1403 |
+| calloop | 3 | 1216 |
+| vsdac | 90 | 488 |
+| model | 3 | 484 |
+| faults/fault_circuit_model | 3 | 434 |
+| driver | 3 | 397 |
+| calmc | 10 | 372 |
+| modechange | 3 | 353 |
+| calcmp | 3 | 329 |
+| serpath | 3 | 310 |
+| hsentry | 3 | 303 |
+| faults/fault_circuit | 3 | 290 |
+| calcmp_mc | 30 | 235 |
+| calrep | 3 | 228 |
+| ser2to1 | 3 | 194 |
+| drvtable | 3 | 97 |
+| lpdrv | 3 | 72 |
+| vsstep | 3 | 55 |
+| vsgain | 3 | 44 |
+| logic | 1 | 40 |
+| faults/fault_logic | 1 | 37 |
+| slvs_drv/drvreach | 3 | 36 |
 | lane_behav | 1 | 23 |
+| flow | 1 | 18 |
 | channel | 1 | 16 |
 | drvsize | 1 | 0 |
-| sum | | 9,101 |
+| sum | | 9,797 |
 
-These are the CPU-s of the clean-clone `.ci/run` of 2026-12-20 (1698 s wall on 8 cores), as tests/run_tests.py
-prints them: the lane and modelcmp benches take 730 and 451 CPU-s a corner, calloop 427. An earlier run of the
-same code with other work on the machine read 9,345 CPU-s, so the same deck can read a few percent apart.
+These are the CPU-s of the clean-clone `.ci/run` of 2026-12-20 (commit fb28e15, 3170 s wall on 8 cores), as
+tests/run_tests.py prints them over both sign-off configurations. The logic's flow runs before the sign-off and is
+not in the sum: `make flow` took 1051 s wall with 8 threads there, and about 3,700 CPU-s on one thread in an
+earlier run, most of it in detailed routing, and `make flow-drc` 320 s. On a 2-core machine the whole of CI is
+therefore near its 120 minutes (doc/notes/flow-cmp-q-depth.md records the flow's settings).
 
 ## Budgets
 
 Every row of the specification and of the project, at tt, ss and ff, is in the README's results table, from the
 clean-clone sign-off run named there. The design's own budgets and goals, tighter than the limits, stand against the
-same run here (schematic with estimated wire loads, or model where marked).
+same run here (driver extracted, other blocks schematic, or model where marked).
 
 | figure | limit | goal | tt | ss | ff |
 |---|---|---|---|---|---|
-| energy per bit, PRBS7, code 27 | <= 7.5 pJ/bit | <= 2.0 | 2.332 | | |
-| lane power, vdd and vdda | | | 5.83 mW | 5.71 mW | 6.31 mW |
-| CLK[3] capture to first bit at the pad | <= 4.0 ns | <= 1.5 at ss | 1.427 | 1.666 | 1.269 |
-| far-end eye at code 27 | >= 160 mVppd, 0.65 UI | >= 210 mVppd, 0.8 UI | 269.9, 0.94 | 265.3, 0.925 | 274.3, 0.945 |
+| energy per bit, PRBS7, code 27 | <= 7.5 pJ/bit | <= 2.0 | 2.310 | | |
+| lane power, vdd and vdda | | | 5.77 mW | 5.59 mW | 6.35 mW |
+| CLK[3] capture to first bit at the pad | <= 4.0 ns | <= 1.5 at ss | 1.426 | 1.662 | 1.271 |
+| far-end eye at code 27 | >= 160 mVppd, 0.65 UI | >= 210 mVppd, 0.8 UI | 268.8, 0.94 | 263.4, 0.93 | 273.2, 0.94 |
 | HS request to Vs within 1 LSB | <= 200 ns | <= 100 | 84.6 | 97.6 | 72.1 |
 | Vs endpoints, 30 samples | +-25 mV | +-12 | -3.5 to +7.6 | -6.5 to +4.1 | -1.6 to +10.5 |
 | regulator phase margin, worst of nine cases | | | 74 deg | 87 deg | 55 deg |
 | calibrated pull-up and pull-down, 32 Vs codes | 45 to 55 Ohm | 48 to 52 | 49.06 to 51.06 | 49.37 to 50.76 | 48.48 to 51.54 |
 | reset to HS ready (model) | <= 20 us | <= 12 | 18.20 | 18.24 | 18.20 |
 | LP to HS return with stored codes (model, stretch) | <= 150 ns | <= 120 | 108.8 | 108.8 | 108.8 |
-| whole sign-off run | 10,000 CPU-s | | 9,101 | | |
+| whole sign-off run | 10,000 CPU-s | | 9,797 | | |
 
-Three goals are missed. Energy is 2.33 pJ/bit against 2.0, with the predrivers' fast edges the largest item
+Three goals are missed. Energy is 2.31 pJ/bit against 2.0, with the predrivers' fast edges the largest item
 (review L7). Latency at ss is 1.67 ns against 1.5. Reset to ready is 18.2 us against 12, because the
 size-dependent settle wait that the transistor loop needs (about 1.8 us) and the counted decisions at Vs codes 0-7
 take the calibration to 2789 wclk. Both model figures are counts of
