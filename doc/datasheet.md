@@ -123,6 +123,12 @@ spec/values.csv.
 | LP 10-90 % edges at the pad and the open far end, ns (lp_edge_min, lp_edge_max) | 15 .. 25 | 16.29 / 19.31 | 18.83 / 21.58 | 21.65 / 23.79 | schematic |
 | LP high level below VDD / LP low level, no load, mV (lp_voh, lp_vol) | <= 50 | 0.00192 / 5.54e-05 | 0.00872 / 7.59e-05 | 0.034 / 0.000385 | schematic |
 | disabled LP driver: pad leakage, nA / capacitance, fF (lp_off_leak, lp_off_cap) | <= 500 / <= 50 | 0.562 / 39.21 | 1.328 / 39.65 | 5.896 / 40.14 | schematic |
+| far-end LP high, V / LP low, mV, through the mode changes (mode_lp_high, mode_lp_low) | >= 1.1 / <= 50 | 1.136 / 3.409 | 1.197 / 6.280 | 1.258 / 11.46 | extracted |
+| far-end LP edges through the mode changes, ns (mode_lp_edge_min, mode_lp_edge_max) | 15 .. 25 | 15.69 / 18.21 | 18.05 / 20.49 | 20.67 / 23.24 | extracted |
+| wrong-way move of the far-end differential at a mode change, mV (mode_wrong_way) | <= 25 | 1.809 | 2.969 | 3.847 | extracted |
+| request to Vs within one LSB, ns / Vs error at hs_en, mV, Vs held (mode_vs_settle, mode_vs_at_hs) | <= 200 / <= 12.9 | 102.9 / 0.0665 | 102.9 / 0.18 | 115.4 / 0.454 | extracted |
+| routed logic: setup slack at slow / hold slack at fast, ns (flow_setup, flow_hold) | >= 0 | -0.462 / 0.0713 | -0.462 / 0.0713 | -0.462 / 0.0713 | routed logic |
+| routed logic: DRC markers, main deck without density (flow_drc) | 0 | 0 | 0 | 0 | routed logic |
 | channel loss at 1.25 GHz, dB (channel_loss) | 3.8 .. 4.2 | 4.005 | 4.005 | 4.005 | bench channel |
 | devices in one driver half (driver_devices) | <= 150 | 99 | 99 | 99 | netlist |
 
@@ -173,5 +179,6 @@ to SG13G2 at 1.2 V.
 
 Every figure above is a simulation of the block at the corner named. The logic has a self-checking bench around
 the model, a reset test that fails on any unknown output, and three planted faults that the sign-off must catch
-(two circuits, one logic), with a fourth in the driver's layout. signoff/pending lists what is not built or not
-met, each with its reason and best figure.
+(two circuits, one logic), with a fourth in the driver's layout. The routed logic misses setup at the kit's slow
+Liberty corner by 0.46 ns behind the comparator's answer (doc/notes/flow-cmp-q-depth.md), and signoff/pending lists
+that and every other item not built or not met, each with its reason and best figure.
