@@ -96,6 +96,7 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | driver at calloop's codes (calloop_rpu, calloop_rpd, project) | 45 .. 55 Ohm | 49.97 .. 50.34 / 49.84 .. 50.03 | 49.93 .. 50.25 / 49.62 .. 49.78 | 50.77 .. 51.08 / 49.66 .. 49.84 | calloop, extracted driver |
 | calibrated pull-up at Vs codes 0 and 31, 10 mismatch samples (calrep_mismatch, project) | 45 .. 55 Ohm | 49.47 .. 50.58 | | | calmc, extracted driver |
 | drawn driver alone: best codes' distance from 50 Ohm at every Vs code (trim_reach) | <= 3 Ohm | 0.871 | 0.495 | 1.355 | drvreach, extracted (signoff/slvs_drv.toml) |
+| drawn driver half: area / wiring capacitance (signoff's figures slvs_drv.area_um2, slvs_drv.wiring_fF) | | 2022 um2 / 465 fF | | | slvs_drv.toml, extracted |
 | series rppd current per um of width (rppd_density, project) | <= 1.2 mA/um | 0.393 | 0.394 | 0.391 | drvreach, extracted (signoff/slvs_drv.toml) |
 | LP driver output impedance (lp_zout, project) | >= 110 Ohm | 443.5 | 506.8 | 387.8 | lpdrv, schematic |
 | LP edges, 10-90 %, pad and open far end (lp_edge_min, lp_edge_max, project) | 15 .. 25 ns | 18.83 / 21.58 | 21.65 / 23.79 | 16.29 / 19.31 | lpdrv, schematic |
