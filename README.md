@@ -14,8 +14,9 @@ pull-down once and keeps a pull-up code for each of the 32 Vs codes. The logic a
 the registers, a PRBS7 generator and the HS framing. A real-number model of every analog block wraps the real logic,
 and the benches fill it at each corner from transistor simulations of the blocks.
 
-The requirements are held in the locked `signoff/crislane.limits.toml`; the design facts are in `doc/design.md`
-and the review findings with the runs that answer them in `doc/design_review.rst`. `signoff/pending` lists every part
+The requirements are held in the locked `signoff/crislane.limits.toml`; the design facts are in `doc/design.md`,
+the lane as a user sees it in `doc/datasheet.md`, the notes for the next process in `doc/porting.md`, and the review
+findings with the runs that answer them in `doc/design_review.rst`. `signoff/pending` lists every part
 not built and every figure not met.
 
 ## Block diagram
