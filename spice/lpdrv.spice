@@ -2,21 +2,21 @@
 
 * ENABLE
 XEN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1     $ minimum, en changes only between LP states
-XEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ twice the NMOS for even edges
 
 * GATE DRIVE
 * Each output device is turned off by a strong branch and on by a weak stack, so the pull-up and pull-down never
 * conduct together. The output edge is set by the series resistor into the channel, not by these gates.
 * gp = not (d and en)
 XGPA gp d gpm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1      $ weak stack, pull-up on 0.3 ns after the pull-down is off
-XGPB gpm en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XGPB gpm en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1    $ the weak stack's second device, same size
 XGPC gp d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1        $ strong, pull-up off first
-XGPD gp en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XGPD gp en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1        $ strong, pull-up off as en falls
 * gn = not (d or enb)
 XGNA gn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1        $ strong, pull-down off first
-XGNB gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XGNB gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1       $ strong, pull-down off as en falls
 XGNC gnm enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1   $ weak stack, pull-down on 0.15 ns after the pull-up is off
-XGND gn d gnm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XGND gn d gnm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1      $ the weak stack's second device, same size
 
 * OUTPUT DEVICES
 * Each device is about an eighth of the output resistance, so its +-35 % over the corners moves the edge by about
