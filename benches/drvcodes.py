@@ -124,9 +124,10 @@ def sweep_points(kind, lo, hi, top, columns, where):
     return out
 
 
-def _sweep(runs, name):
-    """Run the path in one ngspice run; return {(kind, tag, vs_code, code): (vs, ohms)}."""
-    deck, (at, where) = _deck(runs)
+def _sweep(runs, name, make_deck=None):
+    """Run the path in one ngspice run; return {(kind, tag, vs_code, code): (vs, ohms)}. make_deck(runs) may
+    stand in for the deck of predrv and slvs_drv, with the same path and vectors."""
+    deck, (at, where) = (make_deck or _deck)(runs)
     path = sr.run_for_file(deck, name, SWEEP_FILE)
     index, columns = sr.wrdata(path, 3 + PU_BITS)
     vs, vpad, ipad, *bits = dcpath.pick(index, columns, at, f"{name}: {SWEEP_FILE}")

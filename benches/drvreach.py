@@ -34,17 +34,11 @@ def ideal_gates(deck):
 
 def sweep(runs, name):
     """drvcodes' DC sweep of the driver with ideal gate sources in place of the predriver."""
-    deck_with_predriver = dc._deck
-
     def deck(r):
-        text, where = deck_with_predriver(r)
+        text, where = dc._deck(r)
         return ideal_gates(text), where
 
-    dc._deck = deck
-    try:
-        return dc._sweep(runs, name)
-    finally:
-        dc._deck = deck_with_predriver
+    return dc._sweep(runs, name, make_deck=deck)
 
 
 # CODES
