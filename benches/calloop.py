@@ -35,10 +35,11 @@ SOURCES = ["tb/calloop_zcal.sv", "rtl/zcal.sv"]
 REGISTERS = "rtl/regs.sv"
 
 # wclk periods zcal spends at a Vs code with SETTLE 2 and the lane's other register defaults (doc/logic.md), with
-# margin
+# margin. A code reached by a skip starts its windowed searches far from its answer, so its budget holds a second,
+# full auto-zero and pull-up search.
 COUNTED_SETTLE = 2
-WCLK_AT = {12: 200, 0: 188}
-WCLK_LOW, WCLK_HIGH, WCLK_TOP = 142, 72, 88
+WCLK_AT = {12: 240, 0: 205}
+WCLK_LOW, WCLK_HIGH, WCLK_TOP = 275, 145, 155
 WCLK_TAIL = 12
 SETTLES_AT = {12: 30, 0: 20}        # replica comparisons that wait SETTLE, about
 SETTLES = 14

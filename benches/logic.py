@@ -19,6 +19,7 @@ CASES = [
     ("rref_low", ["+rref_ohm=100"]),
     ("rref_high", ["+rref_ohm=10000"]),
     ("vs_stuck", ["+vs_stuck=1"]),
+    ("far_start", []),
 ]
 UNREACHABLE = ("rref_low", "rref_high")
 FIGURES = ("cal_cycles", "cal_us", "ready_us", "lp_hs_ns", "far_prbs_bits", "pu_worst_lsb", "rpu_worst_err_ohm")

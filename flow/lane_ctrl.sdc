@@ -24,7 +24,7 @@ set_input_delay {*}$outside -min 0.1 $core_inputs
 
 # cmp_q follows the rise of cmp_ck by the flop's clock-to-output and output buffer (0.7 ns at slow), the
 # comparator's decision (1.40 ns at ss) and the wires both ways. It moves again only after cmp_ck falls on the
-# capturing edge.
+# capturing edge, and it reaches one flop, zcal's answer.
 set_input_delay {*}$outside -max 2.2 [get_ports cmp_q]
 set_input_delay {*}$outside -min 0.2 [get_ports cmp_q]
 

@@ -66,6 +66,8 @@ module zcal (
   logic [7:0]  step_count;       // from the last Vs code change
   logic [15:0] watch_count;
   logic        for_pd;           // the auto-zero precedes the pull-down SAR
+  logic        window;           // the search runs in a window around the last code's result
+  logic [6:0]  window_low;
   logic [1:0]  check_index;
 
   // COMPARISON ENGINE
@@ -78,24 +80,24 @@ module zcal (
   logic [4:0]  ones_total;
   logic [4:0]  reps_total;
 
-  assign decided    = comparing && cmp_ck && reps == 5'd1;
-  assign ones_total = ones + 5'(cmp_q);
+  // cmp_q is taken into answer alone, on the edge that lowers cmp_ck, and used one wclk later. A late answer near
+  // balance can then upset only that flop, and the path from the pin is one flop's setup.
+  logic        answer;
+  logic        answer_new;       // answer holds a comparison not yet counted
+  logic        answer_last;      // that comparison was the last of its decision
+
+  assign decided    = answer_new && answer_last;
+  assign ones_total = ones + 5'(answer);
 
   // DECISION COUNTS
   logic        low_code;
   logic [4:0]  n_rail;
   logic        majority, minority;
-  logic        majority_if_one, majority_if_zero, minority_if_one, minority_if_zero;
 
   assign low_code = vsc < 5'd8;
   assign n_rail   = low_code ? count_low : 5'd3;
-  // cmp_q arrives late in the wclk: both outcomes of the count come from registers and cmp_q selects between them
-  assign majority_if_one  = {ones + 5'd1, 1'b0} > {1'b0, reps_total};
-  assign majority_if_zero = {ones, 1'b0} > {1'b0, reps_total};
-  assign minority_if_one  = {ones + 5'd1, 1'b0} < {1'b0, reps_total};
-  assign minority_if_zero = {ones, 1'b0} < {1'b0, reps_total};
-  assign majority = cmp_q ? majority_if_one : majority_if_zero;
-  assign minority = cmp_q ? minority_if_one : minority_if_zero;
+  assign majority = {ones_total, 1'b0} > {1'b0, reps_total};
+  assign minority = {ones_total, 1'b0} < {1'b0, reps_total};
 
   // The loop's sense does not move with Vs, so the swapped pair is taken on the pull-down and on the pull-up at
   // both ends and the middle of the common-mode range only.
@@ -141,8 +143,13 @@ module zcal (
       step_count   <= '0;
       watch_count  <= '0;
       for_pd       <= 1'b0;
+      window       <= 1'b0;
+      window_low   <= '0;
       check_index  <= '0;
       comparing    <= 1'b0;
+      answer       <= 1'b0;
+      answer_new   <= 1'b0;
+      answer_last  <= 1'b0;
       settle_count <= '0;
       reps         <= '0;
       reps_total   <= '0;
@@ -179,14 +186,20 @@ module zcal (
       // comparator clock: settle, one high wclk, one low wclk between repeats
       // q is taken on the edge that lowers cmp_ck, one wclk after the decision started, which leaves the latch
       // about 4 ns beyond its 2 ns decision time to resolve a near-zero input.
+      answer_new <= 1'b0;
+      if (answer_new && !answer_last)
+        ones <= ones_total;
+
       if (comparing) begin
         if (cmp_ck) begin
-          cmp_ck <= 1'b0;
+          cmp_ck      <= 1'b0;
+          answer      <= cmp_q;
+          answer_new  <= 1'b1;
+          answer_last <= reps == 5'd1;
           if (reps == 5'd1)
             comparing <= 1'b0;
           else begin
             reps      <= reps - 5'd1;
-            ones      <= ones_total;
             alternate <= ~alternate;
             if (phase == AUTO_ZERO && step == ROUND)
               cmp_trim <= trim == 7'd127 ? trim : trim + {6'd0, ~alternate};
@@ -204,6 +217,7 @@ module zcal (
           vs_timeout   <= 1'b1;
           phase        <= FINISH;
           comparing    <= 1'b0;
+          answer_new   <= 1'b0;
           cmp_ck       <= 1'b0;
         end
       end
@@ -234,6 +248,7 @@ module zcal (
         // full wait: Vs from 0 V, from a retry, or the large step down to code 0
         VS_WAIT: if (wait_count == 0) begin
           for_pd    <= index == 0;
+          window    <= 1'b0;
           phase     <= AUTO_ZERO;
           step      <= BITS;
           cal_az    <= 1'b1;
@@ -255,16 +270,22 @@ module zcal (
         AUTO_ZERO: if (decided) begin
           if (step == BITS) begin
             logic [6:0] kept;
-            kept = ((majority ^ trim_invert) ? sar & ~(7'd1 << bit_index) : sar);
-            if (bit_index == 0) begin
+            kept = (majority ^ trim_invert) ? sar - (7'd1 << bit_index) : sar;
+            if (bit_index == 0 && window && at_window_edge(kept, 7'd31, 7'd127)) begin
+              window    <= 1'b0;
+              bit_index <= 3'd6;
+              sar       <= 7'd64;
+              cmp_trim  <= 7'd64;
+              start_compare(5'd1, 5'd0);
+            end else if (bit_index == 0) begin
               trim      <= kept;
               step      <= ROUND;
               cmp_trim  <= kept;
               alternate <= 1'b0;
               start_compare(5'(low_code ? count_low : 5'd2), 5'd0);
             end else begin
-              sar       <= kept | (7'd1 << (bit_index - 3'd1));
-              cmp_trim  <= kept | (7'd1 << (bit_index - 3'd1));
+              sar       <= kept + (7'd1 << (bit_index - 3'd1));
+              cmp_trim  <= kept + (7'd1 << (bit_index - 3'd1));
               bit_index <= bit_index - 3'd1;
               start_compare(n_bit_next(bit_index - 3'd1), 5'd0);
             end
@@ -288,7 +309,7 @@ module zcal (
                 cmp_trim    <= trim_invert ? trim_up(rounded) : trim_down(rounded);
                 start_compare(5'd3, wait_for(2'd3));
               end else
-                begin_sar(SAR_PD, 3'd4);
+                begin_sar(SAR_PD, 1'b0);
             end else
               phase <= STEP_WAIT;
           end
@@ -300,7 +321,7 @@ module zcal (
           if (majority != check_index[0]) begin
             tries    <= 4'd15;
             cmp_trim <= trim;
-            begin_sar(SAR_PD, 3'd4);
+            begin_sar(SAR_PD, 1'b0);
           end else if (check_index != 2'd3) begin
             check_index <= check_index + 2'd1;
             pd          <= check_index[0] ? 5'd31 : pd;
@@ -318,7 +339,7 @@ module zcal (
 
         STEP_WAIT: if (step_count == 0) begin
           cal_sel <= 1'b1;
-          begin_sar(SAR_PU, 3'd5);
+          begin_sar(SAR_PU, index >= 5'd2);
         end
 
         // replica SARs; q = 1 means the path's resistance is still too high, so the bit is kept
@@ -326,8 +347,10 @@ module zcal (
           case (step)
             BITS: begin
               logic [6:0] kept;
-              kept = majority ? sar : sar & ~(7'd1 << bit_index);
-              if (bit_index == 0) begin
+              kept = majority ? sar : sar - (7'd1 << bit_index);
+              if (bit_index == 0 && window && at_window_edge(kept, 7'd15, 7'd63)) begin
+                begin_sar(SAR_PU, 1'b0);
+              end else if (bit_index == 0) begin
                 sar <= kept;
                 if (kept == 0) begin
                   step <= RAIL_LOW;
@@ -339,8 +362,8 @@ module zcal (
                   start_compare(kept == full_scale ? n_rail : (low_code ? count_low : 5'd1), wait_for(2'd0));
                 end
               end else begin
-                sar       <= kept | (7'd1 << (bit_index - 3'd1));
-                set_code(kept | (7'd1 << (bit_index - 3'd1)), 1'b0);
+                sar       <= kept + (7'd1 << (bit_index - 3'd1));
+                set_code(kept + (7'd1 << (bit_index - 3'd1)), 1'b0);
                 bit_index <= bit_index - 3'd1;
                 start_compare(n_bit_next(bit_index - 3'd1), wait_for(bit_extra(bit_index - 3'd1)));
               end
@@ -411,14 +434,16 @@ module zcal (
               wait_count <= vs_wait;
               phase      <= VS_WAIT;
             end else begin
-              for_pd    <= 1'b0;
-              phase     <= AUTO_ZERO;
-              step      <= BITS;
-              cal_az    <= 1'b1;
-              cal_sel   <= 1'b1;
-              bit_index <= 3'd6;
-              sar       <= 7'd64;
-              cmp_trim  <= 7'd64;
+              for_pd     <= 1'b0;
+              phase      <= AUTO_ZERO;
+              step       <= BITS;
+              cal_az     <= 1'b1;
+              cal_sel    <= 1'b1;
+              window     <= 1'b1;
+              window_low <= window_start(trim, 7'd16, 7'd96);
+              bit_index  <= 3'd4;
+              sar        <= window_start(trim, 7'd16, 7'd96) + 7'd16;
+              cmp_trim   <= window_start(trim, 7'd16, 7'd96) + 7'd16;
               start_compare(5'd1, 5'd0);
             end
           end
@@ -443,6 +468,16 @@ module zcal (
   end
 
   // STEP HELPERS
+  // A search after the first codes starts from the last code's result and spans +-half of a window. A result on
+  // the window's edge may lie beyond it, so the full search runs again unless that edge is the rail.
+  function automatic logic [6:0] window_start(input logic [6:0] last, input logic [6:0] half, input logic [6:0] top);
+    window_start = last < half ? 7'd0 : (last - half > top ? top : last - half);
+  endfunction
+
+  function automatic logic at_window_edge(input logic [6:0] kept, input logic [6:0] span, input logic [6:0] rail);
+    at_window_edge = (kept == window_low && window_low != 0) || (kept == window_low + span && kept != rail);
+  endfunction
+
   function automatic logic [6:0] trim_up(input logic [6:0] t);
     trim_up = t > 7'd127 - 7'(vs_margin) ? 7'd127 : t + 7'(vs_margin);
   endfunction
@@ -483,17 +518,28 @@ module zcal (
       pu <= code[5:0];
   endtask
 
-  task automatic begin_sar(input phase_t which, input logic [2:0] top);
+  task automatic begin_sar(input phase_t which, input logic windowed);
+    logic [6:0] low;
+    low = window_start({1'b0, pu}, 7'd8, 7'd48);
     phase     <= which;
     step      <= BITS;
-    bit_index <= top;
-    sar       <= 7'd1 << top;
+    window    <= windowed;
     cal_swap  <= 1'b0;
     cal_half  <= 1'b0;
-    if (which == SAR_PD)
-      pd <= 5'd16;
-    else
-      pu <= 6'd32;
+    if (which == SAR_PD) begin
+      bit_index <= 3'd4;
+      sar       <= 7'd16;
+      pd        <= 5'd16;
+    end else if (windowed) begin
+      window_low <= low;
+      bit_index  <= 3'd3;
+      sar        <= low + 7'd8;
+      pu         <= 6'(low + 7'd8);
+    end else begin
+      bit_index <= 3'd5;
+      sar       <= 7'd32;
+      pu        <= 6'd32;
+    end
     comparing    <= 1'b1;
     settle_count <= wait_for(2'd3);
     reps         <= 5'd1;
@@ -523,6 +569,7 @@ module zcal (
       cal_az  <= 1'b1;
       cal_sel <= 1'b1;
       for_pd  <= 1'b0;
+      window  <= 1'b0;
       phase   <= AUTO_ZERO;
       step    <= BITS;
       bit_index <= 3'd6;

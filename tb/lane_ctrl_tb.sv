@@ -665,6 +665,51 @@ module lane_ctrl_tb;
     check(dut.assertion_failures == 0, $sformatf("quiet: model assertions (%0d failed)", dut.assertion_failures));
   endtask
 
+  // A search window far from the answer: as calibration leaves Vs code 19, the stored trim and pull-up code are
+  // moved 40 and 24 steps away, so both windowed searches at code 20 end on an edge and must search again in full.
+  task automatic case_far_start;
+    bit finished;
+    int full_az, full_pu;
+    logic [15:0] pd_reg;
+    int best;
+    fork
+      begin
+        wait (dut.u_ctrl.calibration.phase == 4'd7 && dut.u_ctrl.calibration.vsc == 5'd19);
+        @(negedge TxWordClkHS);
+        dut.u_ctrl.calibration.trim = dut.u_ctrl.calibration.trim + 7'd40;
+        dut.u_ctrl.calibration.pu = dut.u_ctrl.calibration.pu >= 6'd32 ? dut.u_ctrl.calibration.pu - 6'd24
+                                                                        : dut.u_ctrl.calibration.pu + 6'd24;
+      end
+      begin
+        full_az = 0;
+        full_pu = 0;
+        forever begin
+          @(posedge TxWordClkHS);
+          #100;
+          if (dut.u_ctrl.calibration.vsc == 5'd20 && !dut.u_ctrl.calibration.window &&
+              dut.u_ctrl.calibration.phase == 4'd2 && dut.u_ctrl.calibration.bit_index == 3'd6 &&
+              dut.u_ctrl.calibration.step == 3'd0 && dut.u_ctrl.calibration.sar == 7'd64)
+            full_az = 1;
+          if (dut.u_ctrl.calibration.vsc == 5'd20 && !dut.u_ctrl.calibration.window &&
+              dut.u_ctrl.calibration.phase == 4'd6 && dut.u_ctrl.calibration.bit_index == 3'd5)
+            full_pu = 1;
+        end
+      end
+    join_none
+    reset_and_calibrate(60.0, finished);
+    disable fork;
+    check(finished && cal_done === 1'b1 && cal_err === 1'b0, "far_start: calibration done without flags");
+    check(full_az == 1, "far_start: the auto-zero at Vs code 20 searched again in full");
+    check(full_pu == 1, "far_start: the pull-up SAR at Vs code 20 searched again in full");
+    check_table(2.0);
+    read_reg(A_PD_CODE, pd_reg);
+    best = best_code(0, 12);
+    check(int'(pd_reg[4:0]) - best <= 1 && best - int'(pd_reg[4:0]) <= 1,
+          $sformatf("far_start: pull-down code %0d within 1 LSB of the model's best %0d", pd_reg[4:0], best));
+    cycles(10);
+    check(dut.assertion_failures == 0, $sformatf("far_start: model assertions (%0d failed)", dut.assertion_failures));
+  endtask
+
   task automatic case_vs_stuck;
     bit finished;
     int timeout;
@@ -695,6 +740,8 @@ module lane_ctrl_tb;
       case_vs_stuck();
     else if (test_case == "quiet")
       case_quiet();
+    else if (test_case == "far_start")
+      case_far_start();
     else begin
       $display("unknown case %s", test_case);
       failures++;

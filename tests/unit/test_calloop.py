@@ -312,9 +312,11 @@ def test_loop_vs_fails_on_a_garbled_table(deck_env, vs_mv):
 
 
 def test_duration_covers_zcal_counts():
-    assert calloop.duration((12, 27)) > (165 + 58) * 6.4e-9
-    assert calloop.duration((0, 12, 27, 31)) > (165 + 163 + 58 + 63) * 6.4e-9
-    assert calloop.duration((0, 12, 27, 31)) < 1.3 * (165 + 163 + 58 + 63) * 6.4e-9 + 0.2e-6
+    # wclk at each code in the ideal loop of tests/cases/calloop_fake_cmp_tb.sv; code 27 after a skip searches its
+    # pull-up twice, and both searches at once add about 34 more
+    assert calloop.duration((12, 27)) > (228 + 106 + 34) * 6.4e-9
+    assert calloop.duration((0, 12, 27, 31)) > (228 + 192 + 102 + 34 + 78) * 6.4e-9
+    assert calloop.duration((0, 12, 27, 31)) < 1.3 * (228 + 192 + 140 + 140) * 6.4e-9 + 0.2e-6
 
 
 # WRAPPER AROUND THE REAL ZCAL

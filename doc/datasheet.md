@@ -14,7 +14,7 @@ share the pads for the D-PHY low-power states.
   into the 100 Ohm far end at DC
 - Pull-up trimmed at every Vs code (6 bits, a 32 x 6 table), pull-down trimmed once (5 bits), both to 50 Ohm
 - Calibration with a StrongARM comparator on a quarter-scale replica, offset trimmed by auto-zero before every Vs
-  code, 17.85 us at reset
+  code, 17.61 us at reset
 - LP-11, LP-01, LP-00 and ULPS with full-swing LP drivers, HS entry and trail as D-PHY orders them
 - PRBS7 payload and checker for bring-up, D-PHY PPI names on the core side
 
@@ -72,7 +72,7 @@ transmission, and the fall of TxRequestHS ends the burst with the trail. Every w
 
 | state | line | length (reset values) |
 |---|---|---|
-| calibration | LP-11 | 2789 wclk, 17.85 us (reset to TxReadyHS 18.2 us with a request held) |
+| calibration | LP-11 | 2752 wclk, 17.61 us (reset to TxReadyHS 18.0 us with a request held) |
 | STOP | LP-11 | until a request |
 | HS request | LP-01 | at least LPX (8 wclk, 51 ns) |
 | bridge and HS prepare | LP-00 | LP00 (8 wclk, 51 ns) |

@@ -246,8 +246,9 @@ comparison depends on it. At each code:
 
 cal_err is set from explicit comparisons at the code rails (a target outside the range), never from a bit that did
 not flip. A missing Vs ends in vs_timeout, and a watchdog ends a calibration that overruns, so a reference resistor
-out of reach ends flagged, never hung. With the default registers the whole calibration takes 2789 wclk
-(17.85 us). The registers, counts and status bits are given in doc/logic.md.
+out of reach ends flagged, never hung. cmp_q is taken into one flop and used a wclk later, and after code 0
+the auto-zero and pull-up searches start in a window around the last code's result. With the default registers
+the whole calibration takes 2752 wclk (17.61 us). The registers, counts and status bits are given in doc/logic.md.
 
 A calibrated resistance must lie within 45 to 55 Ohm. Its error terms are budgeted as follows, 4.0 Ohm in all:
 
@@ -510,7 +511,7 @@ same run here (driver extracted, other blocks schematic, or model where marked).
 Three goals are missed. Energy is 2.31 pJ/bit against 2.0, with the predrivers' fast edges the largest item
 (review L7). Latency at ss is 1.67 ns against 1.5. Reset to ready is 18.2 us against 12, because the
 size-dependent settle wait that the transistor loop needs (about 1.8 us) and the counted decisions at Vs codes 0-7
-take the calibration to 2789 wclk. Both model figures are counts of
+take the calibration to 2752 wclk. Both model figures are counts of
 wclk set by the registers (doc/logic.md), which the corner's block figures do not move. The crossed supply,
 temperature and passive corners outside the locked three are in doc/notes/crossed-corners.md, and the miss left
 there stands in signoff/pending with the other open items.

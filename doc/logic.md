@@ -91,18 +91,36 @@ zcal runs the Vs codes in the order 12, 0, 1, ..., 11, 13, ..., 31. The pull-dow
 (205 mV), before any pull-up, because the pull-up's source sits at the node that the pull-down sets. At each code:
 
 - The comparator is auto-zeroed. cal_az shorts its inputs at the common mode of the comparison that follows, and a
-  7-bit trim SAR runs from 64, one comparison a bit every 2 wclk (the trim needs no replica settling). q = 1 means
-  the trim is above the offset, so the bit is cleared.
+  7-bit trim SAR runs from 64, one comparison a bit every 3 wclk (the trim needs no replica settling). q = 1 means
+  the trim is above the offset, so the bit is cleared. From the third code on, the search is 5 bits wide and
+  starts at the last code's trim, in a window of 32 steps around it (below).
 - The trim then takes a rounding decision at T + 1/2. The trim alternates between T and T + 1 over the comparisons
   of the count, and the sign of the count of ones against half the count decides. The comparator's own noise
   (about one trim step) acts as the dither. Without noise the count ties and T is kept.
 - At code 12 only, a Vs-present check follows (below), then the 5-bit pull-down SAR with the pull-up at code 32.
 - The 6-bit pull-up SAR starts once VS_STEP wclk have passed since the Vs code changed. The trim SAR runs in that
-  time, because its inputs are shorted and its result barely moves with the common mode.
+  time, because its inputs are shorted and its result barely moves with the common mode. From the third code on,
+  the pull-up search is 4 bits wide in a window of 16 codes around the last code's result.
 - In both replica SARs q = 1 means the path's resistance is still too high, so the bit is kept. The last decision
   is taken with cal_half high at the SAR result plus half a unit. If it is still too high the code rounds up.
-- Each replica comparison waits for the replica's inputs after a code change before cmp_ck rises (below). q is
-  taken one wclk later, as cmp_ck falls, and a repeat follows every 2 wclk.
+- Each replica comparison waits for the replica's inputs after a code change before cmp_ck rises (below). cmp_q
+  is taken into a single flop one wclk later, as cmp_ck falls, and the decision uses that flop on the next edge. A
+  repeat follows every 2 wclk, and the last answer of a decision costs one wclk more.
+
+### Answer flop and search windows
+
+cmp_q reaches one flop only. The StrongARM answers in about 2 ns at 10 uV, but the auto-zero and the rounding
+decisions sit at balance by design, where it can answer later. A late answer can then leave only that flop
+undecided for a while, never part of the next state. The flop also shortens the timed path from the pin to one
+flop's setup. It costs one wclk a decision, about 500 wclk (3.2 us) over a whole calibration.
+
+The windows win that time back. Neighbouring Vs codes need nearly the same trim (the offset moves little over
+10 mV of common mode) and pull-up codes 0 to 2 apart. So after code 0 each auto-zero starts a 5-bit search at the
+last code's trim less 16, and each pull-up SAR a 4-bit search at the last code's result less 8, both clamped to
+the code range. A result on a window's edge may lie beyond it. The search then runs again in full from 64 or 32,
+unless that edge is the end of the code range, where the rail checks below take over. The logic bench's far_start
+case moves the stored trim and pull-up code far off at Vs code 20 and checks that both searches run again in
+full and the table is still right.
 
 ### Replica settling wait
 
@@ -123,8 +141,8 @@ a step of one or two codes, and each factor of 4 in step size adds one wclk:
 The first comparison carries more than its 32 codes, because the code's own step near the balance is a fraction
 of the average step. In the model at tt, with every other parameter kept, the check holds for a replica time
 constant up to 5.5 ns, a third above ss and above the 5 ns that bench calrep allows. A uniform wait of 4 wclk would
-cover less (the first comparison of the pull-down needs 4.5 wclk at 5 ns) and would cost 19.5 us of reset to ready
-against 18.2 us.
+cover less (the first comparison of the pull-down needs 4.5 wclk at 5 ns) and would cost about 1.3 us more of
+reset to ready.
 
 Decisions at codes 8 to 31 take one comparison for the upper bits and the majority of 3 for the last two bits of
 each SAR. The rounding decisions take one comparison for the pull-up and pull-down and two for the trim. At codes 0
@@ -159,14 +177,14 @@ release of the synchronised reset.
 | part | wclk | us |
 |---|---|---|
 | reset release to the first code | 2 | 0.01 |
-| code 12 (full Vs wait, Vs check, pull-down, pull-up, swap checks) | 189 | 1.21 |
-| code 0 (full Vs wait after the step down, swap check) | 175 | 1.12 |
-| codes 1 to 7, each | 131 | 0.84 |
-| codes 8 to 11 and 13 to 30, each | 65 | 0.42 |
-| code 31 (swap check) | 76 | 0.49 |
-| whole calibration | 2789 | 17.85 |
+| code 12 (full Vs wait, Vs check, pull-down, pull-up, swap checks) | 222 | 1.42 |
+| code 0 (full Vs wait after the step down, full searches, swap check) | 192 | 1.23 |
+| codes 1 to 7, each | 128 | 0.82 |
+| codes 8 to 11 and 13 to 30, each | 62 | 0.40 |
+| code 31 (swap check) | 75 | 0.48 |
+| whole calibration | 2752 | 17.61 |
 
-With TxRequestHS held from reset, TxReadyHS rises 18.23 us after rstn (the model's wclk starts three CLK[7] edges
+With TxRequestHS held from reset, TxReadyHS rises 17.99 us after rstn (the model's wclk starts three CLK[7] edges
 after rstn, and the first burst takes the full 32-wclk wait and 24 zero words).
 
 ## Registers
@@ -212,6 +230,7 @@ replica comparison must find the inputs within a quarter of the present code's s
 | rref_low | reference resistor 100 Ohm: cal_err set, calibration ends, STOP |
 | rref_high | reference resistor 10 kOhm: cal_err set, calibration ends, STOP |
 | vs_stuck | a regulator that never comes up: vs_timeout set, STOP with the regulator off, HS refused |
+| far_start | the stored trim and pull-up code moved 40 and 24 steps off as calibration leaves Vs code 19: both searches at code 20 run again in full, cal_done without flags, table and pull-down as in main |
 
 Results of `signoff sim signoff/crislane.toml logic` (logic model, tt parameter file, seed 1):
 
@@ -219,12 +238,12 @@ Results of `signoff sim signoff/crislane.toml logic` (logic model, tt parameter 
 |---|---|
 | failures | 0 |
 | unreachable_flagged | 1 |
-| checks (reset test) | 225 (12001) |
-| calibration | 2789 wclk, 17.85 us |
-| reset to TxReadyHS | 18.23 us |
+| checks (reset test) | 247 (12001) |
+| calibration | 2752 wclk, 17.61 us |
+| reset to TxReadyHS | 17.99 us |
 | request to hs_en with Vs held | 16 wclk, 109.2 ns |
-| PRBS7 bits checked at the far end | 6160, no error |
-| pull-up worst distance from 50 Ohm | 0.72 Ohm (1 LSB from the best code) |
+| PRBS7 bits checked at the far end | 7408, no error |
+| pull-up worst distance from 50 Ohm | 0.92 Ohm (1 LSB from the best code) |
 | CPU | about 36 s |
 
 The noisy tolerance of 2 Ohm is about four times the spread we saw over ten comparator seeds (case quiet run with
