@@ -18,8 +18,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
-# Setup repair works on the worst tenth of the failing endpoints only. Behind cmp_q it can't close
-# (doc/notes/flow-cmp-q-depth.md), and repairing all of them took 644 s at the clock tree stage alone.
+# Setup repair works on the worst tenth of the failing endpoints only. That has been enough since cmp_q reaches a
+# single flop (doc/notes/flow-cmp-q-depth.md), and repairing every endpoint once took 644 s at the clock tree stage.
 export TNS_END_PERCENT = 10
 
 # FLOORPLAN AND PLACEMENT

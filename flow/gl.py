@@ -50,7 +50,9 @@ def main():
     bench_vvp = os.path.join(work, "logic.vvp")
     logic.run(["iverilog", "-g2012", "-s", "lane_ctrl_reset_tb", "-o", reset_vvp] + gates
               + ["tb/lane_ctrl_reset_tb.sv"], os.path.join(work, "build_reset.log"))
-    logic.run(["iverilog", "-g2012", "-I", "model", "-s", "lane_ctrl_tb", "-o", bench_vvp] + gates + RECEIVE + model
+    # GATE_LEVEL leaves out the bench cases that reach into the RTL's own registers
+    logic.run(["iverilog", "-g2012", "-DGATE_LEVEL", "-I", "model", "-s", "lane_ctrl_tb", "-o", bench_vvp] + gates
+              + RECEIVE + model
               + ["tb/lane_ctrl_tb.sv"], os.path.join(work, "build_logic.log"))
 
     # RUN

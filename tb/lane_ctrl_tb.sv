@@ -665,6 +665,7 @@ module lane_ctrl_tb;
     check(dut.assertion_failures == 0, $sformatf("quiet: model assertions (%0d failed)", dut.assertion_failures));
   endtask
 
+`ifndef GATE_LEVEL
   // A search window far from the answer: as calibration leaves Vs code 19, the stored trim and pull-up code are
   // moved 40 and 24 steps away, so both windowed searches at code 20 end on an edge and must search again in full.
   task automatic case_far_start;
@@ -709,6 +710,7 @@ module lane_ctrl_tb;
     cycles(10);
     check(dut.assertion_failures == 0, $sformatf("far_start: model assertions (%0d failed)", dut.assertion_failures));
   endtask
+`endif
 
   task automatic case_vs_stuck;
     bit finished;
@@ -740,8 +742,10 @@ module lane_ctrl_tb;
       case_vs_stuck();
     else if (test_case == "quiet")
       case_quiet();
+`ifndef GATE_LEVEL
     else if (test_case == "far_start")
       case_far_start();
+`endif
     else begin
       $display("unknown case %s", test_case);
       failures++;

@@ -37,3 +37,13 @@ and the settings of the first runs (40 % utilisation, a site of padding) reached
 global routing. The worst path still starts at cmp_q and now runs 13 cells, the SAR's branch selection and the
 next comparison's settle count, into calibration.settle_count. A further cut needs the whole next state computed
 for both answers, the first fix above.
+
+**Fifth attempt, the fix.** zcal now takes cmp_q into one flop (answer) on the edge that lowers cmp_ck and uses it
+on the next edge, so the pin times a single flop's setup and a late answer near balance can upset only that flop.
+The extra wclk a decision (about 500 wclk, reset to ready 21.45 us against 20 in the model) is won back by
+windowed searches after code 0: the auto-zero searches 5 bits around the last code's trim and the pull-up SAR 4
+bits around the last code's result, and a result on a window's edge searches again in full (doc/logic.md). The
+logic bench gives 2752 wclk of calibration and 17.99 us from reset to ready, 0 failures. `make flow FLOW_CORES=4`
+on this RTL (9 min 20 s wall, 1,420 CPU-s) reached +0.05 ns after the clock tree's repair (15 endpoints, one cell
+resized) and reported a worst setup slack of +0.22 ns when finished. Sign-off's figure is bench flow's row
+flow_setup.
