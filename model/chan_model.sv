@@ -5,9 +5,8 @@ module chan_model #(
 ) (
   input  logic d,
   input  logic hs,
-  input  logic lp_en,
-  input  logic lp_p,
-  input  logic lp_m,
+  input  real  lp_p_mv,      // LP drivers' pads, which the open far end follows
+  input  real  lp_m_mv,
   input  real  vs_mv,
   input  real  rpu_ohm,
   input  real  rpd_ohm,
@@ -19,10 +18,10 @@ module chan_model #(
   localparam integer NMAX = 4096;
   localparam integer NEDGE = 256;
 
-  real dt_ps, vdd_v;
+  real dt_ps;
   real step_v[NMAX];         // far end for a 1 V differential EMF step behind 100 Ohm
   integer n;
-  bit  seen_dt, seen_n, seen_vdd;
+  bit  seen_dt, seen_n;
   bit  seen_step[NMAX];
 
   integer edge_tick[NEDGE];
@@ -50,12 +49,10 @@ module chan_model #(
       if (!ok) break;
       if (name == "chan_dt_ps") begin dt_ps = v; seen_dt = 1; end
       else if (name == "chan_n") begin n = $rtoi(v); seen_n = 1; end
-      else if (name == "vdd_v") begin vdd_v = v; seen_vdd = 1; end
       else if (name == "chan_step" && i >= 0 && i < NMAX) begin step_v[i] = v; seen_step[i] = 1; end
     end
     if (!seen_dt) params_missing("chan_dt_ps", 0);
     if (!seen_n) params_missing("chan_n", 0);
-    if (!seen_vdd) params_missing("vdd_v", 0);
     if (n < 16 || n > NMAX) $fatal(1, "%m: chan_n %0d outside 16..%0d", n, NMAX);
     for (i = 0; i < n; i++) if (!seen_step[i]) params_missing("chan_step", i);
 
@@ -79,28 +76,41 @@ module chan_model #(
     return (d ? 1.0 : -1.0) * vs_mv * k;
   endfunction
 
+  task automatic add_edge(input real dv_mv);
+    integer i;
+    // retire the oldest edge into the settled part when the list is full
+    if (edge_count == NEDGE) begin
+      settled_mv += edge_dv[0] * step_v[n - 1];
+      for (i = 1; i < NEDGE; i++) begin edge_tick[i - 1] = edge_tick[i]; edge_dv[i - 1] = edge_dv[i]; end
+      edge_count--;
+    end
+    edge_tick[edge_count] = $rtoi($realtime / dt_ps + 0.5);
+    edge_dv[edge_count] = dv_mv;
+    edge_count++;
+  endtask
+
   always @(d or hs) begin
     real next_mv;
-    integer i;
     next_mv = emf_mv();
     if (next_mv != level_mv) begin
-      // retire the oldest edge into the settled part when the list is full
-      if (edge_count == NEDGE) begin
-        settled_mv += edge_dv[0] * step_v[n - 1];
-        for (i = 1; i < NEDGE; i++) begin edge_tick[i - 1] = edge_tick[i]; edge_dv[i - 1] = edge_dv[i]; end
-        edge_count--;
-      end
-      edge_tick[edge_count] = $rtoi($realtime / dt_ps + 0.5);
-      edge_dv[edge_count] = next_mv - level_mv;
-      edge_count++;
+      add_edge(next_mv - level_mv);
       level_mv = next_mv;
     end
   end
 
+  // HS ENTRY
+  // The line enters HS holding the LP pads' difference. It is kept in the settled part and taken out through the
+  // channel's step, as the HS driver and the far-end termination discharge the line.
+  always @(posedge hs)
+    if (loaded && lp_p_mv != lp_m_mv) begin
+      settled_mv += lp_p_mv - lp_m_mv;
+      add_edge(-(lp_p_mv - lp_m_mv) / step_v[n - 1]);
+    end
+
   // FAR END
-  // Summed on a grid of dt while the HS driver is on or its last edges are still arriving, LP levels otherwise.
-  // Edges are placed on the nearest grid point. Every launch sits at the same offset from the grid, because wclk
-  // and the UI are whole multiples of dt, so this shifts all edges alike and adds no jitter.
+  // Summed on a grid of dt while the HS driver is on or its last edges are still arriving, the LP pads' difference
+  // otherwise. Edges are placed on the nearest grid point. Every launch sits at the same offset from the grid,
+  // because wclk and the UI are whole multiples of dt, so this shifts all edges alike and adds no jitter.
   initial begin : far_end
     real sum;
     integer tick, i, keep, age;
@@ -110,9 +120,9 @@ module chan_model #(
       if (edge_count == 0 && !hs) begin
         settled_mv = 0.0;
         level_mv = emf_mv();
-        far_mv = (lp_en && !((^{lp_p, lp_m}) === 1'bx)) ? 1000.0 * vdd_v * ((lp_p ? 1.0 : 0.0) - (lp_m ? 1.0 : 0.0))
-                                                        : 0.0;
-        @(hs or lp_en or lp_p or lp_m);
+        far_mv = lp_p_mv - lp_m_mv;
+        @(hs or lp_p_mv or lp_m_mv);
+        if (!hs) continue;
       end
       #(($rtoi($realtime / dt_ps) + 1) * dt_ps - $realtime);
       tick = $rtoi($realtime / dt_ps + 0.5);

@@ -30,6 +30,7 @@ module lane_model (
   logic        cmp_q;
   logic        d, bclk;
   real         vin_mv, vs_target_mv, vs_hs_target_mv, rpu_ohm, rpd_ohm, peak_ps;
+  real         txp_lp_mv, txm_lp_mv;
 
   integer assertion_failures = 0;
 
@@ -60,8 +61,12 @@ module lane_model (
 
   serpath_model #(.UI_PS(UI_PS)) u_ser (.wclk(TxWordClkHS), .word, .d, .bclk);
 
+  // LP drivers of txp and txm
+  lpdrv_model u_lpp (.d(lp_p), .en(lp_en), .pad_mv(txp_lp_mv), .zout_ohm());
+  lpdrv_model u_lpm (.d(lp_m), .en(lp_en), .pad_mv(txm_lp_mv), .zout_ohm());
+
   chan_model #(.UI_PS(UI_PS)) u_chan (
-    .d, .hs(hs_en), .lp_en, .lp_p, .lp_m, .vs_mv, .rpu_ohm, .rpd_ohm, .far_mv, .peak_ps
+    .d, .hs(hs_en), .lp_p_mv(txp_lp_mv), .lp_m_mv(txm_lp_mv), .vs_mv, .rpu_ohm, .rpd_ohm, .far_mv, .peak_ps
   );
 
   rx_model u_rx (.far_mv, .bclk, .peak_ps, .rx_bit, .rx_clk);

@@ -11,6 +11,7 @@ module lpdrv_model #(
   `include "params.svh"
 
   localparam real LN9 = 2.1972245773;
+  localparam real SETTLED_MV = 1e-3;
 
   real voh_mv, vol_mv, rise_ns, fall_ns, z_ohm;
   bit  seen_voh, seen_vol, seen_rise, seen_fall, seen_z;
@@ -47,20 +48,32 @@ module lpdrv_model #(
   // OUTPUT
   // The driver is an RC source into the line, so the pad settles exponentially and a 10-90 % edge lasts ln 9
   // time constants. Off, the line keeps its charge: the pad holds its last level.
+  // Stepping stops once the pad is within SETTLED_MV of its level, where it is set to the level. Rounding could
+  // otherwise hold it an ulp away and keep a 100 ps event stream going through every LP state of a long run.
+  function automatic bit driving();
+    return en === 1'b1 && (d === 1'b0 || d === 1'b1);
+  endfunction
+
   initial begin
+    real level_mv, tau_ps;
     pad_mv = 0.0;
     zout_ohm = 1e9;
     wait (loaded);
     forever begin
-      if (en === 1'b1 && (d === 1'b0 || d === 1'b1)) begin
-        zout_ohm = z_ohm;
-        if (d)
-          pad_mv = voh_mv + (pad_mv - voh_mv) * $exp(-STEP_PS / (1000.0 * rise_ns / LN9));
-        else
-          pad_mv = vol_mv + (pad_mv - vol_mv) * $exp(-STEP_PS / (1000.0 * fall_ns / LN9));
-      end else
-        zout_ohm = 1e9;
-      #(STEP_PS);
+      zout_ohm = driving() ? z_ohm : 1e9;
+      level_mv = d ? voh_mv : vol_mv;
+      if (!driving() || pad_mv == level_mv)
+        @(d or en);
+      else if (pad_mv - level_mv < SETTLED_MV && level_mv - pad_mv < SETTLED_MV)
+        pad_mv = level_mv;
+      else begin
+        #(STEP_PS);
+        if (driving()) begin
+          level_mv = d ? voh_mv : vol_mv;
+          tau_ps = 1000.0 * (d ? rise_ns : fall_ns) / LN9;
+          pad_mv = level_mv + (pad_mv - level_mv) * $exp(-STEP_PS / tau_ps);
+        end
+      end
     end
   end
 endmodule

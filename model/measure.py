@@ -24,12 +24,15 @@ DRIVER_FILE = "drv_table.dat"
 DRIVER_VECTORS = (["v(vs)", "v(pad)", "i(vmeas)"] + [f"v(en_pu{k})" for k in range(6)]
                   + [f"v(en_pd{k})" for k in range(5)])
 
+LP_SCALARS = ("lp_voh_mv", "lp_vol_mv", "lp_rise_ns", "lp_fall_ns", "lp_zout_ohm")
+
 # The far-end names are left out of a calibration-only file, which the model reads with +far_end=0.
 SCALARS = ("vs_settle_ns", "rep_tau_ns", "rep_az_mv", "rep_rref_ohm", "cmp_offset_mv", "cmp_trim_step_mv",
-           "cmp_noise_uv", "cmp_tdec_ns", "ser_delay_ps", "vdd_v", "chan_dt_ps", "chan_n")
+           "cmp_noise_uv", "cmp_tdec_ns", "ser_delay_ps", "vdd_v", "chan_dt_ps", "chan_n") + LP_SCALARS
 VECTORS = {"vs_hs_mv": 32, "vs_cal_mv": 32, "rep_vs_mv": 9, "rep_pu_mv": 9 * 128, "rep_pd_mv": 9 * 64,
            "drv_vs_mv": 9, "drv_rpu_ohm": 9 * 64, "drv_rpd_ohm": 9 * 32}
-FAR_END = ("ser_delay_ps", "vdd_v", "chan_dt_ps", "chan_n", "drv_vs_mv", "drv_rpu_ohm", "drv_rpd_ohm", "chan_step")
+FAR_END = ("ser_delay_ps", "vdd_v", "chan_dt_ps", "chan_n", "drv_vs_mv", "drv_rpu_ohm", "drv_rpd_ohm",
+           "chan_step") + LP_SCALARS
 
 
 def vs_of_code(code):
@@ -321,6 +324,7 @@ def characterise(d, far_end=True, log=sys.stderr):
     """
     import calcmp
     import calrep
+    import lpdrv
     import vsreg_char
     p, cpu = {}, {}
     mark = cpu_s()
@@ -372,4 +376,7 @@ def characterise(d, far_end=True, log=sys.stderr):
     step = channel_step(d)
     p["chan_dt_ps"], p["chan_n"], p["chan_step"] = CHAN_DT_PS, len(step), step
     lap("channel")
+
+    p.update(lpdrv.model_params(lpdrv.characterise(d, p["vdd_v"], log)))
+    lap("lpdrv")
     return p, cpu

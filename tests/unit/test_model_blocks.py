@@ -11,6 +11,8 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..", "..")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import budget  # noqa: E402
+import lpdrv  # noqa: E402
 import measure  # noqa: E402
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
@@ -39,7 +41,8 @@ def ideal_params():
     """Parameters of ideal blocks whose answers are known in closed form."""
     p = {"vs_settle_ns": 100.0, "rep_tau_ns": 2.0, "rep_az_mv": 0.05, "rep_rref_ohm": RREF,
          "cmp_offset_mv": 0.3, "cmp_trim_step_mv": 0.125, "cmp_noise_uv": 0.0, "cmp_tdec_ns": 1.5,
-         "ser_delay_ps": 650.0, "vdd_v": 1.2, "chan_dt_ps": 10.0}
+         "ser_delay_ps": 650.0, "vdd_v": 1.2, "chan_dt_ps": 10.0,
+         "lp_voh_mv": 1200.0, "lp_vol_mv": 0.0, "lp_rise_ns": 21.0, "lp_fall_ns": 21.0, "lp_zout_ohm": 445.0}
     p["vs_hs_mv"] = np.array([vs_code_mv(c) for c in range(32)])
     p["vs_cal_mv"] = p["vs_hs_mv"] - 2.0
     vs = np.array([vs_code_mv(c) for c in measure.TABLE_VS_CODES])
@@ -231,7 +234,7 @@ module top;
   logic [5:0] pu = 10;
   logic [4:0] pd = 16;
   slvs_drv_model drv (.vs_mv(vs), .pu, .pd, .rpu_ohm(rpu), .rpd_ohm(rpd));
-  chan_model u (.d, .hs, .lp_en(1'b0), .lp_p(1'b0), .lp_m(1'b0), .vs_mv(vs), .rpu_ohm(rpu), .rpd_ohm(rpd),
+  chan_model u (.d, .hs, .lp_p_mv(0.0), .lp_m_mv(0.0), .vs_mv(vs), .rpu_ohm(rpu), .rpd_ohm(rpd),
                 .far_mv(far), .peak_ps(peak));
   initial begin
     #10005 hs = 1;
@@ -411,3 +414,169 @@ def test_lane_model_checks_replica_settling(tmp_path, wait, tau, az, down, fails
     p["rep_tau_ns"] = tau
     got = simulate(tmp_path, SETTLE_TOP, files, p, [f"+wait={wait}", f"+az={az}", f"+down={down}"])
     assert (got["failures"] > 0) == fails
+
+
+# LP DRIVERS ON THE LINE
+
+# A stand-in for lane_ctrl with Vs up from reset that walks the line through LP-11, LP-01, LP-11 and LP-10, 60 wclk
+# each, then 10 wclk of LP-00, 50 wclk of HS-0 and LP-11 again.
+LP_CTRL = """`timescale 1ps/1fs
+module lane_ctrl (
+  input  logic TxWordClkHS, rstn,
+  input  logic [15:0] TxDataHS,
+  input  logic TxRequestHS,
+  output logic TxReadyHS, Stopstate,
+  input  logic TxUlpsEsc, reg_wr,
+  input  logic [5:0] reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata, word,
+  output logic [4:0] vsc,
+  output logic [5:0] pu,
+  output logic [4:0] pd,
+  output logic hs_en, lp_en, lp_p, lp_m, reg_en, reg_ld,
+  output logic cal_en, cal_sel, cal_swap, cal_az, cal_half, cmp_ck,
+  output logic [6:0] cmp_trim,
+  input  logic cmp_q,
+  output logic cal_done, cal_err, vs_timeout
+);
+  integer count;
+  assign reg_rdata = 16'h0000;
+  always_ff @(posedge TxWordClkHS or negedge rstn)
+    if (!rstn) begin
+      count <= 0;
+      {TxReadyHS, Stopstate, hs_en, lp_en, lp_p, lp_m, reg_en, reg_ld} <= 8'b0101_1111;
+      {cal_en, cal_sel, cal_swap, cal_az, cal_half, cmp_ck, cal_err, vs_timeout} <= '0;
+      cal_done <= 1'b1;
+      word <= '0;
+      vsc <= 5'd27;
+      pu <= 6'd23;
+      pd <= 5'd13;
+      cmp_trim <= 7'd64;
+    end else begin
+      count <= count + 1;
+      case (count)
+        60:  {lp_p, lp_m} <= 2'b01;
+        120: {lp_p, lp_m} <= 2'b11;
+        180: {lp_p, lp_m} <= 2'b10;
+        240: {lp_p, lp_m} <= 2'b00;
+        250: {hs_en, lp_en} <= 2'b10;
+        300: {hs_en, lp_en, lp_p, lp_m} <= 4'b0111;
+        default: ;
+      endcase
+    end
+endmodule
+"""
+
+LP_TOP = """`timescale 1ps/1fs
+module top;
+  logic rstn, TxWordClkHS, TxReadyHS, Stopstate, cal_done, cal_err, vs_timeout, rx_bit, rx_clk;
+  logic [15:0] reg_rdata;
+  real vs_mv, far_mv;
+  lane_model dut (.rstn, .TxWordClkHS, .TxDataHS(16'h0000), .TxRequestHS(1'b0), .TxReadyHS, .Stopstate,
+                  .TxUlpsEsc(1'b0), .reg_wr(1'b0), .reg_addr(6'd0), .reg_wdata(16'd0), .reg_rdata,
+                  .cal_done, .cal_err, .vs_timeout, .rx_bit, .rx_clk, .vs_mv, .far_mv);
+  always @(far_mv) $display("far %0.1f %0.6f", $realtime, far_mv);
+  always @(dut.lp_p or dut.lp_m or dut.hs_en) $display("line %0.1f %b%b %b", $realtime, dut.lp_p, dut.lp_m, dut.hs_en);
+  always @(posedge dut.hs_en) begin
+    #100000;
+    $display("hs_zout_p = %0.1f", dut.u_lpp.zout_ohm);
+    $display("hs_zout_m = %0.1f", dut.u_lpm.zout_ohm);
+  end
+  initial begin
+    rstn = 0;
+    #20000 rstn = 1;
+    #2400000 $display("failures = %0d", dut.assertion_failures);
+    $finish;
+  end
+endmodule
+"""
+
+LP_PARAMS = {"lp_voh_mv": 1150.0, "lp_vol_mv": 40.0, "lp_rise_ns": 18.0, "lp_fall_ns": 26.0, "lp_zout_ohm": 440.0}
+
+
+def run_lane(tmp_path, top, ctrl, params, drop=None):
+    """lane_model around a stand-in for lane_ctrl; returns (exit code, stdout). drop leaves one name out of the
+    parameter file."""
+    path = tmp_path / "p.txt"
+    measure.write_params(path, params, "test")
+    if drop:
+        lines = [ln for ln in open(path).read().splitlines() if not ln.startswith(drop + " ")]
+        open(path, "w").write("\n".join(lines) + "\n")
+    (tmp_path / "top.sv").write_text(top)
+    (tmp_path / "ctrl.sv").write_text(ctrl)
+    files = [os.path.join(ROOT, "model", f) for f in sorted(os.listdir(os.path.join(ROOT, "model")))
+             if f.endswith(".sv") and f != "model_bench.sv"]
+    vvp = tmp_path / "m.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "top", "-I", os.path.join(ROOT, "model"), "-o", str(vvp),
+                    str(tmp_path / "top.sv"), str(tmp_path / "ctrl.sv")] + files, check=True)
+    r = subprocess.run(["vvp", "-n", str(vvp), f"+params={path}"], capture_output=True, text=True, timeout=300)
+    return r.returncode, r.stdout
+
+
+def lp_line_run(tmp_path, lp):
+    p = ideal_params()
+    p.update(lp)
+    rc, out = run_lane(tmp_path, LP_TOP, LP_CTRL, p)
+    assert rc == 0, out[-2000:]
+    far = {0.0: 0.0}
+    for m in re.finditer(r"^far (\S+) (\S+)$", out, re.M):
+        far[float(m.group(1))] = float(m.group(2))      # the last value at each time
+    # The model prints the far end when it changes, every 100 ps along an LP edge, so a value is held up to the
+    # next print wherever the gap is longer.
+    t = np.array(sorted(far))
+    v = np.array([far[k] for k in t])
+    gap = np.nonzero(np.diff(t) > 150.0)[0]
+    t = np.insert(t, gap + 1, t[gap + 1] - 1.0) * 1e-12
+    v = np.insert(v, gap + 1, v[gap]) * 1e-3
+    changes = [(float(m.group(1)) * 1e-12, m.group(2), m.group(3))
+               for m in re.finditer(r"^line (\S+) (\S\S) (\S)$", out, re.M)]
+    figs = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", out, re.M)}
+    return t, v, changes, figs, p
+
+
+def at_change(changes, line, hs="0"):
+    return next(t for t, state, h in changes if state == line and h == hs)
+
+
+@pytest.mark.parametrize("lp", [LP_PARAMS, dict(LP_PARAMS, lp_rise_ns=26.0, lp_fall_ns=13.0, lp_vol_mv=0.0)])
+def test_lp_line_takes_the_measured_levels_and_edges(tmp_path, lp):
+    t, v, changes, figs, p = lp_line_run(tmp_path, lp)
+    assert figs["failures"] == 0
+    swing = (lp["lp_voh_mv"] - lp["lp_vol_mv"]) / 1000
+    state = 60 * 6.4e-9
+    lp01, lp10, lp00 = (at_change(changes, s) for s in ("01", "10", "00"))
+    lp11 = next(when for when, line, _ in changes if line == "11" and when > lp01)
+
+    # LP-01 and LP-10 settle at -+(voh - vol)
+    assert np.interp(lp11 - 1e-9, t, v) == pytest.approx(-swing, abs=1e-4)
+    assert np.interp(lp00 - 1e-9, t, v) == pytest.approx(swing, abs=1e-4)
+
+    # txp falls into LP-01 and rises out of it, txm falls into LP-10, txp falls into LP-00
+    assert lpdrv.edge_10_90(t, v, lp01, lp01 + state, False) * 1e9 == pytest.approx(lp["lp_fall_ns"], abs=0.1)
+    assert lpdrv.edge_10_90(t, v, lp11, lp11 + state, True) * 1e9 == pytest.approx(lp["lp_rise_ns"], abs=0.1)
+    assert lpdrv.edge_10_90(t, v, lp10, lp10 + state, True) * 1e9 == pytest.approx(lp["lp_fall_ns"], abs=0.1)
+
+
+def test_lp_drivers_are_high_z_in_hs_and_the_line_hands_over(tmp_path):
+    t, v, changes, figs, p = lp_line_run(tmp_path, LP_PARAMS)
+    assert figs["hs_zout_p"] >= 1e9 and figs["hs_zout_m"] >= 1e9
+    hs = at_change(changes, "00", "1")
+    lp00 = at_change(changes, "00")
+
+    # 64 ns into LP-00 txp is still a few mV above txm; the far end holds it until the channel's delay has passed
+    residue = (LP_PARAMS["lp_voh_mv"] - LP_PARAMS["lp_vol_mv"]) * np.exp(-(hs - lp00) * 1e9 * np.log(9) / 26.0)
+    assert 1.0 < residue < 20.0
+    assert np.interp(hs + 0.5e-9, t, v) * 1e3 == pytest.approx(residue, rel=0.02)
+
+    # then HS-0 alone: -Vs behind Rpu + Rpd into the line, times the step's 0.45
+    vs = p["vs_hs_mv"][27]
+    rpu, rpd = budget.driver_ohms(p, vs, 23, 13)
+    assert np.interp(hs + 50e-9, t, v) * 1e3 == pytest.approx(-vs * 0.45 * 200 / (rpu + rpd + 100), rel=1e-3)
+
+
+@pytest.mark.parametrize("name", measure.LP_SCALARS)
+def test_lane_model_stops_without_an_lp_parameter(tmp_path, name):
+    p = ideal_params()
+    p.update(LP_PARAMS)
+    rc, out = run_lane(tmp_path, LP_TOP, LP_CTRL, p, drop=name)
+    assert rc != 0 and name in out

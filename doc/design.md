@@ -378,6 +378,7 @@ reals vs_mv and far_mv (Vs and the far-end differential voltage).
 | calcmp_model.sv | calcmp, offset, trim step, noise and decision time |
 | slvs_drv_model.sv | predrv and slvs_drv, both resistances at the codes and Vs |
 | serpath_model.sv | the serial path from the captured word to the pads |
+| lpdrv_model.sv | lpdrv on each pad, the LP level reached with an RC edge, high-Z in HS |
 | chan_model.sv | the channel as a sum of step responses, one per driver transition |
 | rx_model.sv | the far-end receiver, one decision a UI |
 
@@ -385,6 +386,11 @@ model/measure.py measures every parameter on the transistor blocks in the same b
 with the block benches' own methods, and writes a plain text file, one `NAME INDEX VALUE` a line. A missing name or
 index stops the model at time 0. The names, the equations and what is not modelled are given in
 doc/notes/model-parameters.md.
+
+The LP line takes its levels, 10-90 % edges and output impedance (lp_voh_mv, lp_vol_mv, lp_rise_ns, lp_fall_ns,
+lp_zout_ohm) from bench lpdrv's two decks, run by the model bench at its corner, and the open far end follows the
+difference of the two pads in LP. At tt they are 1200.0 mV, 0.0 mV, 21.6 ns, 21.6 ns and 444 Ohm (schematic,
+`signoff sim signoff/crislane.toml model --corner tt`), and they cost the model bench about 15 CPU-s.
 
 | plusarg | meaning |
 |---|---|

@@ -15,6 +15,7 @@ run.
 | `calcmp_model.sv` | calcmp | q = 1 when vin + offset + (trim - 64) x step + noise > 0, `cmp_tdec_ns` after ck rises |
 | `slvs_drv_model.sv` | predrv, slvs_drv | pull-up and pull-down resistance at the codes and Vs |
 | `serpath_model.sv` | ser2to1 to pad | the word leaves LSB first, 6 UI plus `ser_delay_ps` after the wclk edge that captures it |
+| `lpdrv_model.sv` | lpdrv | each pad's LP level reached with one time constant, high-Z while lp_en is low |
 | `chan_model.sv` | channel and driver EMF | far-end voltage as a sum of step responses, one per driver transition |
 | `rx_model.sv` | receiver | one decision a UI at the peak of the channel's one-UI pulse |
 
@@ -34,6 +35,11 @@ Driver and channel. A high pad is Vs behind Rpu, a low pad 0 V behind Rpd, so th
 Rpu + Rpd. The channel's step is taken with a 1 V EMF behind 100 Ohm into the 100 Ohm far end, so each transition
 adds its EMF step times 200 / (Rpu + Rpd + 100) times the step response. Edges are placed on the step's 10 ps grid.
 Every launch sits at the same offset from that grid, so the placement adds no jitter.
+
+LP driver. Each pad moves to `lp_voh_mv` or `lp_vol_mv` with a time constant of the measured 10-90 % edge over
+ln 9, updated every 100 ps. With lp_en low the pad holds its last level. In LP the far end is open, so it shows the
+difference of the two pads. At hs rise that difference is handed to the channel sum and taken out through the
+channel's step, as the HS driver and the far-end termination discharge the line.
 
 Comparator noise. One Gaussian draw a decision, `cmp_noise_uv` rms, which holds the comparator's own noise and the
 kT/C of the replica dividers on its 1 pF inputs.
@@ -58,6 +64,7 @@ at time 0.
 | `ser_delay_ps` | 0 | ps | CLK[5] pin to the pads' zero crossing through clkbuf, pulsegen, mux8, predrv and slvs_drv |
 | `vdd_v` | 0 | V | the corner's supply |
 | `chan_dt_ps`, `chan_n`, `chan_step` | 0, 0, 0..n-1 | ps, -, V/V | channel step from the source edge's 50 % point |
+| `lp_voh_mv`, `lp_vol_mv`, `lp_rise_ns`, `lp_fall_ns`, `lp_zout_ohm` | 0 | mV, mV, ns, ns, Ohm | lpdrv unloaded levels, one-line 10-90 % edges at the pad into the open channel, output impedance |
 
 ## Bench knobs
 
@@ -83,5 +90,5 @@ at time 0.
 ## Not modelled
 
 The regulator's droop at the handover to the driver load, the 2:1 stage's and aligner's own delays (the serial
-delay starts at the CLK[5] pin), the LP driver's edges (LP levels switch at once), and the driver's edge shape
-(the channel step is taken with 50 ps 20-80 % edges).
+delay starts at the CLK[5] pin), the HS common mode left on the pads when LP resumes (the LP pads start from their
+own last level), and the driver's edge shape (the channel step is taken with 50 ps 20-80 % edges).
