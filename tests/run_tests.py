@@ -1,36 +1,75 @@
-"""`make test`: every test of the project, then the sign-off run and the pending list.
+"""`make test`: every test of the project, then the sign-off runs, the pending list and the run's budgets.
 
 Each step is a command; a step that exits non-zero, or cannot run (a missing tool or file), is a failure. The
 sign-off step passes on SIGNOFF PASS or SIGNOFF OPEN (everything that failed stands in signoff/pending) and fails on
-SIGNOFF FAIL or ERROR. The last line is the count: 'make-test: N passed, N failed'.
+SIGNOFF FAIL or ERROR. The logic's flow runs in a second thread beside the first steps. The last line is the count:
+'make-test: N passed, N failed'.
 """
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time
+
+# os.cpu_count() ignores the affinity that taskset sets; the cores this run may use are its affinity.
+CORES = len(os.sched_getaffinity(0))
 
 STEPS = [
     ("ser2to1", ["make", "--no-print-directory", "test-ser2to1"]),
     ("units", ["make", "--no-print-directory", "test-units"]),
     ("layout", ["make", "--no-print-directory", "layout"]),
-    ("flow", ["make", "--no-print-directory", "flow", f"FLOW_CORES={os.cpu_count() or 1}"]),
+]
+# The logic's flow runs beside the steps above and the drawn driver's sign-off, which need nothing from it.
+FLOW_STEPS = [
+    ("flow", ["make", "--no-print-directory", "flow", f"FLOW_CORES={CORES}"]),
     ("flow-drc", ["make", "--no-print-directory", "flow-drc"]),
     ("flow-gl", ["make", "--no-print-directory", "flow-gl"]),
 ]
+CI_DIR = "build/ci"
+FLOW_LOG = os.path.join(CI_DIR, "flow.log")
+# The configuration whose bench reads the routed logic starts after the flow's steps.
+NEEDS_FLOW = "signoff/crislane.toml"
 
 
-def run(name, cmd):
+def run(name, cmd, log=None, cpu=None):
+    """One step; its CPU-s (user + sys of it and all it waited for) are added to cpu[name]."""
     t = time.time()
-    print(f"== {name}: {' '.join(cmd)}", flush=True)
+    print(f"== {name}: {' '.join(cmd)}" + (f" (output in {log})" if log else ""), flush=True)
     try:
-        p = subprocess.run(cmd)
-        ok = p.returncode == 0
+        if log:
+            with open(log, "a") as out:
+                p = subprocess.Popen(cmd, stdout=out, stderr=subprocess.STDOUT)
+                _, status, usage = os.wait4(p.pid, 0)
+        else:
+            p = subprocess.Popen(cmd)
+            _, status, usage = os.wait4(p.pid, 0)
+        ok = os.waitstatus_to_exitcode(status) == 0
+        if cpu is not None:
+            cpu[name] = cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     except OSError as e:
         print(f"{name}: cannot run: {e}", flush=True)
         ok = False
     print(f"== {name}: {'passed' if ok else 'FAILED'} ({time.time() - t:.0f} s)", flush=True)
+    if not ok and log:
+        print(f"== {name}: last lines of {log}", flush=True)
+        with open(log, errors="replace") as f:
+            print("".join(f.readlines()[-30:]), end="", flush=True)
     return ok
+
+
+def run_chain(steps, log, results, cpu):
+    """Steps in order, each only after the one before it passed."""
+    for i, (name, cmd) in enumerate(steps):
+        ok = run(name, cmd, log, cpu)
+        results.append(ok)
+        if not ok:
+            skipped = [n for n, _ in steps[i + 1:]]
+            if skipped:
+                print(f"== {', '.join(skipped)}: not run, because {name} failed", flush=True)
+                results += [False] * len(skipped)
+            return
 
 
 def configurations():
@@ -39,19 +78,19 @@ def configurations():
                   if f.endswith(".toml") and not f.endswith(".limits.toml"))
 
 
-def signoff(config):
-    t = time.time()
-    print(f"== signoff: signoff run {config}", flush=True)
-    try:
-        p = subprocess.run(["signoff", "run", config], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as e:
-        print(f"signoff: cannot run: {e}", flush=True)
-        return False
-    print(p.stdout, end="", flush=True)
-    lines = [ln for ln in p.stdout.splitlines() if ln.strip()]
+def signoff(config, cpu):
+    name = f"signoff {os.path.splitext(os.path.basename(config))[0]}"
+    log = os.path.join(CI_DIR, f"{name.replace(' ', '-')}.log")
+    open(log, "w").close()
+    ok = run(name, ["signoff", "run", config], log, cpu)
+    with open(log, errors="replace") as f:
+        text = f.read()
+    if ok:
+        print(text, end="", flush=True)
+    lines = [ln for ln in text.splitlines() if ln.strip()]
     last = lines[-1] if lines else ""
-    ok = p.returncode == 0 and (last.startswith("SIGNOFF PASS") or last.startswith("SIGNOFF OPEN"))
-    print(f"== signoff {config}: {'passed' if ok else 'FAILED'} ({time.time() - t:.0f} s): {last}", flush=True)
+    ok = ok and (last.startswith("SIGNOFF PASS") or last.startswith("SIGNOFF OPEN"))
+    print(f"== {name}: {'passed' if ok else 'FAILED'}: {last}", flush=True)
     return ok
 
 
@@ -107,29 +146,72 @@ def cpu_table(names, root=RUN_ROOT):
     for bench, (runs, total) in sorted(by_bench.items(), key=lambda kv: -kv[1][1]):
         print(f"{bench:<32} {runs:>5} {total:>9.0f}")
     whole = sum(t for _, t in by_bench.values())
-    print(f"{'sum':<32} {'':>5} {whole:>9.0f}  (budget {CPU_BUDGET_S})", flush=True)
+    print(f"{'sum':<32} {'':>5} {whole:>9.0f}", flush=True)
     for u in unread:
         print(f"CPU not readable: {u}", flush=True)
-    if whole > CPU_BUDGET_S:
-        print(f"CPU table: the sign-off run took {whole:.0f} CPU-s, over the budget of {CPU_BUDGET_S} "
-              f"(listed in signoff/pending as cpu_budget)", flush=True)
     return not unread
+
+
+WALL_AIM_S = 1800
+
+
+def pending_keys(text):
+    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
+
+
+def budgets(cpu, wall_s, pending_text):
+    """CPU of every step against the budget and the wall time against the 30-minute aim. A miss must stand in
+    signoff/pending under cpu_budget or ci_wall_time; one that does not fails."""
+    print("== CPU of the whole run by step (user + sys)", flush=True)
+    for name, value in cpu.items():
+        print(f"{name:<32} {value:>9.0f}")
+    whole = sum(cpu.values())
+    print(f"{'sum':<32} {whole:>9.0f}  (budget {CPU_BUDGET_S})", flush=True)
+    print(f"CI wall time {wall_s:.0f} s (aim {WALL_AIM_S} s)", flush=True)
+    keys = pending_keys(pending_text)
+    ok = True
+    for key, over, what in (("cpu_budget", whole > CPU_BUDGET_S, f"{whole:.0f} CPU-s against {CPU_BUDGET_S}"),
+                            ("ci_wall_time", wall_s > WALL_AIM_S, f"{wall_s:.0f} s against the {WALL_AIM_S} s aim")):
+        if over and key in keys:
+            print(f"budget miss: {what}, listed in signoff/pending as {key}", flush=True)
+        elif over:
+            print(f"budget miss: {what}, and signoff/pending holds no {key} row", flush=True)
+            ok = False
+        elif key in keys:
+            print(f"budget met: {what}, so the {key} row of signoff/pending can go", flush=True)
+    return ok
 
 
 def main():
     os.chdir(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    t0 = time.time()
-    results = [run(n, c) for n, c in STEPS]
+    t0 = float(os.environ.get("CI_START", time.time()))
+    os.makedirs(CI_DIR, exist_ok=True)
+    open(FLOW_LOG, "w").close()
+    cpu = {}
+
+    flow_results = []
+    flow = threading.Thread(target=run_chain, args=(FLOW_STEPS, FLOW_LOG, flow_results, cpu))
+    flow.start()
+    results = [run(n, c, cpu=cpu) for n, c in STEPS]
     configs = configurations()
-    results += [signoff(c) for c in configs]
+    results += [signoff(c, cpu) for c in configs if c != NEEDS_FLOW]
+    flow.join()
+    results += flow_results
+    results += [signoff(c, cpu) for c in configs if c == NEEDS_FLOW]
     results.append(cpu_table([os.path.splitext(os.path.basename(c))[0] for c in configs]))
+
     print("== signoff/pending: every unmet figure and every part not built yet", flush=True)
     try:
-        print(open("signoff/pending").read(), end="", flush=True)
+        pending = open("signoff/pending").read()
+        print(pending, end="", flush=True)
     except OSError as e:
         print(f"signoff/pending: cannot read: {e}")
+        pending = None
         results.append(False)
-    print(f"== wall time {time.time() - t0:.0f} s", flush=True)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu["tests/run_tests.py"] = own.ru_utime + own.ru_stime
+    if pending is not None:
+        results.append(budgets(cpu, time.time() - t0, pending))
     npass = sum(results)
     nfail = len(results) - npass
     print(f"make-test: {npass} passed, {nfail} failed", flush=True)

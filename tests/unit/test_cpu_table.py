@@ -38,10 +38,49 @@ def test_garbled_figure_is_not_read(tmp_path):
     assert run_tests.run_cpu(str(tmp_path)) is None
 
 
-def test_over_budget_is_said(tmp_path, capsys):
-    write(f"{tmp_path}/crislane/spec/lane/tt/command.log", "bench_cpu_s = 10001\n")
-    run_tests.cpu_table(["crislane"], str(tmp_path))
-    assert "over the budget of 10000" in capsys.readouterr().out
+def test_budgets_met_pass_without_rows(capsys):
+    assert run_tests.budgets({"flow": 1500.0, "signoff crislane": 8000.0}, 1700, "")
+    out = capsys.readouterr().out
+    assert "sum                                   9500" in out
+    assert "budget miss" not in out
+
+
+def test_cpu_over_budget_needs_its_pending_row(capsys):
+    assert not run_tests.budgets({"flow": 2500.0, "signoff crislane": 8000.0}, 1700, "flow_lvs  left out\n")
+    assert "10500 CPU-s against 10000, and signoff/pending holds no cpu_budget row" in capsys.readouterr().out
+    assert run_tests.budgets({"flow": 2500.0, "signoff crislane": 8000.0}, 1700, "cpu_budget  10500 CPU-s\n")
+    assert "listed in signoff/pending as cpu_budget" in capsys.readouterr().out
+
+
+def test_wall_time_over_the_aim_needs_its_pending_row(capsys):
+    assert not run_tests.budgets({"flow": 100.0}, 1801, "cpu_budget  x\n")
+    assert "holds no ci_wall_time row" in capsys.readouterr().out
+    assert run_tests.budgets({"flow": 100.0}, 5000, "ci_wall_time  83 minutes\n")
+    assert not run_tests.budgets({"flow": 100.0}, 5000, "# ci_wall_time is a comment here\n")
+
+
+def test_a_met_budget_with_its_row_is_said(capsys):
+    assert run_tests.budgets({"flow": 100.0}, 100, "ci_wall_time  x\ncpu_budget y\n")
+    out = capsys.readouterr().out
+    assert "the cpu_budget row of signoff/pending can go" in out
+    assert "the ci_wall_time row of signoff/pending can go" in out
+
+
+def test_a_step_counts_its_own_cpu(tmp_path):
+    cpu = {}
+    assert run_tests.run("spin", [sys.executable, "-c", "sum(range(3000000))"], str(tmp_path / "log"), cpu)
+    assert cpu["spin"] > 0
+    assert not run_tests.run("fail", [sys.executable, "-c", "raise SystemExit(3)"], str(tmp_path / "log"), cpu)
+    assert not run_tests.run("missing", [str(tmp_path / "no-such-command")], str(tmp_path / "log"), cpu)
+
+
+def test_a_failed_step_stops_its_chain(tmp_path, capsys):
+    results, cpu = [], {}
+    ok, bad = [sys.executable, "-c", "pass"], [sys.executable, "-c", "raise SystemExit(1)"]
+    run_tests.run_chain([("a", ok), ("b", bad), ("c", ok), ("d", ok)], str(tmp_path / "log"), results, cpu)
+    assert results == [True, False, False, False]
+    assert "c, d: not run, because b failed" in capsys.readouterr().out
+    assert "c" not in cpu
 
 
 def test_missing_folder_fails(tmp_path):
