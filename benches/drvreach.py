@@ -14,29 +14,29 @@ import spicerun as sr  # noqa: E402
 KIT_TECH = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
 KIT_RPPD_KEY = "rppdG2_ipspec"
 
+# The predriver is not a cell of signoff/slvs_drv.toml (it has no layout), so the bench includes its schematic
+PREDRIVER = os.path.join("spice", "predrv.spice")
+
 
 # DECK
 
-def ideal_gates(deck):
-    """drvcodes' deck with the predriver replaced by ideal gate sources that follow its logic (gpu[k] = d and
-    en_pu[k], gpu6 = d, gpd[k] = not d and en_pd[k], gpd5 = not d). At DC a static CMOS predriver gives exactly
-    0 or VDD, so only its leakage is left out."""
+def with_predriver(deck, netlist, predriver):
+    """drvcodes' deck with predrv's schematic included right after the cells that signoff lists (NETLIST), so that
+    its own instance xpre drives the extracted driver's gates."""
     lines = deck.split("\n")
-    found = [i for i, line in enumerate(lines) if line.lower().startswith("xpre ")]
+    if sum(line.lower().startswith("xpre ") for line in lines) != 1:
+        raise sr.SimError("drvreach: expected one predriver instance xpre in the drvcodes deck")
+    found = [i for i, line in enumerate(lines) if line == f".include {netlist}"]
     if len(found) != 1:
-        raise sr.SimError(f"drvreach: expected one predriver line in the drvcodes deck, found {len(found)}")
-    gates = [f"bgpu{k} gpu{k} 0 v = v(d) * v(en_pu{k}) / {{vdd}}" for k in range(dc.PU_BITS)]
-    gates.append(f"bgpu{dc.PU_BITS} gpu{dc.PU_BITS} 0 v = v(d)")
-    gates += [f"bgpd{k} gpd{k} 0 v = ({{vdd}} - v(d)) * v(en_pd{k}) / {{vdd}}" for k in range(dc.PD_BITS)]
-    gates.append(f"bgpd{dc.PD_BITS} gpd{dc.PD_BITS} 0 v = {{vdd}} - v(d)")
-    return "\n".join(lines[:found[0]] + gates + lines[found[0] + 1:])
+        raise sr.SimError(f"drvreach: expected one include of {netlist} in the drvcodes deck, found {len(found)}")
+    return "\n".join(lines[:found[0] + 1] + [f".include {predriver}"] + lines[found[0] + 1:])
 
 
 def sweep(runs, name):
-    """drvcodes' DC sweep of the driver with ideal gate sources in place of the predriver."""
+    """drvcodes' DC sweep of predrv's schematic and the extracted driver."""
     def deck(r):
         text, where = dc._deck(r)
-        return ideal_gates(text), where
+        return with_predriver(text, sr.env("SIGNOFF_NETLIST"), os.path.join(sr.ROOT, PREDRIVER)), where
 
     return dc._sweep(runs, name, make_deck=deck)
 
@@ -128,7 +128,7 @@ def _cli():
     rows = best_codes(points)
     err, kind, vc = reach_error(rows)
     print(f"# drvreach, corner {sr.corner()}: codes nearest 50 Ohm at every Vs code, each half searched alone, "
-          "ideal gate sources")
+          "gates from predrv's schematic")
     print("# vs_code    pu  rpu_ohm   pd  rpd_ohm")
     for w in rows:
         print(f"# {w['vs_code']:7d}  {w['pu']:4d}  {w['rpu_ohm']:7.3f}  {w['pd']:3d}  {w['rpd_ohm']:7.3f}")

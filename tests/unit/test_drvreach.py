@@ -100,6 +100,8 @@ def test_garbled_row_fails():
 
 DECK_WITH_PREDRIVER = "\n".join([
     "* drvcodes",
+    ".include /run/header.spice",
+    ".include /run/slvs_drv.spice",
     "vsup vdd 0 {vdd}",
     "xpre d en_pu0 en_pu1 en_pu2 en_pu3 en_pu4 en_pu5 en_pd0 en_pd1 en_pd2 en_pd3 en_pd4 hs gpu0 gpu1 gpu2 gpu3 gpu4"
     " gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 vdd 0 predrv",
@@ -108,22 +110,54 @@ DECK_WITH_PREDRIVER = "\n".join([
 ])
 
 
-def test_ideal_gates_replace_the_predriver():
-    deck = drvreach.ideal_gates(DECK_WITH_PREDRIVER)
+NETLIST = "/run/slvs_drv.spice"
+PREDRIVER = "/root/spice/predrv.spice"
+
+
+def test_predriver_included_after_the_cells():
+    deck = drvreach.with_predriver(DECK_WITH_PREDRIVER, NETLIST, PREDRIVER)
     lines = deck.splitlines()
-    assert not any(line.startswith("xpre") for line in lines)
-    assert "bgpu3 gpu3 0 v = v(d) * v(en_pu3) / {vdd}" in lines
-    assert "bgpu6 gpu6 0 v = v(d)" in lines
-    assert "bgpd4 gpd4 0 v = ({vdd} - v(d)) * v(en_pd4) / {vdd}" in lines
-    assert "bgpd5 gpd5 0 v = {vdd} - v(d)" in lines
-    assert len([line for line in lines if line.startswith("bgp")]) == 13
-    assert lines.index("bgpu0 gpu0 0 v = v(d) * v(en_pu0) / {vdd}") < lines.index(
-        "xdrv gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 vs pad 0 slvs_drv")
+    assert lines.index(f".include {PREDRIVER}") == lines.index(f".include {NETLIST}") + 1
+    assert len([line for line in lines if line.startswith("xpre ")]) == 1
+    assert not any(line.startswith(("bgpu", "bgpd")) for line in lines)
 
 
-def test_deck_without_predriver_fails():
+def test_sweep_deck_holds_the_predriver(monkeypatch, tmp_path):
+    netlist = tmp_path / "slvs_drv.spice"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    decks = []
+
+    def fake_sweep(runs, name, make_deck):
+        decks.append(make_deck(runs)[0])
+        return {}
+
+    monkeypatch.setattr(drvcodes, "_sweep", fake_sweep)
+    drvreach.sweep([("pu", 0, 0, 1), ("pd", 0, 0, 1)], "drvreach")
+    lines = decks[0].splitlines()
+    predriver = os.path.join(sr.ROOT, "spice", "predrv.spice")
+    assert os.path.isfile(predriver)
+    assert lines.index(f".include {predriver}") == lines.index(f".include {netlist}") + 1
+    instances = [line.split() for line in lines if line.lower().startswith("xpre ")]
+    assert len(instances) == 1 and instances[0][-1] == "predrv"
+    gates = {f"gpu{k}" for k in range(drvcodes.PU_BITS + 1)} | {f"gpd{k}" for k in range(drvcodes.PD_BITS + 1)}
+    assert gates <= set(instances[0])
+    sources = [line.split() for line in lines if line[:1].lower() in "bve"]
+    assert not any(len(f) > 1 and f[1] in gates for f in sources)
+
+
+@pytest.mark.parametrize("old, new", [("xpre", "* xpre"), ("xdrv", "xpre")])
+def test_deck_without_one_predriver_fails(old, new):
+    deck = DECK_WITH_PREDRIVER.replace(old, new)
+    with pytest.raises(sr.SimError, match="one predriver instance"):
+        drvreach.with_predriver(deck, NETLIST, PREDRIVER)
+
+
+def test_deck_without_the_cells_fails():
+    deck = DECK_WITH_PREDRIVER.replace(f".include {NETLIST}", "")
     with pytest.raises(sr.SimError, match="found 0"):
-        drvreach.ideal_gates(DECK_WITH_PREDRIVER.replace("xpre", "* xpre"))
+        drvreach.with_predriver(deck, NETLIST, PREDRIVER)
 
 
 # SERIES RESISTOR

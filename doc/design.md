@@ -166,17 +166,19 @@ path above. The series rppd's own limit comes from the kit's KLayout PCell techn
 ### Results
 
 The block passes the kit's KLayout DRC deck with no error and matches spice/slvs_drv.spice in LVS. Its
-extracted netlist (capacitance only) replaces the schematic's wire-load estimates. The figures below come from
-`signoff run signoff/slvs_drv.toml` after `make layout`. The bench drvreach drives the gates from ideal sources
-that follow the predriver's logic, because the predriver has no layout yet. At DC the predriver's outputs sit at
-0 or VDD, so only its leakage is left out (0.871 Ohm at tt against 0.872 with the predriver's schematic).
+extracted netlist (capacitance only) replaces the schematic's wire-load estimates. Area and wiring capacitance
+come from `signoff run signoff/slvs_drv.toml` after `make layout`. The bench drvreach drives the extracted
+driver's gates from predrv's transistor schematic, which it includes from spice/predrv.spice. The predriver has no
+layout and its own rows are judged in signoff/crislane.toml, so here it only drives the gates. The drvreach rows
+below come from `signoff sim signoff/slvs_drv.toml drvreach --corner tt` (and ss, ff), extracted driver with the
+predriver's schematic.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | area | 2022 um2 | | |
 | wiring capacitance | 465 fF | | |
-| drvreach err_ohm (at most 3 Ohm) | 0.871 | 0.495 | 1.355 |
-| drvreach CPU-s | 10.0 | 10.8 | 11.2 |
+| drvreach err_ohm (at most 3 Ohm) | 0.872 | 0.495 | 1.355 |
+| drvreach CPU-s | 25.9 | 20.0 | 21.4 |
 
 Of the wiring capacitance, node x carries 266 fF against the 46 fF estimated before the layout, because its
 strips cover all three rows and the strap and the pull-down strip run up to Metal5. vs carries 237 fF and vss
