@@ -1,12 +1,15 @@
 import argparse
 import os
-import resource
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import spicerun  # noqa: E402
+import budget  # noqa: E402
+import measure  # noqa: E402
+import run  # noqa: E402
 from spicerun import SimError  # noqa: E402
 
 UI = 400e-12
@@ -107,8 +110,7 @@ def pin_ties(pins, vdd, pu, pd):
     return lines
 
 
-def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source", n_bits=N_BITS):
-    tstop = TSTOP + (n_bits - N_BITS) * UI
+def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source"):
     L = ["* crislane lane bench: PRBS7 through the 15 cm channel", includes]
     L.append(f".param vddl={vdd}")
     L.append("vvdd vdd 0 {vddl}")
@@ -125,7 +127,7 @@ def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source", n
     L.append(f"vrst rstn 0 pwl(0 0 {T_RST:.6e} 0 {T_RST + 100e-12:.6e} {{vddl}})")
 
     # WORDS
-    n_words = int(np.ceil((tstop - ck7_edge(wclk_first)) / (2 * T))) + 1
+    n_words = int(np.ceil((TSTOP - ck7_edge(wclk_first)) / (2 * T))) + 1
     L += word_sources(vdd, wclk_first, n_words)
 
     # CONTROLS
@@ -152,7 +154,7 @@ def deck(includes, vdd, pu, pd, wclk_first, pins=LANE_PINS, stepping="source", n
     # ANALYSIS
     L.append(".options klu abstol=1e-10 vntol=1e-5" + (" gminsteps=0" if stepping == "source" else ""))
     L.append(".save " + " ".join(SAVED))
-    L.append(f".tran 5p {tstop:.6e} 0 10p")
+    L.append(f".tran 5p {TSTOP:.6e} 0 10p")
     L.append(".control\nrun\nlinearize " + " ".join(SAVED))
     L.append("set wr_singlescale\nwrdata lane.dat " + " ".join(SAVED))
     L.append("echo lane_done = 1\n.endc\n.end")
@@ -353,6 +355,27 @@ def analyse(t, txd, rxd, ck3, wclk, ivdd, ivdda, vs, vdd, wclk_first, plot=None)
     return figs
 
 
+def compared_bits(t, rxd, wclk_first):
+    """The far-end eye by the model's measure (run.shared_eye) over the N_BITS bits that analyse() compares, with
+    their PRBS7 lag and indices."""
+    t_ps = np.asarray(t, dtype=float) * 1e12
+    keep = np.concatenate([[True], np.diff(t_ps) > 0])
+    # The measure samples its first bit 0.75 UI into its window, so the window opens that much early.
+    t_a = (ck7_edge(wclk_first) + COMPARE_START) * 1e12 - 0.75 * run.UI_PS
+    figs = run.shared_eye(t_ps[keep], 1e3 * np.asarray(rxd, dtype=float)[keep], t_a,
+                          t_a + (N_BITS + 1.6) * run.UI_PS)
+    if figs["bits"] != N_BITS:
+        raise SimError(f"the model's eye measure took {figs['bits']} of the lane's {N_BITS} compared bits")
+    return figs
+
+
+def eye_error_pct(model_mv, transistor_mv):
+    """|model - transistor| eye height as a percentage of the transistor lane's."""
+    if not (np.isfinite(model_mv) and np.isfinite(transistor_mv)) or transistor_mv <= 0:
+        raise SimError(f"eye heights {model_mv} mV (model) and {transistor_mv} mV (transistors) cannot be compared")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
+
+
 # PLOT
 
 def write_plot(path, t, rxd, t_centre, figs):
@@ -378,31 +401,47 @@ def write_plot(path, t, rxd, t_centre, figs):
     plt.close(fig)
 
 
-# DRIVER CODES
+# MODEL
 
-def choose_codes(behav, d=None):
-    """Driver codes for the PRBS deck: the real zcal calibrates on the model of this corner, whose replica,
-    comparator and regulator figures are measured here first; the deck takes its pull-up code at Vs code 27 and
-    its pull-down code (trimmed once, at Vs code 12). The behavioural blocks take mid-range codes."""
-    if behav:
-        print("# behavioural stand-ins; codes pu 13 pd 13", file=sys.stderr)
-        return 13, 13
-    sys.path.insert(0, os.path.join(spicerun.ROOT, "model"))
+def model_lane(d):
+    """The blocks measured at this corner, then the real zcal calibrating on their model: the deck takes its pull-up
+    code at Vs code 27 and its pull-down code (trimmed once, at Vs code 12). The same model then sends bench model's
+    PRBS7 burst to the far end with those codes. Returns (pu, pd, the model run's figures, parameters, CPU by part)."""
     import driver
-    import measure
-    import run
-    d = d or spicerun.workdir()
-    params, _ = measure.characterise(d, far_end=False)
+    params, cpu = measure.characterise(d)
     path = os.path.join(d, "model_params.txt")
-    measure.write_params(path, params, f"python3 benches/lane.py (bench lane, corner {spicerun.corner()})",
-                         far_end=False)
-    table, pd = driver.calibrate(run.compile_model(d), d, path, "lane_cal")
+    measure.write_params(path, params, f"python3 benches/lane.py (bench lane, corner {spicerun.corner()})")
+
+    mark = measure.cpu_s()
+    vvp = run.compile_model(d)
+    table, pd = driver.calibrate(vvp, d, path, "lane_cal")
     pu = int(table[VS_CODE])
     print(f"# codes from the real zcal on the model of this corner: pu {pu} at Vs code {VS_CODE}, pd {pd} "
           f"trimmed at code 12", file=sys.stderr)
     spicerun.figure("pu_code", pu)
     spicerun.figure("pd_code", pd)
-    return pu, pd
+
+    model, _ = run.burst(vvp, d, path, VS_CODE)
+    if model["cal_err"] or (int(model["pu"]), int(model["pd"])) != (pu, pd):
+        raise SimError(f"the model's burst ran at pu {model['pu']:.0f} pd {model['pd']:.0f} (cal_err "
+                       f"{model['cal_err']:.0f}), not at the deck's codes pu {pu} pd {pd}")
+    cpu["model"] = measure.cpu_s() - mark
+    return pu, pd, model, params, cpu
+
+
+def report_model_match(d, model, transistor):
+    """Model against transistors over the bits the deck compares: the model's eye over every bit of its burst whose
+    PRBS7 index the deck compared, eye_err_pct against the deck's eye by the same measure."""
+    shared = run.model_eye(d, model, os.path.join(d, "far_model.txt"), indices=transistor["indices"])
+    order = [(transistor["lag"] + k) % 127 for k in range(transistor["bits"])]
+    print(f"# compared bits: PRBS7 indices {run.index_runs(order)}, judged once on the transistor lane and wherever "
+          f"they occur in the model's burst; transistor eye by the model's measure {transistor['eye_mv']:.2f} mV, "
+          f"{transistor['eye_ui']:.3f} UI", flush=True)
+    spicerun.figure("model_shared_eye_mv", shared["eye_mv"], "{:.2f}")
+    spicerun.figure("model_shared_eye_ui", shared["eye_ui"], "{:.3f}")
+    spicerun.figure("model_shared_errors", shared["errors"], "{:d}")
+    spicerun.figure("model_shared_bits", shared["bits"], "{:d}")
+    spicerun.figure("eye_err_pct", eye_error_pct(shared["eye_mv"], transistor["eye_mv"]), "{:.2f}")
 
 
 def simulate(make_deck, d):
@@ -443,6 +482,7 @@ def main():
     a = ap.parse_args()
     vdd = spicerun.vdd()
     d = spicerun.workdir()
+    model = None
     if a.behav:
         real = [b for b in a.real.split(",") if b]
         text, missing = standins(real)
@@ -453,10 +493,13 @@ def main():
         inc = "\n".join([f".include {spicerun.env('SIGNOFF_HEADER')}", f".include {stand}"] +
                         [f".include {os.path.join(spicerun.ROOT, 'spice', b + '.spice')}" for b in real] +
                         [f".include {os.path.join(spicerun.ROOT, p)}" for p in PARENTS])
+        print("# behavioural stand-ins; codes pu 13 pd 13", file=sys.stderr)
+        pu = pd = 13
     else:
         inc = spicerun.includes(PARENTS)
-    pu, pd = choose_codes(a.behav)
+        pu, pd, model, params, cpu = model_lane(d)
 
+    mark = measure.cpu_s()
     wclk_first = first_ck7_after(T_RST + 100e-12) + SYNC_EDGES - 1
     simulate(lambda stepping: deck(inc, vdd, pu, pd, wclk_first, stepping=stepping), d)
     t, (txp, txm, rxp, rxm, ck3, wclk, ivdd, ivdda, vs) = spicerun.wrdata(os.path.join(d, "lane.dat"), len(SAVED))
@@ -465,8 +508,14 @@ def main():
     for k in ("errors", "bits", "eye_mv", "eye_ui", "latency_ns", "energy_pj", "power_mw", "vs_mean_mv",
               "vs_err_mv", "vs_ripple_mv"):
         spicerun.figure(k, figs[k])
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spicerun.figure("cpu_s", ru.ru_utime + ru.ru_stime)
+
+    if model is not None:
+        cpu["lane"] = measure.cpu_s() - mark
+        report_model_match(d, model, compared_bits(t, rxp - rxm, wclk_first))
+        print(budget.text(budget.rows(params, model, VS_CODE, pu, pd, figs), spicerun.corner()), flush=True)
+        for part, seconds in cpu.items():
+            print(f"# CPU {part}: {seconds:.1f} s", flush=True)
+    spicerun.figure("cpu_s", measure.cpu_s())
 
 
 if __name__ == "__main__":

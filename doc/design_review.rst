@@ -83,8 +83,8 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - medium
      - A marker byte whose bit 0 differs from the bit before, launched on a known wclk edge, with the capturing
        CLK[3] edge counted from that launch. No edge found fails the run.
-     - Bench lane, row latency (release, 1.42, 1.66, 1.27 ns). The HS-start deck gave 1.43 ns at tt (bench
-       modelcmp, doc/notes/model-serial-delay.md).
+     - Bench lane, row latency (release, 1.42, 1.66, 1.27 ns). The HS-start deck gave 1.43 ns at tt
+       (doc/notes/model-serial-delay.md).
    * - R8
      - The LP-to-HS return enabled the regulator only in HS-PREP, after LP-01 and LP-00, about 270 ns.
      - medium
@@ -193,10 +193,12 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - high
      - Lane deck under 700 CPU-s a corner, drvtable stepping Vs inside each code, faults aimed at short benches.
        Sharing results between benches was refused, because benches share no results in this sign-off. Bench
-       modelcmp runs the corner's lane deck with the logic's codes.
+       lane compares the model with the transistors on its own deck, so the lane deck runs once a corner.
      - The clean-clone CI run took 9,101 CPU-s in all (doc/design.md, Verification cost): the lane bench 730 CPU-s
        a corner with its 127-bit deck, modelcmp 451 on a deck cut to 36 shared PRBS7 bits
        (doc/notes/modelcmp-shared-bits.md), the DC tables without gmin stepping (doc/notes/dc-sweep-gmin.md).
+       With the comparison inside it, bench lane took 508 CPU-s at tt, 401 of them in the deck (row model_match,
+       `signoff sim signoff/crislane.toml lane --corner tt`).
        tests/run_tests.py prints a CPU table by bench with the sum against 10,000 CPU-s and says so when it is
        over.
    * - D5

@@ -13,6 +13,7 @@ import spicerun as sr  # noqa: E402
 UI_PS = 400.0
 WCLK_PS = 16 * UI_PS
 VS_CODE_REGISTER = 0x01      # regs.sv, A_VS_CODE
+EYE_WORDS = 32
 
 
 def sources():
@@ -76,6 +77,25 @@ def result(text, name, ready_required=True):
     figs, table = parse(text)
     figs["ready"] = int(ready)
     return figs, (table if ready else [])
+
+
+def burst(vvp, d, params, vs_code, ready_required=True, eye_words=EYE_WORDS):
+    """Reset to HS ready, a PRBS7 burst of eye_words words at vs_code with the codes the logic found, and an LP-to-HS
+    return; the far-end wave goes to far_model.txt and the calibration trace to cal_trace.txt. Returns (figures
+    with the model's eye over the burst, pull-up table); a lane that never became ready is handled as in run()."""
+    wave = os.path.join(d, "far_model.txt")
+    trace = os.path.join(d, "cal_trace.txt")
+    figs, table, _ = run(vvp, d, params, "model_run", ready_required=ready_required, vs_code=vs_code,
+                         eye_words=eye_words, wave=wave, trace=trace, table=1)
+    if not figs["ready"]:
+        return figs, table
+    for name in ("ready_us", "lp_hs_ns", "eye_start_ps", "eye_stop_ps", "pu", "pd", "vs_code"):
+        if name not in figs:
+            raise sr.SimError(f"the model run printed no {name}")
+    if int(figs["vs_code"]) != vs_code:
+        raise sr.SimError(f"the model ran HS at Vs code {int(figs['vs_code'])}, not {vs_code}")
+    figs.update(model_eye(d, figs, wave))
+    return figs, table
 
 
 # EYE
@@ -194,3 +214,15 @@ def model_eye(d, figs, wave, indices=None):
     if indices is None:
         return eye(t, v, start, stop)
     return shared_eye(t, v, start, stop, indices)
+
+
+def index_runs(indices):
+    """PRBS7 indices in stream order as runs, e.g. 118..126 0..25."""
+    out, first = [], None
+    for i, x in enumerate(indices):
+        if first is None:
+            first = x
+        if i + 1 == len(indices) or indices[i + 1] != x + 1:
+            out.append(f"{first}..{x}" if x > first else f"{x}")
+            first = None
+    return " ".join(out)

@@ -124,12 +124,8 @@ def test_deck_ends_one_bit_after_its_compared_bits():
     stop, words = stop_and_words(lane.deck("*", 1.2, 23, 14, 2))
     assert stop == pytest.approx(lane.TSTOP, abs=1e-15)
     assert stop == pytest.approx(lane.ck7_edge(2) + lane.COMPARE_START + 128 * UI, abs=1e-15)
-    assert lane.deck("*", 1.2, 23, 14, 2, n_bits=127) == lane.deck("*", 1.2, 23, 14, 2)
-    short_stop, short_words = stop_and_words(lane.deck("*", 1.2, 23, 14, 2, n_bits=36))
-    assert short_stop == pytest.approx(lane.ck7_edge(2) + lane.COMPARE_START + 37 * UI, abs=1e-15)
-    # one word every 2 CLK[7] periods, each word change written as two points
-    assert words - short_words == 2 * (int(np.ceil((stop - lane.ck7_edge(2)) / (2 * lane.T))) -
-                                       int(np.ceil((short_stop - lane.ck7_edge(2)) / (2 * lane.T))))
+    # one word every 2 CLK[7] periods from wclk's first edge, each word change written as two points
+    assert words == 2 * (int(np.ceil((stop - lane.ck7_edge(2)) / (2 * lane.T))) + 1)
 
 
 # ALIGNMENT, SAMPLING, ERRORS
@@ -388,6 +384,131 @@ def test_analyse_counts_a_flipped_bit_in_the_window():
 
 def test_analyse_counts_errors_when_the_far_end_stream_is_late():
     assert lane_case(channel=20e-9)["errors"] > 0
+
+
+# MODEL COMPARISON
+
+def far_end_case(amplitude=0.15, channel=1.1e-9):
+    """The far-end stream of lane_case with no duty distortion. Bit j starts at 2.42 ns + channel + j UI and
+    carries PRBS7 index j - 36, and the compared bits start at 14.6 ns."""
+    t, _, _, first = pad_case()
+    first_capture = lane.ck7_edge(first) + 4 * UI
+    n_bits = int((lane.TSTOP - first_capture) / UI) + 2
+    bits = np.concatenate([np.zeros(20, int), [REF[(k - 16) % 127] for k in range(n_bits)]])
+    rxd = nrz(t, bits, first_capture + 1.42e-9 + channel - 20 * UI, ramp=100e-12, amplitude=amplitude)
+    return t, rxd, first
+
+
+# The first compared bit is the first whose flat top lies after 14.6 ns: bit 27 (0.3 UI of it left) at 1.1 ns,
+# bit 27 starting there at 1.38 ns, bit 30 starting there at 0.18 ns.
+@pytest.mark.parametrize("amplitude, channel, index", [
+    (0.15, 1.1e-9, 118), (0.30, 1.1e-9, 118), (0.15, 1.38e-9, 118), (0.15, 0.18e-9, 121)])
+def test_compared_bits_are_the_analysed_bits(amplitude, channel, index):
+    t, rxd, first = far_end_case(amplitude, channel)
+    e = lane.compared_bits(t, rxd, first)
+    assert e["bits"] == 127 and e["errors"] == 0
+    assert e["lag"] == index
+    assert np.array_equal(e["indices"], np.arange(127))
+    assert e["eye_mv"] == pytest.approx(2000 * amplitude, abs=0.5)
+
+    # the same lag as analyse() finds for its own decisions
+    t_a = lane.ck7_edge(first) + lane.COMPARE_START
+    coarse = np.arange(0, UI, lane.PHASE_STEP)
+    samples = lane.sample(t, rxd, t_a, coarse, 127)
+    assert lane.align((samples[lane.loudest_phase(samples)] > 0).astype(int), REF) == (index, 0)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "inverted"])
+def test_compared_bits_fail_on_a_garbled_wave(bad):
+    t, rxd, first = far_end_case()
+    if bad == "nan":
+        rxd[len(rxd) // 2] = np.nan
+    elif bad == "short":
+        t, rxd = t[:len(t) - 2000], rxd[:len(rxd) - 2000]
+    else:
+        rxd = -rxd
+    with pytest.raises(SimError):
+        lane.compared_bits(t, rxd, first)
+
+
+@pytest.mark.parametrize("model, transistor, pct", [
+    (270.0, 300.0, 10.0), (300.0, 270.0, 11.1111), (330.0, 300.0, 10.0), (600.0, 300.0, 100.0),
+    (150.0, 300.0, 50.0), (-30.0, 300.0, 110.0), (300.0, 300.0, 0.0)])
+def test_eye_error_pct_known_answers(model, transistor, pct):
+    assert lane.eye_error_pct(model, transistor) == pytest.approx(pct, abs=1e-4)
+
+
+@pytest.mark.parametrize("model, transistor", [(270.0, 0.0), (270.0, -300.0), (np.nan, 300.0), (270.0, np.inf),
+                                               (None, 300.0)])
+def test_eye_error_pct_needs_two_finite_heights_and_an_open_transistor_eye(model, transistor):
+    with pytest.raises((SimError, TypeError)):
+        lane.eye_error_pct(model, transistor)
+
+
+def model_burst(tmp_path, height_mv, words=35):
+    """A model far-end wave of PRBS7 from index 0, one half sine a bit peaking at height_mv / 2, as far_model.txt."""
+    bits = lane.prbs7(16 * words)
+    per_ui = 200
+    half_sine = np.sin(np.pi * np.arange(per_ui) / per_ui)
+    v = np.concatenate([(1 if b else -1) * height_mv / 2 * half_sine for b in bits])
+    t = np.arange(len(v)) * UI * 1e12 / per_ui
+    np.savetxt(tmp_path / "far_model.txt", np.column_stack([t, v]), fmt="%.3f")
+    return {"eye_start_ps": 0.0, "eye_stop_ps": t[-1] - UI * 1e12}
+
+
+def printed(text):
+    return {w.split(" = ")[0]: float(w.split(" = ")[1]) for w in text.splitlines() if " = " in w}
+
+
+@pytest.mark.parametrize("model_mv, pct", [(270.0, 10.0), (330.0, 10.0), (600.0, 100.0)])
+def test_model_match_reports_the_model_eye_over_the_compared_bits(tmp_path, capsys, model_mv, pct):
+    figs = model_burst(tmp_path, model_mv)
+    t, rxd, first = far_end_case()
+    lane.report_model_match(str(tmp_path), figs, lane.compared_bits(t, rxd, first))
+    got = printed(capsys.readouterr().out)
+    assert got["model_shared_eye_mv"] == pytest.approx(model_mv, abs=0.5)
+    assert got["model_shared_errors"] == 0 and got["model_shared_eye_ui"] > 0.9
+    # from 4 words after TxReadyHS to the burst's end less a bit, less the 1.5 UI the measure keeps at the ends
+    assert got["model_shared_bits"] == int((figs["eye_stop_ps"] - 4 * 16 * 400.0) / 400.0 - 1.5)
+    assert got["eye_err_pct"] == pytest.approx(pct, abs=0.2)
+
+
+def test_model_match_fails_without_the_model_wave_or_with_too_short_a_burst(tmp_path):
+    t, rxd, first = far_end_case()
+    transistor = lane.compared_bits(t, rxd, first)
+    figs = model_burst(tmp_path, 270.0, words=11)        # 7 words judged: not every PRBS7 index
+    with pytest.raises(SimError):
+        lane.report_model_match(str(tmp_path), figs, transistor)
+    (tmp_path / "far_model.txt").unlink()
+    with pytest.raises(SimError):
+        lane.report_model_match(str(tmp_path), figs, transistor)
+
+
+def fake_model(monkeypatch, codes, burst):
+    import driver
+    monkeypatch.setattr(lane.measure, "characterise", lambda d: ({}, {"vsreg": 1.0}))
+    monkeypatch.setattr(lane.measure, "write_params", lambda *a, **k: None)
+    monkeypatch.setattr(lane.run, "compile_model", lambda d: "lane_model.vvp")
+    table = [0] * 32
+    table[lane.VS_CODE] = codes[0]
+    monkeypatch.setattr(driver, "calibrate", lambda *a, **k: (table, codes[1]))
+    monkeypatch.setattr(lane.run, "burst", lambda *a, **k: (dict(burst), table))
+    monkeypatch.setattr(lane.spicerun, "corner", lambda: "tt")
+
+
+def test_model_lane_takes_the_calibrated_codes_and_the_burst_at_them(monkeypatch, tmp_path):
+    fake_model(monkeypatch, (21, 14), {"pu": 21, "pd": 14, "cal_err": 0, "eye_mv": 268.0})
+    pu, pd, model, _, cpu = lane.model_lane(str(tmp_path))
+    assert (pu, pd) == (21, 14) and model["eye_mv"] == 268.0
+    assert set(cpu) == {"vsreg", "model"}
+
+
+@pytest.mark.parametrize("burst", [{"pu": 22, "pd": 14, "cal_err": 0}, {"pu": 21, "pd": 13, "cal_err": 0},
+                                   {"pu": 21, "pd": 14, "cal_err": 1}])
+def test_model_lane_fails_when_the_burst_ran_at_other_codes(monkeypatch, tmp_path, burst):
+    fake_model(monkeypatch, (21, 14), burst)
+    with pytest.raises(SimError):
+        lane.model_lane(str(tmp_path))
 
 
 # BEHAVIOURAL STAND-INS

@@ -1,4 +1,4 @@
-"""Known-answer tests of the eye over shared PRBS7 bits (model/run.py shared_eye) and the comparison's helpers."""
+"""Known-answer tests of the eye over shared PRBS7 bits (model/run.py shared_eye) and the printed indices."""
 import os
 import sys
 
@@ -169,39 +169,6 @@ def test_model_eye_restricts_to_the_given_indices(tmp_path):
 # PRINTED INDICES
 
 def test_index_runs_in_stream_order():
-    import model
-    assert model.index_runs([118, 119, 120, 126, 0, 1, 2, 5]) == "118..120 126 0..2 5"
-    assert model.index_runs([7]) == "7"
-
-
-# WORD CLOCK OF THE COMPARISON DECK
-
-def wclk_wave(rises, t_stop, vdd=1.2, dt=5e-12):
-    """wclk high for 3.2 ns after each rise, with 50 ps edges."""
-    t = np.arange(0.0, t_stop, dt)
-    v = np.zeros_like(t)
-    for r in rises:
-        v = np.maximum(v, vdd * np.clip(np.minimum((t - r) / 50e-12 + 0.5, (r + 3.2e-9 - t) / 50e-12 + 0.5), 0, 1))
-    return t, v
-
-
-@pytest.mark.parametrize("case, fails", [("just after", False), ("early", True), ("late", True), ("missing", True)])
-def test_comparison_deck_wclk(case, fails):
-    import lane
-    import model
-    edge0 = lane.ck7_edge(2)
-    t_stop = lane.TSTOP + (36 - lane.N_BITS) * lane.UI
-    launches = [edge0 + 2 * lane.T * n for n in range(4)]
-    rises = [e + 0.15e-9 for e in launches]
-    if case == "early":
-        rises[2] = launches[2] - 0.05e-9
-    elif case == "late":
-        rises[1] = launches[1] + 0.9e-9
-    elif case == "missing":
-        rises = rises[:2]
-    t, v = wclk_wave(rises, t_stop)
-    if fails:
-        with pytest.raises(SimError):
-            model.check_wclk(t, v, 1.2, edge0)
-    else:
-        model.check_wclk(t, v, 1.2, edge0)
+    assert run.index_runs([118, 119, 120, 126, 0, 1, 2, 5]) == "118..120 126 0..2 5"
+    assert run.index_runs([7]) == "7"
+    assert run.index_runs([119 + k - 127 * (k > 7) for k in range(127)]) == "119..126 0..118"

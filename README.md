@@ -75,7 +75,7 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | pull-up / pull-down at Vs codes 0-3, 10 noise seeds (pullup_noise, pulldown_noise, project) | 45 .. 55 Ohm | 47.98 .. 51.96 / 49.71 .. 49.74 | 49.08 .. 50.76 / 49.50 .. 50.04 | 50.12 .. 50.93 / 49.53 .. 49.56 | driver, same |
 | reset to HS ready, calibration included (reset_ready) | <= 20 us | 18.20 | 18.24 | 18.20 | model |
 | LP to HS return with stored codes (lp_return, stretch) | <= 150 ns | 108.8 | 108.8 | 108.8 | model |
-| model against transistors on eye height (model_match) | <= 20 % | 0.32 | 1.360 | 0.39 | modelcmp, model and extracted |
+| model against transistors on eye height (model_match) | <= 20 % | 0.32 | 1.360 | 0.39 | lane, model and extracted |
 | failed checks of the model around the logic (model_checks, project) | 0 | 0 | 0 | 0 | model |
 | failed checks of the logic bench (logic_failures) | 0 | 0 | | | logic, RTL on the model |
 | out-of-reach reference ends flagged (logic_cal_flagged) | 1 | 1 | | | logic, RTL on the model |

@@ -153,10 +153,11 @@ limit (rows pullup and pulldown above), and within 49.5 to 50.6 Ohm over 10 mism
 
 ## Error rate
 
-The transistor runs compare 127 PRBS7 bits at each corner (bench lane) and 36 more in the model comparison (bench
-modelcmp), so they show an open eye and no error but prove no error rate. The bathtub in README.md is an estimate
-from the model's far-end waveform at tt with 2 mV rms noise and 3 ps rms jitter assumed. The model and the
-transistors agree on eye height within 1.4 % at every corner (row model_match).
+The transistor runs compare 127 PRBS7 bits at each corner (bench lane), so they show an open eye and no error but
+prove no error rate. The bathtub in README.md is an estimate from the model's far-end waveform at tt with 2 mV rms
+noise and 3 ps rms jitter assumed. The model and the transistors agree on eye height within 1.4 % at every corner
+(row model_match). Bench lane makes that comparison over the same 127 bits, with the model at the codes of the
+transistor deck.
 
 ## Differences from the published transmitter
 

@@ -269,7 +269,8 @@ In sign-off the calibration runs on the model. Bench driver measures the blocks 
 calibrate on the model with the regulator under the CAL load and seeded comparator noise, and puts the codes it
 found on the transistor predrivers and driver halves in the loop through 100 Ohm at all 32 Vs codes. It repeats the
 calibration with +5 mV and -5 mV in series with the comparator input, and with 10 noise seeds at Vs codes 0-3. The
-lane bench takes its codes in the same way. Bench calloop closes the loop on transistors, with the real zcal
+lane bench takes its codes in the same way, and then sends the model bench's PRBS7 burst through the model at those
+codes to compare the far-end eyes (row model_match). Bench calloop closes the loop on transistors, with the real zcal
 through ngspice's d_cosim around the transistor calrep and calcmp at Vs codes 12 and 27, with Vs at the
 regulator's value under the CAL load, and compares the codes with those the real logic finds on the model of the
 same corner. make calloop-full adds Vs codes 0 and 31 and three mismatch samples at tt. Bench calmc takes the
@@ -453,10 +454,14 @@ reruns its row at every corner. After the sign-off run tests/run_tests.py prints
 CPU-s over every corner and sample) with the sum, says so when the sum is over 10,000 CPU-s, and fails when a
 run's CPU cannot be read.
 
-The largest items are the transistor lane decks. The lane bench measures the blocks and calibrates on the model
-before its 127-bit deck. Bench modelcmp runs the same deck with the logic's codes, cut to 36 compared bits that
-hold PRBS7's longest runs, and compares the model's eye with the transistors' on exactly those PRBS7 bits
-(doc/notes/modelcmp-shared-bits.md). The DC tables of the characterisations step their codes through one sweep
+The largest item is the transistor lane deck, which runs once a corner in bench lane. Before the deck the bench
+measures the blocks, calibrates on the model and runs the model's PRBS7 burst at the same codes. After it, the
+model's far-end eye is judged on every bit of the burst whose PRBS7 index the deck compared, which over 127 bits is
+every index, and compared with the deck's eye by the same measure (row model_match). At tt the model's far-end
+characterisation and runs took 41 CPU-s and the deck 401 CPU-s, of 508 CPU-s for the bench (`signoff sim
+signoff/crislane.toml lane --corner tt`, extracted driver, on a shared machine). An earlier bench, modelcmp, ran a
+second deck cut to 36 bits for this comparison (doc/notes/modelcmp-shared-bits.md). The table below comes from the
+run before the change and still lists it. The DC tables of the characterisations step their codes through one sweep
 in Gray order, so no point falls into gmin stepping (doc/notes/dc-sweep-gmin.md).
 
 | bench | runs | CPU-s |

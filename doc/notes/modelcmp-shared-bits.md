@@ -48,3 +48,5 @@ corner (an earlier run at ss read 286.1), and modelcmp from about 830 to 470-523
 deck: 270.46 mV, 0.94 UI, no errors, 1.425 ns and 2.334 pJ a bit, in 700.3 CPU-s. At tt the 36 bits read 2.3 mV
 more than the whole period, so the worst bit of the period lies outside them. The model's eye shows the same
 (271.63 mV on the shared bits against 268.66 mV over its burst).
+
+The comparison now runs in bench lane over its 127 compared bits.
