@@ -33,3 +33,29 @@ The bench then solves the operating point again by gmin stepping, which costs ab
 With the cells of the final runs the bench took 567 CPU-s at tt, 604 at ss and 554 at ff (`signoff sim` of bench
 lane at each corner, schematic, source stepping at all three). On this shared machine the same deck read 618 CPU-s at tt in an
 earlier run, so we count on about 10 % of spread.
+
+## Where the deck's time goes now
+
+The two-core CI run of 2026-12-21 read 824 CPU-s a corner for bench lane, over its budget of 700. We ran the deck
+that bench lane wrote at tt (extracted driver, codes from the logic on the model) in ngspice alone with its
+accounting on, on this machine with five other single-threaded jobs running:
+
+| part | figure |
+|---|---|
+| whole run | 401 CPU-s |
+| operating point | 460 iterations, about 13 CPU-s (source stepping) |
+| transient | 382 CPU-s, 6,649 time points, none rejected, 23,435 iterations (3.5 a point) |
+| device evaluation (matrix load) | 349 CPU-s, 91 % of the transient |
+| factor and solve (KLU) | 19 CPU-s |
+
+- The start is cheap. The operating point costs 3 % of the run.
+- The edges force no extra steps. 6,649 points over 65.8 ns is the 10 ps step limit itself, and no point was
+  rejected, so the 25-45 ps pad edges are resolved inside the limit.
+- The devices are the cost. The lane holds 2,134 MOS devices: ser2to1's kit cells 710, the two predrivers 320, the
+  aligner 312, calrep 237, the two extracted driver halves 196, calcmp 103, vsreg 68, the mux 44, the clock
+  buffers 40, the pulse generators 80 and the LP drivers 24. calrep and calcmp sit idle in HS but are part of the
+  IP's top, so they stay.
+
+A 20 ps step limit again saved a third (270 CPU-s, 3,946 points, 360 rejected) and again moved the eye, by -7.3 mV
+to 261.4 mV and -0.005 UI, with latency +4.6 ps, so the 10 ps limit stays. The 824 CPU-s of the CI run are the same
+deck at ss and ff and on two cores that were both busy, where a CPU-second reads 20-25 % high.
