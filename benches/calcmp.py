@@ -367,23 +367,40 @@ def characterise(d):
     return dict(offset_mv=-found["mid"], trim_step_mv=step, noise_uv=total * 1e6, tdec_ns=tdec * 1e9)
 
 
-def bench():
+def bisection_jobs(trim=True, decisions=True):
+    """Bisections (tag, cm, code, steps) of one session. Both parts need the thresholds at codes 64, 0 and 127 (the
+    mean step sets the cancelling codes); the trim sweep adds every single-bit code, the decisions the other
+    common modes."""
+    codes = [0] + [2 ** j for j in range(TRIM_BITS - 1)] if trim else [0]
+    jobs = [("mid", CM_PULLUP, TRIM_MID, STEPS_FINE), ("top", CM_PULLUP, TRIM_TOP, STEPS_WEIGHT)]
+    jobs += [(f"code{code}", CM_PULLUP, code, STEPS_WEIGHT) for code in codes]
+    if decisions:
+        jobs += [(f"cm{k}", cm, TRIM_MID, STEPS) for k, cm in enumerate(CM_LEVELS) if cm != CM_PULLUP]
+    return jobs
+
+
+def bench(trim=True, decisions=True):
     d = sr.workdir()
     v = sr.vdd()
-    jobs = [("mid", CM_PULLUP, TRIM_MID, STEPS_FINE), ("top", CM_PULLUP, TRIM_TOP, STEPS_WEIGHT)]
-    jobs += [(f"code{code}", CM_PULLUP, code, STEPS_WEIGHT) for code in [0] + [2 ** j for j in range(TRIM_BITS - 1)]]
-    jobs += [(f"cm{k}", cm, TRIM_MID, STEPS) for k, cm in enumerate(CM_LEVELS) if cm != CM_PULLUP]
-    found = thresholds(d, jobs, "bench")
-    found.update({f"cm{k}": found["mid"] for k, cm in enumerate(CM_LEVELS) if cm == CM_PULLUP})
+    found = thresholds(d, bisection_jobs(trim, decisions), "bench")
     step = trim_step(found["code0"], found["top"])
 
     # TRIM LINEARITY
-    by_code = {TRIM_MID: found["mid"], 0: found["code0"]}
-    by_code.update({2 ** j: found[f"code{2 ** j}"] for j in range(TRIM_BITS - 1)})
-    weights = bit_weights(by_code)
-    steps = code_steps(weights)
+    if trim:
+        by_code = {TRIM_MID: found["mid"], 0: found["code0"]}
+        by_code.update({2 ** j: found[f"code{2 ** j}"] for j in range(TRIM_BITS - 1)})
+        weights = bit_weights(by_code)
+        steps = code_steps(weights)
+        sr.figure("cmp_trim_step_mv", step)
+        sr.figure("cmp_trim_nonmono", nonmonotonic(steps))
+        sr.figure("cmp_trim_step_min_mv", float(np.min(steps)))
+        sr.figure("cmp_trim_step_max_mv", float(np.max(steps)))
+        sr.figure("cmp_trim_sum_err_mv", float(np.sum(weights) - (found["code0"] - found["top"])))
+    if not decisions:
+        return
 
     # COMMON-MODE DECISIONS
+    found.update({f"cm{k}": found["mid"] for k, cm in enumerate(CM_LEVELS) if cm == CM_PULLUP})
     errors = 0
     for k, cm in enumerate(CM_LEVELS):
         code = cancelling_code(found[f"cm{k}"], step)
@@ -402,11 +419,6 @@ def bench():
 
     sr.figure("cmp_cm_errors", errors)
     sr.figure("cmp_offset_mv", -found["mid"])
-    sr.figure("cmp_trim_step_mv", step)
-    sr.figure("cmp_trim_nonmono", nonmonotonic(steps))
-    sr.figure("cmp_trim_step_min_mv", float(np.min(steps)))
-    sr.figure("cmp_trim_step_max_mv", float(np.max(steps)))
-    sr.figure("cmp_trim_sum_err_mv", float(np.sum(weights) - (found["code0"] - found["top"])))
     sr.figure("cmp_noise_uv", own * 1e6)
     sr.figure("cmp_noise_ktc_uv", np.hypot(own, ktc_noise(float(sr.env("SIGNOFF_TEMP")))) * 1e6)
     sr.figure("cmp_window_ns", window * 1e9)
@@ -421,9 +433,16 @@ def mismatch():
 
 def main():
     p = argparse.ArgumentParser(description="calcmp bench: decisions, trim, noise and decision time")
-    p.add_argument("--mc", action="store_true", help="offset of one mismatch sample")
+    part = p.add_mutually_exclusive_group()
+    part.add_argument("--mc", action="store_true", help="offset of one mismatch sample")
+    part.add_argument("--trim", action="store_true", help="the trim sweep alone: mean step and monotonicity")
+    part.add_argument("--decisions", action="store_true",
+                      help="all but the trim sweep: common-mode decisions, noise and decision time")
     args = p.parse_args()
-    sr.main(mismatch if args.mc else bench)
+    if args.mc:
+        sr.main(mismatch)
+    else:
+        sr.main(lambda: bench(trim=not args.decisions, decisions=not args.trim))
 
 
 if __name__ == "__main__":

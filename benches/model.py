@@ -13,12 +13,40 @@ import run  # noqa: E402
 EYE_VS_CODE = 27
 
 
+def checks(d, corner):
+    """The calibration's blocks alone, then the model run of bench model with the far end left out; none of the
+    model's checks reads the far end."""
+    params, cpu = measure.characterise(d, far_end=False)
+    path = os.path.join(d, "model_params.txt")
+    measure.write_params(path, params, f"python3 benches/model.py --checks (bench model_cal, corner {corner})",
+                         far_end=False)
+    mark = measure.cpu_s()
+    figs, _, _ = run.run(run.compile_model(d), d, path, "model_run", ready_required=False, vs_code=EYE_VS_CODE,
+                         eye_words=run.EYE_WORDS, table=1, far_end=0)
+    cpu["model"] = measure.cpu_s() - mark
+
+    sr.figure("check_failures", figs["check_failures"], "{:d}")
+    sr.figure("cal_err", figs.get("cal_err", 0), "{:.0f}")
+    if figs["ready"]:
+        sr.figure("ready_us", figs["ready_us"], "{:.4f}")
+        sr.figure("lp_hs_ns", figs["lp_hs_ns"], "{:.2f}")
+    else:
+        print("# the lane never became ready after reset", flush=True)
+    for part, s in cpu.items():
+        print(f"# CPU {part}: {s:.1f} s", flush=True)
+    sr.figure("cpu_s", sum(cpu.values()), "{:.1f}")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--plots", metavar="DIR", help="also write training_CORNER.png and bathtub_CORNER.png to DIR")
+    ap.add_argument("--checks", action="store_true", help="only the model's check count, on the calibration's blocks")
     a = ap.parse_args()
     d = sr.workdir()
     corner = sr.corner()
+    if a.checks:
+        checks(d, corner)
+        return
 
     params, cpu = measure.characterise(d)
     path = os.path.join(d, "model_params.txt")

@@ -131,6 +131,32 @@ def test_bit_weights_need_every_code():
         calcmp.code_steps([0.1] * 6)
 
 
+# BENCH PARTS
+
+def test_trim_sweep_holds_every_code_the_weights_need():
+    jobs = calcmp.bisection_jobs(trim=True, decisions=False)
+    codes = {code for _, _, code, _ in jobs}
+    assert codes == {0, 127} | {2 ** j for j in range(7)}
+    assert {cm for _, cm, _, _ in jobs} == {calcmp.CM_PULLUP}
+    assert dict((tag, steps) for tag, _, _, steps in jobs)["mid"] == calcmp.STEPS_FINE
+
+
+def test_decisions_keep_the_step_and_every_common_mode():
+    jobs = calcmp.bisection_jobs(trim=False, decisions=True)
+    tags = [tag for tag, _, _, _ in jobs]
+    assert tags[:3] == ["mid", "top", "code0"]
+    assert not any(tag.startswith("code") and tag != "code0" for tag in tags)
+    assert {cm for _, cm, _, _ in jobs} == set(calcmp.CM_LEVELS)
+
+
+def test_both_parts_run_the_whole_bench_in_its_order():
+    whole = calcmp.bisection_jobs()
+    trim = calcmp.bisection_jobs(trim=True, decisions=False)
+    decisions = calcmp.bisection_jobs(trim=False, decisions=True)
+    assert whole[:len(trim)] == trim
+    assert [job for job in whole if job not in trim] == [job for job in decisions if job not in trim]
+
+
 # TIMING
 
 def ramp(t, t0, width, start, end):
