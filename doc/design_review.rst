@@ -197,7 +197,7 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - The clean-clone CI run took 9,101 CPU-s in all (doc/design.md, Verification cost): the lane bench 730 CPU-s
        a corner with its 127-bit deck, modelcmp 451 on a deck cut to 36 shared PRBS7 bits
        (doc/notes/modelcmp-shared-bits.md), the DC tables without gmin stepping (doc/notes/dc-sweep-gmin.md).
-       With the comparison inside it, bench lane took 508 CPU-s at tt, 401 of them in the deck (row model_match,
+       With the comparison inside it, bench lane took 537 CPU-s at tt, 431 of them in the deck (row model_match,
        `signoff sim signoff/crislane.toml lane --corner tt`).
        tests/run_tests.py prints a CPU table by bench with the sum against 10,000 CPU-s and says so when it is
        over.

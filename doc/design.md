@@ -458,11 +458,11 @@ The largest item is the transistor lane deck, which runs once a corner in bench 
 measures the blocks, calibrates on the model and runs the model's PRBS7 burst at the same codes. After it, the
 model's far-end eye is judged on every bit of the burst whose PRBS7 index the deck compared, which over 127 bits is
 every index, and compared with the deck's eye by the same measure (row model_match). At tt the model's far-end
-characterisation and runs took 41 CPU-s and the deck 401 CPU-s, of 508 CPU-s for the bench (`signoff sim
-signoff/crislane.toml lane --corner tt`, extracted driver, on a shared machine). An earlier bench, modelcmp, ran a
-second deck cut to 36 bits for this comparison (doc/notes/modelcmp-shared-bits.md). The table below comes from the
-run before the change and still lists it. The DC tables of the characterisations step their codes through one sweep
-in Gray order, so no point falls into gmin stepping (doc/notes/dc-sweep-gmin.md).
+characterisation and runs took 53 CPU-s and the deck 431 CPU-s, of 537 CPU-s for the bench (`make lane`, which runs
+`signoff sim signoff/crislane.toml lane --corner tt`, extracted driver, on a shared machine). An earlier bench,
+modelcmp, ran a second deck cut to 36 bits for this comparison (doc/notes/modelcmp-shared-bits.md). The table below
+comes from the run before the change and still lists it. The DC tables of the characterisations step their codes
+through one sweep in Gray order, so no point falls into gmin stepping (doc/notes/dc-sweep-gmin.md).
 
 | bench | runs | CPU-s |
 |---|---|---|
