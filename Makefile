@@ -11,8 +11,13 @@ export MPLBACKEND := Agg
 
 all: lane
 
+## Python packages the benches import, installed when missing (the eye and model plots need Matplotlib).
+.PHONY: python-deps
+python-deps:
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q numpy matplotlib
+
 ## The main job: the whole lane at the typical corner (codes, PRBS7 through the channel), then the eye plot.
-lane: layout
+lane: python-deps layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 	mkdir -p build/plots && cp build/signoff/crislane.sim.lane/spec/lane/tt/eye.png build/plots/eye_tt.png
 
@@ -27,7 +32,7 @@ channel:
 
 ## The model at the typical corner (block measurements, reset to HS ready, the model's eye), with the training trace
 ## and bathtub plots.
-model: layout
+model: python-deps layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	cp build/signoff/crislane.sim.model/spec/model/tt/training_tt.png build/signoff/crislane.sim.model/spec/model/tt/bathtub_tt.png doc/plots/
 
