@@ -270,6 +270,10 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - Our own flow found every setup miss of the routed logic at the slow Liberty corner behind cmp_q, which
        arrives 2.2 ns into the wclk and drives zcal's whole next state.
      - medium
-     - The decision count now comes from registers with cmp_q selecting (fourth attempt). The fix left is the next
-       state computed for both answers (doc/notes/flow-cmp-q-depth.md).
-     - Bench flow, row flow_setup, pending.
+     - cmp_q is taken into one flop as cmp_ck falls and used a wclk later (fifth attempt). The wclk this adds to
+       every decision is won back by searching the auto-zero and the pull-up in a window around the last code's
+       result after code 0, with a full search again on a window's edge (doc/notes/flow-cmp-q-depth.md).
+     - Bench flow, row flow_setup met (+0.081 ns, the worst path now the register read), flow_hold and flow_drc
+       met. Bench logic: 2752 wclk of calibration, reset to ready 17.99 us (model), and case far_start, which moves
+       the stored trim and pull-up code far off and checks both full searches and the table. make flow-gl passes
+       on the routed netlist.
