@@ -650,19 +650,24 @@ module lane_ctrl_tb;
     check(dut.assertion_failures == 0, $sformatf("%s: model assertions (%0d failed)", tag, dut.assertion_failures));
   endtask
 
-  task automatic case_quiet;
-    bit finished;
+  // pull-down code and the model's assertions after a calibration that must succeed
+  task automatic check_pull_down_and_model(input string tag);
     logic [15:0] pd_reg;
     int best;
-    reset_and_calibrate(60.0, finished);
-    check(finished && cal_done === 1'b1 && cal_err === 1'b0, "quiet: calibration done without flags");
-    check_table(0.0);
     read_reg(A_PD_CODE, pd_reg);
     best = best_code(0, 12);
     check(int'(pd_reg[4:0]) - best <= 1 && best - int'(pd_reg[4:0]) <= 1,
-          $sformatf("quiet: pull-down code %0d within 1 LSB of the model's best %0d", pd_reg[4:0], best));
+          $sformatf("%s: pull-down code %0d within 1 LSB of the model's best %0d", tag, pd_reg[4:0], best));
     cycles(10);
-    check(dut.assertion_failures == 0, $sformatf("quiet: model assertions (%0d failed)", dut.assertion_failures));
+    check(dut.assertion_failures == 0, $sformatf("%s: model assertions (%0d failed)", tag, dut.assertion_failures));
+  endtask
+
+  task automatic case_quiet;
+    bit finished;
+    reset_and_calibrate(60.0, finished);
+    check(finished && cal_done === 1'b1 && cal_err === 1'b0, "quiet: calibration done without flags");
+    check_table(0.0);
+    check_pull_down_and_model("quiet");
   endtask
 
 `ifndef GATE_LEVEL
@@ -671,8 +676,6 @@ module lane_ctrl_tb;
   task automatic case_far_start;
     bit finished;
     int full_az, full_pu;
-    logic [15:0] pd_reg;
-    int best;
     fork
       begin
         wait (dut.u_ctrl.calibration.phase == 4'd7 && dut.u_ctrl.calibration.vsc == 5'd19);
@@ -703,12 +706,7 @@ module lane_ctrl_tb;
     check(full_az == 1, "far_start: the auto-zero at Vs code 20 searched again in full");
     check(full_pu == 1, "far_start: the pull-up SAR at Vs code 20 searched again in full");
     check_table(2.0);
-    read_reg(A_PD_CODE, pd_reg);
-    best = best_code(0, 12);
-    check(int'(pd_reg[4:0]) - best <= 1 && best - int'(pd_reg[4:0]) <= 1,
-          $sformatf("far_start: pull-down code %0d within 1 LSB of the model's best %0d", pd_reg[4:0], best));
-    cycles(10);
-    check(dut.assertion_failures == 0, $sformatf("far_start: model assertions (%0d failed)", dut.assertion_failures));
+    check_pull_down_and_model("far_start");
   endtask
 `endif
 
