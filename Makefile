@@ -30,11 +30,12 @@ channel:
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) benches/channel.py --plot doc/plots/channel_loss.png
 
-## The model at the typical corner (block measurements, reset to HS ready, the model's eye), with the training trace
-## and bathtub plots.
-model: python-deps layout
+## The model at the typical corner (calibration blocks measured, reset to HS ready), with the training trace and
+## bathtub plots. The model bench leaves the far end out, so the bathtub is taken from the lane bench's model burst,
+## and make model runs make lane first.
+model: lane
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
-	cp build/signoff/crislane.sim.model/spec/model/tt/training_tt.png build/signoff/crislane.sim.model/spec/model/tt/bathtub_tt.png doc/plots/
+	cp build/signoff/crislane.sim.model/spec/model/tt/training_tt.png build/signoff/crislane.sim.lane/spec/lane/tt/bathtub_tt.png doc/plots/
 
 plots: lane channel model
 

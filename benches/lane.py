@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import spicerun  # noqa: E402
 import budget  # noqa: E402
 import measure  # noqa: E402
+import plots  # noqa: E402
 import run  # noqa: E402
 from spicerun import SimError  # noqa: E402
 
@@ -76,7 +77,8 @@ def clock_source(k):
 
 
 def word_sources(vdd, wclk_first, n_words):
-    """Word n is launched WORD_DELAY after wclk rising edge n; word -1 is held from t = 0 and captured at edge 0."""
+    """Word n is launched WORD_DELAY after wclk rising edge n; word -1 is held from t = 0 and captured at edge 0.
+    Each bit ramps over TR, as the clocks do, behind 50 Ohm."""
     words = [word(n) for n in range(-1, n_words)]
     lines = []
     for i in range(16):
@@ -85,8 +87,9 @@ def word_sources(vdd, wclk_first, n_words):
             before = vdd if (words[n] >> i) & 1 else 0.0
             after = vdd if (words[n + 1] >> i) & 1 else 0.0
             t = ck7_edge(wclk_first + 2 * n) + WORD_DELAY
-            pts.append(f"{t - 40e-12:.6e} {before} {t + 40e-12:.6e} {after}")
-        lines.append(f"vw{i} w{i} 0 pwl({' '.join(pts)})")
+            pts.append(f"{t - TR / 2:.6e} {before} {t + TR / 2:.6e} {after}")
+        lines.append(f"vw{i} ws{i} 0 pwl({' '.join(pts)})")
+        lines.append(f"rw{i} ws{i} w{i} 50")
     return lines
 
 
@@ -405,8 +408,8 @@ def write_plot(path, t, rxd, t_centre, figs):
 
 def model_lane(d):
     """The blocks measured at this corner, then the real zcal calibrating on their model: the deck takes its pull-up
-    code at Vs code 27 and its pull-down code (trimmed once, at Vs code 12). The same model then sends bench model's
-    PRBS7 burst to the far end with those codes. Returns (pu, pd, the model run's figures, parameters, CPU by part)."""
+    code at Vs code 27 and its pull-down code (trimmed once, at Vs code 12). The same model then sends its PRBS7
+    burst to the far end with those codes. Returns (pu, pd, the model run's figures, parameters, CPU by part)."""
     import driver
     params, cpu = measure.characterise(d)
     path = os.path.join(d, "model_params.txt")
@@ -442,6 +445,21 @@ def report_model_match(d, model, transistor):
     spicerun.figure("model_shared_errors", shared["errors"], "{:d}")
     spicerun.figure("model_shared_bits", shared["bits"], "{:d}")
     spicerun.figure("eye_err_pct", eye_error_pct(shared["eye_mv"], transistor["eye_mv"]), "{:.2f}")
+
+
+def report_model_eye(d, model, corner):
+    """The model's eye and bathtub over its whole burst, and the bathtub plot bathtub_CORNER.png; no row reads
+    them."""
+    spicerun.figure("model_eye_mv", model["eye_mv"], "{:.2f}")
+    spicerun.figure("model_eye_ui", model["eye_ui"], "{:.3f}")
+    spicerun.figure("model_eye_errors", model["errors"], "{:d}")
+    spicerun.figure("model_eye_bits", model["bits"], "{:d}")
+    phase, rate, bits = plots.bathtub(*run.read_wave(os.path.join(d, "far_model.txt")),
+                                      model["eye_start_ps"] + 4 * run.WCLK_PS, model["eye_stop_ps"])
+    spicerun.figure("model_bathtub_ui", plots.opening_ui(phase, rate), "{:.3f}")
+    print(f"# model_bathtub_ui: estimate at 1e-12 from {bits} bits, assuming {plots.NOISE_MV:g} mV rms noise and "
+          f"{plots.JITTER_PS:g} ps rms jitter", flush=True)
+    plots.plot_bathtub(os.path.join(d, f"bathtub_{corner}.png"), phase, rate, bits, corner)
 
 
 def simulate(make_deck, d):
@@ -512,6 +530,7 @@ def main():
     if model is not None:
         cpu["lane"] = measure.cpu_s() - mark
         report_model_match(d, model, compared_bits(t, rxp - rxm, wclk_first))
+        report_model_eye(d, model, spicerun.corner())
         print(budget.text(budget.rows(params, model, VS_CODE, pu, pd, figs), spicerun.corner()), flush=True)
         for part, seconds in cpu.items():
             print(f"# CPU {part}: {seconds:.1f} s", flush=True)

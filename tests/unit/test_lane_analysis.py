@@ -34,16 +34,35 @@ def test_words_carry_an_unbroken_stream_from_the_reset_word():
     assert bits == [int(REF[k % 127]) for k in range(-16, 144)]
 
 
+def word_points(lines, i):
+    line = next(w for w in lines if w.startswith(f"vw{i} ws{i} 0 pwl("))
+    return np.array(line[line.index("pwl(") + 4:-1].split(), float).reshape(-1, 2)
+
+
 def test_word_sources_hold_word_minus_1_then_launch_word_n_after_wclk_edge_n():
     lines = lane.word_sources(1.2, 2, 6)
-    for i, line in enumerate(lines):
-        pts = np.array(line[line.index("pwl(") + 4:-1].split(), float).reshape(-1, 2)
+    for i in range(16):
+        pts = word_points(lines, i)
         level = lambda x: np.interp(x, pts[:, 0], pts[:, 1])
         assert level(0.0) == 1.2 * ((lane.word(-1) >> i) & 1)
         for n in range(6):
             launch = lane.ck7_edge(2 + 2 * n) + lane.WORD_DELAY
             assert level(launch - 0.1e-9) == 1.2 * ((lane.word(n - 1) >> i) & 1)
             assert level(launch + 0.1e-9) == 1.2 * ((lane.word(n) >> i) & 1)
+
+
+def test_word_inputs_are_driven_through_50_ohm_with_the_clocks_edges():
+    lines = lane.word_sources(1.2, 2, 6)
+    assert len(lines) == 32
+    changes = 0
+    for i in range(16):
+        assert f"rw{i} ws{i} w{i} 50" in lines
+        pts = word_points(lines, i)
+        for (t1, v1), (t2, v2) in zip(pts[1:-1:2], pts[2::2]):
+            if v1 != v2:
+                changes += 1
+                assert 0.6 * (t2 - t1) == pytest.approx(50e-12, abs=1e-14)    # 20 to 80 % in 50 ps
+    assert changes > 16
 
 
 def clock_wave(k, t, vdd=1.2):
@@ -482,6 +501,27 @@ def test_model_match_fails_without_the_model_wave_or_with_too_short_a_burst(tmp_
     (tmp_path / "far_model.txt").unlink()
     with pytest.raises(SimError):
         lane.report_model_match(str(tmp_path), figs, transistor)
+
+
+def test_model_eye_reports_the_whole_burst_and_draws_its_bathtub(tmp_path, capsys):
+    figs = model_burst(tmp_path, 270.0)
+    figs.update(lane.run.model_eye(str(tmp_path), figs, str(tmp_path / "far_model.txt")))
+    lane.report_model_eye(str(tmp_path), figs, "tt")
+    got = printed(capsys.readouterr().out)
+    assert got["model_eye_mv"] == pytest.approx(270.0, abs=0.5)
+    assert got["model_eye_errors"] == 0 and got["model_eye_bits"] == figs["bits"] >= 127
+    # The half sine's edge slope turns the 3 ps jitter into 3.2 mV, so with the 2 mV noise the rate reaches 1e-12
+    # where the sine is 7 x 3.7 mV, 0.062 UI from either end.
+    assert got["model_bathtub_ui"] == pytest.approx(0.876, abs=0.01)
+    assert (tmp_path / "bathtub_tt.png").stat().st_size > 1000
+
+
+def test_model_eye_fails_without_the_model_wave(tmp_path):
+    figs = model_burst(tmp_path, 270.0)
+    figs.update(lane.run.model_eye(str(tmp_path), figs, str(tmp_path / "far_model.txt")))
+    (tmp_path / "far_model.txt").unlink()
+    with pytest.raises(SimError):
+        lane.report_model_eye(str(tmp_path), figs, "tt")
 
 
 def fake_model(monkeypatch, codes, burst):

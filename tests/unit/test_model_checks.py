@@ -16,7 +16,8 @@ pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iveril
 
 
 def both_runs(tmp_path, params):
-    """The model run of bench model on a whole parameter file, and bench model_cal's on its calibration part."""
+    """The model run on a whole parameter file, as bench lane makes it, and bench model's on its calibration
+    part."""
     whole, cal = tmp_path / "whole.txt", tmp_path / "cal.txt"
     measure.write_params(whole, params, "test")
     measure.write_params(cal, params, "test", far_end=False)

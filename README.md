@@ -87,7 +87,7 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | regulator DC loop gain (vsreg_gain_db, project) | >= 30 dB | 48.64 | 38.92 | 51.79 | vsgain, schematic |
 | Vs from the first sync bit on, channel from LP-00 (hsentry_vs_err, project) | <= 12.9 mV | 0.0319 | 0.0313 | 0.00378 | hsentry, extracted |
 | comparator: wrong decisions at 0.01/0.36/0.42 V common mode (cmp_cm_errors, project) | 0 | 0 | 0 | 0 | calcmp, schematic |
-| comparator trim step / non-monotonic steps (cmp_trim_step, cmp_trim_nonmono, project) | 0.094 .. 0.13 mV / 0 | 0.11 / 0 | 0.105 / 0 | 0.122 / 0 | calcmp, schematic |
+| comparator trim step / non-monotonic steps (cmp_trim_step, cmp_trim_nonmono, project) | 0.094 .. 0.13 mV / 0 | 0.11 / 0 | 0.105 / 0 | 0.122 / 0 | calcmp_trim, schematic |
 | comparator noise / decision time at 10 uV (cmp_noise, cmp_tdec, project) | <= 100 uV / <= 2 ns | 77.82 / 0.989 | 86.51 / 1.401 | 70.51 / 0.696 | calcmp, schematic |
 | comparator offset, 30 mismatch samples (cmp_offset, project) | +-6 mV | -2.332 .. +2.277 | | | calcmp_mc, schematic |
 | replica code against the driver's / its error (rep_code, rep_error, project) | <= 1 LSB / <= 1 Ohm | 0 / 0.07 | 0 / 0.033 | 0 / 0.085 | calrep, extracted driver |

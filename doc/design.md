@@ -269,8 +269,8 @@ In sign-off the calibration runs on the model. Bench driver measures the blocks 
 calibrate on the model with the regulator under the CAL load and seeded comparator noise, and puts the codes it
 found on the transistor predrivers and driver halves in the loop through 100 Ohm at all 32 Vs codes. It repeats the
 calibration with +5 mV and -5 mV in series with the comparator input, and with 10 noise seeds at Vs codes 0-3. The
-lane bench takes its codes in the same way, and then sends the model bench's PRBS7 burst through the model at those
-codes to compare the far-end eyes (row model_match). Bench calloop closes the loop on transistors, with the real zcal
+lane bench takes its codes in the same way, and then sends a PRBS7 burst through the model at those codes to
+compare the far-end eyes (row model_match). Bench calloop closes the loop on transistors, with the real zcal
 through ngspice's d_cosim around the transistor calrep and calcmp at Vs codes 12 and 27, with Vs at the
 regulator's value under the CAL load, and compares the codes with those the real logic finds on the model of the
 same corner. make calloop-full adds Vs codes 0 and 31 and three mismatch samples at tt. Bench calmc takes the
@@ -390,10 +390,20 @@ with the block benches' own methods, and writes a plain text file, one `NAME IND
 index stops the model at time 0. The names, the equations and what is not modelled are given in
 doc/notes/model-parameters.md.
 
+Two benches run the model. Bench model measures only the regulator, replica and comparator and runs the model
+with `+far_end=0`: reset to HS ready, the PRBS7 burst at Vs code 27, the LP-to-HS return and a read of the
+pull-up table. It prints the reset-to-ready and return times, the check count, cal_err and the codes, and draws the
+training trace (rows reset_ready, lp_return and model_checks). None of the model's checks reads the far end, and one
+parameter file gives the same count, times, codes and table with and without it (tests/unit/test_model_checks.py).
+Bench lane measures every block and runs the same sequence with the far end. Beside the comparison with the
+transistor deck it prints the model's eye and bathtub over the whole burst (model_eye_mv, model_eye_ui,
+model_bathtub_ui) and the power and latency budget, and draws the bathtub. No row reads those figures. `make model`
+takes the training trace from the model bench and the bathtub from the lane bench, both at tt.
+
 The LP line takes its levels, 10-90 % edges and output impedance (lp_voh_mv, lp_vol_mv, lp_rise_ns, lp_fall_ns,
-lp_zout_ohm) from bench lpdrv's two decks, run by the model bench at its corner, and the open far end follows the
-difference of the two pads in LP. At tt they are 1200.0 mV, 0.0 mV, 21.6 ns, 21.6 ns and 444 Ohm (schematic,
-`signoff sim signoff/crislane.toml model --corner tt`), and they cost the model bench about 15 CPU-s.
+lp_zout_ohm) from bench lpdrv's two decks, run by the lane bench at its corner, and the open far end follows the
+difference of the two pads in LP. At tt they are 1200.0 mV, 0.0 mV, 21.6 ns, 21.6 ns and 444 Ohm (schematic), and
+they cost about 15 CPU-s.
 
 | plusarg | meaning |
 |---|---|
@@ -402,14 +412,15 @@ difference of the two pads in LP. At tt they are 1200.0 mV, 0.0 mV, 21.6 ns, 21.
 | +vs_stuck=1 | a regulator that never drives Vs |
 | +cmp_extra_mv=X | an offset in series with the comparator input |
 | +seed=N | comparator and divider noise |
+| +far_end=0 | driver, serial path, channel and LP drivers left out, so the file needs only the calibration's blocks |
 | +cal_wait_us=T, +request_wait_ns=T | limits of the wait checks (40 us, 2000 ns) |
 
 The checks count as failures when hs_en rises with Vs more than one LSB from its HS target, when vsc, pu or pd
 move while hs_en is high, when a lane_ctrl output is X or Z while rstn is high, and when a calibration, a request
 or the return to STOP does not end within its wait limit.
 
-The block figures the model takes at the locked corners are these (schematic, measured by the model bench of the
-clean-clone sign-off run named in the README, from its model_params.txt at each corner):
+The block figures the model takes at the locked corners are these (schematic, from the parameter files of the
+clean-clone sign-off run named in the README, at each corner):
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -463,6 +474,12 @@ characterisation and runs took 53 CPU-s and the deck 431 CPU-s, of 537 CPU-s for
 modelcmp, ran a second deck cut to 36 bits for this comparison (doc/notes/modelcmp-shared-bits.md). The table below
 comes from the run before the change and still lists it. The DC tables of the characterisations step their codes
 through one sweep in Gray order, so no point falls into gmin stepping (doc/notes/dc-sweep-gmin.md).
+
+Bench model measures only the calibration's blocks and runs the model without the far end, which bench lane
+already simulates, and fault_circuit_model reruns it at every corner. At tt it took 56 to 66 CPU-s, against 91 to
+117 CPU-s when it also measured the far end (two runs each on a shared machine, doc/notes/fault-cpu.md). Bench lane,
+which now also prints the model's whole-burst eye and bathtub, took 564 CPU-s at tt with the deck at 439 CPU-s
+(doc/notes/lane-word-sources.md).
 
 | bench | runs | CPU-s |
 |---|---|---|

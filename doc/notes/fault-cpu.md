@@ -7,7 +7,7 @@ measures the same thing with the same deck.
 | fault | patch | row | bench rerun before | bench rerun now |
 |---|---|---|---|---|
 | fault_circuit | tests/faults/calcmp_trim_weights.patch | cmp_trim_nonmono | calcmp | calcmp_trim |
-| fault_circuit_model | tests/faults/calrep_slow_inputs.patch | model_checks | model | model_cal |
+| fault_circuit_model | tests/faults/calrep_slow_inputs.patch | model_checks | model | model (calibration blocks only) |
 | fault_logic | tests/faults/zcal_rail_low_sense.patch | logic_cal_flagged | logic | logic (unchanged) |
 
 ## Comparator trim
@@ -27,11 +27,22 @@ last printed digit at tt. The trim sweep also read 0.10499 mV and 0 at ss and 0.
 
 ## Model checks
 
-Bench model_cal (`python3 benches/model.py --checks`) measures only the regulator, replica and comparator at the
-corner, writes the calibration part of the parameter file and makes the same model run as bench model (reset to
-HS ready, the PRBS7 burst at Vs code 27, the LP-to-HS return and the code table) with `+far_end=0`. None of the
-model's checks reads the driver tables, serial path, channel or LP drivers. Row model_checks reads it, and bench
-model keeps reset_ready, lp_return and the eye figures.
+Bench model (`python3 benches/model.py`) measures only the regulator, replica and comparator at the corner, writes
+the calibration part of the parameter file and runs the model (reset to HS ready, the PRBS7 burst at Vs code 27,
+the LP-to-HS return and the code table) with `+far_end=0`. None of the model's checks reads the driver tables,
+serial path, channel or LP drivers. Rows model_checks, reset_ready and lp_return read it.
+
+At first a separate bench, model_cal, made this run for row model_checks, and bench model went on measuring the
+far end for its eye, bathtub and budget, which no row reads. The far end was then simulated in both bench model
+and bench lane, and the calibration's blocks in both bench model and bench model_cal. Bench lane already runs the
+model's burst with the far end, so it now prints the model's eye and bathtub over the whole burst and draws the
+bathtub, and bench model_cal is gone.
+
+Bench model without the far end took 66.1 and 56.3 CPU-s at tt in two runs, against 116.8 and 91.4 CPU-s for the
+bench that also measured the far end (user plus system of `signoff sim signoff/crislane.toml model --corner tt`,
+under a load of 4 to 9 with a lane run beside it). Every figure of its rows printed the same: ready_us 17.9604,
+lp_hs_ns 108.80 and check_failures 0, with cal_err 0, pull-up code 17, pull-down code 13, the same pull-up table
+and the same calibration trace. On the patched copy it read 261 check failures at tt, as bench model_cal did.
 
 On the same parameter file the model run gives the same check count, reset-to-ready time, return time and codes
 with and without the far end, clean and with rep_tau_ns ten times larger (tests/unit/test_model_checks.py).
@@ -69,4 +80,4 @@ We applied each patch to a copy of the tree and ran the short bench there.
 
 Bench model on the patched copy also gave 261 check failures at tt. At ss the lane now becomes ready with the
 slow replica (pull-up code 33, pull-down 28, reset to ready 18.73 us), so the path that prints the count of a
-lane that never becomes ready was not needed there. Bench model_cal keeps that path as bench model does.
+lane that never becomes ready was not needed there. Bench model keeps that path.
