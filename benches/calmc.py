@@ -18,6 +18,7 @@ PU_TOP = calrep.PU_TOP
 TRIM_BITS, TRIM_TOP = calcmp.TRIM_BITS, calcmp.TRIM_TOP
 WINDOW_MV = 0.4                 # residual bisection range, +-; a trim step is about 0.12 mV
 WINDOW_STEPS = 6                # 12.5 uV resolution, 0.07 Ohm of pull-up at Vs code 0
+MSB_POINTS = 3                  # sweep points of the pull-up MSB's step, which in one point went into gmin stepping
 SWEEP_FILE = "calmc_dc.dat"
 CMP_FILE = "calmc_cmp.sp"
 SEED_LINE = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.I)
@@ -133,7 +134,8 @@ def deck(vs_list):
     pd = " ".join(f"pd{k}" for k in range(PD_BITS))
     gates = " ".join([f"en_pu{k}" for k in range(PU_BITS)] + ["gon"] + ["0"] * (PD_BITS + 1))
     states, where = _path([x * 1e-3 for x in vs_list])
-    at = dcpath.positions(states, {}, 1)
+    msb = {f"pu{PU_BITS - 1}": MSB_POINTS, f"en_pu{PU_BITS - 1}": MSB_POINTS}
+    at = dcpath.positions(states, msb, 1)
 
     lines = ["* calmc: replica and driver of one mismatch draw", sr.includes()]
     lines += ["* REPLICA", "vvdda vdda 0 {vdd}", "ven en 0 {vdd}", "vsel sel 0 {vdd}", "vswap swap 0 0",
