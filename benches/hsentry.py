@@ -22,7 +22,20 @@ T_HS = 5e-9
 T_SYNC = T_HS + HS_ZERO_PERIODS * WCLK_PERIOD
 T_STOP = T_SYNC + 50e-9       # a 200 ns tail read the same figures within 0.005 mV and 0.01 ns (tt)
 EDGE = 83e-12                 # 0-100 % ramp of a 50 ps 20-80 % edge
+# HS-0 holds still from a few ns after the edge to the end, so the step may grow to MAX_STEP there. Breakpoints
+# every FINE_STEP for FINE_SPAN after the edge hold the dip and its recovery (11.9 ns at ss). Against a 10 ps step
+# this read the dip within 0.02 mV, the recovery within 0.3 ps and Vs from the sync on within 0.05 uV at tt and
+# ss, where a 50 ps step throughout read the dip up to 0.12 mV deep on 2.4 times the time points.
+MAX_STEP = 500e-12
+FINE_STEP = 50e-12
+FINE_SPAN = 15e-9
 SAVED = ["v(vs)", "v(txp)", "v(txm)", "v(rxp)", "v(rxm)"]
+
+
+def breakpoints():
+    """A PWL whose corners every FINE_STEP for FINE_SPAN after the edge hold the time step fine there."""
+    times = T_HS + FINE_STEP * np.arange(round(FINE_SPAN / FINE_STEP))
+    return "PWL(0 0 " + " ".join(f"{x:.6e} {1e-3 * (k % 2):g}" for k, x in enumerate(times)) + ")"
 
 
 def deck(codes, vdd):
@@ -57,10 +70,14 @@ def deck(codes, vdd):
         "XCH txp txm rxp rxm chan15",
         "RRX rxp rxm 100",
         "",
+        "* TIME STEP",
+        f"VFINE fine 0 {breakpoints()}",
+        "RFINE fine 0 1meg",
+        "",
         f".nodeset v(vs)={target:.4f}",
         ".options klu",
         ".save " + " ".join(SAVED),
-        f".tran 10p {T_STOP:.6e} 0 50p",
+        f".tran 10p {T_STOP:.6e} 0 {MAX_STEP:.3e}",
         ".control",
         "set num_threads=1",
         "run",

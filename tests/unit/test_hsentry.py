@@ -68,3 +68,13 @@ def test_deck_sets_the_code_pins_lsb_first(pu, pd, monkeypatch):
     assert reg[2:7] == ["hi", "hi", "lo", "hi", "hi"]          # Vs code 27, LSB first
     assert line.split()[1] == "lo"                               # HS-0: txp low
     assert next(ln for ln in text.splitlines() if ln.startswith("XPDM")).split()[1] == "hi"
+
+
+def test_breakpoints_only_after_the_edge():
+    text = hsentry.breakpoints()
+    times = [float(x) for x in text[4:-1].split()[0::2]]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    inside = times[1:]
+    assert inside[0] == pytest.approx(hsentry.T_HS) and inside[-1] < hsentry.T_HS + hsentry.FINE_SPAN
+    assert len(inside) == round(hsentry.FINE_SPAN / hsentry.FINE_STEP)
+    assert inside[1] - inside[0] == pytest.approx(hsentry.FINE_STEP)
