@@ -23,12 +23,12 @@ T_SYNC = T_HS + HS_ZERO_PERIODS * WCLK_PERIOD
 T_STOP = T_SYNC + 50e-9       # a 200 ns tail read the same figures within 0.005 mV and 0.01 ns (tt)
 EDGE = 83e-12                 # 0-100 % ramp of a 50 ps 20-80 % edge
 # HS-0 holds still from a few ns after the edge to the end, so the step may grow to MAX_STEP there. Breakpoints
-# every FINE_STEP for FINE_SPAN after the edge hold the dip and its recovery (11.9 ns at ss). Against a 10 ps step
-# this read the dip within 0.02 mV, the recovery within 0.3 ps and Vs from the sync on within 0.05 uV at tt and
-# ss, where a 50 ps step throughout read the dip up to 0.12 mV deep on 2.4 times the time points.
+# every FINE_STEP for FINE_SPAN after the edge hold the dip and its recovery (19.2 ns at ff). Against a 10 ps step
+# this read the dip within 0.02 mV, the recovery within 3 ps and Vs from the sync on within 0.05 uV at every
+# corner, where a 50 ps step throughout read the dip up to 0.15 mV deep on 1.6 times the time points.
 MAX_STEP = 500e-12
 FINE_STEP = 50e-12
-FINE_SPAN = 15e-9
+FINE_SPAN = 25e-9
 SAVED = ["v(vs)", "v(txp)", "v(txm)", "v(rxp)", "v(rxm)"]
 
 
