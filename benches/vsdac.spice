@@ -34,8 +34,7 @@ XREG iref c0 c1 c2 c3 c4 en ld 0 vs vdda 0 vsreg
 * On a ramped bit the DAC's dump-switch inverter snaps over within one sweep point and its switch node swings from
 * rail to rail, which sent a few points a sample into gmin stepping from scratch. Between codes each inverter output
 * is pulled towards the inverse of its input through 100 Ohm. The pull is exactly zero at the codes, where Vs is
-* read, so the figures are those of the regulator alone. If the DAC's cb nets are renamed, these sources are left
-* alone on their nets and the sweep stops on a singular matrix.
+* read, so the figures are those of the regulator alone.
 BCB0 xreg.xdac.cb0 0 I = 10m * between(v(index)) * (v(xreg.xdac.cb0) - {vdd} + v(c0))
 BCB1 xreg.xdac.cb1 0 I = 10m * between(v(index)) * (v(xreg.xdac.cb1) - {vdd} + v(c1))
 BCB2 xreg.xdac.cb2 0 I = 10m * between(v(index)) * (v(xreg.xdac.cb2) - {vdd} + v(c2))
@@ -54,6 +53,21 @@ dc VINDEX 0 373 1
 if length(v(vs)) < 374
   echo "vsdac: the sweep stopped before code 31"
   quit 3
+end
+
+* If the DAC's cb nets are renamed, each guide sits alone on a new net, and the sweep falls back on gmin stepping
+* (Vs at code 31 came out 14 uV off in a trial). Each inverter pulls its output a few mV off the guide's target
+* between codes, whereas a net that only its guide drives sits on the target, or floats at the codes.
+foreach b 0 1 2 3 4
+  let off = vecmax(abs(v(xreg.xdac.cb$b) - v(vdda) + v(c$b)))
+  if off < 0.5e-3
+    echo "vsdac: the guide on cb$b drives no inverter"
+    quit 3
+  end
+  if off > 0.1
+    echo "vsdac: the guide on cb$b drives no inverter"
+    quit 3
+  end
 end
 
 * code k sits at point 1 + 12 k
