@@ -33,10 +33,20 @@ FLOW_LOG = os.path.join(CI_DIR, "flow.log")
 NEEDS_FLOW = "signoff/crislane.toml"
 
 
+OUTPUT = threading.Lock()
+
+
+def say(text):
+    """One whole line or block at a time: the flow's thread reports beside the main one."""
+    with OUTPUT:
+        sys.stdout.write(text + "\n")
+        sys.stdout.flush()
+
+
 def run(name, cmd, log=None, cpu=None):
     """One step; its CPU-s (user + sys of it and all it waited for) are added to cpu[name]."""
     t = time.time()
-    print(f"== {name}: {' '.join(cmd)}" + (f" (output in {log})" if log else ""), flush=True)
+    say(f"== {name}: {' '.join(cmd)}" + (f" (output in {log})" if log else ""))
     try:
         if log:
             with open(log, "a") as out:
@@ -49,13 +59,13 @@ def run(name, cmd, log=None, cpu=None):
         if cpu is not None:
             cpu[name] = cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     except OSError as e:
-        print(f"{name}: cannot run: {e}", flush=True)
+        say(f"{name}: cannot run: {e}")
         ok = False
-    print(f"== {name}: {'passed' if ok else 'FAILED'} ({time.time() - t:.0f} s)", flush=True)
+    say(f"== {name}: {'passed' if ok else 'FAILED'} ({time.time() - t:.0f} s)")
     if not ok and log:
-        print(f"== {name}: last lines of {log}", flush=True)
+        say(f"== {name}: last lines of {log}")
         with open(log, errors="replace") as f:
-            print("".join(f.readlines()[-30:]), end="", flush=True)
+            say("".join(f.readlines()[-30:]).rstrip("\n"))
     return ok
 
 
@@ -67,7 +77,7 @@ def run_chain(steps, log, results, cpu):
         if not ok:
             skipped = [n for n, _ in steps[i + 1:]]
             if skipped:
-                print(f"== {', '.join(skipped)}: not run, because {name} failed", flush=True)
+                say(f"== {', '.join(skipped)}: not run, because {name} failed")
                 results += [False] * len(skipped)
             return
 
@@ -86,11 +96,11 @@ def signoff(config, cpu):
     with open(log, errors="replace") as f:
         text = f.read()
     if ok:
-        print(text, end="", flush=True)
+        say(text.rstrip("\n"))
     lines = [ln for ln in text.splitlines() if ln.strip()]
     last = lines[-1] if lines else ""
     ok = ok and (last.startswith("SIGNOFF PASS") or last.startswith("SIGNOFF OPEN"))
-    print(f"== {name}: {'passed' if ok else 'FAILED'}: {last}", flush=True)
+    say(f"== {name}: {'passed' if ok else 'FAILED'}: {last}")
     return ok
 
 
