@@ -5,6 +5,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/crislane.toml
 export TMPDIR ?= /tmp
+# Magic crashes when HOME is unset (it looks for its startup file there), so a run without one gets an empty HOME.
+ifeq ($(HOME),)
+export HOME := $(shell mktemp -d)
+endif
 export MPLBACKEND := Agg
 
 .PHONY: all lane lane-behav channel model plots ser2to1 test test-units signoff-run pending clean logic logic-reset
