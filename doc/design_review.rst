@@ -4,8 +4,9 @@ crislane design review
 Every failing case found by the design reviews is kept in the table below with its severity, its fix or the
 reason for none, and the test or run that covers it. The R rows come from the review of the design before any
 circuit existed, cases 1-4 and the D rows from the reviews of the calibration, sequencer, model and CPU plans, and
-the L rows from the review of the first lane's netlists, benches and waveforms. The S rows are failures our own
-benches found later. A row is updated when its fix or
+the L rows from the review of the first lane's netlists, benches and waveforms. The M rows come from the review of
+the calibrated lane with the drawn driver and the P row from the review of the plan beyond the specification. The S
+rows are failures our own benches found later. A row is updated when its fix or
 its test changes. A row whose test is not built yet, or whose figure is not met, names its key in signoff/pending.
 
 Unless a row says otherwise, a figure comes from a `signoff sim` run of the bench the row names
@@ -273,7 +274,63 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - cmp_q is taken into one flop as cmp_ck falls and used a wclk later (fifth attempt). The wclk this adds to
        every decision is won back by searching the auto-zero and the pull-up in a window around the last code's
        result after code 0, with a full search again on a window's edge (doc/notes/flow-cmp-q-depth.md).
-     - Bench flow, row flow_setup met (+0.081 ns, the worst path now the register read), flow_hold and flow_drc
-       met. Bench logic: 2752 wclk of calibration, reset to ready 17.99 us (model), and case far_start, which moves
+     - Bench flow, row flow_setup met (+0.304 ns in the two-core CI run of P4, the worst path now the register
+       read), flow_hold and flow_drc met. Bench logic: 2752 wclk of calibration, reset to ready 17.99 us (model), and case far_start, which moves
        the stored trim and pull-up code far off and checks both full searches and the table. make flow-gl passes
        on the routed netlist.
+   * - M6
+     - Bench drvreach drove the drawn driver's gates from ideal B-sources in place of predrv.
+     - low
+     - drvreach includes predrv's transistor schematic and drives the extracted halves through it, as drvtable
+       does (doc/notes/drvreach-predriver.md).
+     - signoff/slvs_drv.toml, bench drvreach, row trim_reach: 0.872, 0.495 and 1.355 Ohm (extracted), 0.871,
+       0.495 and 1.355 before. The two-core CI run of P4 gave the same.
+   * - M7
+     - The lane bench drove the 16 word inputs from ideal sources.
+     - low
+     - Each word bit reaches its pin through 50 Ohm with the clocks' 50 ps (20-80 %) ramp
+       (doc/notes/lane-word-sources.md).
+     - Bench lane at tt: every figure within its last printed digit of the run before (eye 268.75 mV, latency
+       1.4261 ns, energy 2.3099 pJ/bit). The two-core CI run of P4: eye 268.7, 263.9 and 275.1 mV (extracted),
+       0 errors in 127 bits at every corner.
+   * - M8
+     - CI's wall time was over the 30-minute aim and its CPU over the 10,000 CPU-s budget with no pending row, and
+       the test runner claimed a cpu_budget row that signoff/pending did not hold.
+     - medium
+     - tests/run_tests.py measures the CPU of every step (user + sys, each step's own) and the wall time from the
+       start of .ci/run, prints both against the budget and the aim, and fails when a miss has no row in
+       signoff/pending (cpu_budget, ci_wall_time). ci_wall_time stands in pending with the figure.
+     - tests/unit/test_cpu_table.py (a miss with and without its row, a row with no miss, a comment line). The
+       two-core CI run of P4 printed 5,511 CPU-s against 10,000 and 2,983 s against the 1,800 s aim, with the
+       ci_wall_time row it names.
+   * - M9
+     - `make lane` on a clean clone with an empty HOME exited 2 after its figures, because sign-off read
+       lane.vs_err_mv (0.37 mV) as lacking its unit's prefix.
+     - medium
+     - The lane bench declares vs_err_mv as printed. modechange had the same fault on vs_hs_err_mv (0.18 mV), which
+       left row mode_vs_at_hs unmeasured, and declares it too. make lane installs NumPy and Matplotlib when they
+       are missing.
+     - `make lane` at tt: exit 0, every row met, build/plots/eye_tt.png written. A clean clone with HOME unset
+       then stopped in make layout, because Magic crashes without HOME, so the Makefile now gives such a run an
+       empty HOME. @@LANECHECK@@
+   * - M11
+     - cmp_q entered 14-18 cells of zcal's next state unregistered (flow_setup -0.462 ns), and an answer late near
+       balance could leave those flops inconsistent.
+     - high
+     - cmp_q is taken into one flop as cmp_ck falls and used a wclk later. The windowed searches after code 0 win
+       the added wclk back (doc/notes/flow-cmp-q-depth.md). The logic bench's comparator model does not yet answer
+       late near balance.
+     - As S2.
+   * - P4
+     - CPU and CI did not close on two cores: `taskset -c 0,1 bash .ci/run` took 7,691 s and 14,003 CPU-s.
+     - high
+     - Bench lane carries the model comparison (row model_match reads lane.eye_err_pct) and bench modelcmp is
+       gone. Bench model runs without the far end, which bench lane already models. The faults rerun short
+       benches (calcmp_trim, model, logic, doc/notes/fault-cpu.md). The flow's global routing keeps Metal2 and
+       Metal3 for pin access (half the flow's CPU, doc/notes/flow-cpu.md), and the flow runs in a second thread
+       beside the first steps with the run's own cores. vsdac, calmc and hsentry lost work that moved no figure
+       (doc/notes/bench-cpu.md). The lane deck's time is the 10 ps step and device evaluation
+       (doc/notes/lane-bench-cpu.md).
+     - `taskset -c 0,1 bash .ci/run` on a clean clone of 3f73954 with an empty HOME: 2,983 s wall and 5,511
+       CPU-s (flow 572, its DRC 221, sign-off of the lane 4,568, of which the lane bench 1,537), exit 0, SIGNOFF PASS
+       for both configurations (doc/design.md, Verification cost).

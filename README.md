@@ -50,9 +50,11 @@ not built and every figure not met.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit fb28e15, 2026-12-20, 3170 s wall on
-8 cores, which ran `make flow` (1051 s), `make flow-drc` and `make flow-gl`, then `signoff run` on
-signoff/crislane.toml and signoff/slvs_drv.toml: 9,797 CPU-s over all benches and faults of both (budget 10,000).
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 3f73954, 2026-12-21, run as a two-core
+machine runs it (`taskset -c 0,1`, empty HOME). It took 2,983 s wall and 5,511 CPU-s in all (budget 10,000): the
+logic's flow 572 CPU-s, its DRC 221 and gate-level runs 29 beside the tests and `signoff run` on
+signoff/slvs_drv.toml, then `signoff run` on signoff/crislane.toml, 4,568 CPU-s, of which the benches and faults
+of both configurations took 4,536.
 Each bench runs at the corners its row names (tt = tt, 1.20 V, 25 C; ss = ss, 1.14 V, 105 C, passives wcs; ff = ff,
 1.26 V, -40 C, bcs). "Extracted" figures simulate the drawn driver's extraction (Magic, capacitance) with the other
 blocks' schematics; "schematic" figures the blocks' transistor schematics with estimated wire loads; "model"
@@ -64,28 +66,28 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 |---|---|---|---|---|---|
 | far-end bit errors, PRBS7 at 2.5 Gb/s (prbs_errors, prbs_typical) | 0 | 0 / 0 | 0 | 0 | lane, extracted |
 | bits compared (prbs_bits) | >= 127 | 127 | 127 | 127 | lane, extracted |
-| far-end eye height, Vs code 27 (eye_height) | >= 160 mVppd | 268.8 | 263.4 | 273.2 | lane, extracted |
-| far-end eye width (eye_width) | >= 0.65 UI | 0.94 | 0.93 | 0.94 | lane, extracted |
-| CLK[3] capture to first bit at the pad (latency) | <= 4.0 ns | 1.426 | 1.662 | 1.271 | lane, extracted |
+| far-end eye height, Vs code 27 (eye_height) | >= 160 mVppd | 268.7 | 263.9 | 275.1 | lane, extracted |
+| far-end eye width (eye_width) | >= 0.65 UI | 0.94 | 0.925 | 0.945 | lane, extracted |
+| CLK[3] capture to first bit at the pad (latency) | <= 4.0 ns | 1.426 | 1.661 | 1.269 | lane, extracted |
 | energy per bit, PRBS7, regulator and clock buffers included (energy) | <= 7.5 pJ/bit | 2.310 | | | lane, extracted |
-| mean Vs less its 398.4 mV target over the compared bits (lane_vs_err, project) | <= 12.9 mV | 0.371 | 5.701 | 4.776 | lane, extracted |
-| pull-up after calibration, 32 Vs codes (pullup) | 45 .. 55 Ohm | 49.06 .. 50.80 | 49.37 .. 50.76 | 48.48 .. 51.54 | driver, model codes on the extracted driver |
+| mean Vs less its 398.4 mV target over the compared bits (lane_vs_err, project) | <= 12.9 mV | 0.368 | 5.708 | 4.697 | lane, extracted |
+| pull-up after calibration, 32 Vs codes (pullup) | 45 .. 55 Ohm | 49.31 .. 50.93 | 49.19 .. 50.76 | 48.73 .. 51.23 | driver, model codes on the extracted driver |
 | pull-down after calibration, 32 Vs codes (pulldown) | 45 .. 55 Ohm | 50.63 .. 51.06 | 50.01 .. 50.37 | 49.53 .. 49.89 | driver, same |
-| pull-up / pull-down with +-5 mV in series with the comparator (pullup_offset, pulldown_offset, project) | 45 .. 55 Ohm | 48.81 .. 51.27 / 49.71 .. 51.06 | 49.08 .. 50.76 / 50.01 .. 50.37 | 48.73 .. 51.87 / 49.53 .. 49.90 | driver, same |
-| pull-up / pull-down at Vs codes 0-3, 10 noise seeds (pullup_noise, pulldown_noise, project) | 45 .. 55 Ohm | 47.98 .. 51.96 / 49.71 .. 49.74 | 49.08 .. 50.76 / 49.50 .. 50.04 | 50.12 .. 50.93 / 49.53 .. 49.56 | driver, same |
-| reset to HS ready, calibration included (reset_ready) | <= 20 us | 18.20 | 18.24 | 18.20 | model |
+| pull-up / pull-down with +-5 mV in series with the comparator (pullup_offset, pulldown_offset, project) | 45 .. 55 Ohm | 49.06 .. 50.92 / 49.71 .. 51.06 | 49.56 .. 50.76 / 50.01 .. 50.37 | 48.73 .. 51.54 / 49.53 .. 49.90 | driver, same |
+| pull-up / pull-down at Vs codes 0-3, 10 noise seeds (pullup_noise, pulldown_noise, project) | 45 .. 55 Ohm | 47.98 .. 51.96 / 49.71 .. 49.74 | 49.08 .. 51.08 / 49.50 .. 50.04 | 50.12 .. 50.93 / 49.53 .. 49.56 | driver, same |
+| reset to HS ready, calibration included (reset_ready) | <= 20 us | 17.96 | 18.00 | 17.96 | model |
 | LP to HS return with stored codes (lp_return, stretch) | <= 150 ns | 108.8 | 108.8 | 108.8 | model |
-| model against transistors on eye height (model_match) | <= 20 % | 0.32 | 1.360 | 0.39 | lane, model and extracted |
+| model against transistors on eye height (model_match) | <= 20 % | 0.05 | 1.350 | 0.88 | lane, model and extracted |
 | failed checks of the model around the logic (model_checks, project) | 0 | 0 | 0 | 0 | model |
 | failed checks of the logic bench (logic_failures) | 0 | 0 | | | logic, RTL on the model |
 | out-of-reach reference ends flagged (logic_cal_flagged) | 1 | 1 | | | logic, RTL on the model |
-| Vs DAC smallest step, 30 mismatch samples (vs_monotonic) | >= 1 mV | 11.84 .. 12.79 | 11.82 .. 12.69 | 11.82 .. 12.85 | vsdac, schematic |
+| Vs DAC smallest step, 30 mismatch samples (vs_monotonic) | >= 1 mV | 11.84 .. 12.79 | 11.81 .. 12.69 | 11.82 .. 12.85 | vsdac, schematic |
 | Vs at code 0 less 50 mV, 30 samples (vs_low) | +-25 mV | -2.183 .. +4.206 | -2.050 .. +4.115 | -1.612 .. +5.135 | vsdac, schematic |
 | Vs at code 31 less 450 mV, 30 samples (vs_high) | +-25 mV | -3.524 .. +7.636 | -6.490 .. +3.974 | -1.595 .. +10.46 | vsdac, schematic |
 | HS request to Vs within 1 LSB (vs_settle) | <= 200 ns | 84.64 | 97.62 | 72.05 | vsstep, schematic |
 | Vs after the dummy-to-driver handover (vs_handover, project) | <= 12.9 mV | 3.207 | 11.56 | 8.402 | vsstep, schematic |
 | regulator DC loop gain (vsreg_gain_db, project) | >= 30 dB | 48.64 | 38.92 | 51.79 | vsgain, schematic |
-| Vs from the first sync bit on, channel from LP-00 (hsentry_vs_err, project) | <= 12.9 mV | 0.0319 | 0.0313 | 0.00378 | hsentry, extracted |
+| Vs from the first sync bit on, channel from LP-00 (hsentry_vs_err, project) | <= 12.9 mV | 0.0319 | 0.0313 | 0.00377 | hsentry, extracted |
 | comparator: wrong decisions at 0.01/0.36/0.42 V common mode (cmp_cm_errors, project) | 0 | 0 | 0 | 0 | calcmp, schematic |
 | comparator trim step / non-monotonic steps (cmp_trim_step, cmp_trim_nonmono, project) | 0.094 .. 0.13 mV / 0 | 0.11 / 0 | 0.105 / 0 | 0.122 / 0 | calcmp_trim, schematic |
 | comparator noise / decision time at 10 uV (cmp_noise, cmp_tdec, project) | <= 100 uV / <= 2 ns | 77.82 / 0.989 | 86.51 / 1.401 | 70.51 / 0.696 | calcmp, schematic |
@@ -96,7 +98,7 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | calibration on transistors through d_cosim, codes against the logic's calibration on the model (calloop_code, project) | <= 1 LSB | 1 | 1 | 1 | calloop, schematic |
 | driver at calloop's codes (calloop_rpu, calloop_rpd, project) | 45 .. 55 Ohm | 49.97 .. 50.34 / 49.84 .. 50.03 | 49.93 .. 50.25 / 49.62 .. 49.78 | 50.77 .. 51.08 / 49.66 .. 49.84 | calloop, extracted driver |
 | calibrated pull-up at Vs codes 0 and 31, 10 mismatch samples (calrep_mismatch, project) | 45 .. 55 Ohm | 49.47 .. 50.58 | | | calmc, extracted driver |
-| drawn driver alone: best codes' distance from 50 Ohm at every Vs code (trim_reach) | <= 3 Ohm | 0.871 | 0.495 | 1.355 | drvreach, extracted (signoff/slvs_drv.toml) |
+| drawn driver alone: best codes' distance from 50 Ohm at every Vs code (trim_reach) | <= 3 Ohm | 0.872 | 0.495 | 1.355 | drvreach, extracted (signoff/slvs_drv.toml) |
 | drawn driver half: area / wiring capacitance (signoff's figures slvs_drv.area_um2, slvs_drv.wiring_fF) | | 2022 um2 / 465 fF | | | slvs_drv.toml, extracted |
 | series rppd current per um of width (rppd_density, project) | <= 1.2 mA/um | 0.393 | 0.394 | 0.391 | drvreach, extracted (signoff/slvs_drv.toml) |
 | LP driver output impedance (lp_zout, project) | >= 110 Ohm | 443.5 | 506.8 | 387.8 | lpdrv, schematic |
@@ -108,8 +110,8 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | worst wrong-way move of the far-end differential at a change (mode_wrong_way, project) | <= 25 mV | 2.969 | 3.847 | 1.809 | modechange, extracted |
 | far-end HS-0 before the sync word (mode_hs0, project) | 140 .. 270 mV | 194.4 | 192.8 | 195.0 | modechange, extracted |
 | request to Vs within 1 LSB / Vs error at hs_en, return with Vs held (mode_vs_settle, mode_vs_at_hs, project) | <= 200 ns / <= 12.9 mV | 102.9 / 0.18 | 107.6 / 0.454 | 115.4 / 0.0665 | modechange, extracted |
-| routed logic: setup slack at the slow Liberty corner (flow_setup) | >= 0 ns | -0.462 | | | flow, routed logic (pending) |
-| routed logic: hold slack at the fast Liberty corner / DRC markers (flow_hold, flow_drc) | >= 0 ns / 0 | 0.0713 / 0 | | | flow, routed logic |
+| routed logic: setup slack at the slow Liberty corner (flow_setup) | >= 0 ns | 0.304 | | | flow, routed logic |
+| routed logic: hold slack at the fast Liberty corner / DRC markers (flow_hold, flow_drc) | >= 0 ns / 0 | 0.0729 / 0 | | | flow, routed logic |
 | channel loss at 1.25 GHz (channel_loss) | 3.8 .. 4.2 dB | 4.005 | | | channel |
 | ladder pulse against inverse FFT of S21 (channel_pulse) | <= 5 % | 0.515 | | | channel |
 | devices in one driver half (driver_devices) | <= 150 | 99 | | | drvsize, extracted netlist |
@@ -121,13 +123,14 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | code margins from the rails (pu_code_margin, pd_code_margin, project) | >= 4 LSB | 7 / 14 | 11 / 9 | 5 / 10 | drvtable, extracted |
 | pull-down drift over Vs codes, DC search (pd_drift, project) | <= 2 Ohm | 0.288 | 0.369 | 0.467 | drvtable, extracted |
 
-Energy is a typical-corner row. Every row above is met at every corner it names except the routed logic's setup
-slack, which stands in `signoff/pending` with its four recorded attempts (doc/notes/flow-cmp-q-depth.md). The rows
+Energy is a typical-corner row. Every row above is met at every corner it names. The routed logic's setup slack,
+missed in the previous release behind the comparator's answer, is met since that answer enters one flop
+(doc/notes/flow-cmp-q-depth.md). The rows
 of the drawn driver alone come from `signoff run signoff/slvs_drv.toml` in the same CI run; the block passes the
 kit's DRC deck with no error and matches its schematic in LVS, takes 2022 um2 and carries 465 fF of wiring
 capacitance. `signoff/pending` also lists the replica's off current at one crossed corner (three recorded
-attempts, doc/notes/calrep-off-leakage.md), the LP driver's model that the lane model does not use yet, and the
-parts of the logic's checks that are left out (its LVS, DRC density and the deck's extra rules).
+attempts, doc/notes/calrep-off-leakage.md), the parts of the logic's checks that are left out (its LVS, DRC
+density and the deck's extra rules) and CI's wall time against the specification's 30-minute aim.
 
 The lane with the drawn and extracted driver against the previous release's schematic with estimated wire loads
 (clean-clone run of 2026-12-20, 1698 s wall):
@@ -141,7 +144,7 @@ The lane with the drawn and extracted driver against the previous release's sche
 
 `make calloop-full` ran the transistor calibration loop at Vs codes 0, 12, 27 and 31 at tt, ss and ff and on three
 mismatch samples at tt (doc/notes/calloop-results.md). The eyes come from the lane bench of the run above at each
-corner (`make eyes`, extracted driver), the training trace and bathtub from its model bench (tt, model), the
+corner (`make eyes`, extracted driver), the training trace from its model bench and the bathtub from its lane bench (tt, model), the
 layout from `make layout-plot` and the routed logic from `make flow`.
 
 ![far-end eyes at tt, ss and ff, extracted driver](doc/plots/eye_corners.png)
@@ -163,11 +166,14 @@ jitter; the transistor runs compare 127 bits and prove no error rate.
   first). It prints its figures and writes its eye to `build/plots/eye_tt.png`.
 - `make test`: the tests, the same as `.ci/run`: the ser2to1 RTL and gate-level benches, the check that the
   committed `spice/ser2to1.spice` equals a fresh synthesis, the unit tests of every measurement, the driver's
-  layout (`make layout`), then `signoff run` on every configuration in `signoff/` (the lane, `crislane.toml`, and
-  the drawn driver, `slvs_drv.toml`); it prints the CPU of each bench and their sum, then `signoff/pending`, and
-  ends with `make-test: N passed, N failed`.
+  layout (`make layout`), `signoff run` on the drawn driver (`signoff/slvs_drv.toml`), the logic's flow with its
+  DRC and gate-level runs (in a second thread beside those steps), then `signoff run` on the lane
+  (`signoff/crislane.toml`). It prints the CPU of each bench, the CPU of each step and of the whole run against
+  10,000 CPU-s, the wall time against the 30-minute aim and `signoff/pending`, and ends with `make-test: N passed,
+  N failed`. A budget missed with no row in `signoff/pending` fails.
 
-Other targets: `make model` (the model at typical, with the training trace and bathtub plots), `make logic` (the
+Other targets: `make model` (the model's calibration at typical with the training trace, and the bathtub from
+`make lane`, which it runs first), `make logic` (the
 logic's reset test and its bench around the model), `make lane-behav` (the behavioural lane; `benches/lane.py
 --behav --real BLOCK,...` swaps named leaf blocks for their transistor versions against the stand-ins), `make
 channel` (channel bench and plot), `make ser2to1` (regenerate the cell netlist), `make layout` and `make

@@ -459,64 +459,72 @@ high. vsdac's en is unused, because the DAC must supply vref for vsamp's preset 
 
 ## Verification cost
 
-The whole sign-off run must stay under 10,000 CPU-seconds over every bench and corner, so that CI finishes within
-120 minutes on a 2-core machine. Each bench states its `minutes`, and faults aim at short benches because a fault
-reruns its row at every corner. After the sign-off run tests/run_tests.py prints a CPU table by bench (runs and
-CPU-s over every corner and sample) with the sum, says so when the sum is over 10,000 CPU-s, and fails when a
-run's CPU cannot be read.
+The whole of .ci/run must stay under 10,000 CPU-seconds, so that CI finishes within 100 minutes on a 2-core
+machine. Each bench states its `minutes`, and faults aim at short benches because a fault reruns its row at every
+corner. tests/run_tests.py counts each step's own CPU (user + sys of it and everything it waited for) and the wall
+time from the start of .ci/run, prints both against the budget and the specification's 30-minute aim, and fails
+when a miss has no row in signoff/pending. After the sign-off runs it also prints a CPU table by bench (runs and
+CPU-s over every corner and sample), and it fails when a run's CPU cannot be read. The logic's flow, its DRC and
+its gate-level runs take a second thread beside the tests and the drawn driver's sign-off, and the flow gets the
+cores of the run's own affinity, because os.cpu_count() ignores taskset.
 
 The largest item is the transistor lane deck, which runs once a corner in bench lane. Before the deck the bench
 measures the blocks, calibrates on the model and runs the model's PRBS7 burst at the same codes. After it, the
 model's far-end eye is judged on every bit of the burst whose PRBS7 index the deck compared, which over 127 bits is
-every index, and compared with the deck's eye by the same measure (row model_match). At tt the model's far-end
-characterisation and runs took 53 CPU-s and the deck 431 CPU-s, of 537 CPU-s for the bench (`make lane`, which runs
-`signoff sim signoff/crislane.toml lane --corner tt`, extracted driver, on a shared machine). An earlier bench,
-modelcmp, ran a second deck cut to 36 bits for this comparison (doc/notes/modelcmp-shared-bits.md). The table below
-comes from the run before the change and still lists it. The DC tables of the characterisations step their codes
-through one sweep in Gray order, so no point falls into gmin stepping (doc/notes/dc-sweep-gmin.md).
+every index, and compared with the deck's eye by the same measure (row model_match). The deck's time is its 10 ps
+step limit and the evaluation of 2,134 MOS devices (doc/notes/lane-bench-cpu.md). Bench model measures only the
+calibration's blocks and runs the model without the far end, which bench lane already simulates, and
+fault_circuit_model reruns it at every corner. fault_circuit reruns only the comparator's trim sweep (bench
+calcmp_trim, doc/notes/fault-cpu.md). The DC tables of the characterisations step their codes through one sweep
+in Gray order, so no point falls into gmin stepping (doc/notes/dc-sweep-gmin.md), and vsdac, calmc and hsentry were
+cut where no figure moved (doc/notes/bench-cpu.md). The flow's global routing keeps Metal2 and Metal3 for pin
+access, which halves the flow's CPU (doc/notes/flow-cpu.md).
 
-Bench model measures only the calibration's blocks and runs the model without the far end, which bench lane
-already simulates, and fault_circuit_model reruns it at every corner. At tt it took 56 to 66 CPU-s, against 91 to
-117 CPU-s when it also measured the far end (two runs each on a shared machine, doc/notes/fault-cpu.md). Bench lane,
-which now also prints the model's whole-burst eye and bathtub, took 564 CPU-s at tt with the deck at 439 CPU-s
-(doc/notes/lane-word-sources.md).
+The tables come from the clean-clone `.ci/run` of commit 3f73954 run as a two-core machine runs it
+(`taskset -c 0,1`, empty HOME, 2026-12-21): 2,983 s wall.
+
+| step | CPU-s |
+|---|---|
+| ser2to1 | 1 |
+| units | 33 |
+| layout | 2 |
+| signoff slvs_drv | 84 |
+| flow | 572 |
+| flow-drc | 221 |
+| flow-gl | 29 |
+| signoff crislane | 4568 |
+| whole run | 5,511 |
 
 | bench | runs | CPU-s |
 |---|---|---|
-| lane | 3 | 2321 |
-| modelcmp | 3 | 1403 |
-| calloop | 3 | 1216 |
-| vsdac | 90 | 488 |
-| model | 3 | 484 |
-| faults/fault_circuit_model | 3 | 434 |
-| driver | 3 | 397 |
-| calmc | 10 | 372 |
-| modechange | 3 | 353 |
-| calcmp | 3 | 329 |
-| serpath | 3 | 310 |
-| hsentry | 3 | 303 |
-| faults/fault_circuit | 3 | 290 |
-| calcmp_mc | 30 | 235 |
-| calrep | 3 | 228 |
-| ser2to1 | 3 | 194 |
-| drvtable | 3 | 97 |
-| lpdrv | 3 | 72 |
-| vsstep | 3 | 55 |
-| vsgain | 3 | 44 |
-| logic | 1 | 40 |
-| faults/fault_logic | 1 | 37 |
-| slvs_drv/drvreach | 3 | 36 |
-| lane_behav | 1 | 23 |
-| flow | 1 | 18 |
-| channel | 1 | 16 |
+| lane | 3 | 1537 |
+| calloop | 3 | 727 |
+| driver | 3 | 202 |
+| serpath | 3 | 199 |
+| model | 3 | 189 |
+| calmc | 10 | 182 |
+| modechange | 3 | 163 |
+| faults/fault_circuit_model | 3 | 142 |
+| hsentry | 3 | 141 |
+| calcmp | 3 | 129 |
+| calcmp_trim | 3 | 119 |
+| faults/fault_circuit | 3 | 118 |
+| calrep | 3 | 113 |
+| calcmp_mc | 30 | 105 |
+| ser2to1 | 3 | 93 |
+| vsdac | 90 | 76 |
+| drvtable | 3 | 72 |
+| slvs_drv/drvreach | 3 | 61 |
+| lpdrv | 3 | 35 |
+| vsstep | 3 | 34 |
+| faults/fault_logic | 1 | 26 |
+| logic | 1 | 21 |
+| vsgain | 3 | 21 |
+| flow | 1 | 12 |
+| lane_behav | 1 | 11 |
+| channel | 1 | 8 |
 | drvsize | 1 | 0 |
-| sum | | 9,797 |
-
-These are the CPU-s of the clean-clone `.ci/run` of 2026-12-20 (commit fb28e15, 3170 s wall on 8 cores), as
-tests/run_tests.py prints them over both sign-off configurations. The logic's flow runs before the sign-off and is
-not in the sum: `make flow` took 1051 s wall with 8 threads there, and about 3,700 CPU-s on one thread in an
-earlier run, most of it in detailed routing, and `make flow-drc` 320 s. On a 2-core machine the whole of CI is
-therefore near its 120 minutes (doc/notes/flow-cmp-q-depth.md records the flow's settings).
+| sum | | 4,536 |
 
 ## Budgets
 
@@ -527,19 +535,19 @@ same run here (driver extracted, other blocks schematic, or model where marked).
 | figure | limit | goal | tt | ss | ff |
 |---|---|---|---|---|---|
 | energy per bit, PRBS7, code 27 | <= 7.5 pJ/bit | <= 2.0 | 2.310 | | |
-| lane power, vdd and vdda | | | 5.77 mW | 5.59 mW | 6.35 mW |
-| CLK[3] capture to first bit at the pad | <= 4.0 ns | <= 1.5 at ss | 1.426 | 1.662 | 1.271 |
-| far-end eye at code 27 | >= 160 mVppd, 0.65 UI | >= 210 mVppd, 0.8 UI | 268.8, 0.94 | 263.4, 0.93 | 273.2, 0.94 |
+| lane power, vdd and vdda | | | 5.77 mW | 5.63 mW | 6.42 mW |
+| CLK[3] capture to first bit at the pad | <= 4.0 ns | <= 1.5 at ss | 1.426 | 1.661 | 1.269 |
+| far-end eye at code 27 | >= 160 mVppd, 0.65 UI | >= 210 mVppd, 0.8 UI | 268.7, 0.94 | 263.9, 0.925 | 275.1, 0.945 |
 | HS request to Vs within 1 LSB | <= 200 ns | <= 100 | 84.6 | 97.6 | 72.1 |
 | Vs endpoints, 30 samples | +-25 mV | +-12 | -3.5 to +7.6 | -6.5 to +4.1 | -1.6 to +10.5 |
 | regulator phase margin, worst of nine cases | | | 74 deg | 87 deg | 55 deg |
-| calibrated pull-up and pull-down, 32 Vs codes | 45 to 55 Ohm | 48 to 52 | 49.06 to 51.06 | 49.37 to 50.76 | 48.48 to 51.54 |
-| reset to HS ready (model) | <= 20 us | <= 12 | 18.20 | 18.24 | 18.20 |
+| calibrated pull-up and pull-down, 32 Vs codes | 45 to 55 Ohm | 48 to 52 | 49.31 to 51.06 | 49.19 to 50.76 | 48.73 to 51.23 |
+| reset to HS ready (model) | <= 20 us | <= 12 | 17.96 | 18.00 | 17.96 |
 | LP to HS return with stored codes (model, stretch) | <= 150 ns | <= 120 | 108.8 | 108.8 | 108.8 |
-| whole sign-off run | 10,000 CPU-s | | 9,797 | | |
+| whole .ci/run, two cores | 10,000 CPU-s | | 5,511 | | |
 
 Three goals are missed. Energy is 2.31 pJ/bit against 2.0, with the predrivers' fast edges the largest item
-(review L7). Latency at ss is 1.67 ns against 1.5. Reset to ready is 18.2 us against 12, because the
+(review L7). Latency at ss is 1.67 ns against 1.5. Reset to ready is 18.0 us against 12, because the
 size-dependent settle wait that the transistor loop needs (about 1.8 us) and the counted decisions at Vs codes 0-7
 take the calibration to 2752 wclk. Both model figures are counts of
 wclk set by the registers (doc/logic.md), which the corner's block figures do not move. The crossed supply,

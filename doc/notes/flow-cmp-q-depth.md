@@ -47,3 +47,5 @@ logic bench gives 2752 wclk of calibration and 17.99 us from reset to ready, 0 f
 on this RTL (9 min 20 s wall, 1,420 CPU-s) reached +0.05 ns after the clock tree's repair (15 endpoints, one cell
 resized) and reported a worst setup slack of +0.22 ns when finished. Sign-off's figure is bench flow's row
 flow_setup.
+With the global-routing settings of doc/notes/flow-cpu.md the two-core clean-clone CI run of 3f73954 read +0.304 ns
+(flow_setup) and +0.073 ns (flow_hold), 0 DRC markers.
