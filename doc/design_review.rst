@@ -312,7 +312,7 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
        are missing.
      - `make lane` at tt: exit 0, every row met, build/plots/eye_tt.png written. A clean clone with HOME unset
        then stopped in make layout, because Magic crashes without HOME, so the Makefile now gives such a run an
-       empty HOME. @@LANECHECK@@
+       empty HOME. `env -u HOME make lane` on a clean clone with it: exit 0, every row met.
    * - M11
      - cmp_q entered 14-18 cells of zcal's next state unregistered (flow_setup -0.462 ns), and an answer late near
        balance could leave those flops inconsistent.
