@@ -14,7 +14,7 @@ VEN en 0 {vdd}
 VLD ld 0 {vdd}
 
 * CODE PATH
-* The sweep steps an index, 12 points a code after one lead point, and code bit b ramps from its value at one
+* The sweep steps an index, 12 points a code after one extra point at code 0, and code bit b ramps from its value at one
 * code to the next over the points between. A code step taken at once flips up to five bits and sends Newton into
 * gmin stepping, and a fractional sweep step can lose the last code to rounding.
 .func bit(n, w) = floor(n / w) - 2 * floor(n / (2 * w))
@@ -41,8 +41,8 @@ BCB2 xreg.xdac.cb2 0 I = 10m * between(v(index)) * (v(xreg.xdac.cb2) - {vdd} + v
 BCB3 xreg.xdac.cb3 0 I = 10m * between(v(index)) * (v(xreg.xdac.cb3) - {vdd} + v(c3))
 BCB4 xreg.xdac.cb4 0 I = 10m * between(v(index)) * (v(xreg.xdac.cb4) - {vdd} + v(c4))
 
-* Code 0 at tt, without which the first point goes through gmin stepping. The lead point solves code 0 again from
-* the first, as tightly as every later code is solved from the ramp before it.
+* Code 0 at tt, without which the first point goes through gmin stepping. A second point at code 0 solves it again
+* from the first, as tightly as every later code is solved from the ramp before it.
 .nodeset v(iref)=0.53 v(vs)=0.053 v(xreg.vref)=0.05 v(xreg.g)=0.73 v(xreg.xdac.pg)=0.62
 + v(xreg.xamp.nbr)=0.35 v(xreg.xamp.pb)=0.74 v(xreg.xamp.ncas)=0.52 v(xreg.xamp.t)=0.61 v(xreg.xamp.x)=0.37
 + v(xreg.xamp.y)=0.55

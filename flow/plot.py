@@ -21,7 +21,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--gds", default=os.path.join(RESULTS, "6_final.gds"))
     ap.add_argument("--out", default=os.path.join(ROOT, "doc", "plots", "lane_ctrl_routed.png"))
-    ap.add_argument("--pixels", type=int, default=560)
+    ap.add_argument("--pixels", type=int, default=520)
     args = ap.parse_args()
     if not os.path.exists(args.gds):
         sys.exit(f"plot: {args.gds} missing: run `make flow` first")

@@ -12,7 +12,7 @@ are the firmer measure.
 
 | bench | where the time went | change | CPU-s at tt, before / after | figures |
 |---|---|---|---|---|
-| vsdac | 745-point DC sweep a sample, with gmin stepping from scratch 3 to 8 times a sample | 12 points a code, dump-switch inverters guided between codes, nodesets and a lead point | 91.3 / 45.7 (30 samples) | equal, except the smallest step, which now matches a reltol=1e-7 run |
+| vsdac | 745-point DC sweep a sample, with gmin stepping from scratch 3 to 8 times a sample | 12 points a code, dump-switch inverters guided between codes, nodesets and an extra point at code 0 | 91.3 / 45.7 (30 samples) | equal, except the smallest step, which now matches a reltol=1e-7 run |
 | calmc | comparator decisions (about 60 %) and the replica and driver tables (30 %) | the pull-up MSB's step over three sweep points | 195.6 / 189.3 (10 samples) | equal, every printed line |
 | hsentry | 50 ps steps through 200 ns of static HS-0 | 500 ps steps, 50 ps breakpoints for 25 ns after the edge | 40.8 / 28.9 | equal to their printed precision, the dip 0.12 mV nearer a 10 ps run |
 | modechange | LP edges at 200 ps steps, gmin-stepped operating point | none | 56.9 | unchanged deck |
@@ -35,7 +35,7 @@ We changed the path, not the circuit.
 
 - Between codes each inverter output is pulled through 100 Ohm towards the inverse of its input's ramp. The pull is
   exactly zero at every code, where Vs is read. With it 12 points a code are enough.
-- Nodesets at the code-0 solution of tt solve the first point without gmin stepping. A lead point then solves
+- Nodesets at the code-0 solution of tt solve the first point without gmin stepping. An extra point at code 0 then solves
   code 0 again from the first, because the nodeset solution alone read Vs at code 0 10.8 uV low.
 - The deck fails if a guide drives no inverter. With renamed cb nets each guide sat alone on a new net, and Vs at
   code 31 came out 14 uV off.
