@@ -433,17 +433,19 @@ module zcal (
             if (index == 0) begin
               wait_count <= vs_wait;
               phase      <= VS_WAIT;
-            end else begin
+            end else begin : windowed_auto_zero
+              logic [6:0] low;
+              low = window_start(trim, 7'd16, 7'd96);
               for_pd     <= 1'b0;
               phase      <= AUTO_ZERO;
               step       <= BITS;
               cal_az     <= 1'b1;
               cal_sel    <= 1'b1;
               window     <= 1'b1;
-              window_low <= window_start(trim, 7'd16, 7'd96);
+              window_low <= low;
               bit_index  <= 3'd4;
-              sar        <= window_start(trim, 7'd16, 7'd96) + 7'd16;
-              cmp_trim   <= window_start(trim, 7'd16, 7'd96) + 7'd16;
+              sar        <= low + 7'd16;
+              cmp_trim   <= low + 7'd16;
               start_compare(5'd1, 5'd0);
             end
           end
