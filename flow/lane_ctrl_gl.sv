@@ -28,10 +28,11 @@ module lane_ctrl (
   lane_ctrl_routed routed (.*);
 
   // PROBES
-  // Synthesis merged the calibration's busy flag into the flop that drives cal_en.
+  // zcal raises and lowers busy and cal_en on the same edges, and synthesis keeps one flop for both under either
+  // name, so the cal_en port stands for the busy flag.
   logic rst_n, cal_busy;
   assign rst_n    = routed.\rst_n$_DFF_PN0_ .Q;
-  assign cal_busy = routed.\calibration.busy$_DFFE_PN0P_ .Q;
+  assign cal_busy = cal_en;
 
   lane_ctrl_state sequencer ({routed.\sequencer.state_code[3]$_DFF_PN0_ .Q, routed.\sequencer.state_code[2]$_DFF_PN0_ .Q,
                               routed.\sequencer.state_code[1]$_DFF_PN0_ .Q, routed.\sequencer.state_code[0]$_DFF_PN0_ .Q});
