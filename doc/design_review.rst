@@ -311,13 +311,16 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - calloop takes Vs from vsreg's transistors, its code from the logic's vsc and en, ld and cal from the
        logic's cal_en, at Vs codes 0, 12, 27 and 31 at tt and 12 and 27 at ss and ff
        (doc/notes/calloop-regulator.md).
-     - Bench calloop, rows calloop_code (1, 2 and 1 LSB), calloop_rpu and calloop_rpd
-       (doc/notes/calloop-results.md). At ss the pull-down lands on code 26 on transistors and 24 on the model,
-       each 1 LSB from the replica's DC balance, since the replica carries the driver's wiring (M4); that miss
-       stands in signoff/pending as crislane:spec:calloop_code. The transistor loop reads +0.23 mV high from the
-       kick of the replica's source networks during integration, which the auto-zero never sees, and the model's
-       one-seed reference -0.16 mV low (doc/notes/calloop-pd-ss.md, analysis, no fix yet). Vs at the comparisons
-       that decide the last LSB lies within 0.36 mV of its DC value.
+     - Bench calloop, rows calloop_code (0, 1 and 0 LSB), calloop_rpu and calloop_rpd
+       (doc/notes/calloop-results.md). With the replica carrying the driver's wiring (M4) the pull-down at ss
+       first landed on code 26 on transistors against 24 on the model (2 LSB): each comparison's two inputs had
+       unlike source networks, so the comparator's integration kick read +0.11 to +0.23 mV on the pull-down
+       comparison and -0.13 to -0.23 mV on the pull-up one, which the auto-zero never saw
+       (doc/notes/calloop-pd-ss.md). calp and caln now reach the comparator through a copy of the other input's
+       divider; every comparison lies within 0.07 mV of the auto-zero, and every transistor code but one (the ss
+       pull-up at Vs code 12, whose balance is 0.08 LSB from its half decision) lies on the replica's DC balance.
+       Three attempts are recorded in doc/notes/calloop-kick-sources.md. Vs at the comparisons that decide the
+       last LSB lies within 0.36 mV of its DC value.
    * - M4
      - The drawn driver's wiring resistance (0.84 Ohm on the pull-up, 0.95 Ohm on the pull-down at mid codes,
        rppd heads included) was in no row and not in the replica, and extracted figures did not say they were

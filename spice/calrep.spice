@@ -203,10 +203,24 @@ XRDU1 vs tap_pu vss rppd w=2u l=30.7u
 XRDU2 tap_pu du2 vss rppd w=2u l=30.7u
 XRDU3 du2 du3 vss rppd w=2u l=30.58u
 XMDU du3 g_divu caln vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-* calp and caln reach the comparator through 2.667 kOhm, the taps' source resistance, so both inputs settle
-* and take kickback alike.
-XRTP calp src_calp vss rppd w=2u l=20.37u
-XRTN caln src_caln vss rppd w=2u l=20.37u
+* calp and caln reach the comparator through a copy of the other input's divider: two units to one end and one
+* unit with a 40 um switch to the other, both ends on calp or caln. The copy has the divider's spread capacitance
+* and switch junction, so the comparator's integration kick moves both inputs alike. A single 2.667 kOhm resistor
+* let the direct input follow the kick further, 0.11-0.23 mV on the pull-down comparison and -0.13 to -0.23 mV on
+* the pull-up one (ss), where the auto-zero, both inputs on one source, saw none of it
+* (doc/notes/calloop-kick-sources.md). Units here are 29.17 um (29.05 um with the switch), 5 % short of the
+* divider's, because calp and caln themselves add 150 Ohm at the balance (200 Ohm of path against 600 Ohm through
+* Rref and the other path), of which a divider tap sees only a ninth: 2.534 kOhm plus 150 Ohm meets the tap's
+* 2.667 kOhm plus 17 Ohm, so the residue of a kick also decays alike on both inputs. The switches stay on; no DC
+* current flows in a loop whose ends share a node.
+XRTP1 calp src_calp vss rppd w=2u l=29.17u
+XRTP2 src_calp tp2 vss rppd w=2u l=29.17u
+XRTP3 tp2 tp3 vss rppd w=2u l=29.05u
+XMTP tp3 vdda calp vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+XRTN1 caln tn1 vss rppd w=2u l=29.17u
+XRTN2 tn1 src_caln vss rppd w=2u l=29.17u
+XRTN3 src_caln tn3 vss rppd w=2u l=29.05u
+XMTN tn3 vdda caln vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
 
 * ---- INPUT SELECT ----
 * sel low: inp = caln, inn = calp / 3. sel high: inp = tap_pu, inn = calp. swap exchanges them. While az is high

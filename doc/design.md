@@ -216,7 +216,11 @@ caln at 1/4 Vs, as the pads do.
 
 With cal_swap low, v(inp) - v(inn) > 0 means the selected path's resistance is too high, so the SAR keeps the bit
 under trial. cal_swap exchanges the comparator inputs. The unselected divider is switched out, and both comparator
-inputs see the same source resistance with about 1 pF each.
+inputs see the same source network with about 1 pF each: calp and caln reach their inputs through a copy of the
+divider (two units to one end, one unit and a 40 um switch to the other, both ends on calp or caln), its units
+5 % short for the 150 Ohm that calp and caln add themselves. The comparator's kick at each decision then moves
+both inputs alike, where a single resistor of the same DC value left the pull-down comparison about 0.11-0.23 mV
+high and the pull-up one 0.13-0.23 mV low at ss (doc/notes/calloop-kick-sources.md).
 
 The comparator calcmp is a PMOS input pair that integrates its difference current onto two 0.34 pF nodes while
 cmp_ck is high, an NMOS StrongARM latch that fires when those nodes reach about 0.5 V, and an SR latch that holds q
@@ -291,7 +295,9 @@ would repeat the same draws on their first devices (doc/notes/mismatch-seed-sess
 comparator's kickback first left a residue on the 1 pF inputs that differed between the auto-zero and the replica
 comparisons, and the codes missed the balance by up to 3 LSB. A separate auto-zero path for inn in calrep, the
 end-of-decision reset in calcmp and the size-dependent settle wait brought every code within 1 LSB at tt, ss and
-ff (doc/notes/calloop-kickback.md).
+ff (doc/notes/calloop-kickback.md). Once the replica carried the driver's wiring the pull-down at ss missed by
+2 LSB again, from the kick itself taken back through the inputs' unlike source networks; the divider copies on
+calp and caln put the loop's codes on the replica's DC balance (doc/notes/calloop-kick-sources.md).
 
 ## Sequencer and HS entry
 

@@ -8,7 +8,8 @@ is 25. The pull-ups and the other corners stayed within 1 LSB. In the run of ba9
 its wiring resistors (commit a0a3526), the same pull-down read 23 on transistors, 22 on the model and 22 at the DC
 balance.
 
-No fix is applied yet.
+The fix is in doc/notes/calloop-kick-sources.md: the kick term below came from the unlike source networks of
+the two inputs, and the direct side is now a copy of the divider. The analysis below is of the design before it.
 
 ## What was measured
 

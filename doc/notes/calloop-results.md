@@ -41,6 +41,27 @@ calloop_rpd.
 The regulator, replica, comparator and predrivers are schematic and slvs_drv is extracted (capacitance). SETTLE was
 2, the reset value in rtl/regs.sv. Found is the loop's code, model the model's, LSB their difference.
 
+With the replica carrying the driver's wiring and calp and caln reaching the comparator through divider copies
+(doc/notes/calloop-kick-sources.md), schematic, `signoff sim signoff/crislane.toml calloop --corner C`:
+
+| corner | path | Vs code | Vs CAL (mV) | found | model | LSB | replica DC | Vs HS (mV) | driver (Ohm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | pull-down | 12 | 207.16 | 15 | 15 | 0 | 15 | 207.16 | 49.02 |
+| tt | pull-up | 0 | 51.96 | 7 | 7 | 0 | 7 | 51.96 | 49.70 |
+| tt | pull-up | 12 | 207.16 | 10 | 10 | 0 | 10 | 207.16 | 48.90 |
+| tt | pull-up | 27 | 400.46 | 18 | 18 | 0 | 18 | 400.46 | 49.19 |
+| tt | pull-up | 31 | 451.81 | 23 | 23 | 0 | 23 | 451.81 | 49.11 |
+| ss | pull-down | 12 | 205.76 | 25 | 24 | +1 | 25 | 205.67 | 48.69 |
+| ss | pull-up | 12 | 205.76 | 16 | 17 | -1 | 17 | 205.67 | 49.14 |
+| ss | pull-up | 27 | 397.44 | 34 | 34 | 0 | 34 | 397.29 | 48.75 |
+| ff | pull-down | 12 | 208.65 | 10 | 10 | 0 | 10 | 208.67 | 49.66 |
+| ff | pull-up | 12 | 208.65 | 7 | 7 | 0 | 7 | 208.67 | 48.73 |
+| ff | pull-up | 27 | 402.77 | 11 | 11 | 0 | 11 | 402.81 | 49.29 |
+
+code_dist_lsb 0, 1 and 0; trim 62 at every code; CPU 692, 417 and 466 s. The driver's resistances leave out the
+wiring the replica carries, so they read about 0.9 Ohm low. The table below and the rest of this note are from the
+runs before the replica carried the wiring (bench Vs source, then the regulator).
+
 | corner | path | Vs code | Vs CAL (mV) | found | model | LSB | replica DC | Vs HS (mV) | driver (Ohm) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | pull-down | 12 | 207.16 | 14 | 13 | +1 | 14 | 207.16 | 49.84 |
