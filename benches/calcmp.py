@@ -276,10 +276,11 @@ def parse_traces(text, vdd):
     return traces
 
 
-def thresholds(d, jobs, name, inner=True):
-    """Run bisections (tag, cm, code, steps) in one ngspice session; thresholds in mV by tag."""
+def thresholds(d, jobs, name, inner=True, initial_q=None):
+    """Run bisections (tag, cm, code, steps) in one ngspice session; thresholds in mV by tag. With INITIAL_Q every
+    decision starts from q at that level, as decision_run does."""
     v = sr.vdd()
-    body = fixture(v, CM_PULLUP, 0.0, TRIM_MID, inner)
+    body = fixture(v, CM_PULLUP, 0.0, TRIM_MID, inner, initial_q)
     text = sr.run(deck(f"calcmp bisections {name}", body, bisection_script(v, jobs)), f"calcmp_bisect_{name}", d)
     traces = parse_traces(text, v)
     out = {}
@@ -352,15 +353,21 @@ def noise_run(d, cm, hold, window):
 
 # FIGURES
 
-def timing(d, threshold_mv):
+def timing(d):
     """Decision times at TDEC_UV and TDEC_FAR_UV either side of the threshold (the slower of each pair), the
-    integration window and the integration nodes' level at its end, from the TDEC_UV run whose q rises."""
+    integration window and the integration nodes' level at its end, from the TDEC_UV run whose q rises. Each
+    side's threshold is bisected from the q that side's runs start from: a comparator under mismatch moved its
+    threshold by 10-50 uV with the state it started from, more than TDEC_UV (doc/notes/calcmp-tdec-start-state.md)."""
     v = sr.vdd()
+    start = {}
+    for sign, name in ((1, "tdec_up"), (-1, "tdec_down")):
+        q0 = 0 if sign > 0 else 1
+        start[sign] = thresholds(d, [("mid", CM_PULLUP, TRIM_MID, STEPS_FINE)], name, initial_q=q0)["mid"]
     worst = {}
     for overdrive_uv, suffix in ((TDEC_UV, ""), (TDEC_FAR_UV, "_far")):
         runs = []
         for sign, name in ((1, "tdec_up"), (-1, "tdec_down")):
-            vd = (threshold_mv + sign * overdrive_uv * 1e-3) * 1e-3
+            vd = (start[sign] + sign * overdrive_uv * 1e-3) * 1e-3
             t, ck, q, x, y, a, b = decision_run(d, name + suffix, CM_PULLUP, vd, TRIM_MID,
                                                 initial_q=0 if sign > 0 else 1)
             runs.append((t, ck, q, sign > 0))
@@ -377,7 +384,7 @@ def characterise(d):
     found = thresholds(d, [("mid", CM_PULLUP, TRIM_MID, STEPS_FINE), ("low", CM_PULLUP, 0, STEPS),
                            ("high", CM_PULLUP, TRIM_TOP, STEPS)], "char")
     step = trim_step(found["low"], found["high"])
-    tdec, tdec_far, window, level = timing(d, found["mid"])
+    tdec, tdec_far, window, level = timing(d)
     tau = regeneration_tau(tdec, tdec_far, TDEC_UV, TDEC_FAR_UV)
     own = noise_run(d, CM_PULLUP, level / 2, window)
     total = np.hypot(own, ktc_noise(float(sr.env("SIGNOFF_TEMP"))))
@@ -432,7 +439,7 @@ def bench(trim=True, decisions=True):
         sr.figure(f"cmp_code_cm{k}", code)
 
     # TIMING AND NOISE
-    tdec, tdec_far, window, level = timing(d, found["mid"])
+    tdec, tdec_far, window, level = timing(d)
     tau = regeneration_tau(tdec, tdec_far, TDEC_UV, TDEC_FAR_UV)
     own = noise_run(d, CM_PULLUP, level / 2, window)
 

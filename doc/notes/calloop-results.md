@@ -58,7 +58,11 @@ With the replica carrying the driver's wiring and calp and caln reaching the com
 | ff | pull-up | 12 | 208.65 | 7 | 7 | 0 | 7 | 208.67 | 48.73 |
 | ff | pull-up | 27 | 402.77 | 11 | 11 | 0 | 11 | 402.81 | 49.29 |
 
-code_dist_lsb 0, 1 and 0; trim 62 at every code; CPU 692, 417 and 466 s. The driver's resistances leave out the
+code_dist_lsb 0, 1 and 0; trim 62 at every code; CPU 692, 417 and 466 s. `make calloop-full` on the same cells
+(`signoff sim signoff/crislane.toml calloop_full --corner tt,ss,ff`, commit 9d8bc8b): code_dist_lsb 0, 1 and 0 at
+Vs codes 0, 12, 27 and 31, pull-up 48.53-50.12 Ohm and pull-down 48.59-49.90 Ohm over the corners. Its mismatch
+samples at tt first stopped on sample 1 in the comparator's characterisation (doc/notes/calcmp-tdec-start-state.md);
+after that fix samples 1 and 2 read code_dist_lsb 1 each; sample 3 (run before the fix) read 1. The driver's resistances leave out the
 wiring the replica carries, so they read about 0.9 Ohm low. The table below and the rest of this note are from the
 runs before the replica carried the wiring (bench Vs source, then the regulator).
 

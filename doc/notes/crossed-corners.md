@@ -39,31 +39,52 @@ Values in bold miss their limit. A figure with no limit is printed for compariso
 | serpath | duty_err_pct | <= 2 | 0.11 | 0.04 | 0.09 | 0.03 | 0.11 | 0.11 |
 | serpath | pulse_width_err_ps | <= 15 | 3.38 | 2.61 | 2.52 | 0.69 | 1.17 | 1.17 |
 | serpath | tcq_ps | <= 150 | 132.1 | 83.1 | 130.9 | 68.1 | 93.2 | 93.2 |
-| serpath | ck3_to_serp_ps | none | 1335 | 1164 | 1350 | 1092 | 1193 | 1193 |
+| serpath | ck3_to_serp_ps | none | 1335 | 1165 | 1350 | 1092 | 1193 | 1193 |
 | serpath | cross_dev_mv | none | 127.0 | 176.2 | 105.2 | 112.9 | 84.5 | 84.5 |
 | drvtable | pu_margin_lsb | >= 4 | 4 | 7 | 8 | 7 | 8 | 6 |
 | drvtable | pd_margin_lsb | >= 4 | 12 | 14 | 15 | 14 | 14 | 12 |
-| drvtable | rpd_worst_err_ohm | <= 2 | 0.236 | 0.676 | 0.429 | 0.424 | 0.217 | 0.603 |
+| drvtable | rpd_worst_err_ohm | <= 2 | 0.238 | 0.677 | 0.428 | 0.425 | 0.217 | 0.603 |
 | vsdac | step_min_mv (nominal) | >= 1 | 12.74 | 11.66 | 12.61 | 12.90 | 12.84 | 12.82 |
-| vsdac | lo_err_mv (nominal) | -25 to 25 | 0.40 | 8.59 | 1.71 | 3.09 | 2.10 | 1.81 |
-| vsdac | hi_err_mv (nominal) | -25 to 25 | -1.13 | 0.47 | -3.96 | 5.13 | 2.28 | 1.26 |
-| vsstep | settle_ns | <= 200 | 83.1 | 76.2 | 64.9 | 113.0 | 105.6 | 66.0 |
-| vsstep | handover_mv | <= 12.9 | 9.04 | 11.20 | 11.76 | 7.97 | 8.87 | 9.81 |
+| vsdac | lo_err_mv (nominal) | -25 to 25 | 0.40 | 8.67 | 1.72 | 3.09 | 2.10 | 1.82 |
+| vsdac | hi_err_mv (nominal) | -25 to 25 | -1.14 | 0.53 | -3.87 | 5.13 | 2.29 | 1.27 |
+| vsstep | settle_ns (dummy) | <= 200 | 83.1 | 76.4 | 65.0 | 112.8 | 105.4 | 66.2 |
+| hsentry | recover_ns | <= 50 | 8.32 | 34.60 | 38.93 | 7.48 | 8.96 | 27.12 |
+| hsentry | vs_err_mv | <= 12.9 | 9.04 | 4.51 | 9.33 | 5.92 | 2.31 | 1.85 |
+| hsentry | vs_0101_mv | none | 11.22 | 1.97 | 12.79 | 4.36 | 1.84 | 2.65 |
+| hsentry | dip_mv (code 31) | none | 46.8 | 51.2 | 48.8 | 52.4 | 50.8 | 50.9 |
 | calcmp | cmp_cm_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| calcmp | cmp_trim_step_mv | 0.094 to 0.13 | 0.0975 | 0.1257 | 0.1157 | 0.1150 | 0.1072 | 0.1152 |
+| calcmp | cmp_trim_step_mv | 0.094 to 0.13 | 0.0970 | 0.1254 | 0.1147 | 0.1147 | 0.1067 | 0.1145 |
 | calcmp | cmp_trim_nonmono | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| calcmp | cmp_noise_uv | <= 100 | 54.8 | 97.5 | 83.9 | 67.9 | 75.4 | 75.9 |
-| calcmp | cmp_tdec_ns | <= 2 | 1.54 | 0.84 | 1.29 | 0.74 | 1.01 | 0.93 |
-| calrep | rep_code_err_lsb | <= 1 | 0 | 0 | 0 | 1 | 1 | 0 |
-| calrep | rep_err_ohm | <= 1.0 | 0.061 | 0.065 | 0.091 | 0.051 | 0.039 | 0.091 |
-| calrep | rep_tau_ns | <= 5 | 3.99 | 2.68 | 2.85 | 3.67 | 3.83 | 2.64 |
-| calrep | off_na | <= 20 | 0.002 | **99.5** | 2.79 | 0.16 | 0.69 | 0.69 |
-| calrep | az_mv | <= 0.02 | 0.0034 | 0.0030 | 0.0033 | 0.0016 | 0.0022 | 0.0022 |
-| calrep | swap_err_mv | <= 0.02 | 0 | 0 | 0 | 0 | 0 | 0 |
+| calcmp | cmp_noise_uv | <= 100 | 56.1 | **100.12** | 86.6 | 69.1 | 77.3 | 78.1 |
+| calcmp | cmp_tdec_ns | <= 2 | 1.55 | 0.85 | 1.32 | 0.76 | 1.03 | 0.95 |
+| calrep | rep_code_err_lsb | <= 1 | **stopped** | 0 | 1 | 0 | 0 | 0 |
+| calrep | rep_err_ohm | <= 1.0 | **stopped** | 0.089 | 0.094 | 0.046 | 0.019 | 0.057 |
+| calrep | rep_tau_ns | <= 5 | **stopped** | 2.65 | 2.77 | 3.59 | 3.71 | 2.59 |
+| calrep | off_na | <= 20 | **stopped** | **104.99** | 2.75 | 0.07 | 0.23 | 0.23 |
+| calrep | az_mv | <= 0.02 | **stopped** | 0.0002 | 0 | 0 | 0 | 0 |
+| calrep | swap_err_mv | <= 0.02 | **stopped** | 0.0175 | 0.0005 | 0 | 0.0001 | 0.0001 |
+
+The table is from the runs of commit 9d8bc8b (2026-12-21), with the predrivers' weak turn-on, the replica carrying
+the driver's wiring and the divider copies on its inputs; each bench and crossing ran as its own `signoff sim`
+(the command above), four at a time on six cores. hsentry is in the set since the Vs handover moved from vsstep's
+stand-in onto the real pad side; vsstep now reads only the dummy's settling. The earlier run's figures are in
+the history of this file.
 
 ser2to1 and serpath hold no kit resistor or capacitor, so tt_wcs and tt_bcs give them the same figures.
 
 ## Misses
+
+**Replica against the wired driver at ss_cold (open).** calrep stops at ss_cold: "pull-up at Vs = 450.0 mV: no
+code reaches 50 Ohm (code 0: 1288.54 Ohm, code 63: 50.10 Ohm)". Since the bench compares the replica with the driver
+carrying its drawn wiring (0.84 Ohm on the pull-up at mid codes), the strongest pull-up code at Vs code 31 reads
+0.10 Ohm above 50 Ohm, so the bench finds no code nearest 50 Ohm on both sides to compare. The same stop came from
+the commit before the divider copies (52084d5), so it follows the wiring, not the copies. drvtable, which reads the
+driver without wiring, keeps 4 LSB of margin there. The calibration would stop at code 63, 50.10 Ohm, inside the
+45-55 Ohm band; the pull-up's range at this crossing is what is short. Listed in signoff/pending.
+
+**Comparator noise at ff_hot (open).** cmp_noise_uv reads 100.12 uV against 100 uV (97.5 uV in the earlier run,
+whose comparator cell is the same; the figure depends on the integration window and level read from the decision
+run). Listed in signoff/pending.
 
 **Pull-up out of range at ss_cold (fixed).** The first run stopped in drvtable with "pull-up at Vs = 424.2 mV:
 no code reaches 50 Ohm (code 0: 676.09 Ohm, code 63: 50.55 Ohm)", and calrep stopped at the same place. Cold slow
@@ -84,7 +105,7 @@ ss_bcs, because the trim current came from a PMOS diode on an rppd from vdda. Th
 gm of a copy of the input pair at a fixed fraction of vdda (doc/notes/cmp-trim-step-corners.md), and the calcmp
 rows above are from the final cell. cmp_noise_uv at ff_hot (97.5 uV) is within 3 % of its 100 uV limit.
 
-**Replica leakage at ff_hot.** off_na is 99.5 nA with en low, against 20 nA (93.8 nA before the pull-up units
+**Replica leakage at ff_hot.** off_na is 104.99 nA with en low (111.41 nA at 52084d5, 99.5 nA in the earlier run), against 20 nA (93.8 nA before the pull-up units
 were widened). It is the subthreshold current of off NMOS at Vgs = 0: in the first cell 40 nA in the pull-up unit
 stacks, 34.5 nA in the pull-up divider switch and 18.8 nA in two input selects. Three attempts on the enable and
 switch devices did not reach 20 nA, and those devices are unchanged (doc/notes/calrep-off-leakage.md). With every
@@ -93,7 +114,7 @@ switch removed the unit stacks alone still drew 21.7 nA. ss_bcs at the same temp
 ## Not run
 
 - channel, drvsize and lane_behav, which no corner moves.
-- lane, driver, model, modelcmp, hsentry and calloop, which are whole-lane or loop benches.
+- lane, driver, model, modelcmp and calloop, which are whole-lane or loop benches.
 - calcmp_mc and every 30-sample mismatch row. vsdac ran once, nominal.
 - The logic bench and flow, which have no transistor corner.
 
@@ -111,5 +132,6 @@ Measured with `/usr/bin/time` around each `signoff sim`, user plus system, one n
 | calcmp | 105 | 100 | 121 | 114 | 115 | 118 | 673 |
 | calrep | 113 | 69 | 88 | 167 | 123 | 125 | 685 |
 
-The whole check took 3,007 CPU-s. vsstep, calcmp, drvtable and calrep are from the runs on their final cells
+In the run of 9d8bc8b the benches printed (bench_cpu_s, a crossing): hsentry 185-218 (1,179 in all), calcmp 71-103,
+calrep 35-58, drvtable 13-16. The whole check took 3,007 CPU-s in the earlier run. vsstep, calcmp, drvtable and calrep are from the runs on their final cells
 (drvtable took 172 to 850 CPU-s a crossing in the first runs). The machine was shared while they ran.
