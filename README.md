@@ -50,11 +50,15 @@ not built and every figure not met.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit d084f04, 2026-12-21, run as a two-core
-machine runs it (`taskset -c 0,1`, empty HOME). It took 4,240 s wall and 7,969 CPU-s in all (budget 10,000) and
-exited 2 on the one failed row below: the logic's flow, its DRC and gate-level runs beside the tests and `signoff run`
-on signoff/slvs_drv.toml, then `signoff run` on signoff/crislane.toml, of which the benches and faults of both
-configurations took 6,916 CPU-s.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 2cb4c1a, 2026-12-21, run as a two-core
+machine runs it (`taskset -c 0,1`, empty HOME). Every test passed and both sign-off runs ended in SIGNOFF PASS, but
+the run exited 2 on its CPU budget: 11,359 CPU-s against 10,000 in 6,017 s wall. The host ran slow through that
+run: benches that do not run the changed code took 23-60 % more CPU than an hour earlier (calmc 383 against 239,
+calrep 241 against 165, serpath 299 against 243, ser2to1 176 against 142). The run of the commit before it, 9d8bc8b, whose benches differ only
+by the comparator characterisation's two added bisections (about 11 CPU-s each time calcmp is characterised), passed
+in 4,622 s with 8,683 CPU-s on the same two cores. The run holds the logic's flow, its DRC and gate-level runs
+beside the tests and `signoff run` on signoff/slvs_drv.toml, then `signoff run` on signoff/crislane.toml, of which
+the benches and faults of both configurations took 9,898 CPU-s.
 Each bench runs at the corners its row names (tt = tt, 1.20 V, 25 C; ss = ss, 1.14 V, 105 C, passives wcs; ff = ff,
 1.26 V, -40 C, bcs). "Extracted (capacitance)" figures simulate the drawn driver's extraction (Magic, capacitance only) with the other
 blocks' schematics; "schematic" figures the blocks' transistor schematics with estimated wire loads; "model"
@@ -71,7 +75,7 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | CLK[3] capture to first bit at the pad (latency) | <= 4.0 ns | 1.470 | 1.726 | 1.301 | lane, extracted (capacitance) |
 | energy per bit, PRBS7, regulator and clock buffers included (energy) | <= 7.5 pJ/bit | 2.012 | | | lane, extracted (capacitance) |
 | mean Vs less its 398.4 mV target over the compared bits (lane_vs_err, project) | <= 12.9 mV | 5.827 | 6.627 | 7.485 | lane, extracted (capacitance) |
-| pull-up after calibration, 32 Vs codes (pullup) | 45 .. 55 Ohm | 48.49 .. 50.05 | 48.39 .. 49.38 | 47.99 .. 50.69 | driver, model codes on the extracted (capacitance) driver |
+| pull-up after calibration, 32 Vs codes (pullup) | 45 .. 55 Ohm | 48.23 .. 50.05 | 48.39 .. 49.38 | 47.99 .. 50.69 | driver, model codes on the extracted (capacitance) driver |
 | pull-down after calibration, 32 Vs codes (pulldown) | 45 .. 55 Ohm | 48.90 .. 49.23 | 49.03 .. 49.34 | 49.53 .. 49.90 | driver, same |
 | pull-up / pull-down with +-5 mV in series with the comparator (pullup_offset, pulldown_offset, project) | 45 .. 55 Ohm | 47.98 .. 50.28 / 48.90 .. 50.09 | 48.34 .. 49.38 / 48.59 .. 49.34 | 47.99 .. 50.69 / 49.53 .. 49.90 | driver, same |
 | pull-up / pull-down at Vs codes 0-3, 10 noise seeds (pullup_noise, pulldown_noise, project) | 45 .. 55 Ohm | 47.98 .. 50.28 / 48.90 .. 48.93 | 47.91 .. 49.84 / 48.59 .. 49.05 | 47.76 .. 50.93 / 48.38 .. 49.57 | driver, same |
@@ -90,15 +94,15 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | Vs under the sync byte and PRBS7 against its HS-0 value, channel from LP-00 (hsentry_vs_err, project) | <= 12.9 mV | 3.371 | 1.476 | 5.347 | hsentry, extracted (capacitance) |
 | comparator: wrong decisions at 0.01/0.36/0.42 V common mode (cmp_cm_errors, project) | 0 | 0 | 0 | 0 | calcmp, schematic |
 | comparator trim step / non-monotonic steps (cmp_trim_step, cmp_trim_nonmono, project) | 0.094 .. 0.13 mV / 0 | 0.11 / 0 | 0.105 / 0 | 0.122 / 0 | calcmp_trim, schematic |
-| comparator noise / decision time at 10 uV (cmp_noise, cmp_tdec, project) | <= 100 uV / <= 2 ns | 77.82 / 0.989 | 86.51 / 1.401 | 70.51 / 0.696 | calcmp, schematic |
+| comparator noise / decision time at 10 uV (cmp_noise, cmp_tdec, project) | <= 100 uV / <= 2 ns | 77.82 / 0.995 | 86.51 / 1.409 | 70.51 / 0.7 | calcmp, schematic |
 | comparator offset, 30 mismatch samples (cmp_offset, project) | +-6 mV | -2.332 .. +2.277 | | | calcmp_mc, schematic |
-| replica code against the driver's / its error (rep_code, rep_error, project) | <= 1 LSB / <= 1 Ohm | 0 / 0.048 | 0 / 0.033 | 0 / 0.057 | calrep, extracted (capacitance) driver |
+| replica code against the driver's / its error (rep_code, rep_error, project) | <= 1 LSB / <= 1 Ohm | 0 / 0.033 | 0 / 0.039 | 0 / 0.043 | calrep, extracted (capacitance) driver |
 | drawn driver's wiring against a quarter of the replica's, pull-up / pull-down (rep_wire_pu, rep_wire_pd, project) | <= 0.3 Ohm | 0.001 / 0 | 0.001 / 0 | 0.001 / 0 | drvwire, Magic resistance extraction |
-| replica input time constant (rep_settle, project) | <= 5 ns | 3.259 | 4.099 | 2.596 | calrep, schematic |
-| replica current with en low / inputs apart under az / swap error (rep_off, rep_az, rep_swap, project) | <= 20 nA / <= 0.02 mV / <= 0.02 mV | 0.774 / 0 / 0.0001 | 3.112 / 0 / 0.0006 | 0.175 / 0 / 0 | calrep, schematic |
-| calibration on transistors through d_cosim, codes against the logic's calibration on the model (calloop_code, project) | <= 1 LSB | 1 | 2 | 1 | calloop, schematic |
-| driver at calloop's codes (calloop_rpu, calloop_rpd, project) | 45 .. 55 Ohm | 48.90 .. 49.70 / 48.17 .. 48.47 | 49.09 .. 49.14 / 48.28 .. 48.41 | 49.29 .. 51.08 / 48.49 .. 48.65 | calloop, extracted (capacitance) driver |
-| calibrated pull-up at Vs codes 0 and 31, 10 mismatch samples (calrep_mismatch, project) | 45 .. 55 Ohm | 48.33 .. 50.37 | | | calmc, extracted (capacitance) driver |
+| replica input time constant (rep_settle, project) | <= 5 ns | 3.123 | 3.935 | 2.485 | calrep, schematic |
+| replica current with en low / inputs apart under az / swap error (rep_off, rep_az, rep_swap, project) | <= 20 nA / <= 0.02 mV / <= 0.02 mV | 0.225 / 0 / 0.0001 | 2.749 / 0 / 0.0006 | 0.074 / 0 / 0 | calrep, schematic |
+| calibration on transistors through d_cosim, codes against the logic's calibration on the model (calloop_code, project) | <= 1 LSB | 0 | 1 | 0 | calloop, schematic |
+| driver at calloop's codes (calloop_rpu, calloop_rpd, project) | 45 .. 55 Ohm | 48.90 .. 49.70 / 48.90 .. 49.23 | 48.75 .. 49.14 / 48.69 .. 48.84 | 48.73 .. 49.29 / 49.66 .. 49.84 | calloop, extracted (capacitance) driver |
+| calibrated pull-up at Vs codes 0 and 31, 10 mismatch samples (calrep_mismatch, project) | 45 .. 55 Ohm | 48.40 .. 50.35 | | | calmc, extracted (capacitance) driver |
 | drawn driver alone: best codes' distance from 50 Ohm at every Vs code (trim_reach) | <= 3 Ohm | 0.872 | 0.494 | 1.354 | drvreach, extracted (capacitance), signoff/slvs_drv.toml |
 | drawn driver half: area / wiring capacitance (signoff's figures slvs_drv.area_um2, slvs_drv.wiring_fF) | | 2022 um2 / 465 fF | | | slvs_drv.toml, extracted (capacitance) |
 | series rppd current per um of width (rppd_density, project) | <= 1.2 mA/um | 0.393 | 0.394 | 0.391 | drvreach, extracted (capacitance), signoff/slvs_drv.toml |
@@ -129,16 +133,18 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | code margins from the rails (pu_code_margin, pd_code_margin, project) | >= 4 LSB | 7 / 14 | 11 / 9 | 5 / 10 | drvtable, extracted (capacitance) |
 | pull-down drift over Vs codes, DC search (pd_drift, project) | <= 2 Ohm | 0.287 | 0.37 | 0.467 | drvtable, extracted (capacitance) |
 
-Energy is a typical-corner row. Every row above is met at every corner it names but one: calloop_code reads 2 LSB
-at ss, where the pull-down at Vs code 12 lands on code 26 on transistors and 24 on the model since the replica
-carries the driver's wiring. The run above ended in SIGNOFF FAIL on it. With the row now in `signoff/pending`, the
-sign-off ends in SIGNOFF OPEN, which is not signed off. The routed logic's setup slack is met with 0.025 ns to spare since the
-timing registers gained ceilings (doc/notes/modechange-line-timing.md), its worst path the register read. The rows
-of the drawn driver alone come from `signoff run signoff/slvs_drv.toml` in the same CI run; the block passes the
+Energy is a typical-corner row. Every row above is met at every corner it names, and both sign-off runs ended in
+SIGNOFF PASS. calloop_code, which read 2 LSB at ss once the replica carried the driver's wiring, reads 0, 1 and 0 LSB
+since calp and caln reach the comparator through copies of the dividers, so the comparator's kick moves both of its
+inputs alike (doc/notes/calloop-kick-sources.md). The routed logic's setup slack is met with 0.025 ns to spare since
+the timing registers gained ceilings (doc/notes/modechange-line-timing.md), its worst path the register read. The
+rows of the drawn driver alone come from `signoff run signoff/slvs_drv.toml` in the same CI run; the block passes the
 kit's DRC deck with no error and matches its schematic in LVS, takes 2022 um2 and carries 465 fF of wiring
-capacitance. `signoff/pending` also lists the replica's off current at one crossed corner (three recorded
-attempts, doc/notes/calrep-off-leakage.md), the parts of the logic's checks that are left out (its LVS, DRC
-density and the deck's extra rules) and CI's wall time against the specification's 30-minute aim.
+capacitance. `signoff/pending` lists three figures missed at crossed corners outside the locked three (the
+replica's off current at ff_hot, with three recorded attempts in doc/notes/calrep-off-leakage.md; the replica against
+the wired driver at ss_cold, where no pull-up code reaches 50 Ohm at Vs code 31; the comparator's noise at ff_hot,
+100.12 uV against 100; doc/notes/crossed-corners.md), the parts of the logic's checks that are left out (its LVS,
+DRC density and the deck's extra rules) and CI's wall time against the specification's 30-minute aim.
 
 The lane with the drawn and extracted (capacitance) driver against the previous release's schematic with estimated wire loads
 (clean-clone run of 2026-12-20, 1698 s wall, with the predrivers' former fast edges):
@@ -150,8 +156,8 @@ The lane with the drawn and extracted (capacitance) driver against the previous 
 | latency, ns, extracted (capacitance) / schematic | 1.426 / 1.427 | 1.662 / 1.666 | 1.271 / 1.269 |
 | energy, pJ/bit, extracted (capacitance) / schematic | 2.310 / 2.332 | | |
 
-`make calloop-full` ran the transistor calibration loop at Vs codes 0, 12, 27 and 31 at tt, ss and ff and on three
-mismatch samples at tt (doc/notes/calloop-results.md). The eyes come from the lane bench of the run above at each
+`make calloop-full` ran the transistor calibration loop at Vs codes 0, 12, 27 and 31 at tt, ss and ff (code_dist_lsb
+0, 1 and 0, commit 9d8bc8b) and on mismatch samples at tt (1 LSB each; doc/notes/calloop-results.md). The eyes come from the lane bench of the run above at each
 corner (`make eyes`, extracted (capacitance) driver), the training trace from its model bench and the bathtub from its lane bench (tt, model), the
 layout from `make layout-plot` and the routed logic from `make flow`.
 

@@ -111,9 +111,9 @@ spec/values.csv.
 | CLK[3] capture to first bit at the pad, ns (latency) | <= 4.0 | 1.301 | 1.470 | 1.726 | extracted (capacitance) |
 | energy per bit at Vs code 27, regulator and clock buffers included, pJ (energy) | <= 7.5 | 2.012 | 2.012 | 2.012 | extracted (capacitance), tt |
 | mean Vs less its target while data flows, mV (lane_vs_err) | <= 12.9 | 5.827 | 5.827 | 7.485 | extracted (capacitance) |
-| pull-up after calibration, 32 Vs codes, Ohm (pullup) | 45 .. 55 | 47.99 | 48.49 .. 50.05 | 50.69 | extracted (capacitance), model codes |
+| pull-up after calibration, 32 Vs codes, Ohm (pullup) | 45 .. 55 | 47.99 | 48.23 .. 50.05 | 50.69 | extracted (capacitance), model codes |
 | pull-down after calibration, 32 Vs codes, Ohm (pulldown) | 45 .. 55 | 48.90 | 48.90 .. 49.23 | 49.90 | extracted (capacitance), model codes |
-| pull-up with 10 mismatch samples, Vs codes 0 and 31, Ohm (calrep_mismatch) | 45 .. 55 | 48.33 | 48.33 .. 50.37 | 50.37 | extracted (capacitance), tt |
+| pull-up with 10 mismatch samples, Vs codes 0 and 31, Ohm (calrep_mismatch) | 45 .. 55 | 48.40 | 48.40 .. 50.35 | 50.35 | extracted (capacitance), tt |
 | best codes' distance from 50 Ohm, drawn driver alone, Ohm (trim_reach) | <= 3 | 0.494 | 0.872 | 1.354 | extracted (capacitance) |
 | drawn driver's wiring against a quarter of the replica's, pull-up / pull-down, Ohm (rep_wire_pu, rep_wire_pd) | <= 0.3 | 0.001 / 0 | 0.001 / 0 | 0.001 / 0 | Magic resistance extraction |
 | series rppd current density, mA/um (rppd_density) | <= 1.2 | 0.391 | 0.393 | 0.394 | extracted (capacitance) |

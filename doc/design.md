@@ -499,52 +499,56 @@ in Gray order, so no point falls into gmin stepping (doc/notes/dc-sweep-gmin.md)
 cut where no figure moved (doc/notes/bench-cpu.md). The flow's global routing keeps Metal2 and Metal3 for pin
 access, which halves the flow's CPU (doc/notes/flow-cpu.md).
 
-The tables come from the clean-clone `.ci/run` of commit d084f04 run as a two-core machine runs it
-(`taskset -c 0,1`, empty HOME, 2026-12-21): 4,240 s wall.
+The tables come from two clean-clone `.ci/run`s run as a two-core machine runs them (`taskset -c 0,1`, empty HOME,
+2026-12-21): commit 9d8bc8b (4,622 s wall, exit 0; `make crossed` and calloop-full ran on the other six cores at the
+same time) and commit 2cb4c1a (6,017 s wall, exit 2 on the CPU budget, every test and both sign-offs passed). The
+benches of the two commits differ only by the comparator characterisation's two added bisections; the host ran
+slower through the second run: calmc, calrep, serpath, ser2to1 and vsdac, which do not run the changed
+characterisation, took 23-60 % more CPU.
 
-| step | CPU-s |
-|---|---|
-| ser2to1 | 1 |
-| units | 29 |
-| layout | 2 |
-| signoff slvs_drv | 104 |
-| flow | 605 |
-| flow-drc | 253 |
-| flow-gl | 32 |
-| signoff crislane | 6943 |
-| whole run | 7,969 |
-
-| bench | runs | CPU-s |
+| step | CPU-s, 9d8bc8b | CPU-s, 2cb4c1a |
 |---|---|---|
-| lane | 3 | 1710 |
-| calloop | 3 | 1695 |
-| hsentry | 3 | 663 |
-| modechange | 3 | 375 |
-| driver | 3 | 260 |
-| calmc | 10 | 253 |
-| faults/fault_circuit_model | 3 | 238 |
-| model | 3 | 208 |
-| calcmp_mc | 30 | 175 |
-| serpath | 3 | 171 |
-| calrep | 3 | 167 |
-| faults/fault_circuit | 3 | 165 |
-| calcmp_trim | 3 | 156 |
-| calcmp | 3 | 143 |
-| ser2to1 | 3 | 102 |
-| vsdac | 90 | 77 |
-| slvs_drv/drvreach | 3 | 75 |
-| drvtable | 3 | 63 |
-| lpdrv | 3 | 46 |
-| vsstep | 3 | 33 |
-| faults/fault_logic | 1 | 32 |
-| vsgain | 3 | 30 |
-| logic | 1 | 29 |
-| drvwire | 3 | 19 |
-| lane_behav | 1 | 12 |
-| flow | 1 | 12 |
-| channel | 1 | 9 |
-| drvsize | 1 | 0 |
-| sum | | 6,916 |
+| ser2to1 | 1 | 1 |
+| units | 47 | 56 |
+| layout | 3 | 4 |
+| signoff slvs_drv | 118 | 116 |
+| flow | 808 | 878 |
+| flow-drc | 313 | 316 |
+| flow-gl | 31 | 36 |
+| signoff crislane | 7363 | 9951 |
+| whole run | 8,684 | 11,358 |
+
+| bench | runs | CPU-s, 9d8bc8b | CPU-s, 2cb4c1a |
+|---|---|---|---|
+| lane | 3 | 1850 | 2604 |
+| calloop | 3 | 1566 | 2164 |
+| hsentry | 3 | 828 | 1009 |
+| modechange | 3 | 513 | 603 |
+| driver | 3 | 260 | 397 |
+| calmc | 10 | 239 | 383 |
+| faults/fault_circuit_model | 3 | 214 | 334 |
+| serpath | 3 | 243 | 299 |
+| model | 3 | 198 | 289 |
+| calrep | 3 | 165 | 241 |
+| calcmp | 3 | 149 | 224 |
+| calcmp_mc | 30 | 201 | 214 |
+| calcmp_trim | 3 | 157 | 206 |
+| faults/fault_circuit | 3 | 156 | 189 |
+| ser2to1 | 3 | 142 | 176 |
+| vsdac | 90 | 83 | 104 |
+| drvtable | 3 | 79 | 102 |
+| slvs_drv/drvreach | 3 | 83 | 77 |
+| lpdrv | 3 | 41 | 53 |
+| faults/fault_logic | 1 | 32 | 43 |
+| vsgain | 3 | 29 | 41 |
+| vsstep | 3 | 29 | 40 |
+| logic | 1 | 27 | 34 |
+| drvwire | 3 | 28 | 26 |
+| lane_behav | 1 | 15 | 21 |
+| channel | 1 | 12 | 14 |
+| flow | 1 | 11 | 12 |
+| drvsize | 1 | 0 | 0 |
+| sum | | 7,350 | 9,899 |
 
 ## Budgets
 
@@ -554,23 +558,27 @@ same run here (driver extracted (capacitance), other blocks schematic, or model 
 
 | figure | limit | goal | tt | ss | ff |
 |---|---|---|---|---|---|
-| energy per bit, PRBS7, code 27 | <= 7.5 pJ/bit | <= 2.0 | 1.972 | | |
-| lane power, vdd and vdda | | | 4.93 mW | 4.73 mW | 5.54 mW |
-| CLK[3] capture to first bit at the pad | <= 4.0 ns | <= 1.5 at ss | 1.473 | 1.721 | 1.301 |
-| far-end eye at code 27 | >= 160 mVppd, 0.65 UI | >= 210 mVppd, 0.8 UI | 262.3, 0.93 | 253.7, 0.905 | 271.5, 0.935 |
+| energy per bit, PRBS7, code 27 | <= 7.5 pJ/bit | <= 2.0 | 2.012 | | |
+| lane power, vdd and vdda | | | 5.03 mW | 4.70 mW | 5.54 mW |
+| CLK[3] capture to first bit at the pad | <= 4.0 ns | <= 1.5 at ss | 1.470 | 1.726 | 1.301 |
+| far-end eye at code 27 | >= 160 mVppd, 0.65 UI | >= 210 mVppd, 0.8 UI | 266.7, 0.93 | 254.6, 0.91 | 271.5, 0.935 |
 | HS request to Vs within 1 LSB | <= 200 ns | <= 100 | 84.6 | 97.5 | 72.1 |
 | Vs endpoints, 30 samples | +-25 mV | +-12 | -3.5 to +7.6 | -6.5 to +4.1 | -1.6 to +10.5 |
 | regulator phase margin, worst of nine cases | | | 74 deg | 87 deg | 55 deg |
-| calibrated pull-up and pull-down, 32 Vs codes, wiring left out | 45 to 55 Ohm | 48 to 52 | 48.49 to 50.05 | 48.39 to 49.38 | 47.99 to 50.69 |
+| calibrated pull-up and pull-down, 32 Vs codes, wiring left out | 45 to 55 Ohm | 48 to 52 | 48.23 to 50.05 | 48.39 to 49.38 | 47.99 to 50.69 |
 | reset to HS ready (model) | <= 20 us | <= 12 | 17.96 | 18.00 | 17.96 |
 | LP to HS return with stored codes (model, stretch) | <= 150 ns | <= 120 | 108.8 | 108.8 | 108.8 |
-| whole .ci/run, two cores | 10,000 CPU-s | | 7,969 | | |
+| whole .ci/run, two cores | 10,000 CPU-s | | 8,683 (9d8bc8b); 11,359 (2cb4c1a, slow host) | | |
 
 The calibrated resistances leave out the driver's wiring, which the replica now carries (0.84 and 0.95 Ohm), so
-they read that much low; with it every one lies inside the 48 to 52 Ohm goal. Two goals are missed. Latency at ss is 1.72 ns against 1.5, because the predrivers' slower turn-on (about 60 ps
+they read that much low; with it every one lies inside the 48 to 52 Ohm goal. Three goals are missed. Energy per
+bit is 2.012 pJ at tt against 2.0 (1.972 in a lane run before the replica carried the wiring; since then the
+benches' driver, which leaves that wiring out, is calibrated about 0.9 Ohm low). Latency at ss is 1.72 ns against 1.5, because the predrivers' slower turn-on (about 60 ps
 more than before at ss) adds to the serial path. Reset to ready is 18.0 us against 12, because the
 size-dependent settle wait that the transistor loop needs (about 1.8 us) and the counted decisions at Vs codes 0-7
 take the calibration to 2752 wclk. Both model figures are counts of
 wclk set by the registers (doc/logic.md), which the corner's block figures do not move. The crossed supply,
-temperature and passive corners outside the locked three are in doc/notes/crossed-corners.md, and the miss left
-there stands in signoff/pending with the other open items.
+temperature and passive corners outside the locked three are in doc/notes/crossed-corners.md (`make crossed` of
+commit 9d8bc8b), and the misses left there stand in signoff/pending with the other open items: the replica's
+leakage at ff_hot (104.99 nA), the replica against the wired driver at ss_cold, where the pull-up's strongest code
+reads 50.10 Ohm at Vs code 31 so calrep finds no code at 50 Ohm, and the comparator's noise at ff_hot (100.12 uV).
