@@ -144,7 +144,8 @@ capacitance. `signoff/pending` lists three figures missed at crossed corners out
 replica's off current at ff_hot, with three recorded attempts in doc/notes/calrep-off-leakage.md; the replica against
 the wired driver at ss_cold, where no pull-up code reaches 50 Ohm at Vs code 31; the comparator's noise at ff_hot,
 100.12 uV against 100; doc/notes/crossed-corners.md), the parts of the logic's checks that are left out (its LVS,
-DRC density and the deck's extra rules) and CI's wall time against the specification's 30-minute aim.
+DRC density and the deck's extra rules), the CPU budget missed by the run above (cpu_budget) and CI's wall time
+against the specification's 30-minute aim.
 
 The lane with the drawn and extracted (capacitance) driver against the previous release's schematic with estimated wire loads
 (clean-clone run of 2026-12-20, 1698 s wall, with the predrivers' former fast edges):
