@@ -476,3 +476,9 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
      - Bench modechange: lead 0.388, 0.542 and 0.289 ns at tt, ss and ff; every mode row met, THS-PREPARE at its
        floor 44.53, 44.02 and 45.01 ns, TEOT 103.5, 106.0 and 101.3 ns. tests/unit/test_modechange.py holds the
        lead's measurement.
+   * - N6
+     - The datasheet said the calibration tracks supply and temperature; zcal finds codes at reset or a recalibrate
+       write and holds them.
+     - medium
+     - Datasheet: codes held; recalibrate after supply or temperature moves.
+     - None, documents only.

@@ -181,7 +181,10 @@ at the full VDD and its drain at tens of mV, so its resistance hardly moves with
 stays within 0.3 Ohm of 50 Ohm over all 32 Vs codes at tt and within 0.5 Ohm at ff (bench drvtable, row pd_drift).
 The pull-up's overdrive is VDD - 3/4 Vs - VTH with body effect. At tt its code runs from 7 at the 50 mV code to
 21 at 450 mV, and over the corners it spans 5 (ff, 50 mV) to 41 (ss, 450 mV), so the logic trims it at every Vs
-code into a 32 x 6 table.
+code into a 32 x 6 table. The logic calibrates at reset and on a recalibrate write (CTRL bit 0) and holds the
+codes until the next one. It does not track supply or temperature. Codes found at 1.2 V and 25 C and held at
+1.14 V and -40 C put the pull-up above 55 Ohm at the highest Vs codes, so the lane must be recalibrated after its
+supply or temperature has moved.
 
 Each Vs code starts with the comparator's auto-zero. The trim SAR ends in a rounding decision, which leaves at most
 half a trim step (about 0.06 mV) of offset. Then the pull-up SAR runs on the replica, ending with the half-unit
@@ -216,7 +219,7 @@ to SG13G2 at 1.2 V.
 | swing range | 50 to 650 mV | 50 to 450 mV | the pull-up's overdrive VDD - 3/4 Vs - VTH vanishes near 650 mV at 1.2 V |
 | pull-up segments | 15 of 19 units by a 4-bit thermometer decoder | 6-bit binary (63 units and a half-unit base) | the pull-up's width spans 11.5 times over corners, supply and temperature at 1.2 V |
 | pull-down | 15 of 19 units, 4 bits | 5-bit binary with a series rppd | the rppd flattens the resistance against Vds, so one trim holds |
-| calibration | a code per Vs code, within +-5 % in simulation (section 3) | on-chip SAR against a replica and a 400 Ohm resistor, auto-zeroed comparator | process, supply and temperature are tracked on the part |
+| calibration | a code per Vs code, within +-5 % in simulation (section 3) | on-chip SAR against a replica and a 400 Ohm resistor, auto-zeroed comparator | the codes are found on the part, at its process and at the supply and temperature of the calibration |
 | regulator | amplifier and PMOS pass, NMOS load enable | two-stage amplifier, PMOS pass, sectioned rppd dummy | the dummy draws the driver loop's DC current, so at the handover Vs dips only while the driver charges the channel's common mode |
 | driver layout | units interleaved to spread current | units in bit-reversed turn-on order | the same aim, drawn in Magic |
 
