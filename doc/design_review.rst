@@ -477,8 +477,8 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
        floor 44.53, 44.02 and 45.01 ns, TEOT 103.5, 106.0 and 101.3 ns. tests/unit/test_modechange.py holds the
        lead's measurement.
    * - N6
-     - The datasheet said the calibration tracks supply and temperature; zcal finds codes at reset or a recalibrate
-       write and holds them.
+     - The datasheet claimed tracking of supply and temperature; zcal finds codes at reset or recalibration
+       and holds them.
      - medium
      - Datasheet: codes held; recalibrate after supply or temperature moves.
-     - None, documents only.
+     - None: no bench holds codes across a supply or temperature change.
