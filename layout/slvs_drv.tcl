@@ -84,6 +84,7 @@ set strap_width 4.0
 set x_res -6.66       ;# series rppd turned on its side, 1 um left of the strap
 set y_res 6.9         ;# rppd's lower end, just above the pull-down row's strip
 set x_vs 33.6         ;# vs strap, right of the arrays
+set vs_width 2.4      ;# its Metal1 ends 0.3 um from the ring's tie (M1.e: 0.22 um beside a line wider than 0.3 um)
 set ring {-11.8 -1.0 37.1 35.1}
 set ring_width 0.8
 
@@ -229,16 +230,16 @@ foreach rail [list $rail_a $rail_b] {
     lassign $rail y0 y1
     rect m1 -0.5 $y0 0.3 $y1
     foreach layer {m2 m3} { rect $layer 0 $y0 0.3 $y1 }
-    stack 0.3 $y0 [expr {$x_vs + 2.5}] $y1 1 5
+    stack 0.3 $y0 [expr {$x_vs + $vs_width}] $y1 1 5
 }
 foreach layer {m4 m5} { rect $layer 0.3 [lindex $rail_b 1] $x_vs [lindex $rail_a 0] }
 via_pieces via4 0.3 [lindex $rail_b 1] $x_vs [lindex $rail_a 0]
 set c0 [expr {$line_y(gpu5) - 0.4}]
 set c1 [expr {$line_y(gpu6) + 0.4}]
-stack $x_vs [lindex $rail_b 1] [expr {$x_vs + 2.5}] $c0 1 5
-stack $x_vs $c1 [expr {$x_vs + 2.5}] [lindex $rail_a 0] 1 5
-rect m1 $x_vs $c0 [expr {$x_vs + 2.5}] $c1
-stack $x_vs $c0 [expr {$x_vs + 2.5}] $c1 3 5
+stack $x_vs [lindex $rail_b 1] [expr {$x_vs + $vs_width}] $c0 1 5
+stack $x_vs $c1 [expr {$x_vs + $vs_width}] [lindex $rail_a 0] 1 5
+rect m1 $x_vs $c0 [expr {$x_vs + $vs_width}] $c1
+stack $x_vs $c0 [expr {$x_vs + $vs_width}] $c1 3 5
 
 # vss: substrate ties under the rail and around the block. Contacts go in a strip well inside the tie's
 # diffusion, because Magic places its cuts on a grid and a tie drawn as all contact misses Cnt.c.
@@ -302,7 +303,7 @@ proc pin {name layer x0 y0 x1 y1} {
 foreach gate [concat $pu_lines $pd_lines] {
     pin $gate m3 [expr {$ring_x1 - 0.6}] [expr {$line_y($gate) - 0.145}] $ring_x1 [expr {$line_y($gate) + 0.145}]
 }
-pin vs m4 $x_vs 21.75 [expr {$x_vs + 2.5}] 22.75
+pin vs m4 $x_vs 21.75 [expr {$x_vs + $vs_width}] 22.75
 pin vss m2 [expr {$ring_x1 - 2.0}] [lindex $rail_vss 0] [expr {$ring_x1 - 1.0}] [lindex $rail_vss 1]
 pin pad m3 {*}$landing
 

@@ -156,7 +156,7 @@ Via2 over a Via1, and the pieces give its resistance extraction a node every 1.2
 | path | drawn |
 |---|---|
 | vs rails A and B | 2.5 um, Metal1 to Metal5, 144 cuts of each via |
-| vs strap | 2.5 um, Metal1 to Metal5, Metal1 and Metal3 to Metal5 where the gate lines cross in Metal2 |
+| vs strap | 2.4 um, Metal1 to Metal5, Metal1 and Metal3 to Metal5 where the gate lines cross in Metal2; its Metal1 and the rails' end 0.3 um from the ring's tie (M1.e asks 0.22 um beside a line wider than 0.3 um) |
 | vs plane | Metal4 and Metal5 over both pull-up rows and their channel, 0.6 um from the x strap and the vss rail (M4.f) |
 | vss rail | 2.5 um, Metal1 to Metal5, 300 Via1 cuts |
 | x strap | 4 um, Metal2 to Metal5 |
@@ -192,13 +192,13 @@ predriver's schematic.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | area | 2022 um2 | | |
-| wiring capacitance | 465 fF | | |
-| drvreach err_ohm (at most 3 Ohm) | 0.872 | 0.495 | 1.355 |
-| drvreach CPU-s | 25.9 | 20.0 | 21.4 |
+| wiring capacitance | 463 fF | | |
+| drvreach err_ohm (at most 3 Ohm) | 0.872 | 0.494 | 1.354 |
+| drvreach CPU-s | 13.8 | 14.1 | 14.8 |
 
 Of the wiring capacitance, node x carries 266 fF against the 46 fF estimated before the layout, because its
-strips cover all three rows and the strap and the pull-down strip run up to Metal5. vs carries 237 fF and vss
-159 fF, the gate lines 11 to 40 fF each and pad 11 fF.
+strips cover all three rows and the strap and the pull-down strip run up to Metal5. vs carries 235 fF and vss
+157 fF, the gate lines 11 to 40 fF each and pad 11 fF.
 
 The metal and vias add 0.53 to 0.59 Ohm to the pull-up and 0.71 to 0.74 Ohm to the pull-down at their mid and
 top codes (1.02 Ohm at pull-up code 4 and 0.86 Ohm at pull-down code 8), solved with the kit's typical sheet and
