@@ -462,7 +462,7 @@ would be wrong or unchecked, and low for a form fault or a goal that no row hold
        "within 1.4 %" where its own table read 0.42-6.19 %, and an energy split summing to 1.972 pJ/bit where the
        energy row read 2.012.
      - low
-     - README, the datasheet and design.md take every figure from the clean-clone CI run of ca4bc2b, which they
+     - README, the datasheet and design.md take every figure from one clean-clone CI run, which they
        name: the result tables by `make tables` from its values.csv, the energy split and pad figures from its lane
        bench at each corner, the model's agreement per corner, the CPU tables from its log.
      - The CI run of ca4bc2b: energy split 1.107 + 0.452 + 0.294 + 0.156 = 2.009 pJ/bit at tt against the energy

@@ -50,12 +50,12 @@ not built and every figure not met.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit ca4bc2b, 2026-12-21, run as a two-core
-machine runs it (`taskset -c 0,1`, empty HOME). Every test passed and the run exited 0 in 2,854 s with 5,367 CPU-s.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit d7d70f8, 2026-12-24, run as a two-core
+machine runs it (`taskset -c 0,1`, empty HOME). Every test passed and the run exited 0 in 3,404 s with 6,428 CPU-s.
 `signoff run signoff/slvs_drv.toml` ended in SIGNOFF PASS and `signoff run signoff/crislane.toml` in SIGNOFF OPEN:
 every row met but the four LP transmitter table rows that stand in signoff/pending (below). The run holds the
 logic's flow, its DRC and gate-level runs beside the tests and `signoff run` on signoff/slvs_drv.toml, then `signoff
-run` on signoff/crislane.toml, of which the benches and faults took 4,587 CPU-s.
+run` on signoff/crislane.toml, of which the benches and faults took 5,646 CPU-s.
 Each bench runs at the corners its row names (tt = tt, 1.20 V, 25 C; ss = ss, 1.14 V, 105 C, passives wcs; ff = ff,
 1.26 V, -40 C, bcs). "Extracted (capacitance)" figures simulate the drawn driver's extraction (Magic, capacitance only) with the other
 blocks' schematics; "schematic" figures the blocks' transistor schematics with estimated wire loads; "model"
@@ -71,7 +71,7 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | far-end eye width (eye_width) | >= 0.65 UI | 0.93 | 0.91 | 0.94 | lane, extracted (capacitance) |
 | CLK[3] capture to first bit at the pad (latency) | <= 4.0 ns | 1.468 | 1.726 | 1.301 | lane, extracted (capacitance) |
 | energy per bit, PRBS7, regulator and clock buffers included (energy) | <= 7.5 pJ/bit | 2.009 | | | lane, extracted (capacitance) |
-| mean Vs less its 398.4 mV target over the compared bits (lane_vs_err, project) | <= 12.9 mV | 4.200 | 3.567 | 6.678 | lane, extracted (capacitance) |
+| mean Vs less its 398.4 mV target over the compared bits (lane_vs_err, project) | <= 12.9 mV | 4.198 | 3.564 | 6.676 | lane, extracted (capacitance) |
 | pull-up after calibration, 32 Vs codes (pullup) | 45 .. 55 Ohm | 48.23 .. 50.05 | 48.39 .. 49.38 | 47.99 .. 50.69 | driver, model codes on the extracted (capacitance) driver |
 | pull-down after calibration, 32 Vs codes (pulldown) | 45 .. 55 Ohm | 48.90 .. 49.23 | 49.03 .. 49.34 | 49.53 .. 49.90 | driver, same |
 | pull-up / pull-down with +-5 mV in series with the comparator (pullup_offset, pulldown_offset, project) | 45 .. 55 Ohm | 47.98 .. 50.28 / 48.90 .. 50.09 | 48.34 .. 49.38 / 48.59 .. 49.34 | 47.99 .. 50.69 / 49.53 .. 49.90 | driver, same |
@@ -88,8 +88,8 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | HS request to Vs within 1 LSB (vs_settle) | <= 200 ns | 84.63 | 97.49 | 72.13 | vsstep, schematic |
 | regulator DC loop gain (vsreg_gain_db, project) | >= 30 dB | 48.64 | 38.92 | 51.79 | vsgain, schematic |
 | LP-00 to HS, Vs back within 1 LSB of its HS-0 value, codes 0, 27, 31 (vs_handover_recovery, project) | <= 50 ns | 7.079 | 12.42 | 20.70 | hsentry, extracted (capacitance) |
-| Vs under the sync byte and PRBS7 against its HS-0 value, codes 0, 27, 31, channel from LP-00 (hsentry_vs_err, project) | <= 12.9 mV | 6.523 | 5.640 | 8.576 | hsentry, extracted (capacitance) |
-| Vs under 0101 against its HS-0 value, codes 0, 27, 31 (hsentry_vs_toggle, project) | <= 12.9 mV | 4.219 | 6.033 | 6.076 | hsentry, extracted (capacitance) |
+| Vs under the sync byte and PRBS7 against its HS-0 value, codes 0, 27, 31, channel from LP-00 (hsentry_vs_err, project) | <= 12.9 mV | 6.527 | 5.659 | 8.546 | hsentry, extracted (capacitance) |
+| Vs under 0101 against its HS-0 value, codes 0, 27, 31 (hsentry_vs_toggle, project) | <= 12.9 mV | 4.220 | 6.028 | 6.100 | hsentry, extracted (capacitance) |
 | comparator: wrong decisions at 0.01/0.36/0.42 V common mode (cmp_cm_errors, project) | 0 | 0 | 0 | 0 | calcmp, schematic |
 | comparator trim step / non-monotonic steps (cmp_trim_step, cmp_trim_nonmono, project) | 0.094 .. 0.13 mV / 0 | 0.11 / 0 | 0.105 / 0 | 0.122 / 0 | calcmp_trim, schematic |
 | comparator noise / decision time at 10 uV (cmp_noise, cmp_tdec, project) | <= 100 uV / <= 2 ns | 77.82 / 0.995 | 86.51 / 1.409 | 70.51 / 0.7 | calcmp, schematic |
@@ -103,7 +103,7 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | driver at calloop's codes (calloop_rpu, calloop_rpd, project) | 45 .. 55 Ohm | 48.90 .. 49.70 / 48.90 .. 49.23 | 48.75 .. 49.14 / 48.69 .. 48.84 | 48.73 .. 49.29 / 49.66 .. 49.84 | calloop, extracted (capacitance) driver |
 | calibrated pull-up at Vs codes 0 and 31, 10 mismatch samples (calrep_mismatch, project) | 45 .. 55 Ohm | 48.40 .. 50.35 | | | calmc, extracted (capacitance) driver |
 | drawn driver alone: best codes' distance from 50 Ohm at every Vs code (trim_reach) | <= 3 Ohm | 0.872 | 0.494 | 1.354 | drvreach, extracted (capacitance), signoff/slvs_drv.toml |
-| drawn driver half: area / wiring capacitance (signoff's figures slvs_drv.area_um2, slvs_drv.wiring_fF) | | 2022 um2 / 465 fF | | | slvs_drv.toml, extracted (capacitance) |
+| drawn driver half: area / wiring capacitance (signoff's figures slvs_drv.area_um2, slvs_drv.wiring_fF) | | 2022 um2 / 463 fF | | | slvs_drv.toml, extracted (capacitance) |
 | series rppd current per um of width (rppd_density, project) | <= 1.2 mA/um | 0.393 | 0.394 | 0.391 | drvreach, extracted (capacitance), signoff/slvs_drv.toml |
 | LP driver output impedance (lp_zout, project) | >= 110 Ohm | 443.5 | 506.8 | 387.8 | lpdrv, schematic |
 | LP edges, 10-90 %, pad and open far end (lp_edge_min, lp_edge_max, project) | 15 .. 25 ns | 18.83 / 21.58 | 21.65 / 23.79 | 16.29 / 19.31 | lpdrv, schematic |
@@ -119,9 +119,9 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | worst wrong-way move of the far-end differential at a change (mode_wrong_way, project) | <= 25 mV | 2.974 | 3.848 | 1.824 | modechange, extracted (capacitance) |
 | far-end HS-0 before the sync word (mode_hs0, project) | 140 .. 270 mV | 194.4 | 192.8 | 195.0 | modechange, extracted (capacitance) |
 | request to Vs within 1 LSB / Vs error at hs_en, return with Vs held (mode_vs_settle, mode_vs_at_hs, project) | <= 200 ns / <= 12.9 mV | 109.4 / 0.146 | 114.1 / 0.403 | 121.7 / 0.0309 | modechange, extracted (capacitance) |
-| Vs under the burst against its trail value, Vs held (mode_vs_under_data, project) | <= 12.9 mV | 7.596 | 5.945 | 10.53 | modechange, extracted (capacitance) |
-| D-PHY TLPX / THS-EXIT at the far end (mode_tlpx, mode_ths_exit, project) | >= 50 ns / >= 100 ns | 51.18 / 105.5 | 51.17 / 103.3 | 51.19 / 107.3 | modechange, extracted (capacitance) |
-| D-PHY THS-PREPARE, LP00 at its floor / ceiling (mode_ths_prepare_min, mode_ths_prepare_max, project) | >= 41.6 ns / <= 87.4 ns | 44.53 / 82.95 | 44.01 / 82.42 | 45.01 / 83.44 | modechange, extracted (capacitance) |
+| Vs under the burst against its trail value, Vs held (mode_vs_under_data, project) | <= 12.9 mV | 7.628 | 5.953 | 10.54 | modechange, extracted (capacitance) |
+| D-PHY TLPX / THS-EXIT at the far end (mode_tlpx, mode_ths_exit, project) | >= 50 ns / >= 100 ns | 51.18 / 105.5 | 51.17 / 103.3 | 51.18 / 107.3 | modechange, extracted (capacitance) |
+| D-PHY THS-PREPARE, LP00 at its floor / ceiling (mode_ths_prepare_min, mode_ths_prepare_max, project) | >= 41.6 ns / <= 87.4 ns | 44.53 / 82.95 | 44.01 / 82.42 | 45.01 / 83.45 | modechange, extracted (capacitance) |
 | D-PHY THS-PREPARE + THS-ZERO (mode_ths_prepare_zero, project) | >= 149 ns | 210.3 | 209.9 | 210.7 | modechange, extracted (capacitance) |
 | D-PHY THS-TRAIL, TRAIL_LEN at its floor / TEOT at its ceiling (mode_ths_trail, mode_teot, project) | >= 61.6 ns / <= 109.8 ns | 68.04 / 103.5 | 67.96 / 106.0 | 68.07 / 101.3 | modechange, extracted (capacitance) |
 | routed logic: setup slack at the slow Liberty corner (flow_setup) | >= 0 ns | 0.0253 | | | flow, routed logic |
@@ -138,7 +138,7 @@ bench at one corner: `signoff sim signoff/crislane.toml BENCH --corner tt` (afte
 | pull-down drift over Vs codes, DC search (pd_drift, project) | <= 2 Ohm | 0.287 | 0.37 | 0.467 | drvtable, extracted (capacitance) |
 
 Energy is a typical-corner row. Every row above is met at every corner it names except the four LP rows marked
-unmet, and signoff/slvs_drv.toml ends in SIGNOFF PASS. Vs holds within 8.6 mV of its HS-0 value under PRBS7 and under
+unmet, and signoff/slvs_drv.toml ends in SIGNOFF PASS. Vs holds within 8.5 mV of its HS-0 value under PRBS7 and under
 0101 at Vs codes 0, 27 and 31 at every locked corner, and within 11.2 mV at the six crossed corners, since the
 predrivers' turn-off was weakened so that the both-off gap takes back the pads' charge at every code
 (doc/notes/vs-under-data-codes.md). The LP driver's edge is still the RC of its 445 Ohm output with the load: it
@@ -148,7 +148,7 @@ into 0 and 5 pF or the slew floor; three slew-controlled designs were tried and 
 searches sign calloop_code (row calloop_windows). The routed logic's setup slack is met with 0.025 ns to spare, its
 worst path the register read. The rows of the drawn driver alone come from `signoff run signoff/slvs_drv.toml` in
 the same CI run; the block passes the kit's DRC deck with no error and matches its schematic in LVS, takes 2022 um2
-and carries 465 fF of wiring capacitance. `signoff/pending` lists the four LP table rows, three figures missed at
+and carries 463 fF of wiring capacitance. `signoff/pending` lists the four LP table rows, three figures missed at
 crossed corners outside the locked three (the replica's off current at ff_hot, with three recorded attempts in
 doc/notes/calrep-off-leakage.md; the replica against the wired driver at ss_cold, where no pull-up code reaches 50
 Ohm at Vs code 31; the comparator's noise at ff_hot, 100.12 uV against 100; doc/notes/crossed-corners.md), the parts

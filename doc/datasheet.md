@@ -110,7 +110,7 @@ spec/values.csv.
 | far-end eye width, UI (eye_width) | >= 0.65 | 0.91 | 0.93 | 0.94 | extracted (capacitance) |
 | CLK[3] capture to first bit at the pad, ns (latency) | <= 4.0 | 1.301 | 1.468 | 1.726 | extracted (capacitance) |
 | energy per bit at Vs code 27, regulator and clock buffers included, pJ (energy) | <= 7.5 | 2.009 | 2.009 | 2.009 | extracted (capacitance), tt |
-| mean Vs less its target while data flows, mV (lane_vs_err) | <= 12.9 | 3.567 | 4.200 | 6.678 | extracted (capacitance) |
+| mean Vs less its target while data flows, mV (lane_vs_err) | <= 12.9 | 3.564 | 4.198 | 6.676 | extracted (capacitance) |
 | pull-up after calibration, 32 Vs codes, Ohm (pullup) | 45 .. 55 | 47.99 | 48.23 .. 50.05 | 50.69 | extracted (capacitance), model codes |
 | pull-down after calibration, 32 Vs codes, Ohm (pulldown) | 45 .. 55 | 48.90 | 48.90 .. 49.23 | 49.90 | extracted (capacitance), model codes |
 | pull-up with 10 mismatch samples, Vs codes 0 and 31, Ohm (calrep_mismatch) | 45 .. 55 | 48.40 | 48.40 .. 50.35 | 50.35 | extracted (capacitance), tt |
@@ -122,8 +122,8 @@ spec/values.csv.
 | Vs at code 31 less 450 mV, 30 samples, mV (vs_high) | +-25 | -6.490 | -3.524 .. +7.636 | 10.46 | schematic |
 | HS request to Vs within one LSB, ns (vs_settle) | <= 200 | 72.13 | 84.63 | 97.49 | schematic |
 | LP-00 to HS: Vs back within one LSB of its HS-0 value, codes 0, 27, 31, ns (vs_handover_recovery) | <= 50 | 7.079 | 7.079 | 20.70 | extracted (capacitance) |
-| Vs under the sync byte and PRBS7 against its HS-0 value, codes 0, 27, 31, LP-00 start, mV (hsentry_vs_err) | <= 12.9 | 5.640 | 6.523 | 8.576 | extracted (capacitance) |
-| Vs under 0101 against its HS-0 value, codes 0, 27, 31, mV (hsentry_vs_toggle) | <= 12.9 | 4.219 | 4.219 | 6.076 | extracted (capacitance) |
+| Vs under the sync byte and PRBS7 against its HS-0 value, codes 0, 27, 31, LP-00 start, mV (hsentry_vs_err) | <= 12.9 | 5.659 | 6.527 | 8.546 | extracted (capacitance) |
+| Vs under 0101 against its HS-0 value, codes 0, 27, 31, mV (hsentry_vs_toggle) | <= 12.9 | 4.220 | 4.220 | 6.100 | extracted (capacitance) |
 | reset to HS ready, us (reset_ready) | <= 20 | 17.96 | 17.96 | 18.00 | model |
 | LP to HS return with stored codes, ns (lp_return) | <= 150 | 108.8 | 108.8 | 108.8 | model |
 | model against transistors on the eye, % (model_match) | <= 20 | 0.22 | 1.400 | 5.610 | model and extracted (capacitance) |
@@ -138,9 +138,9 @@ spec/values.csv.
 | far-end LP edges through the mode changes, ns (mode_lp_edge_min, mode_lp_edge_max) | 15 .. 25 | 15.73 / 18.28 | 18.14 / 20.62 | 20.83 / 23.50 | extracted (capacitance) |
 | wrong-way move of the far-end differential at a mode change, mV (mode_wrong_way) | <= 25 | 1.824 | 2.974 | 3.848 | extracted (capacitance) |
 | request to Vs within one LSB, ns / Vs error at hs_en, mV, Vs held (mode_vs_settle, mode_vs_at_hs) | <= 200 / <= 12.9 | 109.4 / 0.0309 | 109.4 / 0.146 | 121.7 / 0.403 | extracted (capacitance) |
-| Vs under the burst against its trail value, Vs held, mV (mode_vs_under_data) | <= 12.9 | 5.945 | 7.596 | 10.53 | extracted (capacitance) |
-| D-PHY TLPX / THS-EXIT at the far end, ns (mode_tlpx, mode_ths_exit) | >= 50 / >= 100 | 51.17 / 103.3 | 51.18 / 105.5 | 51.19 / 107.3 | extracted (capacitance) |
-| D-PHY THS-PREPARE, LP00 at its floor / ceiling, ns (mode_ths_prepare_min, mode_ths_prepare_max) | >= 41.6 / <= 87.4 | 44.01 / 82.42 | 44.53 / 82.95 | 45.01 / 83.44 | extracted (capacitance) |
+| Vs under the burst against its trail value, Vs held, mV (mode_vs_under_data) | <= 12.9 | 5.953 | 7.628 | 10.54 | extracted (capacitance) |
+| D-PHY TLPX / THS-EXIT at the far end, ns (mode_tlpx, mode_ths_exit) | >= 50 / >= 100 | 51.17 / 103.3 | 51.18 / 105.5 | 51.18 / 107.3 | extracted (capacitance) |
+| D-PHY THS-PREPARE, LP00 at its floor / ceiling, ns (mode_ths_prepare_min, mode_ths_prepare_max) | >= 41.6 / <= 87.4 | 44.01 / 82.42 | 44.53 / 82.95 | 45.01 / 83.45 | extracted (capacitance) |
 | D-PHY THS-PREPARE + THS-ZERO, ns (mode_ths_prepare_zero) | >= 149 | 209.9 | 210.3 | 210.7 | extracted (capacitance) |
 | D-PHY THS-TRAIL at the floor / TEOT at the ceiling of TRAIL_LEN, ns (mode_ths_trail, mode_teot) | >= 61.6 / <= 109.8 | 67.96 / 101.3 | 68.04 / 103.5 | 68.07 / 106.0 | extracted (capacitance) |
 | routed logic: setup slack at slow / hold slack at fast, ns (flow_setup, flow_hold) | >= 0 | 0.0253 / 0.0716 | 0.0253 / 0.0716 | 0.0253 / 0.0716 | routed logic |
@@ -148,14 +148,14 @@ spec/values.csv.
 | channel loss at 1.25 GHz, dB (channel_loss) | 3.8 .. 4.2 | 4.005 | 4.005 | 4.005 | bench channel |
 | devices in one driver half (driver_devices) | <= 150 | 99 | 99 | 99 | netlist |
 
-The drawn driver half takes 2022 um2 and carries 465 fF of wiring capacitance (signoff's figures from
+The drawn driver half takes 2022 um2 and carries 463 fF of wiring capacitance (signoff's figures from
 `signoff run signoff/slvs_drv.toml`). Every figure below comes from the lane bench of the clean-clone CI run of
-commit ca4bc2b (`.ci/run`, two cores, extracted (capacitance) driver), PRBS7 at Vs code 27 in HS. The lane draws
+commit d7d70f8 (`.ci/run`, two cores, extracted (capacitance) driver), PRBS7 at Vs code 27 in HS. The lane draws
 5.02 mW from vdd and vdda at tt, 4.70 mW at ss and 5.53 mW at ff, and the parts sum to the energy row.
 
 | bench lane, PRBS7 at Vs code 27 | tt | ss | ff |
 |---|---|---|---|
-| energy per bit, pJ | 2.009 | 1.879 | 2.211 |
+| energy per bit, pJ | 2.009 | 1.878 | 2.211 |
 | regulator and driver loop (vdda), pJ | 1.107 | 0.995 | 1.222 |
 | predrivers, pJ | 0.452 | 0.502 | 0.447 |
 | serial path (ser2to1, aligner, pulse generators, mux), pJ | 0.294 | 0.245 | 0.364 |
@@ -166,13 +166,13 @@ commit ca4bc2b (`.ci/run`, two cores, extracted (capacitance) driver), PRBS7 at 
 At the handover from LP-00 the driver charges the channel's common mode from 0 V, so Vs dips by up to 52 mV (code
 31) and returns within one LSB of its HS-0 value in 7.1, 12.4 and 20.7 ns at tt, ss and ff (bench hsentry of the
 same run, row vs_handover_recovery), long before the end of HS-ZERO. Under the sync byte and PRBS7 it stays within
-6.5, 5.6 and 8.6 mV of that value at tt, ss and ff, and under 0101 within 4.2, 6.0 and 6.1 mV, the worst of Vs codes
+6.5, 5.7 and 8.5 mV of that value at tt, ss and ff, and under 0101 within 4.2, 6.0 and 6.1 mV, the worst of Vs codes
 0, 27 and 31 (rows hsentry_vs_err and hsentry_vs_toggle), so a clock lane that sends 0101 at any of these codes keeps
 Vs within three quarters of an LSB. At the six crossed corners of supply, temperature and passives the worst is 11.2
 mV (ss, 1.14 V, -40 C, wcs, 0101 at code 31; doc/notes/crossed-corners.md). The predrivers turn each driver segment
 on slowly and off faster, and the both-off gap this leaves takes back the charge that each transition draws into
 the pads and the channel (doc/notes/vs-under-data-codes.md). On a return with Vs held, bench modechange reads Vs
-within 7.6, 5.9 and 10.5 mV of its trail value under the burst (row mode_vs_under_data).
+within 7.6, 6.0 and 10.5 mV of its trail value under the burst (row mode_vs_under_data).
 
 ## Calibration
 
@@ -203,7 +203,7 @@ driver's own with its wiring.
 The transistor runs compare 127 PRBS7 bits at each corner (bench lane), so they show an open eye and no error but
 prove no error rate. The bathtub in README.md is an estimate from the model's far-end waveform at tt with 2 mV rms
 noise and 3 ps rms jitter assumed. The model and the transistors agree on eye height within 1.40, 5.61 and 0.22 %
-at tt, ss and ff (row model_match, CI run of commit ca4bc2b). Bench lane makes that comparison over the same 127 bits, with the model at the codes of the
+at tt, ss and ff (row model_match, CI run of commit d7d70f8). Bench lane makes that comparison over the same 127 bits, with the model at the codes of the
 transistor deck.
 
 ## Differences from the published transmitter

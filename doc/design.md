@@ -337,8 +337,9 @@ At the handover the driver charges the channel's common mode from 0 V. Bench hse
 codes 0, 27 and 31 with the real predrivers, driver halves, LP drivers and channel. Vs dips by up to 52 mV (code
 31) and is back within one LSB of its HS-0 value 7.1, 12.4 and 20.7 ns after the edge at tt, ss and ff, against
 the 50 ns that row vs_handover_recovery allows, a third of HS-ZERO. At code 0 the dip is about 6 mV. After HS-ZERO
-the bench sends the sync byte, PRBS7 and 0101, and Vs stays within 3.4, 1.5 and 5.3 mV of its HS-0 value under
-the sync and PRBS7 (row hsentry_vs_err) and within 1.7, 5.6 and 3.5 mV under 0101.
+the bench sends the sync byte, PRBS7 and 0101, and Vs stays within 6.5, 5.7 and 8.5 mV of its HS-0 value under
+the sync and PRBS7 (row hsentry_vs_err) and within 4.2, 6.0 and 6.1 mV under 0101, the worst of the three codes
+(CI run of d7d70f8, extracted (capacitance) driver).
 
 ## LP driver and mode changes
 
@@ -546,53 +547,54 @@ in Gray order, so no point falls into gmin stepping (doc/notes/dc-sweep-gmin.md)
 cut where no figure moved (doc/notes/bench-cpu.md). The flow's global routing keeps Metal2 and Metal3 for pin
 access, which halves the flow's CPU (doc/notes/flow-cpu.md).
 
-The tables come from the clean-clone `.ci/run` of commit ca4bc2b, run as a two-core machine runs it (`taskset -c
-0,1`, empty HOME, 2026-12-21): 2,854 s wall, 5,367 CPU-s, exit 0. The earlier runs of 9d8bc8b and 2cb4c1a took 8,684
-and 11,358 CPU-s with fewer benches, on a host that was busier, so the figures move with the host by tens of percent.
+The tables come from the clean-clone `.ci/run` of commit d7d70f8, run as a two-core machine runs it (`taskset -c
+0,1`, empty HOME, 2026-12-24): 3,404 s wall, 6,428 CPU-s, exit 0. The run of ca4bc2b, with the same benches, took
+5,367 CPU-s, and the earlier runs of 9d8bc8b and 2cb4c1a took 8,684 and 11,358 CPU-s with fewer benches, so the
+figures move with the host by tens of percent.
 
 | step | CPU-s |
 |---|---|
 | ser2to1 | 1 |
-| units | 25 |
+| units | 31 |
 | layout | 2 |
-| signoff slvs_drv | 61 |
-| flow | 491 |
-| flow-drc | 154 |
-| flow-gl | 20 |
-| signoff crislane | 4,614 |
-| whole run | 5,367 |
+| signoff slvs_drv | 70 |
+| flow | 470 |
+| flow-drc | 153 |
+| flow-gl | 23 |
+| signoff crislane | 5,679 |
+| whole run | 6,428 |
 
 | bench | runs | CPU-s |
 |---|---|---|
-| lane | 3 | 1172 |
-| calloop | 3 | 924 |
-| hsentry | 3 | 716 |
-| modechange | 3 | 215 |
-| driver | 3 | 183 |
-| model | 3 | 156 |
-| faults/fault_circuit_model | 3 | 142 |
-| calmc | 10 | 141 |
-| serpath | 3 | 117 |
-| calcmp | 3 | 106 |
-| calcmp_mc | 30 | 92 |
+| lane | 3 | 1255 |
+| calloop | 3 | 1230 |
+| hsentry | 3 | 1026 |
+| modechange | 3 | 300 |
+| driver | 3 | 205 |
+| model | 3 | 181 |
+| faults/fault_circuit_model | 3 | 180 |
+| calmc | 10 | 178 |
+| serpath | 3 | 147 |
+| calcmp | 3 | 112 |
+| calcmp_mc | 30 | 102 |
+| faults/fault_circuit | 3 | 93 |
+| calrep | 3 | 89 |
+| lpdrv | 3 | 88 |
 | calcmp_trim | 3 | 88 |
-| faults/fault_circuit | 3 | 85 |
-| calrep | 3 | 77 |
-| ser2to1 | 3 | 66 |
-| lpdrv | 3 | 58 |
+| ser2to1 | 3 | 86 |
 | vsdac | 90 | 58 |
-| drvtable | 3 | 42 |
-| slvs_drv/drvreach | 3 | 42 |
-| vsstep | 3 | 24 |
-| logic | 1 | 17 |
-| faults/fault_logic | 1 | 16 |
-| vsgain | 3 | 15 |
-| drvwire | 3 | 12 |
-| lane_behav | 1 | 9 |
-| flow | 1 | 7 |
-| channel | 1 | 6 |
+| slvs_drv/drvreach | 3 | 48 |
+| drvtable | 3 | 44 |
+| vsgain | 3 | 29 |
+| logic | 1 | 24 |
+| faults/fault_logic | 1 | 21 |
+| vsstep | 3 | 20 |
+| drvwire | 3 | 14 |
+| lane_behav | 1 | 11 |
+| channel | 1 | 9 |
+| flow | 1 | 9 |
 | drvsize | 1 | 0 |
-| sum | | 4,587 |
+| sum | | 5,646 |
 
 ## Budgets
 
@@ -608,12 +610,12 @@ same run here (driver extracted (capacitance), other blocks schematic, or model 
 | far-end eye at code 27 | >= 160 mVppd, 0.65 UI | >= 210 mVppd, 0.8 UI | 268.3, 0.93 | 256.0, 0.91 | 272.1, 0.94 |
 | HS request to Vs within 1 LSB | <= 200 ns | <= 100 | 84.6 | 97.5 | 72.1 |
 | Vs endpoints, 30 samples | +-25 mV | +-12 | -3.5 to +7.6 | -6.5 to +4.1 | -1.6 to +10.5 |
-| Vs under PRBS7 and 0101, codes 0, 27, 31 | <= 12.9 mV | <= 9.7 (<= 12.9 at the crossings) | 6.5 | 6.0 | 8.6 |
+| Vs under PRBS7 and 0101, codes 0, 27, 31 | <= 12.9 mV | <= 9.7 (<= 12.9 at the crossings) | 6.5 | 6.0 | 8.5 |
 | regulator phase margin, worst of nine cases | | | 74 deg | 87 deg | 55 deg |
 | calibrated pull-up and pull-down, 32 Vs codes, wiring left out | 45 to 55 Ohm | 48 to 52 | 48.23 to 50.05 | 48.39 to 49.38 | 47.99 to 50.69 |
 | reset to HS ready (model) | <= 20 us | <= 12 | 17.96 | 18.00 | 17.96 |
 | LP to HS return with stored codes (model, stretch) | <= 150 ns | <= 120 | 108.8 | 108.8 | 108.8 |
-| whole .ci/run, two cores | 10,000 CPU-s | | 5,367 (ca4bc2b, 2,854 s) | | |
+| whole .ci/run, two cores | 10,000 CPU-s | | 6,428 (d7d70f8, 3,404 s) | | |
 
 The calibrated resistances leave out the driver's wiring, which the replica now carries (0.84 and 0.95 Ohm), so
 they read that much low; with it every one lies inside the 48 to 52 Ohm goal. Three goals are missed. Energy per
